@@ -1,0 +1,111 @@
+# Loop waveform measurements
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} for the time column and each requested column.
+    Any missing column, short file or unparsed line raises MeasurementError.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds {len(lines)} lines, too few for a waveform")
+
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in ["time", *columns] if name.lower() not in names]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path} line {number}: not a number: {line[:60]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, by linear interpolation."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def logic_levels(time, waveform, instants, vdd):
+    """The 0 or 1 that a waveform holds at each instant, read at vdd/2."""
+    return (np.interp(instants, time, waveform) > vdd / 2).astype(int)
+
+
+def signed_word(bits):
+    """Two's-complement value of bit arrays given most significant first."""
+    width = len(bits)
+    word = np.zeros_like(bits[0])
+    for bit in bits:
+        word = word * 2 + bit
+    return np.where(word >= 2 ** (width - 1), word - 2 ** width, word)
+
+
+def lock_record(table, vdd, clock, lock, error_bits):
+    """Lock flag and phase error e at each rising edge of the reference clock.
+
+    The logic updates e and the flag on the falling edge, so the rising edge
+    reads them half a cycle after they settled.
+    """
+    time = table["time"]
+    edges = crossings(time, table[clock], vdd / 2, rising=True)
+    flag = logic_levels(time, table[lock], edges, vdd)
+    bits = [logic_levels(time, table[name], edges, vdd) for name in error_bits]
+    return edges, flag, signed_word(bits)
+
+
+def locked(flag, error, cycles=20, limit=3):
+    """1 when the flag is set and abs(e) <= limit over each of the last cycles, else 0."""
+    if len(flag) < cycles or len(error) < cycles:
+        raise MeasurementError(f"only {min(len(flag), len(error))} reference cycles recorded, {cycles} needed")
+    tail_flag = np.asarray(flag[-cycles:])
+    tail_error = np.asarray(error[-cycles:])
+    return int(bool(np.all(tail_flag == 1) and np.max(np.abs(tail_error)) <= limit))
+
+
+def mean_power_mw(time, volts, current, window):
+    """Mean supply power in mW over the last window seconds.
+
+    current is ngspice's branch current of the supply source, which is
+    negative while the source delivers power.
+    """
+    if time[-1] - time[0] < window:
+        raise MeasurementError(f"the run is {time[-1] - time[0]:.3g} s long, shorter than the {window:.3g} s window")
+    start = time[-1] - window
+    grid = np.concatenate([[start], time[time > start]])
+    power = -np.interp(grid, time, volts) * np.interp(grid, time, current)
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+    result = energy / window * 1e3
+    if not math.isfinite(result):
+        raise MeasurementError("power is not finite")
+    return result

@@ -1,0 +1,173 @@
+# TDC measurements shared by the tdc and loop benches
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice_run  # noqa: E402
+
+REFERENCE_PERIOD = 20e-9
+FIRST_EDGE = 3e-9
+TAPS = 16
+
+
+def fixture(vdd):
+    """Sources, the two blocks and their supplies. The ckp and div_d sources are set by the control script."""
+    return f"""
+* the default charge tolerance lets edges on fF nodes move by tens of ps, so it is tightened
+.options chgtol=1e-15
+Vdd_tdc vdd_tdc 0 {vdd}
+Vdd_ref vdd_ref 0 {vdd}
+Vref ref_src 0 pulse(0 {vdd} {FIRST_EDGE} 200p 200p 9.8n 20n)
+Rref ref_src ref_in 50
+Xref vdd_ref 0 ref_in ckr vettra_refbuf
+Vckp ckp_src 0 pulse(0 {vdd} 4n 80p 80p 4.9n 10n)
+Rckp ckp_src ckp 200
+Vdiv div_src 0 pulse(0 {vdd} 14n 100p 100p 9.9n 20n)
+Rdiv div_src div_d 200
+Vrst rst_src 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+Rrst rst_src rst 200
+Xtdc vdd_tdc 0 rst ckr ckp div_d ckd {' '.join(f'therm{k}' for k in range(TAPS))} lead pend vettra_tdc
+"""
+
+
+def clock_sources(vdd, offset, step):
+    """Control lines that put ckp's measured edge of cycle k at offset + (k - 1) step after the reference source.
+
+    offset and step are control-script expressions in seconds. ckp runs at two edges a reference cycle, so
+    its period carries half the step. div_d is high around every second ckp edge, from 0.5 ns after the
+    edge before it to 0.5 ns after it, as the logic drives it."""
+    return f"""let half_period = {REFERENCE_PERIOD / 2} + ({step}) / 2
+let ckp_delay = {FIRST_EDGE + 100e-12 - 40e-12} + ({offset}) - ({step})
+let ckp_width = half_period / 2 - 80e-12
+let div_delay = ckp_delay + half_period + 0.45e-9
+let div_width = half_period - 100e-12
+let div_period = 2 * half_period
+alter @vckp[pulse] = [ 0 {vdd} $&ckp_delay 80p 80p $&ckp_width $&half_period ]
+alter @vdiv[pulse] = [ 0 {vdd} $&div_delay 100p 100p $&div_width $&div_period ]
+"""
+
+
+def calibration(vdd):
+    """Control lines of the short run: tau from the line and the offset at which up and dn coincide."""
+    half = vdd / 2
+    return f"""tran 20p 27n 0 100p
+meas tran line_start when v(xtdc.line0)={half} rise=1
+meas tran line_end when v(xtdc.line16)={half} rise=1
+meas tran ref_source when v(ref_src)={half} rise=2
+meas tran up_edge when v(xtdc.up)={half} rise=1
+meas tran ckp_source when v(ckp_src)={half} rise=3
+meas tran dn_edge when v(xtdc.dn)={half} rise=1
+meas tran ref_pin when v(ref_in)={half} rise=2
+meas tran ckr_edge when v(ckr)={half} rise=2
+let refbuf_delay = ckr_edge - ref_pin
+echo "refbuf_delay = $&refbuf_delay"
+let tau_line = (line_end - line_start) / {TAPS}
+let center = (up_edge - ref_source) - (dn_edge - ckp_source)
+echo "tau_line = $&tau_line"
+echo "center_source = $&center"
+"""
+
+
+def checked(values, name, low, high):
+    """A printed value that must exist and lie in a plausible range."""
+    if name not in values or not math.isfinite(values[name]) or not low < values[name] < high:
+        raise ngspice_run.SimulationFailed(f"{name} missing or out of range: {values.get(name)}")
+    return values[name]
+
+
+def sweep(name, cycles, step_tau, folder=None):
+    """One ngspice run: the calibration cycle, then cycles offsets step_tau tau apart centred where up and dn coincide.
+
+    Returns the printed values and one row a cycle (see read_cycles)."""
+    here = ngspice_run.corner()
+    vdd = here["vdd"]
+    folder = Path(folder or here["dir"])
+    data = f"{name}.txt"
+    control = ".control\nset num_threads=1\n" + clock_sources(vdd, "1e-9", "0") + calibration(vdd)
+    if cycles:
+        control += f"let step = {step_tau} * tau_line\n"
+        control += clock_sources(vdd, f"center - {(cycles - 1) / 2} * step", "step")
+        control += "destroy all\n" + sweep_lines(vdd, cycles, data)
+    values = ngspice_run.run(name, fixture(vdd) + control + ".endc\n", standard_cells=True, folder=folder)
+    checked(values, "tau_line", 5e-12, 100e-12)
+    checked(values, "center_source", -2e-9, 2e-9)
+    rows = read_cycles(folder / data, vdd, cycles) if cycles else []
+    return values, rows
+
+
+def tau(folder=None):
+    """Mean stage delay of the line in seconds, from one reference cycle at the corner that signoff passes in."""
+    return sweep("tdc_tau", 0, 0, folder)[0]["tau_line"]
+
+
+def static_offset(folder=None):
+    """ref_in-to-ckp delay in seconds at which lead flips, from 13 cycles 0.25 tau apart."""
+    return lead_flip(sweep("tdc_offset", 13, 0.25, folder)[1])[0]
+
+
+def sweep_lines(vdd, cycles, data):
+    """Control lines of a sweep run: one offset a reference cycle, waveforms written for read_cycles."""
+    half = vdd / 2
+    stop = FIRST_EDGE + (cycles + 1) * REFERENCE_PERIOD
+    code = " + ".join(f"(v(therm{k}) gt {half})" for k in range(TAPS))
+    bubbles = " + ".join(f"(v(therm{k + 1}) gt {half}) * (v(therm{k}) lt {half})" for k in range(TAPS - 1))
+    return f"""save v(ref_in) v(ckp) v(ckr) v(lead) v(pend) v(xtdc.line0) v(xtdc.line16) i(vdd_tdc) i(vdd_ref) {' '.join(f'v(therm{k})' for k in range(TAPS))}
+tran 20p {stop:.6e} 0 100p
+let code = {code}
+let bubbles = {bubbles}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ref_in) v(ckp) v(ckr) v(lead) v(pend) v(xtdc.line0) v(xtdc.line16) code bubbles
+meas tran tdc_current avg i(vdd_tdc) from={FIRST_EDGE + REFERENCE_PERIOD:.6e} to={stop - 2e-9:.6e}
+meas tran ref_current avg i(vdd_ref) from={FIRST_EDGE + REFERENCE_PERIOD:.6e} to={stop - 2e-9:.6e}
+echo "tdc_current = $&tdc_current"
+echo "ref_current = $&ref_current"
+"""
+
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which a waveform crosses a level in one direction."""
+    above = wave > level
+    index = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    where = index.nonzero()[0]
+    fraction = (level - wave[where]) / (wave[where + 1] - wave[where])
+    return time[where] + fraction * (time[where + 1] - time[where])
+
+
+def read_cycles(path, vdd, cycles):
+    """One row a measured cycle: pin offset (ckp minus ref_in), stages passed, lead, pend, bubbles, line delay."""
+    import numpy as np
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0]
+    ref_in, ckp, ckr, lead, pend, line0, line16, code, bubbles = data[:, 1:10].T
+    half = vdd / 2
+    ref_edges = crossings(time, ref_in, half)
+    ckp_edges = crossings(time, ckp, half)
+    ckr_falls = crossings(time, ckr, half, rising=False)
+    starts = crossings(time, line0, half)
+    ends = crossings(time, line16, half)
+    rows = []
+    for k in range(1, cycles + 1):
+        reference = ref_edges[k]
+        measured = ckp_edges[np.argmin(abs(ckp_edges - reference))]
+        sample = ckr_falls[(ckr_falls > reference)][0]
+        at = np.searchsorted(time, sample)
+        start = starts[(starts > reference - 2e-9) & (starts < reference + 3e-9)]
+        end = ends[(ends > reference - 2e-9) & (ends < reference + 5e-9)]
+        line = (end[0] - start[0]) / TAPS if len(start) and len(end) else math.nan
+        rows.append((measured - reference, round(code[at]), lead[at] > half, pend[at] > half,
+                     round(bubbles[at]), line))
+    if len(rows) != cycles:
+        raise ngspice_run.SimulationFailed(f"{len(rows)} cycles found, {cycles} expected")
+    return rows
+
+
+def lead_flip(rows):
+    """Offset at which lead goes from 0 to 1 (midpoint of the two cycles), and the row index after it."""
+    leads = [bool(row[2]) for row in rows]
+    flips = [k for k in range(1, len(rows)) if leads[k] != leads[k - 1]]
+    if len(flips) != 1 or not leads[flips[0]]:
+        raise ngspice_run.SimulationFailed(f"lead does not flip once from 0 to 1: {''.join('1' if x else '0' for x in leads)}")
+    k = flips[0]
+    return (rows[k - 1][0] + rows[k][0]) / 2, k

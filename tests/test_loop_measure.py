@@ -1,0 +1,198 @@
+# Loop measurement tests
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop_measure as measure  # noqa: E402
+
+VDD = 1.8
+PERIOD = 20e-9
+BITS = [f"e{bit}" for bit in range(6, -1, -1)]
+
+
+def clock(time, period=PERIOD, delay=0.0):
+    phase = ((time - delay) % period) / period
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+def write_loop_table(path, errors, flags, glitch=None):
+    """A reference clock, with e and the lock flag changing at each falling edge.
+
+    Rising edge k reads errors[k - 1]. glitch puts that value on the e bits
+    for an eighth of a period either side of every falling edge, where a
+    reader on the wrong edge would look.
+    """
+    step = PERIOD / 200
+    time = np.arange(0, PERIOD * len(errors), step) + 1e-12
+    ckr = clock(time, delay=PERIOD / 4)
+    cycle = np.floor((time - PERIOD / 4 - PERIOD / 2) / PERIOD).astype(int)
+    cycle = np.clip(cycle, 0, len(errors) - 1)
+    value = np.array(errors)[cycle]
+    flag = np.array(flags)[cycle]
+    if glitch is not None:
+        from_fall = (time - PERIOD / 4 - PERIOD / 2 + PERIOD / 8) % PERIOD
+        value = np.where(from_fall < PERIOD / 4, glitch, value)
+    word = np.where(value < 0, value + 128, value)
+    columns = {"time": time, "ckr": ckr, "lock": flag * VDD}
+    for bit in range(7):
+        columns[f"e{bit}"] = ((word >> bit) & 1) * VDD
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{number:.9e}" for number in row) + "\n")
+
+
+def record(path):
+    table = measure.read_table(path, ["ckr", "lock", *BITS])
+    return measure.lock_record(table, VDD, "ckr", "lock", BITS)
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 100e-9, 10001)
+    wave = clock(time, delay=5e-9)
+    rising = measure.crossings(time, wave, VDD / 2, rising=True)
+    falling = measure.crossings(time, wave, VDD / 2, rising=False)
+    assert rising[0] == pytest.approx(5e-9, abs=0.02e-9)
+    assert falling[0] == pytest.approx(15e-9, abs=0.02e-9)
+    assert np.diff(rising) == pytest.approx(np.full(len(rising) - 1, PERIOD), abs=0.02e-9)
+
+
+def test_signed_word_both_signs():
+    bits = [np.array([0, 1, 1]), np.array([1, 1, 0]), np.array([1, 1, 0])]
+    assert list(measure.signed_word(bits)) == [3, -1, -4]
+
+
+def test_lock_record_reads_each_cycle(tmp_path):
+    errors = [17, 13, -9, 5, 3, -1, 1, -3, 2, 0, -2, 1] * 3
+    flags = [0] * 10 + [1] * 26
+    write_loop_table(tmp_path / "loop.txt", errors, flags)
+    edges, flag, error = record(tmp_path / "loop.txt")
+    assert len(edges) == len(errors)
+    assert list(error[-12:]) == errors[-13:-1]
+    assert list(flag[:12]) == [0] * 11 + [1]
+
+
+def test_locked_when_settled(tmp_path):
+    errors = [33, 17, 9, 5] + [1, -1, 3, -3] * 8
+    flags = [0] * 12 + [1] * 24
+    write_loop_table(tmp_path / "loop.txt", errors, flags)
+    _, flag, error = record(tmp_path / "loop.txt")
+    assert measure.locked(flag, error) == 1
+
+
+def test_reads_on_the_rising_edge(tmp_path):
+    errors = [1, -1] * 18
+    write_loop_table(tmp_path / "loop.txt", errors, [1] * 36, glitch=-33)
+    _, flag, error = record(tmp_path / "loop.txt")
+    assert measure.locked(flag, error) == 1
+    table = measure.read_table(tmp_path / "loop.txt", ["ckr", "lock", *BITS])
+    falling = measure.crossings(table["time"], table["ckr"], VDD / 2, rising=False)
+    bits = [measure.logic_levels(table["time"], table[name], falling, VDD) for name in BITS]
+    assert np.all(measure.signed_word(bits) == -33)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_one_large_error_unlocks_in_either_place(position):
+    error = np.ones(20, dtype=int)
+    error[position] = 5
+    assert measure.locked(np.ones(20, dtype=int), error) == 0
+    error[position] = -5
+    assert measure.locked(np.ones(20, dtype=int), error) == 0
+    error[position] = -3
+    assert measure.locked(np.ones(20, dtype=int), error) == 1
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_flag_dropped_in_either_place_unlocks(position):
+    flag = np.ones(20, dtype=int)
+    flag[position] = 0
+    assert measure.locked(flag, np.ones(20, dtype=int)) == 0
+
+
+def test_only_the_last_cycles_count():
+    error = np.array([33] * 10 + [1] * 20)
+    assert measure.locked(np.ones(30, dtype=int), error) == 1
+    error = np.array([1] * 20 + [33] * 10)
+    assert measure.locked(np.ones(30, dtype=int), error) == 0
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.locked(np.ones(19, dtype=int), np.ones(19, dtype=int))
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 1.5e-6, 3001)
+    volts = np.full_like(time, VDD)
+    current = np.where(time < 1.0e-6, -2e-3, -5e-3)
+    assert measure.mean_power_mw(time, volts, current, 0.5e-6) == pytest.approx(9.0, rel=2e-3)
+
+
+def test_power_window_is_the_last_one():
+    time = np.linspace(0, 1.5e-6, 3001)
+    volts = np.full_like(time, VDD)
+    current = np.where(time < 0.5e-6, -5e-3, -2e-3)
+    assert measure.mean_power_mw(time, volts, current, 0.5e-6) == pytest.approx(3.6, rel=2e-3)
+
+
+def test_power_on_uneven_steps():
+    time = np.sort(np.concatenate([np.linspace(0, 1e-6, 50), np.linspace(1e-6, 1.5e-6, 7001)[1:]]))
+    volts = np.full_like(time, VDD)
+    current = -1e-3 * (1 + np.sin(2 * np.pi * 1.1e9 * time))
+    assert measure.mean_power_mw(time, volts, current, 0.5e-6) == pytest.approx(1.8, rel=5e-3)
+
+
+def test_power_sign_follows_the_source():
+    time = np.linspace(0, 1e-6, 101)
+    volts = np.full_like(time, VDD)
+    assert measure.mean_power_mw(time, volts, np.full_like(time, 1e-3), 0.5e-6) == pytest.approx(-1.8)
+
+
+def test_power_needs_a_long_enough_run():
+    time = np.linspace(0, 0.4e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_power_mw(time, np.full_like(time, VDD), np.full_like(time, -1e-3), 0.5e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", ["ckr"])
+
+
+def test_missing_column_fails(tmp_path):
+    write_loop_table(tmp_path / "loop.txt", [1] * 25, [1] * 25)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "loop.txt", ["ckr", "lock", "e7"])
+
+
+def test_garbled_line_fails(tmp_path):
+    write_loop_table(tmp_path / "loop.txt", [1] * 25, [1] * 25)
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "loop.txt", ["ckr"])
+
+
+def test_truncated_line_fails(tmp_path):
+    write_loop_table(tmp_path / "loop.txt", [1] * 25, [1] * 25)
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-2])
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "loop.txt", ["ckr"])
+
+
+def test_nan_fails(tmp_path):
+    write_loop_table(tmp_path / "loop.txt", [1] * 25, [1] * 25)
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    fields = lines[10].split()
+    fields[1] = "nan"
+    lines[10] = " ".join(fields)
+    (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "loop.txt", ["ckr"])
