@@ -59,6 +59,7 @@ def main():
     print(f"high_ghz = {high / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"k_mhz = {gain / 1e6:.4f}")
+    print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
     return 0
 
 

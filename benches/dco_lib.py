@@ -74,13 +74,30 @@ def kick(state=None, instance="xdco"):
 
 
 def state_nodes():
-    """Ring nodes, then the bank midpoints and the rails of the ring, which settle over many cycles."""
+    """Ring nodes first, then every other inner node of the DCO.
+
+    The bias mirrors of the fine DAC hold about 20 pF and take about 1 us to
+    settle, so a larger deck must start them at their running voltages too."""
     netlist = Path(ngspice_run.corner()["netlist"]).read_text(errors="replace")
     body = re.search(r"(?ims)^\s*\.subckt\s+vettra_dco\b(.*?)^\s*\.ends", netlist)
     if body is None:
         raise ngspice_run.SimulationFailed("vettra_dco is not in the netlist")
-    midpoints = sorted(set(re.findall(r"\bmb\d+s\d+[pn]\b", body[1])))
-    return RING_NODES + midpoints + ["tail", "head", "dac", "ntail", "vmid"]
+    lines = [line.split("$")[0].split() for line in body[1].splitlines()]
+    ports = set(lines[0])
+    inner = set()
+    for words in lines[1:]:
+        if not words or words[0].startswith("*") or words[0].startswith("+"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            for word in words[1:]:
+                if "=" in word or word.lower().startswith("sky130"):
+                    break
+                inner.add(word)
+        elif kind in "rc":
+            inner.update(words[1:3])
+    inner -= ports | {"0"}
+    return RING_NODES + sorted(inner - set(RING_NODES))
 
 
 def code_lines(band, fine):

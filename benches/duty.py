@@ -259,6 +259,7 @@ def main():
     ngspice_run.say(f"duty: ngspice CPU {child_cpu():.1f} s")
     print(f"duty_pct = {worst(result['corrected'] for result in results):.3f}")
     print(f"raw_pct = {worst(result['raw'] for result in results):.3f}")
+    print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

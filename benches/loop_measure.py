@@ -39,10 +39,12 @@ def read_table(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return table
+    # keep the last of repeated time points, which ngspice writes at digital events
+    step = np.diff(data[:, names.index("time")])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    data = data[np.concatenate([step > 0, [True]])]
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def crossings(time, value, level, rising=True):
@@ -55,6 +57,15 @@ def crossings(time, value, level, rising=True):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, wave, start, stop):
+    """Mean frequency of the rising zero crossings of wave between start and stop."""
+    edges = crossings(time, wave, 0.0, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} rising crossings between {start:.4g} and {stop:.4g} s, too few")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def logic_levels(time, waveform, instants, vdd):

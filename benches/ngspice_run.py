@@ -1,6 +1,7 @@
 # ngspice runs for the command benches
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -67,3 +68,10 @@ def run(name, body, standard_cells=False, folder=None, timeout=3600):
 def say(message):
     """Progress to stderr, so that stdout holds only figures."""
     print(message, file=sys.stderr, flush=True)
+
+
+def cpu_minutes():
+    """CPU time of this process and its finished children, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -223,3 +223,4 @@ print(f"high_ghz = {high_ok / 1e9:.4f}")
 print(f"delay_ps = {delay * 1e12:.2f}")
 if alternate:
     print(f"alternate_count = {wrong[0] if wrong else 21}")
+print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")

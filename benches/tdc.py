@@ -8,8 +8,8 @@ import ngspice_run  # noqa: E402
 import tdc_lib  # noqa: E402
 from ngspice_run import say  # noqa: E402
 
-CYCLES = 25
-STEP_TAU = 0.25
+CYCLES = 16
+STEP_TAU = 0.18
 
 
 def error_code(row):
@@ -31,7 +31,8 @@ def bin_edge(rows, first, direction):
 def main():
     corner = ngspice_run.corner()
     say(f"tdc {corner['corner']}: calibration cycle, then {CYCLES} offsets {STEP_TAU} tau apart")
-    values, rows = tdc_lib.sweep("tdc_sweep", CYCLES, STEP_TAU)
+    # the edges set their own time steps, so a long step between them only saves time
+    values, rows = tdc_lib.sweep("tdc_sweep", CYCLES, STEP_TAU, max_step="500p")
     for offset, stages, lead, pend, bubbles, line in rows:
         say(f"  offset {offset * 1e12:8.2f} ps  m {stages:2d}  lead {int(lead)}  pend {int(pend)}  bubbles {bubbles}")
 

@@ -48,10 +48,10 @@ alter @vdiv[pulse] = [ 0 {vdd} $&div_delay 100p 100p $&div_width $&div_period ]
 """
 
 
-def calibration(vdd):
+def calibration(vdd, max_step="100p"):
     """Control lines of the short run: tau from the line and the offset at which up and dn coincide."""
     half = vdd / 2
-    return f"""tran 20p 27n 0 100p
+    return f"""tran 20p 27n 0 {max_step}
 meas tran line_start when v(xtdc.line0)={half} rise=1
 meas tran line_end when v(xtdc.line16)={half} rise=1
 meas tran ref_source when v(ref_src)={half} rise=2
@@ -76,19 +76,21 @@ def checked(values, name, low, high):
     return values[name]
 
 
-def sweep(name, cycles, step_tau, folder=None):
+def sweep(name, cycles, step_tau, folder=None, max_step="100p"):
     """One ngspice run: the calibration cycle, then cycles offsets step_tau tau apart centred where up and dn coincide.
+
+    max_step bounds the time step between edges, where the edges do not set it.
 
     Returns the printed values and one row a cycle (see read_cycles)."""
     here = ngspice_run.corner()
     vdd = here["vdd"]
     folder = Path(folder or here["dir"])
     data = f"{name}.txt"
-    control = ".control\nset num_threads=1\n" + clock_sources(vdd, "1e-9", "0") + calibration(vdd)
+    control = ".control\nset num_threads=1\n" + clock_sources(vdd, "1e-9", "0") + calibration(vdd, max_step)
     if cycles:
         control += f"let step = {step_tau} * tau_line\n"
         control += clock_sources(vdd, f"center - {(cycles - 1) / 2} * step", "step")
-        control += "destroy all\n" + sweep_lines(vdd, cycles, data)
+        control += "destroy all\n" + sweep_lines(vdd, cycles, data, max_step)
     values = ngspice_run.run(name, fixture(vdd) + control + ".endc\n", standard_cells=True, folder=folder)
     checked(values, "tau_line", 5e-12, 100e-12)
     checked(values, "center_source", -2e-9, 2e-9)
@@ -106,14 +108,14 @@ def static_offset(folder=None):
     return lead_flip(sweep("tdc_offset", 13, 0.25, folder)[1])[0]
 
 
-def sweep_lines(vdd, cycles, data):
+def sweep_lines(vdd, cycles, data, max_step="100p"):
     """Control lines of a sweep run: one offset a reference cycle, waveforms written for read_cycles."""
     half = vdd / 2
     stop = FIRST_EDGE + (cycles + 1) * REFERENCE_PERIOD
     code = " + ".join(f"(v(therm{k}) gt {half})" for k in range(TAPS))
     bubbles = " + ".join(f"(v(therm{k + 1}) gt {half}) * (v(therm{k}) lt {half})" for k in range(TAPS - 1))
     return f"""save v(ref_in) v(ckp) v(ckr) v(lead) v(pend) v(xtdc.line0) v(xtdc.line16) i(vdd_tdc) i(vdd_ref) {' '.join(f'v(therm{k})' for k in range(TAPS))}
-tran 20p {stop:.6e} 0 100p
+tran 20p {stop:.6e} 0 {max_step}
 let code = {code}
 let bubbles = {bubbles}
 set wr_singlescale

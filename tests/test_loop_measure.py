@@ -196,3 +196,36 @@ def test_nan_fails(tmp_path):
     (tmp_path / "loop.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_table(tmp_path / "loop.txt", ["ckr"])
+
+
+def test_repeated_time_points_keep_the_last(tmp_path):
+    (tmp_path / "loop.txt").write_text("time ckr\n0 0\n1e-9 0.5\n1e-9 1.5\n2e-9 1.8\n")
+    table = measure.read_table(tmp_path / "loop.txt", ["ckr"])
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["ckr"]) == [0, 1.5, 1.8]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    (tmp_path / "loop.txt").write_text("time ckr\n0 0\n2e-9 0.5\n1e-9 1.5\n3e-9 1.8\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "loop.txt", ["ckr"])
+
+
+def test_frequency_of_a_known_wave():
+    time = np.linspace(0, 60e-9, 120001)
+    wave = np.sin(2 * np.pi * 1.1e9 * time + 0.3)
+    assert measure.frequency(time, wave, 30e-9, 60e-9) == pytest.approx(1.1e9, rel=1e-5)
+    assert measure.frequency(time, -wave, 30e-9, 60e-9) == pytest.approx(1.1e9, rel=1e-5)
+
+
+def test_frequency_uses_only_its_window():
+    time = np.linspace(0, 60e-9, 120001)
+    wave = np.where(time < 30e-9, np.sin(2 * np.pi * 1.0e9 * time), np.sin(2 * np.pi * 1.2e9 * time))
+    assert measure.frequency(time, wave, 31e-9, 60e-9) == pytest.approx(1.2e9, rel=1e-4)
+    assert measure.frequency(time, wave, 0.0, 29e-9) == pytest.approx(1.0e9, rel=1e-4)
+
+
+def test_frequency_needs_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, np.ones_like(time), 0.0, 10e-9)

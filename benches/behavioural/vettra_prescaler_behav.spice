@@ -1,11 +1,13 @@
 * Vettra prescaler stand-in
 .subckt vettra_prescaler_behav vdd vss en rst nbias ckv_p ckv_n mc ckp
++ sense=0.999
 Rnbias nbias vss 1g
 
 * Sense the clock at 99.9 % of its 1 V differential swing, so that a rising edge
 * registers where the driving ramp ends and carries no time-step jitter. rst is
-* sensed near 0 V, so its release registers where its ramp ends.
-.model pre_clock adc_bridge(in_low=0.999 in_high=0.999 rise_delay=10p fall_delay=10p)
+* sensed near 0 V, so its release registers where its ramp ends. A transistor
+* DCO has no ramp end and a swing of its own, so its bench sets sense=0.
+.model pre_clock adc_bridge(in_low={sense} in_high={sense} rise_delay=10p fall_delay=10p)
 .model pre_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model pre_release adc_bridge(in_low={0.001*vdd} in_high={0.001*vdd} rise_delay=10p fall_delay=10p)
 .model pre_or d_or(rise_delay=1p fall_delay=1p)

@@ -1,7 +1,8 @@
 * Vettra TDC stand-in
 .subckt vettra_tdc_behav vdd vss rst ckr ckp div_d ckd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 lead pend
-+ tau=25p retime=300p settle=800p
++ tau=25p retime=300p settle=800p clock=0.999
 .model tdc_edge adc_bridge(in_low={0.999*vdd} in_high={0.999*vdd} rise_delay=10p fall_delay=10p)
+.model tdc_clock adc_bridge(in_low={clock*vdd} in_high={clock*vdd} rise_delay=10p fall_delay=10p)
 .model tdc_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model tdc_one d_pullup(load=0)
 .model tdc_retime d_dff(clk_delay={retime} set_delay=100p reset_delay=100p ic=0)
@@ -17,8 +18,11 @@
 
 * Sense ckr, ckp and ckd at 99.9 % of vdd, so that each rising edge registers
 * where its ramp ends and carries no time-step jitter. ckd is sensed back from
-* its own port, so the detector sees the offset that the port pins show.
-Aedges [ckr ckp ckd] [ckr_d ckp_d ckd_sense_d] tdc_edge
+* its own port, so the detector sees the offset that the port pins show. A
+* transistor prescaler's ckp only creeps towards vdd, so its bench senses it at
+* half supply with clock=0.5.
+Aedges [ckr ckd] [ckr_d ckd_sense_d] tdc_edge
+Ackp [ckp] [ckp_d] tdc_clock
 Asense [div_d rst] [div_d_d rst_d] tdc_sense
 Aone one_d tdc_one
 

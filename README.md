@@ -1,0 +1,89 @@
+# Vettra
+
+Vettra is an all-digital PLL with a duty-cycle corrector on SKY130. It makes the 1.00, 1.05 or 1.10 GHz transmit clock of a 2.0 to 2.2 Gb/s half-rate serializer from a 50 MHz reference, at 1.8 V within 5 % and from -40 to 125 C. Because the serializer fires on both clock edges, the corrector ships inside the IP.
+
+A three-stage differential ring DCO on nfet_01v8_lvt is tuned by a 5-bit MIM capacitor bank and a 7-bit current DAC. A pulse-swallow counter around a differential 10/11 prescaler of current-mode latches divides it by N = 20, 21 or 22. A 16-stage TDC compares the divided edge with the reference, and SystemVerilog logic closes the loop with a proportional-integral filter. The corrector sits between the DCO and the output buffer and servos the duty cycle seen at the serializer's clock pins.
+
+```
+ref_in -> refbuf --ckr-----------------+-------------------------> logic
+                                        v
+                       div_d  +--------------------------+  therm[15:0], lead, pend
+          logic ------------->| tdc: retime, PFD, line   |------------------> logic
+            ^                 +--------------------------+
+            |  ckp                 ^ ckd
+            +-------------------------------------------+
+ logic: band[4:0], fine[6:0] -> dco --ckv_p/ckv_n--+-> prescaler /10 /11 --ckp-+
+ logic: mc -----------------------------------------|------^
+ logic: dcc_en --------------> dcc <---------------+ <-- ck_tx (sense)
+                               dcc --ckc--> outbuf --ck_tx--> serializer clock pins
+ bias: nbias, pbias to dco, prescaler, dcc
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on its machines (`signoff help` is its manual). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which gives the reason for each item.
+
+Set up and run it from the project's root:
+
+```
+make cosim
+signoff run signoff/vettra.toml
+```
+
+The first command builds the co-simulation library of the logic from source with Verilator. The second runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/vettra.limits.toml`, which is a locked copy and is never edited.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make loop CORNER=tt N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB. Prints the loop bench's figures. CORNER is tt, ss or ff and N is 20, 21 or 22. |
+| `make test` | Runs the unit tests of the measurement code, the logic's Icarus testbench, then `signoff run signoff/vettra.toml`. |
+| `make cosim` | Builds `build/cosim/vettra_cosim.so`. |
+| `benches/behavioural/run_loop.sh` | Runs the loop with behavioural DCO, prescaler, TDC and reference buffer around the real logic. |
+| `make model`, `make budget`, `make prescaler-gds`, `make sweeps` | Not built yet. Each stops with a message. |
+
+You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs what the packages can give and runs `make test`.
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `spice/`, on the PDK's devices, with junction areas and estimated wire loads. `spice/vettra_top.spice` connects them with the co-simulated logic and is not a listed cell.
+
+| Block | Ports after vdd vss | Function |
+|---|---|---|
+| vettra_bias | pd nbias pbias | Constant-gm reference with start-up, 20 uA |
+| vettra_refbuf | ref_in ckr | Schmitt input and inverter |
+| vettra_dco | en nbias band0..band4 fine0..fine6 ckv_p ckv_n | Three-stage differential ring, 5-bit band bank, 7-bit fine DAC |
+| vettra_prescaler | en rst nbias ckv_p ckv_n mc ckp | Divide-by-5/6 core of current-mode latches, then divide-by-2 (mc = 1 selects 11) |
+| vettra_tdc | rst ckr ckp div_d ckd therm0..therm15 lead pend | Retime flip-flop, PFD, 16-stage line sampled by kit flip-flops |
+| vettra_dcc | en nbias ckv_p ckv_n ck_sense ckc | Differential-to-CMOS input, current-starved pair, RC duty detector and error amplifier |
+| vettra_outbuf | ckc ck_tx | Tapered inverters into 16 dfxtp_1 clock pins and 100 fF |
+
+The prescaler samples mc on the input edge that raises ckp, so a value set after a rising edge of ckp sets the length of the output period that starts one ckp cycle later. mc may change from 0 to 4 ns after the rising edge of ckp.
+
+## Logic
+
+The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The TDC decode forms e = s (2m + 1) in half LSBs, with s = +1 when the reference came first, and full scale (33) with the sign of lead while an edge is still awaited. On the falling edge of ckr the PI filter takes e and sets the new fine code, KP = M 2^-E and KI = KP / 32. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S. The lock flag is set after 32 reference cycles with abs(e) <= 3. Band search, gain trim and the start-up sequencer are not built yet, so the register block's reset values preset the band, fine code, integrator and gains.
+
+| Register field | Reset parameter | Meaning |
+|---|---|---|
+| S | Ratio | N = 20 + S |
+| band | BandPreset | DCO band |
+| fine, integrator | FinePreset, IntPreset | Fine code and integrator |
+| M, E | KpMant, KpExp | KP = M 2^-E |
+| KI shift | KiShift | KI = KP 2^-KiShift |
+| standby, DCC force, hold | Standby, DccForce, Hold | Modes |
+
+## Loop bench
+
+The loop bench (`benches/loop.py`) finds, at its own corner, the band and fine code nearest N times 50 MHz from short DCO runs, tau from a short TDC run, and the serializer's clock-pin capacitance from one edge into 16 dfxtp_1. It sets KP so that KP G is nearest 0.215, with G = K T_ref / (f tau), and builds the logic with those presets. A short run of the whole deck finds the first divider edge, and the reference edges from then on are moved so that the first measured pair is 8 TDC LSB apart with the reference leading. The deck then runs for 1.5 us. It prints `locked` (1 when the lock flag is set and abs(e) <= 3 at each of the last 20 reference cycles) and `power_mw` (supply power over the last 0.5 us).
+
+The loop deck loads ck_tx with the measured capacitance of the 16 clock pins and 100 fF of wire. The flip-flops themselves would cost a third of every time step, and the duty bench keeps them.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, with fixes and the tests that cover them.
+- `doc/failures.md`: design failures met, with cause and fix.

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic at tt unless a corner is named.
+
+## Bias
+
+- The start-up device XMS1 (pfet W=0.42 L=20) stops ngspice at ss with "Pclm not positive" when model checking is on. Cause: L=20 lies outside the binned range that the kit's pfet model was fitted for. signoff's start-up file turns model checking off, so the benches run. Not fixed yet.
+
+## DCO
+
+- The ring reached 1.1 GHz only at 1.7 mA. Cause: the pfet pull-ups at L=0.30 were too slow. Fix: pull-ups at L=0.15, with only the nfet_01v8_lvt devices at twice minimum length.
+- With only the tail starved, the common mode at ff was 1.15 V and the low level 0.46 V. Fix: a PMOS head drop of about 0.1 V and a small tail shunt, which hold the common mode within 0.87 to 1.08 V.
+- The bands at ss overlapped by -4 %. Cause: the fine DAC went into triode on the low tail. Fix: a low-density DAC (LSB about 2.4 uA, W=8.4 L=2) with wide switches.
+- Floating bank midpoints drifted the period by 3 % over about ten cycles. Fix: idle midpoints are held at a local node near 0.8 V. Holding them at the tail node disturbed the tail current instead.
+- The frequency at a fixed code depends on how the ring was started and drifts by about 0.17 % over 25 cycles, so the band map is about 1 % off a long run. Not fixed yet. The loop bench therefore measures the first divider edge in the full deck before it sets the phase step.
+
+## Prescaler
+
+- At ss near 1.4 GHz a late mc missed its cycle. Cause: mc was sampled in the middle of the output cycle, which left about five input periods less the output delay. Fix: mc is sampled by the input edge that raises ckp, which leaves about ten periods.
+- The output delay was 1.1 ns. Cause: minimum-size CMOS stages each drove 10 fF of wire. Fix: a 2:1 converter mirror, larger gates and one output inverter, giving 0.77 ns.
+- Reset drew 1.7 mA. Cause: each latch's true output was pulled to vss against its load. Fix: the reset device steers the latch's own tail current, and with en = 0 the block draws 1.5 uA.
+
+## TDC and reference buffer
+
+- Tap capture points moved by 10 to 35 ps and codes were not monotonic. Cause: ngspice's default charge tolerance. Fix: `.options chgtol=1e-15` in the TDC bench.
+- Taps paired into bins two tau wide. Cause: dfxtp_1 needs about 40 ps more setup for a falling D than for a rising one. Fix: odd taps are sampled on a clock delayed by an inverter pair.
+- The PFD outputs had 250 ps edges. Cause: the flip-flops drove about 12 fF directly. Fix: one small inverter on each output.
+- The bins that touch zero are 1.76 tau and 1.00 tau wide, against 1.2 at most. Cause: within about 100 ps both inputs of the start and stop gates switch together, so their delays depend on the other edge. Still open.
+
+## Duty-cycle corrector and output buffer
+
+- The starved stages barely moved with the control voltage. Cause: with the control voltage on their gates the pfets sat near threshold at mid-supply. Fix: the control voltage steers a current pair that sets the header and footer currents, with a 20 uA floor.
+- The steering pair flattened at high control voltage. Cause: no headroom under a narrow pfet diode, and resistor degeneration. Fix: wider diodes, one shared tail and a mid-supply reference.
+- The error amplifier had 10 mV of offset and starved at ss. Fix: a low-threshold degenerated pair and wide pfet loads, which leave about 3.6 mV.
+- Enabling the servo kicked nbias and the half-supply node by about 57 mV. Fix: with en = 0 the amplifier follows mid-supply from its own divider.
+- The servo was slew-limited and overshot. Fix: a detector lag of 2.2 ns, more amplifier current and a 0.55 pF integrating capacitor.
+- The receiver skewed the duty by 3 to 7 % with corner. Fix: self-biased inverters with a cross-coupled pair, which leave about 2 %.
+- At ff the transient's starting solution put nodes at tens of volts. Cause: the xhigh_po resistor model's voltage coefficient turns its resistance negative far outside the supply. Fix: every DCC resistor is the linear res_high_po.
+
+## Logic and co-simulation
+
+- Verilator starts every flip-flop at 0 and fires no reset edge at time 0, so the logic drove band 0, fine 0 and dco_en 0 until the first reference edge. Fix: the build adds `--x-initial-edge`.
+- `-G` overrides of sized logic parameters failed the build on a width warning. Fix: the wrapper takes integer parameters and checks their ranges.
+- Icarus handles `$isunknown` wrongly on vectors over 32 bits, so the reset test passed outputs with X. Fix: an XOR-reduction check, shown to catch a planted unreset output on a copy.
+
+## Closing the loop
+
+- The loop first closed with behavioural DCO, prescaler, TDC and reference buffer (benches/behavioural). It locked in 38 cycles from an 8 LSB step. In the TDC stand-in the internal ckd ran 60 ps ahead of the port, so the first e read 11 instead of 17. Fix: ckd is sensed at its own port.
