@@ -11,6 +11,7 @@ BAND_BITS = 5
 FINE_BITS = 7
 RING_NODES = ["stage1_p", "stage1_n", "stage2_p", "stage2_n", "ckv_p", "ckv_n"]
 PORT_NODES = ("ckv_p", "ckv_n")
+BIAS_NODES = ("pmir", "bsrc", "ntail", "nfine", "vmid")
 
 # Frequency guesses that size each transient; the slowest sits below the ss map and the fastest above the ff map
 SLOWEST_TOP_HZ = 1.1e9
@@ -266,8 +267,11 @@ def ring_state(band, fine, instance="xdco", name="dco_state", folder=None, cycle
         "let state_f = 2 / (t_last - t_first)",
         "echo \"state_f = $&state_f\"",
     ]
-    for index, name in enumerate(names):
-        control += [f"meas tran state_{index} find v({name}) at=$&t_last",
+    # Bias mirrors hold their operating point in steady oscillation, but the
+    # start-up kick moves them for a few hundred ns, so take them at time 0.
+    for index, (node, name) in enumerate(zip(nodes, names)):
+        instant = "0" if node in BIAS_NODES else "$&t_last"
+        control += [f"meas tran state_{index} find v({name}) at={instant}",
                     f"echo \"state_{index} = $&state_{index}\""]
     body = fixture(instance) + kick(start, instance) + ".control\n" + "\n".join(control) + "\n.endc\n"
     values = ngspice_run.run(name, body, folder=folder)

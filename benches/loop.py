@@ -142,6 +142,7 @@ def deck(library, load, state, shift, stop, saved, table):
 .model vettra_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
 .model vettra_cosim d_cosim(simulation="{library}" delay=0.5n)
 .model vettra_dac dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise=100p t_fall=100p)
+.model vettra_or d_or(rise_delay=1p fall_delay=1p)
 
 * supplies
 Vdd vdd 0 {{vdd}}
@@ -150,8 +151,9 @@ Vdd vdd 0 {{vdd}}
 Vref ref_src 0 {reference_pwl(ngspice_run.corner()["vdd"], shift, stop)}
 Rref ref_src ref_in 50
 Vrst rst_n 0 pwl(0 0 2n 0 2.2n {{vdd}})
+Vpor por 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0)
 
-Xtop vdd 0 ref_in rst_n ck_tx lock {' '.join(ERROR_BITS)} vettra_top
+Xtop vdd 0 ref_in rst_n por ck_tx lock {' '.join(ERROR_BITS)} vettra_top
 
 * serializer load, its 16 clock pins and wire
 Cserializer_pins ck_tx 0 {load:.4e}

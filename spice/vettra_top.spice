@@ -1,5 +1,5 @@
 * Vettra top level
-.subckt vettra_top vdd vss ref_in rst_n ck_tx lock err6 err5 err4 err3 err2 err1 err0
+.subckt vettra_top vdd vss ref_in rst_n por ck_tx lock err6 err5 err4 err3 err2 err1 err0
 
 * analog blocks
 Xbias vdd vss vss nbias pbias vettra_bias
@@ -19,7 +19,14 @@ Ain [rst_n ckr ckp lead pend therm15 therm14 therm13 therm12 therm11 therm10 the
 
 * logic
 Alogic [d_rst_n d_ckr d_ckp d_lead d_pend d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0]
-+ [d_band4 d_band3 d_band2 d_band1 d_band0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_mc d_div_d d_div_rst d_dco_en d_dcc_en d_lock d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0] vettra_cosim
++ [d_band4 d_band3 d_band2 d_band1 d_band0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_mc d_div_d d_div_rst d_dco_run d_dcc_en d_lock d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0] vettra_cosim
+
+* power-on hold of dco_en
+* The logic's outputs read 0 until its first evaluation, 0.5 ns into the run.
+* por holds dco_en high over that time, so the operating point and the first
+* steps see the DCO running and its bias mirrors never park.
+Apor [por] [d_por] vettra_adc
+Aen_or [d_dco_run d_por] d_dco_en vettra_or
 
 * logic outputs
 Aout [d_band4 d_band3 d_band2 d_band1 d_band0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_mc d_div_d d_div_rst d_dco_en d_dcc_en d_lock d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0]

@@ -25,8 +25,8 @@ Aout [band4_d band3_d band2_d band1_d band0_d fine6_d fine5_d fine4_d fine3_d fi
 + [band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 mc div_d div_rst dcc_en lock e6 e5 e4 e3 e2 e1 e0] logic_out
 
 * Hold dco_en high for the first nanosecond. The logic's outputs are 0 until
-* its first answer, 0.5 ns in, and the transistor DCO enabled that late leaves
-* its starting state for one where the fine code has no effect.
+* its first answer, 0.5 ns in, so the operating point would park the transistor
+* DCO's fine-DAC mirrors, which then take about 1 us to settle.
 Vpower power 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 .model power_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model power_or d_or(rise_delay=1p fall_delay=1p)

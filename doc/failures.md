@@ -25,7 +25,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Tap capture points moved by 10 to 35 ps and codes were not monotonic. Cause: ngspice's default charge tolerance. Fix: `.options chgtol=1e-15` in the TDC bench.
 - Taps paired into bins two tau wide. Cause: dfxtp_1 needs about 40 ps more setup for a falling D than for a rising one. Fix: odd taps are sampled on a clock delayed by an inverter pair.
 - The PFD outputs had 250 ps edges. Cause: the flip-flops drove about 12 fF directly. Fix: one small inverter on each output.
-- The bins that touch zero are 1.76 tau and 1.00 tau wide, against 1.2 at most. Cause: within about 100 ps both inputs of the start and stop gates switch together, so their delays depend on the other edge. Still open.
+- The bins that touch zero were 1.76 tau and 1.00 tau wide, against 1.2 at most. Cause: the start gate (a NAND of upb and dnb) sped up by 25 ps when both edges came together, and the dfxtp_1's setup depends on its previous output, which shifts the two thresholds apart in a monotonic sweep. Fix: the line is started from the two outputs of the lead arbiter, of which only one falls, so the start gate never sees two switching inputs, and the arbiter is fed from up and dn directly. The bins are now 0.73 and 0.36 tau at tt (1.09 and 0.54 at ss, 0.54 and 0.36 at ff). The flip-flop's memory still leaves them unequal.
+- A line driver of 1.25/2.75 um met the rule at tt but failed it at ss. Cause: the thresholds move strongly with the size of the first driver. Fix: 1.5/3.3 um, the only size tried that met it at all three corners.
 
 ## Duty-cycle corrector and output buffer
 
@@ -45,4 +46,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Closing the loop
 
-- The loop first closed with behavioural DCO, prescaler, TDC and reference buffer (benches/behavioural). It locked in 38 cycles from an 8 LSB step. In the TDC stand-in the internal ckd ran 60 ps ahead of the port, so the first e read 11 instead of 17. Fix: ckd is sensed at its own port.
+The loop was first closed with behavioural DCO, prescaler, TDC and reference buffer around the co-simulated logic (`benches/behavioural/run_loop.sh`). It locked 38 cycles after an 8 LSB step. The transistor blocks were then swapped in one at a time (`benches/behavioural/run_swaps.py`, tt), and last the whole transistor deck was run (loop bench).
+
+- Behavioural loop: the first e read 11 instead of 17. Cause: in the TDC stand-in the internal ckd ran 60 ps ahead of its port. Fix: ckd is sensed at its own port.
+- Prescaler swap: the transistor ckp never reached the TDC stand-in's 99.9 % threshold cleanly. Fix: the stand-in senses ckp at vdd/2. Locked in 38 cycles, abs(e) at most 1 over the last 20.
+- TDC swap (on the first TDC, with its 1.76 tau zero bin): locked in 37 cycles, abs(e) at most 1 over the last 20, first e 19. Not rerun on the present TDC.
+- DCO swap: the DCO ran at 1.035 GHz whatever the fine code. Cause: the logic's outputs read 0 until its first evaluation at 0.5 ns, so the operating point had dco_en = 0 and parked the DCO's bias mirrors, which take about 1 us to recover. Fix: dco_en is held high from time zero by a power-on input (`por` on vettra_top).
+- DCO swap, then the first whole transistor run: the loop never locked. Cause: the ring's state for `.ic` came from a short DCO-only run, in which the start-up kick had moved the fine DAC's bias mirror (about 17 pF of gate on a 9 uA diode) by about 6 mV. It then drifted back over about 300 ns, and the ring's frequency with it, faster than the integrator (KI = KP / 32) could follow. Fix: the bias mirrors' voltages are taken at the operating point and the ring nodes at a zero crossing.
+- First whole transistor run: the ring ran 5.6 % slow in the loop deck at the code found alone. Cause: the same parked mirrors. Fix: as above. The loop bench now also measures the ring in the whole deck and corrects the fine code by up to three passes, because the ring still runs about 0.3 % slower there than alone.
+- First whole transistor run: the loop bench failed on repeated time points in ngspice's output, which XSPICE writes at digital events. Fix: the reader keeps the last sample of each time point and fails only when time runs backwards.
+- The whole deck took about 2.4 CPU-seconds a nanosecond. Cause: XSPICE cuts trtol to 1 when it sees A devices, and the 16 serializer flip-flops were a third of the devices. Fix: `set xtrtol=7`, KLU with device bypass, a 25 ps step (the first divider edge lands within 0.5 ps of a 20 ps run after 70 ns), and the serializer's clock pins as their measured switched capacitance in the loop deck only.
