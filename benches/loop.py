@@ -282,4 +282,5 @@ if __name__ == "__main__":
     except (ngspice_run.SimulationFailed, measure.MeasurementError, subprocess.CalledProcessError,
             RuntimeError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
         sys.exit(1)

@@ -66,6 +66,7 @@ def main():
     print(f"zero_bin_tau = {max(widths) / tau:.3f}")
     print(f"code_plus = {code_plus}")
     print(f"code_minus = {code_minus}")
+    print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
 
 
 main()

@@ -44,8 +44,9 @@ First review
      - high
      - Mid-rise code e = s (2m + 1) in half LSBs with matched start and stop
        paths.
-     - RTL decode tests (``tests/rtl``). TDC transfer at tt (tdc bench,
-       zero_bin_tau, code_plus, code_minus). Jitter row: not built yet.
+     - RTL decode tests (``tests/rtl``). TDC transfer at tt: rows
+       tdc_zero_bin, tdc_code_plus and tdc_code_minus of the tdc bench. Jitter
+       row: not built yet.
    * - 4
      - With the code applied half a cycle after the sample, alternating trim
        kicks are invisible and G reads 0.05 whatever it is.
@@ -137,8 +138,8 @@ Second review
      - high
      - The prescaler states where it samples mc. Its bench alternates mc every
        ckp cycle at the earliest and latest arrival and requires a count of 21.
-     - prescaler bench figure alternate_count. Flow constraint on mc: not
-       built yet.
+     - Row prescaler_alternate (prescaler bench, every corner). Flow
+       constraint on mc: not built yet.
    * - 15
      - Waking from standby after a ratio change, or during the first trim,
        skips search and trim with codes or gains that were never valid.
@@ -153,4 +154,7 @@ Second review
      - high
      - The duty bench drives the corrector from the transistor DCO at 1.00 and
        1.10 GHz, and the correction range is stated.
-     - duty bench (rows duty and duty_mismatch).
+     - Rows duty and duty_mismatch of the duty bench, which drives the
+       corrector from vettra_dco. The mismatch samples measure near 1.10 GHz
+       only. The correction range (31 to 67 % input duty) comes from an
+       open-loop sweep.

@@ -23,9 +23,9 @@ def tuning_curves(band_map, output, label):
     if not rows:
         raise SystemExit(f"plot: {band_map} is empty")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for fine in sorted({int(row["fine"]) for row in rows}):
-        points = sorted((int(row["band"]), float(row["ghz"])) for row in rows if int(row["fine"]) == fine)
-        axes.plot(*zip(*points), marker=".", label=f"fine {fine}")
+    bands = [int(row["band"]) for row in rows]
+    for column in [name for name in rows[0] if name.endswith("_ghz")]:
+        axes.plot(bands, [float(row[column]) for row in rows], marker=".", label=column[:-4].replace("fine", "fine "))
     axes.axhspan(1.0, 1.1, color="0.9", label="1.00 to 1.10 GHz")
     axes.set_xlabel("band")
     axes.set_ylabel("frequency (GHz)")

@@ -21,7 +21,37 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/vettra.toml` on this version, on the schematic (no block is drawn yet), at the corner named: tt is 1.80 V and 27 C, ss is 1.71 V and 125 C with high R and C, ff is 1.89 V and -40 C with low R and C. Mismatch figures are 10 fixed-seed samples at tt.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest DCO frequency (GHz) | at most 0.95 | 0.632 | 0.468 | 0.831 | dco |
+| Highest DCO frequency (GHz) | at least 1.16 | 1.589 | 1.238 | 1.972 | dco |
+| Least band overlap (% of step) | at least 20 | 146 | 73 | 199 | dco |
+| Fine gain at band 16 (MHz per LSB) | | 0.78 | 0.43 | 1.27 | dco |
+| Prescaler range, both /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.92 | 0.30 to 3.30 | 0.30 to 4.65 | prescaler |
+| Prescaler range in mismatch (GHz) | 0.7 to 1.4 | 0.30 to at least 3.07 | | | prescaler |
+| Input cycles over two ckp cycles, mc toggled every cycle | 21 | 21 | 21 | 21 | prescaler |
+| TDC stage delay tau (ps) | | 32.9 | | | tdc |
+| Widest TDC bin at zero (tau) | at most 1.2 | 0.73 | | | tdc |
+| Codes at +0.3 and -0.3 tau | opposite, non-zero | +1, -1 | | | tdc |
+| Duty cycle after correction (%) | 48 to 52 | 50.31 | 49.75 | 50.60 | duty |
+| Duty cycle after correction in mismatch (%) | 48 to 52 | 49.70 to 50.75 | | | duty |
+| Duty cycle with the corrector off (%) | reported | 50.25 | 56.48 | 44.33 | duty |
+| Transistor loop locked | 1 | 1 | 1 | 0 (no divider edge) | loop |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 6.25 | 5.35 | | loop |
+
+The duty figures are the worse of 1.00 and 1.10 GHz at each corner. The mismatch samples measure near 1.10 GHz only. The prescaler's low end is where its bench stops searching, not where it fails. The loop figures come from the whole transistor deck with the logic co-simulated (loop bench).
+
+At tt the loop bench preset band 9 and fine code 61, where the ring runs at 1.09988 GHz in the whole deck (K = 0.657 MHz per LSB, tau = 32.8 ps, G = 0.364, KP = 19/32). The first measured pair was 8.0 LSB apart (e = 19 in half LSBs, the TDC's own offset adding one stage), the loop settled within about 8 reference cycles, the lock flag rose at 0.81 us and held, and abs(e) stayed at 1 or 3 over the last 20 cycles. At ss (band 2, fine 90, tau = 42.9 ps) the flag rose at 0.77 us. At ff the ring runs at 0.61 GHz in the whole deck against 1.10 GHz alone, so no divider edge came and the bench failed; this is not diagnosed yet. The loop bench used 22.7 CPU-minutes at tt, of which the 1.5 us transistor run itself was about 17, with other benches running beside it.
+
+The bandwidth, phase margin, lock and relock times, jitter, reference spur, standby relock and the model's agreement with the transistors are not measured yet, because the model is not built. The logic bench and the flow's slack and routing rows are not built yet either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass.
+
+![DCO band map at tt](doc/dco_tuning.png)
+
+![Lock from an 8 LSB step at tt](doc/lock_transient.png)
+
+The two plots are drawn by `scripts/plot_results.py` from a dco bench run and a loop bench run at tt on this version's schematic.
 
 ## Sign-off
 

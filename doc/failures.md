@@ -56,3 +56,5 @@ The loop was first closed with behavioural DCO, prescaler, TDC and reference buf
 - First whole transistor run: the ring ran 5.6 % slow in the loop deck at the code found alone. Cause: the same parked mirrors. Fix: as above. The loop bench now also measures the ring in the whole deck and corrects the fine code by up to three passes, because the ring still runs about 0.3 % slower there than alone.
 - First whole transistor run: the loop bench failed on repeated time points in ngspice's output, which XSPICE writes at digital events. Fix: the reader keeps the last sample of each time point and fails only when time runs backwards.
 - The whole deck took about 2.4 CPU-seconds a nanosecond. Cause: XSPICE cuts trtol to 1 when it sees A devices, and the 16 serializer flip-flops were a third of the devices. Fix: `set xtrtol=7`, KLU with device bypass, a 25 ps step (the first divider edge lands within 0.5 ps of a 20 ps run after 70 ns), and the serializer's clock pins as their measured switched capacitance in the loop deck only.
+- At ff the ring runs at 0.61 GHz in the whole loop deck, where the same code gives 1.10 GHz alone, and no divider edge comes, so the loop bench fails there. Not diagnosed yet. The tt and ss loops lock.
+- The first CI script failed a `SIGNOFF OPEN` run. Cause: it compared the whole verdict line with the bare verdict. Fix: it matches the verdict word and what follows.
