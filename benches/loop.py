@@ -209,7 +209,7 @@ def main():
     load = serializer_load()
     ngspice_run.say(f"loop: tau {tau * 1e12:.1f} ps, serializer clock pins {load * 1e15:.1f} fF")
 
-    # Correct the fine code in the whole deck, where the ring runs about 1 %
+    # Correct the fine code in the whole deck, where the ring runs a little
     # slower than alone, and take K from two passes there when they differ.
     # The filter first acts after the probe's end, so the gains don't move the
     # first divider edge.

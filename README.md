@@ -70,7 +70,7 @@ The first command builds the co-simulation library of the logic from source with
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB. Prints the loop bench's figures. CORNER is tt, ss or ff and N is 20, 21 or 22. |
+| `make loop CORNER=tt N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB. Prints the loop bench's figures. CORNER is tt, ss or ff and N is 20, 21 or 22. It exits 1 while the loop's model_agreement row can't be measured, because the model is not built yet. |
 | `make test` | Runs the unit tests of the measurement code, the logic's Icarus testbench, then `signoff run signoff/vettra.toml`. |
 | `make cosim` | Builds `build/cosim/vettra_cosim.so`. |
 | `benches/behavioural/run_loop.sh` | Runs the loop with behavioural DCO, prescaler, TDC and reference buffer around the real logic. |
