@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice_run  # noqa: E402
+from loop_measure import crossings  # noqa: E402
 
 REFERENCE_PERIOD = 20e-9
 FIRST_EDGE = 3e-9
@@ -126,15 +127,6 @@ meas tran ref_current avg i(vdd_ref) from={FIRST_EDGE + REFERENCE_PERIOD:.6e} to
 echo "tdc_current = $&tdc_current"
 echo "ref_current = $&ref_current"
 """
-
-
-def crossings(time, wave, level, rising=True):
-    """Interpolated times at which a waveform crosses a level in one direction."""
-    above = wave > level
-    index = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
-    where = index.nonzero()[0]
-    fraction = (level - wave[where]) / (wave[where + 1] - wave[where])
-    return time[where] + fraction * (time[where + 1] - time[where])
 
 
 def read_cycles(path, vdd, cycles):

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic at tt unless a corner is named.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from each block's own bench (run with `signoff sim` on the schematic) or, under Closing the loop, from the loop bench and the behavioural runs named there, at tt unless a corner is named.
 
 ## Bias
 
