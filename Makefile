@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 RATIOS := 20 21 22
 PYTHON ?= python3
 
-.PHONY: all cosim loop test unit rtl-test signoff model budget prescaler-gds sweeps clean
+.PHONY: all cosim loop model test unit rtl-test signoff budget prescaler-gds sweeps clean
 
 all: cosim
 
@@ -23,6 +23,11 @@ loop:
 	@case " $(RATIOS) " in *" $(N) "*) ;; *) echo "make loop: N = $(N) is outside the ratios $(RATIOS)" >&2; exit 2;; esac
 	VETTRA_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# real-number model at one corner, fitted from that corner's block runs
+model:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -34,7 +39,7 @@ signoff:
 
 test: unit rtl-test signoff
 
-model budget prescaler-gds sweeps:
+budget prescaler-gds sweeps:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
