@@ -1,12 +1,11 @@
 // Vettra loop logic
 module vettra_logic #(
   parameter logic [1:0] Ratio      = 2'd2,
-  parameter logic       Standby    = 1'b0,
-  parameter logic       DccForce   = 1'b0,
-  parameter logic       Hold       = 1'b0,
+  parameter logic       TestMode   = 1'b0,
   parameter logic [4:0] BandPreset = 5'd16,
   parameter logic [6:0] FinePreset = 7'd64,
   parameter logic [6:0] IntPreset  = FinePreset,
+  parameter logic [3:0] AuxPreset  = 4'd8,
   parameter logic [4:0] KpMant     = 5'd19,
   parameter logic [2:0] KpExp      = 3'd5,
   parameter logic [2:0] KiShift    = 3'd5
@@ -29,30 +28,44 @@ module vettra_logic #(
   // analog controls
   output logic [4:0]        band_o,
   output logic [6:0]        fine_o,
+  output logic [3:0]        aux_o,
   output logic              mc_o,
   output logic              div_d_o,
   output logic              div_rst_o,
   output logic              dco_en_o,
+  output logic              dco_boost_o,
   output logic              dcc_en_o,
 
   // status
   output logic              lock_o,
+  output logic              cal_fail_o,
+  output logic [2:0]        state_o,
   output logic signed [6:0] e_o
 );
 
+  // The m-sequence start state and polarity that leave phase and integrator
+  // nearest their settled values when the trim ends (scripts/trim_study.py).
+  localparam logic [5:0] TrimStart  = 6'd10;
+  localparam logic       TrimInvert = 1'b0;
+
   logic              rst_ckr_n;
-  logic [1:0]        ratio, ratio_ckp;
-  logic              standby, dcc_force, hold;
-  logic [4:0]        band_reg;
-  logic [6:0]        fine_reg;
-  logic [4:0]        kp_mant;
-  logic [2:0]        kp_exp, ki_shift;
-  logic              div_rst_q, div_rst_n, run_q;
-  logic signed [6:0] e_raw;
-  logic signed [6:0] e_q;
-  logic [4:0]        band_q;
-  logic [6:0]        fine;
-  logic              lock;
+  logic [1:0]        ratio, divide_ratio, divide_ratio_ckp;
+  logic              ratio_changed, standby, test, dcc_force;
+  logic [4:0]        manual_band;
+  logic [6:0]        manual_fine;
+  logic              fine_written;
+  logic [3:0]        manual_aux;
+  logic [4:0]        manual_kp_mant, kp_mant;
+  logic [2:0]        manual_kp_exp, manual_ki_shift, kp_exp;
+  logic              hold, div_rst_q, div_rst_n, run_q;
+  logic signed [6:0] e_raw, e_q;
+  logic              window, count_active, count_active_ckr;
+  logic [8:0]        count_ckp, count;
+  logic [2:0]        state;
+  logic              lock, cal_fail, cal_valid;
+  logic [1:0]        cause;
+  logic [12:0]       gain;
+  logic [6:0]        weight;
 
   // reset release in the reference domain
   vettra_sync #(
@@ -67,44 +80,56 @@ module vettra_logic #(
 
   vettra_regs #(
     .Ratio      (Ratio),
-    .Standby    (Standby),
-    .DccForce   (DccForce),
-    .Hold       (Hold),
+    .TestMode   (TestMode),
     .BandPreset (BandPreset),
     .FinePreset (FinePreset),
+    .AuxPreset  (AuxPreset),
     .KpMant     (KpMant),
     .KpExp      (KpExp),
     .KiShift    (KiShift)
   ) u_regs (
-    .clk_i       (ckr_i),
-    .rst_ni      (rst_ckr_n),
-    .addr_i      (reg_addr_i),
-    .wdata_i     (reg_wdata_i),
-    .we_i        (reg_we_i),
-    .rdata_o     (reg_rdata_o),
-    .ratio_o     (ratio),
-    .standby_o   (standby),
-    .dcc_force_o (dcc_force),
-    .hold_o      (hold),
-    .band_o      (band_reg),
-    .fine_o      (fine_reg),
-    .kp_mant_o   (kp_mant),
-    .kp_exp_o    (kp_exp),
-    .ki_shift_o  (ki_shift),
-    .lock_i      (lock),
-    .band_i      (band_q),
-    .fine_i      (fine)
+    .clk_i           (ckr_i),
+    .rst_ni          (rst_ckr_n),
+    .addr_i          (reg_addr_i),
+    .wdata_i         (reg_wdata_i),
+    .we_i            (reg_we_i),
+    .rdata_o         (reg_rdata_o),
+    .ratio_o         (ratio),
+    .ratio_changed_o (ratio_changed),
+    .standby_o       (standby),
+    .test_o          (test),
+    .dcc_force_o     (dcc_force),
+    .band_o          (manual_band),
+    .fine_o          (manual_fine),
+    .fine_written_o  (fine_written),
+    .aux_o           (manual_aux),
+    .kp_mant_o       (manual_kp_mant),
+    .kp_exp_o        (manual_kp_exp),
+    .ki_shift_o      (manual_ki_shift),
+    .state_i         (state),
+    .lock_i          (lock),
+    .cal_fail_i      (cal_fail),
+    .cause_i         (cause),
+    .cal_valid_i     (cal_valid),
+    .band_i          (band_o),
+    .fine_i          (fine_o),
+    .aux_i           (aux_o),
+    .count_i         (count),
+    .gain_i          (gain),
+    .kp_mant_i       (kp_mant),
+    .kp_exp_i        (kp_exp),
+    .weight_i        (weight)
   );
 
-  // Release the divider on a rising reference edge, and start the filter one
+  // Release the divider on a rising reference edge, and let the loop sample one
   // cycle later, so the first sample it takes holds a whole edge pair.
   always_ff @(posedge ckr_i or negedge rst_ckr_n) begin
     if (!rst_ckr_n) begin
       div_rst_q <= 1'b1;
       run_q     <= 1'b0;
     end else begin
-      div_rst_q <= standby;
-      run_q     <= !div_rst_q && !standby;
+      div_rst_q <= standby || hold;
+      run_q     <= !div_rst_q && !standby && !hold;
     end
   end
 
@@ -117,53 +142,89 @@ module vettra_logic #(
   );
 
   always_ff @(negedge ckr_i or negedge rst_ckr_n) begin
-    if (!rst_ckr_n) begin
-      e_q    <= '0;
-      band_q <= BandPreset;
-    end else begin
-      if (run_q) e_q <= e_raw;
-      band_q <= band_reg;
-    end
+    if (!rst_ckr_n)  e_q <= '0;
+    else if (run_q) e_q <= e_raw;
   end
 
-  // The filter and the lock detector take the decoded error straight from the TDC
-  // pins on the falling edge. The TDC settles about 1 ns after the later edge of a
-  // pair, which leaves the decode and the filter arithmetic about 9 ns.
-  vettra_pi_filter #(
+  // The sequencer, filter and lock detectors take the decoded error straight from
+  // the TDC pins on the falling edge. The TDC settles about 1 ns after the later
+  // edge of a pair, which leaves the decode and the filter about 9 ns.
+  vettra_sequencer #(
+    .Ratio      (Ratio),
+    .TestMode   (TestMode),
+    .BandPreset (BandPreset),
     .FinePreset (FinePreset),
-    .IntPreset  (IntPreset)
-  ) u_filter (
-    .clk_i       (ckr_i),
-    .rst_ni      (rst_ckr_n),
-    .run_i       (run_q),
-    .hold_i      (hold),
-    .hold_fine_i (fine_reg),
-    .e_i         (e_raw),
-    .kp_mant_i   (kp_mant),
-    .kp_exp_i    (kp_exp),
-    .ki_shift_i  (ki_shift),
-    .fine_o      (fine)
+    .IntPreset  (IntPreset),
+    .AuxPreset  (AuxPreset),
+    .TrimStart  (TrimStart),
+    .TrimInvert (TrimInvert)
+  ) u_sequencer (
+    .clk_i             (ckr_i),
+    .rst_ni            (rst_ckr_n),
+    .ratio_i           (ratio),
+    .ratio_changed_i   (ratio_changed),
+    .standby_i         (standby),
+    .test_i            (test),
+    .manual_band_i     (manual_band),
+    .manual_fine_i     (manual_fine),
+    .fine_written_i    (fine_written),
+    .manual_aux_i      (manual_aux),
+    .manual_kp_mant_i  (manual_kp_mant),
+    .manual_kp_exp_i   (manual_kp_exp),
+    .manual_ki_shift_i (manual_ki_shift),
+    .run_i             (run_q),
+    .e_i               (e_raw),
+    .count_active_i    (count_active_ckr),
+    .count_i           (count_ckp),
+    .window_o          (window),
+    .hold_o            (hold),
+    .divide_ratio_o    (divide_ratio),
+    .band_o            (band_o),
+    .fine_o            (fine_o),
+    .aux_o             (aux_o),
+    .boost_o           (dco_boost_o),
+    .state_o           (state),
+    .lock_o            (lock),
+    .cal_fail_o        (cal_fail),
+    .cause_o           (cause),
+    .cal_valid_o       (cal_valid),
+    .count_o           (count),
+    .gain_o            (gain),
+    .kp_mant_o         (kp_mant),
+    .kp_exp_o          (kp_exp),
+    .weight_o          (weight)
   );
 
-  vettra_lock u_lock (
-    .clk_i   (ckr_i),
-    .rst_ni  (rst_ckr_n),
-    .clear_i (standby || hold),
-    .valid_i (run_q),
-    .e_i     (e_raw),
-    .lock_o  (lock)
+  // search count in the prescaler domain, read back once it holds
+  vettra_band_count u_count (
+    .ckp_i    (ckp_i),
+    .rst_ni   (rst_ni),
+    .window_i (window),
+    .active_o (count_active),
+    .count_o  (count_ckp)
+  );
+
+  vettra_sync #(
+    .Width      (1),
+    .ResetValue (1'b0)
+  ) u_active_sync (
+    .clk_i  (ckr_i),
+    .rst_ni (rst_ckr_n),
+    .d_i    (count_active),
+    .q_o    (count_active_ckr)
   );
 
   // Reset the ratio synchroniser to the preset, because ckp stands still until the
   // divider is released and could not clock the register value in before then.
+  // Outside test mode the ratio only moves to or from 0, one bit at a time.
   vettra_sync #(
     .Width      (2),
     .ResetValue (Ratio)
   ) u_ratio_sync (
     .clk_i  (ckp_i),
     .rst_ni (rst_ni),
-    .d_i    (ratio),
-    .q_o    (ratio_ckp)
+    .d_i    (divide_ratio),
+    .q_o    (divide_ratio_ckp)
   );
 
   // The prescaler is held by the same div_rst, so ckp is still when the counter
@@ -173,17 +234,17 @@ module vettra_logic #(
   vettra_swallow u_swallow (
     .clk_i   (ckp_i),
     .rst_ni  (div_rst_n),
-    .ratio_i (ratio_ckp),
+    .ratio_i (divide_ratio_ckp),
     .mc_o    (mc_o),
     .div_o   (div_d_o)
   );
 
-  assign band_o    = band_q;
-  assign fine_o    = fine;
-  assign div_rst_o = div_rst_q;
-  assign dco_en_o  = !standby;
-  assign dcc_en_o  = lock || dcc_force;
-  assign lock_o    = lock;
-  assign e_o       = e_q;
+  assign div_rst_o  = div_rst_q;
+  assign dco_en_o   = !standby;
+  assign dcc_en_o   = !standby && (lock || dcc_force);
+  assign lock_o     = lock;
+  assign cal_fail_o = cal_fail;
+  assign state_o    = state;
+  assign e_o        = e_q;
 
 endmodule

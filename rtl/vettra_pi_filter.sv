@@ -7,30 +7,40 @@ module vettra_pi_filter #(
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic              run_i,
-  input  logic              hold_i,
-  input  logic [6:0]        hold_fine_i,
+  input  logic              load_i,
+  input  logic [6:0]        load_code_i,
   input  logic signed [6:0] e_i,
+  input  logic [6:0]        weight_i,
   input  logic [4:0]        kp_mant_i,
   input  logic [2:0]        kp_exp_i,
   input  logic [2:0]        ki_shift_i,
+  input  logic signed [6:0] kick_i,
   output logic [6:0]        fine_o
 );
 
-  // Width holds M e (11 bits signed) scaled by 2^FracBits, plus the integrator
-  localparam int unsigned Width = FracBits + 12;
+  // Width holds M e (18 bits signed with w's 6 fractional bits) scaled to FracBits
+  localparam int unsigned Width    = FracBits + 12;
   localparam int unsigned IntWidth = FracBits + 7;
   localparam logic signed [Width-1:0] IntMax = Width'((1 << IntWidth) - 1);
 
-  logic signed [11:0]       product;
-  logic signed [Width-1:0]  scaled, prop, step, integ_next, sum;
-  logic [IntWidth-1:0]      integ_q, integ_d, integ_clamped;
-  logic [6:0]               sum_code;
-  logic [6:0]               fine_q, fine_d;
+  logic signed [12:0]      e_weighted;
+  logic signed [17:0]      product;
+  logic signed [Width-1:0] prop, step, integ_next, sum;
+  logic [IntWidth-1:0]     integ_q, integ_d, integ_kept;
+  logic [6:0]              code, sum_code;
+  logic signed [8:0]       kicked;
+  logic [6:0]              kicked_code, fine_q, fine_d;
+
+  // weight the two central codes by w
+  always_comb begin
+    if (e_i == 7'sd1)       e_weighted = signed'({6'b0, weight_i});
+    else if (e_i == -7'sd1) e_weighted = -signed'({6'b0, weight_i});
+    else                    e_weighted = 13'(e_i) <<< 6;
+  end
 
   // gain terms with e counted in whole LSBs
-  assign product = signed'({7'b0, kp_mant_i}) * 12'(e_i);
-  assign scaled  = Width'(product) <<< FracBits;
-  assign prop    = scaled >>> ({1'b0, kp_exp_i} + 4'd1);
+  assign product = signed'({13'b0, kp_mant_i}) * 18'(e_weighted);
+  assign prop    = (Width'(product) <<< (FracBits - 7)) >>> kp_exp_i;
   assign step    = prop >>> ki_shift_i;
 
   // integrate and clamp to the code range
@@ -45,18 +55,27 @@ module vettra_pi_filter #(
   assign sum_code = sum[FracBits +: 7];
 
   always_comb begin
-    if (sum < 0)           fine_d = 7'd0;
-    else if (sum > IntMax) fine_d = 7'd127;
-    else                   fine_d = sum_code;
+    if (sum < 0)           code = 7'd0;
+    else if (sum > IntMax) code = 7'd127;
+    else                   code = sum_code;
   end
 
-  // load the manual code while held
-  assign integ_clamped = integ_next[IntWidth-1:0];
+  // add the trim kick outside the loop state
+  assign kicked      = signed'({2'b0, code}) + 9'(kick_i);
+  assign kicked_code = kicked[6:0];
+
+  always_comb begin
+    if (kicked < 0)            fine_d = 7'd0;
+    else if (kicked > 9'sd127) fine_d = 7'd127;
+    else                       fine_d = kicked_code;
+  end
+
+  assign integ_kept = integ_next[IntWidth-1:0];
 
   always_comb begin
     integ_d = integ_q;
-    if (hold_i)     integ_d = {hold_fine_i, {FracBits{1'b0}}};
-    else if (run_i) integ_d = integ_clamped;
+    if (load_i)     integ_d = {load_code_i, {FracBits{1'b0}}};
+    else if (run_i) integ_d = integ_kept;
   end
 
   always_ff @(negedge clk_i or negedge rst_ni) begin
@@ -65,7 +84,7 @@ module vettra_pi_filter #(
       fine_q  <= FinePreset;
     end else begin
       integ_q <= integ_d;
-      if (hold_i)     fine_q <= hold_fine_i;
+      if (load_i)     fine_q <= load_code_i;
       else if (run_i) fine_q <= fine_d;
     end
   end

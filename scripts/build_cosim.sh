@@ -16,7 +16,8 @@ done
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 rtl=$root/rtl
-sources=(vettra_sync vettra_tdc_decode vettra_lock vettra_pi_filter vettra_regs vettra_swallow vettra_logic)
+sources=(vettra_sync vettra_tdc_decode vettra_lock vettra_pi_filter vettra_divide vettra_band_table
+         vettra_band_count vettra_search vettra_trim vettra_sequencer vettra_regs vettra_swallow vettra_logic)
 
 # refuse flags that gcc 12 miscompiles under
 for flags in "${CFLAGS:-}" "${CXXFLAGS:-}" "${CPPFLAGS:-}"; do
@@ -54,6 +55,13 @@ if [[ $status -ne 0 ]] || grep -qE '%Error|error:|Error [0-9]|\*\*\* ' "$outdir/
    || [[ ! -s $outdir/vettra_cosim.so ]]; then
   cat "$outdir/build.log" >&2
   echo "build_cosim: build failed (exit $status)" >&2
+  exit 1
+fi
+# d_cosim takes the output ports in the order of vlnggen's list, which must be
+# the order of the deck's nodes
+order=$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' "$outdir/vettra_cosim_obj_dir/outputs.h" | tr '\n' ' ')
+if [[ $order != "codes_o status_o " ]]; then
+  echo "build_cosim: vlnggen lists the outputs as '$order', not 'codes_o status_o'" >&2
   exit 1
 fi
 echo "build_cosim: built $outdir/vettra_cosim.so" >&2

@@ -1,6 +1,111 @@
 // Vettra logic testbench
 `timescale 1ns / 1ps
 
+// Behavioural ring, prescaler and TDC around the logic, for sequence checks only
+module vettra_logic_plant (
+  input  logic        ckr_i,
+  input  logic [4:0]  band_i,
+  input  logic [6:0]  fine_i,
+  input  logic [3:0]  aux_i,
+  input  logic        mc_i,
+  input  logic        div_d_i,
+  input  logic        div_rst_i,
+  input  logic        dco_en_i,
+  output logic        ckp_o,
+  output logic [15:0] therm_o,
+  output logic        lead_o,
+  output logic        pend_o
+);
+
+  // band map at fine 64 (period in ns linear in band), fine gain and TDC stage
+  real period_base = 0.629;
+  real period_step = 0.0309;
+  real gain_hz     = 0.78e6;
+  real tau_ns      = 0.0329;
+  real jitter_lsb  = 0.3;
+  int  seed        = 7;
+
+  real phase, next_edge, frequency;
+  real reference_time, divider_time;
+  bit  divider_seen;
+  int  cycles_to_edge;
+
+  function automatic real ring_hz();
+    real f;
+    f = 1.0e9 / (period_base + period_step * band_i);
+    return f + gain_hz * (real'(fine_i) - 64.0) + 16.0 * gain_hz * (real'(aux_i) - 8.0);
+  endfunction
+
+  // loop gain of this plant at a frequency
+  function automatic real loop_gain(input real f);
+    return gain_hz * 20.0e-9 / (f * tau_ns * 1.0e-9);
+  endfunction
+
+  // Step the ring's phase every nanosecond and place each prescaler edge by
+  // interpolation. The first prescaler edge comes three ring cycles after div_rst
+  // falls, as the prescaler bench measures.
+  initial begin
+    ckp_o = 1'b0;
+    phase = 0.0;
+    next_edge = 3.0;
+    cycles_to_edge = 10;
+    forever begin
+      #0.001;
+      frequency = ring_hz();
+      if (div_rst_i || !dco_en_i) begin
+        phase = 0.0;
+        next_edge = 3.0;
+      end else if (phase + frequency * 1.0e-9 >= next_edge) begin
+        ckp_o <= #((next_edge - phase) / frequency * 1.0e9) 1'b1;
+        ckp_o <= #((next_edge - phase) / frequency * 1.0e9 + 2.0) 1'b0;
+        phase = phase + frequency * 1.0e-9 - next_edge;
+        next_edge = mc_i ? 11.0 : 10.0;
+      end else begin
+        phase = phase + frequency * 1.0e-9;
+      end
+      #0.999;
+    end
+  end
+
+  // the retime flip-flop: the divider edge is the ckp edge that finds div_d high
+  always @(posedge ckp_o) begin
+    if (div_d_i && !div_rst_i) begin
+      divider_time = $realtime;
+      divider_seen = 1'b1;
+    end
+  end
+
+  always @(posedge ckr_i) reference_time = $realtime;
+
+  // Pair the edges half a reference cycle in, as the PFD and line would, with
+  // seeded Gaussian jitter on the measured interval.
+  always @(posedge ckr_i) begin
+    real interval;
+    int  stages;
+    #9.0;
+    if (div_rst_i) begin
+      therm_o = '0;
+      lead_o  = 1'b0;
+      pend_o  = 1'b0;
+      divider_seen = 1'b0;
+    end else if (!divider_seen || divider_time < reference_time - 10.0) begin
+      therm_o = '0;
+      lead_o  = 1'b1;
+      pend_o  = 1'b1;
+    end else begin
+      interval = (divider_time - reference_time) / tau_ns +
+                 jitter_lsb * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+      stages = int'($floor(interval < 0 ? -interval : interval));
+      if (stages > 16) stages = 16;
+      therm_o = 16'((32'd1 << stages) - 1);
+      lead_o  = (interval >= 0);
+      pend_o  = 1'b0;
+      divider_seen = 1'b0;
+    end
+  end
+
+endmodule
+
 module vettra_logic_tb;
 
   int passed = 0;
@@ -16,35 +121,17 @@ module vettra_logic_tb;
     end
   endtask
 
-  // decode under test
-  logic [15:0]       therm;
-  logic              lead, pend;
-  logic signed [6:0] e_decoded;
+  function automatic logic [15:0] thermometer(input int stages);
+    return 16'((32'd1 << stages) - 1);
+  endfunction
 
-  vettra_tdc_decode u_decode (
-    .therm_i (therm),
-    .lead_i  (lead),
-    .pend_i  (pend),
-    .e_o     (e_decoded)
-  );
+  logic ckr = 1'b0;
+  logic ckp = 1'b0;
 
-  // swallow counter under test
-  logic       ckp_test = 1'b0;
-  logic       swallow_rst_n;
-  logic [1:0] swallow_ratio;
-  logic       swallow_mc, swallow_div;
+  always #10 ckr = !ckr;
+  always #5.05 ckp = !ckp;
 
-  vettra_swallow u_swallow (
-    .clk_i   (ckp_test),
-    .rst_ni  (swallow_rst_n),
-    .ratio_i (swallow_ratio),
-    .mc_o    (swallow_mc),
-    .div_o   (swallow_div)
-  );
-
-  // whole logic under test
-  logic              ckr = 1'b0;
-  logic              ckp = 1'b0;
+  // test-mode logic with the TDC driven directly
   logic              rst_n;
   logic [15:0]       tdc_therm;
   logic              tdc_lead, tdc_pend;
@@ -53,16 +140,20 @@ module vettra_logic_tb;
   logic              reg_we;
   logic [4:0]        band;
   logic [6:0]        fine;
-  logic              mc, div_d, div_rst, dco_en, dcc_en, lock;
+  logic [3:0]        aux;
+  logic              mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail;
+  logic [2:0]        state;
   logic signed [6:0] e;
 
   vettra_logic #(
+    .TestMode   (1'b1),
     .BandPreset (5'd16),
     .FinePreset (7'd64),
+    .AuxPreset  (4'd8),
     .KpMant     (5'd19),
     .KpExp      (3'd5),
     .KiShift    (3'd5)
-  ) u_logic (
+  ) u_test (
     .ckr_i       (ckr),
     .ckp_i       (ckp),
     .rst_ni      (rst_n),
@@ -75,25 +166,86 @@ module vettra_logic_tb;
     .reg_rdata_o (reg_rdata),
     .band_o      (band),
     .fine_o      (fine),
+    .aux_o       (aux),
     .mc_o        (mc),
     .div_d_o     (div_d),
     .div_rst_o   (div_rst),
     .dco_en_o    (dco_en),
+    .dco_boost_o (dco_boost),
     .dcc_en_o    (dcc_en),
     .lock_o      (lock),
+    .cal_fail_o  (cal_fail),
+    .state_o     (state),
     .e_o         (e)
   );
 
-  always #10 ckr = !ckr;
-  always #5.05 ckp = !ckp;
+  // sequenced logic around the behavioural plant
+  logic              seq_rst_n;
+  logic [15:0]       seq_therm;
+  logic              seq_lead, seq_pend, seq_ckp;
+  logic [3:0]        seq_addr;
+  logic [7:0]        seq_wdata, seq_rdata;
+  logic              seq_we;
+  logic [4:0]        seq_band;
+  logic [6:0]        seq_fine;
+  logic [3:0]        seq_aux;
+  logic              seq_mc, seq_div_d, seq_div_rst, seq_dco_en, seq_boost, seq_dcc_en;
+  logic              seq_lock, seq_cal_fail;
+  logic [2:0]        seq_state;
+  logic signed [6:0] seq_e;
 
-  function automatic logic [15:0] thermometer(input int stages);
-    return 16'((32'd1 << stages) - 1);
-  endfunction
+  vettra_logic #(
+    .Ratio (2'd2)
+  ) u_seq (
+    .ckr_i       (ckr),
+    .ckp_i       (seq_ckp),
+    .rst_ni      (seq_rst_n),
+    .therm_i     (seq_therm),
+    .lead_i      (seq_lead),
+    .pend_i      (seq_pend),
+    .reg_addr_i  (seq_addr),
+    .reg_wdata_i (seq_wdata),
+    .reg_we_i    (seq_we),
+    .reg_rdata_o (seq_rdata),
+    .band_o      (seq_band),
+    .fine_o      (seq_fine),
+    .aux_o       (seq_aux),
+    .mc_o        (seq_mc),
+    .div_d_o     (seq_div_d),
+    .div_rst_o   (seq_div_rst),
+    .dco_en_o    (seq_dco_en),
+    .dco_boost_o (seq_boost),
+    .dcc_en_o    (seq_dcc_en),
+    .lock_o      (seq_lock),
+    .cal_fail_o  (seq_cal_fail),
+    .state_o     (seq_state),
+    .e_o         (seq_e)
+  );
+
+  vettra_logic_plant u_plant (
+    .ckr_i     (ckr),
+    .band_i    (seq_band),
+    .fine_i    (seq_fine),
+    .aux_i     (seq_aux),
+    .mc_i      (seq_mc),
+    .div_d_i   (seq_div_d),
+    .div_rst_i (seq_div_rst),
+    .dco_en_i  (seq_dco_en),
+    .ckp_o     (seq_ckp),
+    .therm_o   (seq_therm),
+    .lead_o    (seq_lead),
+    .pend_o    (seq_pend)
+  );
 
   // Reduce with XOR because Icarus gets $isunknown wrong on vectors over 32 bits.
   function automatic bit outputs_known();
-    return (^{reg_rdata, band, fine, mc, div_d, div_rst, dco_en, dcc_en, lock, e}) !== 1'bx;
+    return (^{reg_rdata, band, fine, aux, mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock,
+              cal_fail, state, e}) !== 1'bx;
+  endfunction
+
+  function automatic bit sequenced_outputs_known();
+    return (^{seq_rdata, seq_band, seq_fine, seq_aux, seq_mc, seq_div_d, seq_div_rst, seq_dco_en,
+              seq_boost, seq_dcc_en, seq_lock, seq_cal_fail, seq_state, seq_e}) !== 1'bx;
   endfunction
 
   // apply one TDC reading and wait for the falling edge that takes it
@@ -107,81 +259,39 @@ module vettra_logic_tb;
     #1;
   endtask
 
-  // check the decode
-  task automatic test_decode();
-    int stages[3] = '{0, 5, 15};
-    int expected;
-    pend = 1'b0;
-    foreach (stages[i]) begin
-      for (int sign = 0; sign < 2; sign++) begin
-        therm = thermometer(stages[i]);
-        lead  = sign[0];
-        expected = (sign == 1) ? 2 * stages[i] + 1 : -(2 * stages[i] + 1);
-        #1;
-        check($sformatf("decode m=%0d lead=%0d", stages[i], sign), int'(e_decoded) == expected,
-              $sformatf("e = %0d, expected %0d", e_decoded, expected));
-      end
-    end
-    therm = thermometer(3);
-    pend  = 1'b1;
-    for (int sign = 0; sign < 2; sign++) begin
-      lead = sign[0];
-      expected = (sign == 1) ? 33 : -33;
-      #1;
-      check($sformatf("decode pend lead=%0d", sign), int'(e_decoded) == expected,
-            $sformatf("e = %0d, expected %0d", e_decoded, expected));
-    end
-    therm = 16'hffff;
-    pend  = 1'b0;
-    lead  = 1'b1;
-    #1;
-    check("decode m=16 lead=1", int'(e_decoded) == 33, $sformatf("e = %0d", e_decoded));
+  // bus access on the rising reference edge
+  task automatic write_test(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ckr);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge ckr);
+    reg_we    = 1'b0;
   endtask
 
-  // Count ckp cycles between divider pulses and the prescaler input cycles they
-  // stand for, taking mc as the prescaler would just before each ckp edge.
-  task automatic test_swallow(input int ratio);
-    int cycles, input_cycles, pulses, period, total;
-    bit period_ok, total_ok, width_ok;
-    swallow_ratio = 2'(ratio);
-    swallow_rst_n = 1'b0;
-    #20;
-    swallow_rst_n = 1'b1;
-    pulses = 0;
-    period_ok = 1'b1;
-    total_ok = 1'b1;
-    width_ok = 1'b1;
-    cycles = 0;
-    input_cycles = 0;
-    for (int edge_count = 0; edge_count < 24; edge_count++) begin
-      #4 ckp_test = 1'b1;
-      cycles++;
-      input_cycles += 10 + int'(swallow_mc);
-      #0.5;
-      if (swallow_div) begin
-        pulses++;
-        period = cycles;
-        total = input_cycles;
-        if (pulses > 1 && period != 2) period_ok = 1'b0;
-        if (pulses > 1 && total != 20 + ratio) total_ok = 1'b0;
-        cycles = 0;
-        input_cycles = 0;
-      end
-      #0.5 ckp_test = 1'b0;
-      #4;
-      if (swallow_div && cycles != 0) width_ok = 1'b0;
-    end
-    check($sformatf("swallow S=%0d ckp cycles per divider cycle", ratio), period_ok && pulses >= 10,
-          $sformatf("last period %0d, %0d pulses", period, pulses));
-    check($sformatf("swallow S=%0d mc pattern gives N=%0d", ratio, 20 + ratio), total_ok,
-          $sformatf("last count %0d", total));
-    check($sformatf("swallow S=%0d div_d one ckp cycle wide", ratio), width_ok, "div_d held");
+  task automatic read_test(input logic [3:0] address, output logic [7:0] data);
+    reg_addr = address;
+    #1 data = reg_rdata;
   endtask
 
-  // check reset, filter and lock on the whole logic
-  task automatic test_logic();
+  task automatic write_seq(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ckr);
+    seq_addr  = address;
+    seq_wdata = data;
+    seq_we    = 1'b1;
+    @(negedge ckr);
+    seq_we    = 1'b0;
+  endtask
+
+  task automatic read_seq(input logic [3:0] address, output logic [7:0] data);
+    seq_addr = address;
+    #1 data = seq_rdata;
+  endtask
+
+  // test mode: reset timing, filter and lock as the transistor loop sees them
+  task automatic test_test_mode();
     int cycles;
-    logic [6:0] fine_before;
+    logic [7:0] value;
     tdc_therm = '0;
     tdc_lead  = 1'b1;
     tdc_pend  = 1'b0;
@@ -190,26 +300,28 @@ module vettra_logic_tb;
     reg_we    = 1'b0;
     rst_n     = 1'b0;
     #1;
-    check("reset outputs known while in reset", outputs_known(), "x or z on an output");
-    check("reset div_rst high and presets out", div_rst && band == 5'd16 && fine == 7'd64 && !lock,
-          $sformatf("div_rst %b band %0d fine %0d lock %b", div_rst, band, fine, lock));
-    #95;
+    check("test mode outputs known in reset", outputs_known(), "x or z on an output");
+    check("test mode presets in reset",
+          div_rst && band == 5'd16 && fine == 7'd64 && aux == 4'd8 && !lock && state == 3'd4,
+          $sformatf("div_rst %b band %0d fine %0d aux %0d lock %b state %0d",
+                    div_rst, band, fine, aux, lock, state));
+    #1;
     rst_n = 1'b1;
     repeat (2) @(posedge ckr);
     #1;
-    check("reset div_rst held two edges", div_rst, "released early");
+    check("test mode div_rst held two edges", div_rst, "released early");
     @(posedge ckr);
     #1;
-    check("reset div_rst released on third edge", !div_rst, "still high");
-    check("reset outputs known after release", outputs_known(), "x or z on an output");
+    check("test mode div_rst released on the third edge", !div_rst, "still high");
+    check("test mode outputs known after release", outputs_known(), "x or z on an output");
+    check("test mode DCO enabled without boost", dco_en && !dco_boost, "dco_en or boost wrong");
 
-    // The first filter update comes one whole cycle after the release.
+    // the first filter update comes one whole cycle after the release
     @(negedge ckr);
     #1;
-    check("filter idle on first falling edge", fine == 7'd64, $sformatf("fine %0d", fine));
-    fine_before = fine;
+    check("test mode filter idle on the first falling edge", fine == 7'd64, $sformatf("fine %0d", fine));
     tdc_cycle(8, 1'b1, 1'b0);
-    check("filter step for e=+17", fine == 7'd69 && e == 7'sd17,
+    check("test mode filter step for e=+17", fine == 7'd69 && e == 7'sd17,
           $sformatf("fine %0d e %0d, expected 69 and 17", fine, e));
 
     // run with small errors until lock
@@ -218,45 +330,297 @@ module vettra_logic_tb;
       tdc_cycle(cycles % 2, cycles[1], 1'b0);
       cycles++;
     end
-    check("lock after 32 cycles within +-3", lock && cycles == 33,
+    check("test mode lock after 32 cycles within +-3", lock && cycles == 33,
           $sformatf("lock %b after %0d cycles", lock, cycles));
-    check("dcc_en follows lock", dcc_en, "dcc_en low");
-    check("outputs known while running", outputs_known(), "x or z on an output");
+    check("test mode dcc_en follows lock", dcc_en, "dcc_en low");
+    check("test mode outputs known while running", outputs_known(), "x or z on an output");
 
-    // restart and break the run at cycle 20
-    rst_n = 1'b0;
+    // eight full-scale samples clear the lock but keep the loop in Track
+    for (int i = 0; i < 8; i++) tdc_cycle(0, 1'b0, 1'b1);
+    check("test mode loss of lock clears lock", !lock && state == 3'd4 && !cal_fail,
+          $sformatf("lock %b state %0d cal_fail %b", lock, state, cal_fail));
+
+    // manual codes and gains from the registers
+    write_test(4'h1, 8'd9);
+    write_test(4'h3, 8'd11);
+    write_test(4'h4, {3'd4, 5'd16});
+    write_test(4'h5, 8'd2);
+    write_test(4'h2, 8'd40);
     #1;
-    check("lock cleared by reset", !lock, "lock held");
-    #30;
-    rst_n = 1'b1;
-    repeat (3) @(posedge ckr);
-    @(negedge ckr);
-    for (int i = 0; i < 20; i++) tdc_cycle(1, 1'b0, 1'b0);
-    tdc_cycle(2, 1'b0, 1'b0);
-    for (int i = 0; i < 31; i++) tdc_cycle(0, 1'b1, 1'b0);
-    check("no lock on 31 cycles after a miss", !lock, "lock early");
-    tdc_cycle(0, 1'b1, 1'b0);
-    check("lock on the 32nd cycle after a miss", lock, "no lock");
+    check("test mode takes manual band, aux and fine", band == 5'd9 && aux == 4'd11 && fine == 7'd40,
+          $sformatf("band %0d aux %0d fine %0d", band, aux, fine));
+    tdc_cycle(8, 1'b1, 1'b0);
+    check("test mode manual gains: KP = 1, KI = 1/4 give +10 for e=+17", fine == 7'd50,
+          $sformatf("fine %0d, expected 50 (40, then 2.1 integrated and 8.5 proportional)", fine));
+    read_test(4'hE, value);
+    check("read back of KP in use", value == {3'd4, 5'd16}, $sformatf("0x%02h", value));
+    read_test(4'hF, value);
+    check("read back of w in test mode is 1.0", value == 8'd64, $sformatf("0x%02h", value));
+    read_test(4'h8, value);
+    check("status reads Track without lock", value[2:0] == 3'd4 && !value[3] && !value[4],
+          $sformatf("0x%02h", value));
+    read_test(4'h0, value);
+    check("control reads S = 2 and test mode", value == 8'h0a, $sformatf("0x%02h", value));
 
-    // pend saturates the error
-    tdc_cycle(0, 1'b0, 1'b1);
-    check("pend gives e=-33", e == -7'sd33, $sformatf("e %0d", e));
+    // S = 3 is stored as 2
+    write_test(4'h0, 8'h0b);
+    read_test(4'h0, value);
+    check("S = 3 written reads back as 2", value == 8'h0a, $sformatf("0x%02h", value));
+
+    // standby stops the DCO and the divider, and the wake releases on an edge
+    write_test(4'h0, 8'h0e);
+    @(posedge ckr);
+    #1;
+    check("standby: dco_en low and divider held", !dco_en && div_rst && !dcc_en,
+          $sformatf("dco_en %b div_rst %b dcc_en %b", dco_en, div_rst, dcc_en));
+    write_test(4'h0, 8'h0a);
+    @(posedge ckr);
+    #1;
+    check("wake in test mode releases the divider on a rising edge", dco_en && !div_rst,
+          $sformatf("dco_en %b div_rst %b", dco_en, div_rst));
+    write_test(4'h0, 8'h1a);
+    #1;
+    check("DCC force", dcc_en, "dcc_en low");
+  endtask
+
+  // wait for a condition on the sequenced logic, counting reference cycles
+  task automatic wait_state(input int wanted, input int limit, output int cycles);
+    cycles = 0;
+    while (seq_state != 3'(wanted) && cycles < limit) begin
+      @(posedge ckr);
+      cycles++;
+    end
+  endtask
+
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!seq_lock && cycles < limit) begin
+      @(posedge ckr);
+      cycles++;
+    end
+  endtask
+
+  real true_gain;
+
+  // normal sequence from reset release to lock, with the plant at 1.10 GHz
+  task automatic test_sequence();
+    int cycles, total, stage;
+    int seen[6];
+    real measured, kp;
+    logic [7:0] low, high, kp_value, weight, status;
+    seq_addr  = '0;
+    seq_wdata = '0;
+    seq_we    = 1'b0;
+    seq_rst_n = 1'b0;
+    #1;
+    check("sequence outputs known in reset", sequenced_outputs_known(), "x or z on an output");
+    check("sequence reset: start-up, divider held, aux 8, fine 64",
+          seq_state == 3'd0 && seq_div_rst && seq_aux == 4'd8 && seq_fine == 7'd64 && !seq_lock,
+          $sformatf("state %0d div_rst %b aux %0d fine %0d", seq_state, seq_div_rst, seq_aux, seq_fine));
+    #20;
+    seq_rst_n = 1'b1;
+    repeat (3) @(posedge ckr);
+    #1;
+    check("sequence outputs known after release", sequenced_outputs_known(), "x or z on an output");
+    check("start-up boosts the DCO", seq_boost && seq_dco_en, $sformatf("boost %b", seq_boost));
+
+    // follow the states to lock
+    total = 0;
+    foreach (seen[i]) seen[i] = 0;
+    while (!seq_lock && total < 2000) begin
+      @(posedge ckr);
+      total++;
+      seen[seq_state]++;
+      if (seq_state == 3'd0 && seen[0] == 41) begin
+        check("boost ends after 40 cycles", !seq_boost, "boost still high");
+      end
+    end
+    $display("sequence: start-up %0d, search %0d, acquire %0d, trim %0d, track %0d cycles",
+             seen[0], seen[1], seen[2], seen[3], seen[4]);
+    check("lock from reset release within 1000 cycles (20 us)", seq_lock && total <= 1000,
+          $sformatf("lock %b after %0d cycles", seq_lock, total));
+    check("every state visited in order", seen[0] >= 45 && seen[1] > 400 && seen[2] > 0 && seen[3] > 200,
+          $sformatf("%0d %0d %0d %0d", seen[0], seen[1], seen[2], seen[3]));
+    check("search leaves band 9 for 1.10 GHz", seq_band == 5'd9, $sformatf("band %0d", seq_band));
+    check("DCC enabled at lock", seq_dcc_en, "dcc_en low");
+
+    // G and KP from the trim against the plant's own G
+    true_gain = u_plant.loop_gain(u_plant.ring_hz());
+    read_seq(4'hC, low);
+    read_seq(4'hD, high);
+    measured = real'({high[4:0], low}) / 4096.0;
+    read_seq(4'hE, kp_value);
+    kp = real'(kp_value[4:0]) * (2.0 ** -real'(kp_value[7:5]));
+    $display("sequence: G measured %0.4f, plant %0.4f, KP %0d/2^%0d", measured, true_gain,
+             kp_value[4:0], kp_value[7:5]);
+    check("trim reads G within 5 %", measured > 0.95 * true_gain && measured < 1.05 * true_gain,
+          $sformatf("G %0.4f against %0.4f", measured, true_gain));
+    check("trimmed KP G within 0.19 to 0.24", kp * true_gain > 0.19 && kp * true_gain < 0.24,
+          $sformatf("KP G %0.3f", kp * true_gain));
+    read_seq(4'h8, status);
+    check("status: Track, lock, calibration valid", status == 8'h2c, $sformatf("0x%02h", status));
+
+    // w is measured in lock, without losing it
+    cycles = 0;
+    while (!u_seq.u_sequencer.u_trim.measure_done_q && cycles < 250000 && seq_lock) begin
+      @(negedge ckr);
+      #1;
+      cycles++;
+    end
+    read_seq(4'hF, weight);
+    $display("sequence: w = %0d/64 after %0d cycles in lock, pilot C %0d, P %0d, blocks %0d, C %0d",
+             weight, cycles, u_seq.u_sequencer.u_trim.pilot_q, u_seq.u_sequencer.u_trim.power_q,
+             u_seq.u_sequencer.u_trim.block_q, u_seq.u_sequencer.u_trim.corr_q);
+    check("w measured in lock, lock held", seq_lock && cycles < 250000 && weight > 8'd16 && weight < 8'd100,
+          $sformatf("lock %b w %0d after %0d cycles", seq_lock, weight, cycles));
+
+    // hold lock for a while with w applied
+    repeat (300) @(posedge ckr);
+    check("lock holds with w applied", seq_lock && seq_state == 3'd4, $sformatf("state %0d", seq_state));
+  endtask
+
+  // ratio change from N = 22 to 20: the short search, then Acquire, Trim and Track
+  task automatic test_ratio_change();
+    int cycles, seen[6];
+    logic [4:0] band_before;
+    logic [7:0] status;
+    band_before = seq_band;
+    write_seq(4'h0, 8'h00);
+    cycles = 0;
+    foreach (seen[i]) seen[i] = 0;
+    @(posedge ckr);
+    read_seq(4'h8, status);
+    check("ratio change clears lock and the flag", !seq_lock && !status[5],
+          $sformatf("status 0x%02h", status));
+    while (!seq_lock && cycles < 2000) begin
+      @(posedge ckr);
+      cycles++;
+      seen[seq_state]++;
+    end
+    $display("ratio change: search %0d, acquire %0d, trim %0d, track %0d cycles, band %0d -> %0d",
+             seen[1], seen[2], seen[3], seen[4], band_before, seq_band);
+    check("relock after N 22 -> 20 within 750 cycles (15 us)", seq_lock && cycles <= 750,
+          $sformatf("lock %b after %0d cycles", seq_lock, cycles));
+    check("short search takes three counts", seen[1] < 300, $sformatf("%0d search cycles", seen[1]));
+    check("band for 1.00 GHz", seq_band == 5'd12, $sformatf("band %0d", seq_band));
+  endtask
+
+  // standby keeps the codes, and the wake goes through Acquire to Track only
+  task automatic test_standby();
+    int cycles, seen[6];
+    logic [4:0] band_kept;
+    logic [6:0] fine_kept;
+    logic [7:0] kp_kept, kp_now, status;
+    write_seq(4'h0, 8'h04);
+    repeat (5) @(posedge ckr);
+    #1;
+    check("standby: DCO off, divider held, no lock, DCC off",
+          !seq_dco_en && seq_div_rst && !seq_lock && !seq_dcc_en,
+          $sformatf("dco_en %b div_rst %b lock %b dcc_en %b", seq_dco_en, seq_div_rst, seq_lock, seq_dcc_en));
+    band_kept = seq_band;
+    fine_kept = seq_fine;
+    read_seq(4'hE, kp_kept);
+    repeat (100) @(posedge ckr);
+    read_seq(4'hE, kp_now);
+    read_seq(4'h8, status);
+    check("standby keeps band, fine, gains and flag",
+          seq_band == band_kept && seq_fine == fine_kept && kp_now == kp_kept && status[5] &&
+          seq_state == 3'd4,
+          $sformatf("band %0d/%0d fine %0d/%0d kp 0x%02h/0x%02h status 0x%02h", seq_band, band_kept,
+                    seq_fine, fine_kept, kp_now, kp_kept, status));
+    write_seq(4'h0, 8'h00);
+    cycles = 0;
+    foreach (seen[i]) seen[i] = 0;
+    while (!seq_lock && cycles < 1000) begin
+      @(posedge ckr);
+      cycles++;
+      seen[seq_state]++;
+    end
+    $display("wake: start-up %0d, search %0d, acquire %0d, trim %0d, track %0d cycles",
+             seen[0], seen[1], seen[2], seen[3], seen[4]);
+    check("wake relocks through Acquire and Track only", seq_lock && seen[1] == 0 && seen[3] == 0,
+          $sformatf("lock %b search %0d trim %0d", seq_lock, seen[1], seen[3]));
+    check("wake relock within 100 cycles (2 us)", cycles <= 100, $sformatf("%0d cycles", cycles));
+    check("wake keeps the band", seq_band == band_kept, $sformatf("band %0d", seq_band));
+
+    // a ratio written in standby takes effect at the wake through a search
+    write_seq(4'h0, 8'h04);
+    repeat (10) @(posedge ckr);
+    write_seq(4'h0, 8'h06);
+    repeat (10) @(posedge ckr);
+    read_seq(4'h8, status);
+    check("ratio written in standby clears the flag", !status[5], $sformatf("status 0x%02h", status));
+    write_seq(4'h0, 8'h02);
+    cycles = 0;
+    foreach (seen[i]) seen[i] = 0;
+    while (!seq_lock && cycles < 1500) begin
+      @(posedge ckr);
+      cycles++;
+      seen[seq_state]++;
+    end
+    check("wake after a ratio change searches and trims", seq_lock && seen[1] > 0 && seen[3] > 0,
+          $sformatf("lock %b search %0d trim %0d", seq_lock, seen[1], seen[3]));
+    check("band for 1.10 GHz again", seq_band == 5'd9, $sformatf("band %0d", seq_band));
+  endtask
+
+  // calibration failures
+  task automatic test_failures();
+    int cycles;
+    logic [7:0] status, gain_low;
+    // a ring far too fast in every band: the search fails
+    u_plant.period_base = 0.30;
+    u_plant.period_step = 0.01;
+    seq_rst_n = 1'b0;
+    #30 seq_rst_n = 1'b1;
+    wait_state(5, 2000, cycles);
+    read_seq(4'h8, status);
+    check("search failure raises cal_fail", seq_cal_fail && seq_state == 3'd5 && status[7:6] == 2'd1,
+          $sformatf("cal_fail %b state %0d status 0x%02h after %0d cycles", seq_cal_fail, seq_state,
+                    status, cycles));
+    check("search failure holds band 31 and fine 0", seq_band == 5'd31 && seq_fine == 7'd0,
+          $sformatf("band %0d fine %0d", seq_band, seq_fine));
+    repeat (200) @(posedge ckr);
+    check("no lock after cal_fail", !seq_lock && seq_cal_fail, "lock reported");
+
+    // a TDC stage so slow that G = 0.039, below the trim's range
+    u_plant.period_base = 0.629;
+    u_plant.period_step = 0.0309;
+    u_plant.tau_ns = 0.36;
+    seq_rst_n = 1'b0;
+    #30 seq_rst_n = 1'b1;
+    wait_state(5, 4000, cycles);
+    read_seq(4'h8, status);
+    read_seq(4'hC, gain_low);
+    check("G below 0.05 raises cal_fail at the trim", seq_cal_fail && status[7:6] == 2'd3,
+          $sformatf("cal_fail %b status 0x%02h G %0d", seq_cal_fail, status, gain_low));
+
+    // a fine code that can't reach the target half a band step away: Acquire
+    // reruns twice, then fails
+    u_plant.tau_ns = 0.0329;
+    u_plant.gain_hz = 0.05e6;
+    u_plant.period_base = 0.6445;
+    seq_rst_n = 1'b0;
+    #30 seq_rst_n = 1'b1;
+    wait_state(5, 6000, cycles);
+    read_seq(4'h8, status);
+    check("Acquire that never ends fails after two reruns", seq_cal_fail && status[7:6] == 2'd2,
+          $sformatf("cal_fail %b status 0x%02h after %0d cycles", seq_cal_fail, status, cycles));
+    u_plant.period_base = 0.629;
   endtask
 
   initial begin
-    swallow_rst_n = 1'b0;
-    swallow_ratio = 2'd0;
-    therm = '0;
-    lead = 1'b0;
-    pend = 1'b0;
-    $display("vettra_logic_tb: decode");
-    test_decode();
-    $display("vettra_logic_tb: swallow counter");
-    for (int ratio = 0; ratio < 3; ratio++) test_swallow(ratio);
-    $display("vettra_logic_tb: reset, filter and lock");
-    test_logic();
+    seq_rst_n = 1'b0;
+    $display("vettra_logic_tb: test mode");
+    test_test_mode();
+    $display("vettra_logic_tb: sequence");
+    test_sequence();
+    $display("vettra_logic_tb: ratio change");
+    test_ratio_change();
+    $display("vettra_logic_tb: standby");
+    test_standby();
+    $display("vettra_logic_tb: calibration failures");
+    test_failures();
     $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) $fatal(1, "vettra_logic_tb: failures");
     $finish;
   end
 

@@ -1,0 +1,506 @@
+// Vettra loop sequencer on the falling reference edge
+module vettra_sequencer #(
+  parameter logic [1:0] Ratio      = 2'd2,
+  parameter logic       TestMode   = 1'b0,
+  parameter logic [4:0] BandPreset = 5'd16,
+  parameter logic [6:0] FinePreset = 7'd64,
+  parameter logic [6:0] IntPreset  = FinePreset,
+  parameter logic [3:0] AuxPreset  = 4'd8,
+  parameter logic [5:0] TrimStart  = 6'd10,
+  parameter logic       TrimInvert = 1'b0
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+
+  // registers
+  input  logic [1:0]        ratio_i,
+  input  logic              ratio_changed_i,
+  input  logic              standby_i,
+  input  logic              test_i,
+  input  logic [4:0]        manual_band_i,
+  input  logic [6:0]        manual_fine_i,
+  input  logic              fine_written_i,
+  input  logic [3:0]        manual_aux_i,
+  input  logic [4:0]        manual_kp_mant_i,
+  input  logic [2:0]        manual_kp_exp_i,
+  input  logic [2:0]        manual_ki_shift_i,
+
+  // phase error, valid while the divider runs
+  input  logic              run_i,
+  input  logic signed [6:0] e_i,
+
+  // search counter in the prescaler domain
+  input  logic              count_active_i,
+  input  logic [8:0]        count_i,
+  output logic              window_o,
+
+  // controls
+  output logic              hold_o,
+  output logic [1:0]        divide_ratio_o,
+  output logic [4:0]        band_o,
+  output logic [6:0]        fine_o,
+  output logic [3:0]        aux_o,
+  output logic              boost_o,
+
+  // status
+  output logic [2:0]        state_o,
+  output logic              lock_o,
+  output logic              cal_fail_o,
+  output logic [1:0]        cause_o,
+  output logic              cal_valid_o,
+  output logic [8:0]        count_o,
+  output logic [12:0]       gain_o,
+  output logic [4:0]        kp_mant_o,
+  output logic [2:0]        kp_exp_o,
+  output logic [6:0]        weight_o
+);
+
+  localparam int unsigned ColdCycles    = 50;
+  localparam int unsigned BoostCycles   = 40;
+  localparam int unsigned WakeCycles    = 25;
+  localparam int unsigned AcquireCycles = 150;
+  localparam int unsigned AcquireRail   = 16;
+  localparam int unsigned TrackRail     = 64;
+  localparam int unsigned LossCycles    = 8;
+
+  typedef enum logic [2:0] {
+    StateStartUp = 3'd0,
+    StateSearch  = 3'd1,
+    StateAcquire = 3'd2,
+    StateTrim    = 3'd3,
+    StateTrack   = 3'd4,
+    StateFailed  = 3'd5
+  } state_e;
+
+  localparam state_e ResetState = TestMode ? StateTrack : StateStartUp;
+
+  typedef enum logic [1:0] {
+    CauseNone   = 2'd0,
+    CauseSearch = 2'd1,
+    CauseReruns = 2'd2,
+    CauseTrim   = 2'd3
+  } cause_e;
+
+  state_e     state_q;
+  cause_e     cause_q;
+  logic [7:0] cycle_q;
+  logic       cold_q, valid_q, band_valid_q;
+  logic [1:0] search_ratio_q, reruns_q;
+  logic       standby_seen_q, test_seen_q;
+  logic       restart_q;
+  logic [6:0] rail_q;
+  logic [3:0] full_q;
+  logic [3:0] aux_q;
+  logic       lock_seen_q;
+  logic [1:0] divide_ratio_q;
+
+  // decisions of this cycle
+  logic       wake, test_enter, test_leave, frozen;
+  logic       search_start, search_short;
+  logic       trim_start, measure_start, trim_clear;
+  logic       load;
+  logic [6:0] load_code;
+  logic       filter_run;
+  logic       near_acquire, lock;
+  logic       acquire_clear, lock_clear;
+  logic       at_rail, full_scale, loss, acquire_fail;
+  logic       track_valid, acquire_valid;
+
+  // search, trim and table
+  logic       search_done, search_fail_fast, search_fail_slow, search_counting;
+  logic [4:0] search_band;
+  logic [4:0] low;
+  logic [8:0] target;
+  logic       trim_done, trim_fail, measure_done;
+  logic signed [6:0] kick;
+  logic [4:0] trim_kp_mant, table_kp_mant, kp_mant;
+  logic [2:0] trim_kp_exp, table_kp_exp, kp_exp, ki_shift;
+  logic [5:0] kick_size, band_offset;
+  logic [6:0] trim_weight, weight;
+  logic [8:0] ratio_scale;
+  logic [6:0] predicted;
+
+  assign frozen     = standby_i;
+  assign wake       = standby_seen_q && !standby_i;
+  assign test_enter = test_i && !test_seen_q;
+  assign test_leave = !test_i && test_seen_q;
+
+  // Predict the band for a new ratio. The period at fine 64 is close to linear in
+  // band, so (band + offset) N stays constant, with the offset from the band
+  // table's fit. ratio_scale is 256 N_old / N_new.
+  always_comb begin
+    case ({search_ratio_q, ratio_i})
+      4'b00_01: ratio_scale = 9'd244;
+      4'b00_10: ratio_scale = 9'd233;
+      4'b01_00: ratio_scale = 9'd269;
+      4'b01_10: ratio_scale = 9'd244;
+      4'b10_00: ratio_scale = 9'd282;
+      4'b10_01: ratio_scale = 9'd268;
+      default:  ratio_scale = 9'd256;
+    endcase
+  end
+
+  assign predicted = 7'((16'(7'(search_band) + 7'(band_offset)) * 16'(ratio_scale) + 16'd128) >> 8);
+
+  always_comb begin
+    if (predicted < 7'(band_offset) + 7'd3)       low = 5'd0;
+    else if (predicted > 7'(band_offset) + 7'd27) low = 5'd24;
+    else                                          low = 5'(predicted - 7'(band_offset) - 7'd3);
+  end
+
+  assign target = 9'd160 + {4'b0, ratio_i, 3'b0};
+
+  // loop conditions
+  assign at_rail       = (fine_o == 7'd0) || (fine_o == 7'd127);
+  assign full_scale    = (e_i == 7'sd33) || (e_i == -7'sd33);
+  assign acquire_valid = run_i && !frozen && (state_q == StateAcquire);
+  assign track_valid   = run_i && !frozen && (state_q == StateTrack);
+  assign loss          = track_valid &&
+                         ((full_scale && full_q == 4'(LossCycles - 1)) ||
+                          (at_rail && rail_q == 7'(TrackRail - 1)));
+  assign acquire_fail  = acquire_valid && !near_acquire &&
+                         ((cycle_q == 8'(AcquireCycles - 1)) ||
+                          (at_rail && rail_q == 7'(AcquireRail - 1)));
+
+  // sequence
+  always_comb begin
+    search_start  = 1'b0;
+    search_short  = band_valid_q;
+    trim_start    = 1'b0;
+    measure_start = 1'b0;
+    trim_clear    = frozen || test_i;
+    load          = 1'b0;
+    load_code     = 7'd64;
+
+    if (test_enter || (test_i && fine_written_i)) begin
+      load      = 1'b1;
+      load_code = manual_fine_i;
+    end else if (!test_i && !frozen) begin
+      if (ratio_changed_i && state_q != StateStartUp && !wake) begin
+        search_start = 1'b1;
+        trim_clear   = 1'b1;
+      end else begin
+        case (state_q)
+          StateStartUp: begin
+            if (!wake && cycle_q == 8'((cold_q ? ColdCycles : WakeCycles) - 1)) begin
+              search_start = !valid_q;
+            end
+          end
+          StateSearch: begin
+            if (search_fail_fast || search_fail_slow) begin
+              load      = 1'b1;
+              load_code = search_fail_fast ? 7'd0 : 7'd127;
+            end
+          end
+          StateAcquire: begin
+            if (acquire_fail && reruns_q != 2'd2) search_start = 1'b1;
+            else if (near_acquire && !valid_q)    trim_start   = 1'b1;
+          end
+          StateTrack: begin
+            if (loss) begin
+              trim_clear   = 1'b1;
+              search_start = (reruns_q != 2'd2);
+            end else if (lock && !lock_seen_q) begin
+              measure_start = 1'b1;
+            end
+          end
+          default: ;
+        endcase
+      end
+    end
+
+    // the search holds the fine code at 64 and aux at 8
+    if (search_start) begin
+      load      = 1'b1;
+      load_code = 7'd64;
+    end
+  end
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q        <= ResetState;
+      cause_q        <= CauseNone;
+      cycle_q        <= '0;
+      cold_q         <= !TestMode;
+      valid_q        <= 1'b0;
+      band_valid_q   <= 1'b0;
+      search_ratio_q <= '0;
+      reruns_q       <= '0;
+      standby_seen_q <= 1'b0;
+      test_seen_q    <= TestMode;
+      restart_q      <= 1'b0;
+      rail_q         <= '0;
+      full_q         <= '0;
+      aux_q          <= TestMode ? AuxPreset : 4'd8;
+      lock_seen_q    <= 1'b0;
+      divide_ratio_q <= TestMode ? Ratio : 2'd0;
+    end else begin
+      standby_seen_q <= standby_i;
+      test_seen_q    <= test_i;
+      restart_q      <= 1'b0;
+      lock_seen_q    <= lock;
+      // Divide by 10 while a band settles and counts. Between counts the ratio is
+      // back at S, so it has crossed into the prescaler domain before Acquire
+      // restarts the divider, which stops ckp and the synchroniser with it.
+      divide_ratio_q <= (search_counting || search_start) ? 2'd0 : ratio_i;
+
+      // The start-up ends once, so every later one is a wake.
+      if (state_q == StateStartUp && !frozen && !test_i &&
+          cycle_q == 8'((cold_q ? ColdCycles : WakeCycles) - 1)) begin
+        cold_q <= 1'b0;
+      end
+
+      // count rail and full-scale samples
+      if (acquire_valid || track_valid) begin
+        rail_q <= at_rail ? rail_q + 1'b1 : '0;
+        full_q <= full_scale ? full_q + 1'b1 : '0;
+      end
+      if (acquire_valid) cycle_q <= cycle_q + 1'b1;
+
+      // The aux DAC stays at the centre until its recentring is added here.
+      aux_q <= test_i ? manual_aux_i : 4'd8;
+
+      // A changed ratio voids the calibration and clears a failure, in any state.
+      // In standby the sequencer restarts at the wake.
+      if (ratio_changed_i && !test_i) begin
+        valid_q  <= 1'b0;
+        reruns_q <= '0;
+        if (state_q == StateFailed) begin
+          cause_q <= CauseNone;
+          if (frozen) state_q <= StateStartUp;
+        end
+      end
+
+      if (test_enter) begin
+        state_q      <= StateTrack;
+        cause_q      <= CauseNone;
+        valid_q      <= 1'b0;
+        band_valid_q <= 1'b0;
+        reruns_q     <= '0;
+      end else if (test_leave) begin
+        state_q <= StateStartUp;
+        cycle_q <= '0;
+      end else if (test_i) begin
+        state_q <= StateTrack;
+      end else if (wake && state_q != StateFailed) begin
+        state_q <= StateStartUp;
+        cycle_q <= '0;
+      end else if (!frozen && !wake) begin
+        if (search_start) begin
+          state_q <= StateSearch;
+          if (!ratio_changed_i && (state_q == StateAcquire || state_q == StateTrack)) begin
+            reruns_q <= reruns_q + 1'b1;
+            valid_q  <= 1'b0;
+          end
+        end else begin
+          case (state_q)
+            StateStartUp: begin
+              cycle_q <= cycle_q + 1'b1;
+              if (cycle_q == 8'((cold_q ? ColdCycles : WakeCycles) - 1) && valid_q) begin
+                state_q   <= StateAcquire;
+                cycle_q   <= '0;
+                restart_q <= 1'b1;
+              end
+            end
+
+            StateSearch: begin
+              if (search_done) begin
+                state_q        <= StateAcquire;
+                cycle_q        <= '0;
+                restart_q      <= 1'b1;
+                band_valid_q   <= 1'b1;
+                search_ratio_q <= ratio_i;
+              end else if (search_fail_fast || search_fail_slow) begin
+                state_q      <= StateFailed;
+                cause_q      <= CauseSearch;
+                band_valid_q <= 1'b0;
+              end
+            end
+
+            StateAcquire: begin
+              if (acquire_fail) begin
+                state_q <= StateFailed;
+                cause_q <= CauseReruns;
+                valid_q <= 1'b0;
+              end else if (near_acquire && valid_q) begin
+                state_q <= StateTrack;
+              end else if (near_acquire) begin
+                state_q <= StateTrim;
+              end
+            end
+
+            StateTrim: begin
+              if (trim_done) begin
+                state_q <= StateTrack;
+                valid_q <= 1'b1;
+              end else if (trim_fail) begin
+                state_q <= StateFailed;
+                cause_q <= CauseTrim;
+              end
+            end
+
+            StateTrack: begin
+              if (loss) begin
+                state_q <= StateFailed;
+                cause_q <= CauseReruns;
+                valid_q <= 1'b0;
+              end else if (lock) begin
+                reruns_q <= '0;
+              end
+            end
+
+            default: ;
+          endcase
+        end
+      end
+
+      // leave the rail and full-scale counts at zero in every new state
+      if (search_start || restart_q || (state_q != StateAcquire && state_q != StateTrack)) begin
+        rail_q <= '0;
+        full_q <= '0;
+      end
+    end
+  end
+
+  // Keep the prescaler and TDC in reset through start-up, and pulse the reset at
+  // the start of Acquire so the first divider edge lands near a reference edge.
+  assign hold_o = (state_q == StateStartUp && !test_i) || restart_q;
+
+  vettra_search #(
+    .ResetBand (TestMode ? BandPreset : 5'd15)
+  ) u_search (
+    .clk_i          (clk_i),
+    .rst_ni         (rst_ni),
+    .clear_i        (frozen || test_i),
+    .start_i        (search_start),
+    .short_i        (search_short),
+    .low_i          (low),
+    .target_i       (target),
+    .manual_i       (test_i),
+    .manual_band_i  (manual_band_i),
+    .active_i       (count_active_i),
+    .count_i        (count_i),
+    .window_o       (window_o),
+    .counting_o     (search_counting),
+    .band_o         (search_band),
+    .done_o         (search_done),
+    .fail_fast_o    (search_fail_fast),
+    .fail_slow_o    (search_fail_slow),
+    .count_o        (count_o)
+  );
+
+  vettra_band_table u_table (
+    .band_i    (search_band),
+    .kp_mant_o (table_kp_mant),
+    .kp_exp_o  (table_kp_exp),
+    .kick_o    (kick_size),
+    .offset_o  (band_offset)
+  );
+
+  vettra_trim #(
+    .StartState (TrimStart),
+    .Invert     (TrimInvert)
+  ) u_trim (
+    .clk_i          (clk_i),
+    .rst_ni         (rst_ni),
+    .clear_i        (trim_clear),
+    .trim_i         (trim_start),
+    .measure_i      (measure_start),
+    .e_i            (e_i),
+    .kick_size_i    (kick_size),
+    .kick_o         (kick),
+    .trim_done_o    (trim_done),
+    .trim_fail_o    (trim_fail),
+    .measure_done_o (measure_done),
+    .kp_mant_o      (trim_kp_mant),
+    .kp_exp_o       (trim_kp_exp),
+    .gain_o         (gain_o),
+    .weight_o       (trim_weight)
+  );
+
+  // gains: manual in test mode, trimmed in Track, from the table before
+  always_comb begin
+    if (test_i) begin
+      kp_mant  = manual_kp_mant_i;
+      kp_exp   = manual_kp_exp_i;
+      ki_shift = manual_ki_shift_i;
+      weight   = 7'd64;
+    end else if (state_q == StateTrack) begin
+      kp_mant  = trim_kp_mant;
+      kp_exp   = trim_kp_exp;
+      ki_shift = 3'd5;
+      weight   = trim_weight;
+    end else begin
+      kp_mant  = table_kp_mant;
+      kp_exp   = table_kp_exp;
+      ki_shift = 3'd3;
+      weight   = 7'd64;
+    end
+  end
+
+  assign filter_run = run_i && !frozen && !search_start &&
+                      (state_q == StateAcquire || state_q == StateTrim || state_q == StateTrack);
+
+  vettra_pi_filter #(
+    .FinePreset (TestMode ? FinePreset : 7'd64),
+    .IntPreset  (TestMode ? IntPreset : 7'd64)
+  ) u_filter (
+    .clk_i       (clk_i),
+    .rst_ni      (rst_ni),
+    .run_i       (filter_run),
+    .load_i      (load),
+    .load_code_i (load_code),
+    .e_i         (e_i),
+    .weight_i    (weight),
+    .kp_mant_i   (kp_mant),
+    .kp_exp_i    (kp_exp),
+    .ki_shift_i  (ki_shift),
+    .kick_i      (kick),
+    .fine_o      (fine_o)
+  );
+
+  // lock detectors
+  assign acquire_clear = frozen || test_i || state_q != StateAcquire || restart_q;
+  assign lock_clear    = frozen || loss || (!test_i && state_q != StateTrack);
+
+  vettra_lock #(
+    .Cycles (8)
+  ) u_acquire_lock (
+    .clk_i   (clk_i),
+    .rst_ni  (rst_ni),
+    .clear_i (acquire_clear),
+    .valid_i (acquire_valid),
+    .e_i     (e_i),
+    .lock_o  (near_acquire)
+  );
+
+  vettra_lock #(
+    .Cycles (32)
+  ) u_lock (
+    .clk_i   (clk_i),
+    .rst_ni  (rst_ni),
+    .clear_i (lock_clear),
+    .valid_i (track_valid),
+    .e_i     (e_i),
+    .lock_o  (lock)
+  );
+
+  assign divide_ratio_o = divide_ratio_q;
+  assign band_o         = search_band;
+  assign aux_o          = aux_q;
+  assign boost_o        = (state_q == StateStartUp) && cold_q && !frozen && !test_i &&
+                          (cycle_q < 8'(BoostCycles));
+  assign state_o        = state_q;
+  assign lock_o         = lock && (state_q == StateTrack);
+  assign cal_fail_o     = (state_q == StateFailed);
+  assign cause_o        = cause_q;
+  assign cal_valid_o    = valid_q;
+  assign kp_mant_o      = kp_mant;
+  assign kp_exp_o       = kp_exp;
+  assign weight_o       = weight;
+
+  // The lock-gain result is read from w itself.
+  logic unused_measure_done;
+  assign unused_measure_done = measure_done;
+
+endmodule

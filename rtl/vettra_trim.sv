@@ -1,0 +1,321 @@
+// Vettra gain trim and lock-gain measurement
+module vettra_trim #(
+  parameter logic [5:0]  StartState = 6'd10,
+  parameter logic        Invert     = 1'b0,
+  parameter int unsigned MaxBlocks  = 1023
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              clear_i,
+  input  logic              trim_i,
+  input  logic              measure_i,
+  input  logic signed [6:0] e_i,
+  input  logic [5:0]        kick_size_i,
+
+  output logic signed [6:0] kick_o,
+  output logic              trim_done_o,
+  output logic              trim_fail_o,
+  output logic              measure_done_o,
+  output logic [4:0]        kp_mant_o,
+  output logic [2:0]        kp_exp_o,
+  output logic [12:0]       gain_o,
+  output logic [6:0]        weight_o
+);
+
+  localparam int unsigned SettleCycles = 20;
+  localparam int unsigned BlockCycles  = 189;
+  localparam int unsigned TrimCycles   = SettleCycles + BlockCycles;
+  localparam int unsigned PilotCycles  = 4 * BlockCycles;
+
+  // 0.215 x 192 x 256, so that 10568 d / -C is the wanted KP with 8 fractional bits
+  localparam logic [13:0] KpScale = 14'd10568;
+
+  typedef enum logic [2:0] {
+    PhaseIdle,
+    PhaseTrimRun,
+    PhaseTrimDivide,
+    PhaseSettle,
+    PhasePilot,
+    PhaseMain,
+    PhaseWeightDivide
+  } phase_e;
+
+  phase_e             phase_q;
+  logic [9:0]         cycle_q;
+  logic [9:0]         block_q;
+  logic [5:0]         lfsr_q;
+  logic               up_prev_q;
+  logic [5:0]         amplitude_q;
+  logic signed [23:0] corr_q;
+  logic signed [15:0] pilot_q;
+  logic [19:0]        power_q;
+  logic [23:0]        square_q;
+  logic [34:0]        evidence_q;
+  logic [28:0]        numerator_q;
+  logic [4:0]         kp_mant_q;
+  logic [2:0]         kp_exp_q;
+  logic [12:0]        gain_q;
+  logic [6:0]         weight_q;
+  logic               trim_done_q, trim_fail_q, measure_done_q;
+
+  logic               up, kicking, stepping, sampling;
+  logic signed [23:0] corr_next;
+  logic [22:0]        magnitude;
+  logic               trim_end, in_range;
+  logic [8:0]         small_kick;
+  logic [5:0]         e_magnitude;
+  logic [11:0]        pilot_magnitude;
+  logic [14:0]        three_gain;
+  logic               numerator_step;
+  logic [28:0]        weight_numerator;
+  logic [33:0]        threshold;
+  logic               block_end, weight_end, weight_overflow;
+  logic               kp_done, gain_done;
+  logic [12:0]        kp_quotient, gain_quotient;
+  logic [35:0]        divide_dividend;
+  logic [13:0]        rounded;
+  logic               found;
+  logic [4:0]         kp_mant;
+  logic [2:0]         kp_exp;
+  logic [12:0]        weight_rounded;
+
+  // Kick from the m-sequence. The trim holds +d or -d for whole cycles. In lock
+  // the kick is the sequence's step, d (s[n] - s[n-1]) / 2, so that the phase
+  // rather than the frequency follows the sequence and stays within G d / 2 of
+  // its place, inside the two central bins.
+  assign up       = lfsr_q[5] ^ Invert;
+  assign kicking  = (phase_q == PhaseTrimRun) && (cycle_q < 10'(TrimCycles));
+  assign stepping = (phase_q == PhaseSettle) || (phase_q == PhasePilot) || (phase_q == PhaseMain);
+  assign kick_o   = (!kicking && !(stepping && up != up_prev_q)) ? 7'sd0 :
+                    up ? signed'({1'b0, amplitude_q}) : -signed'({1'b0, amplitude_q});
+
+  // correlate the sign of the last cycle's kick with this cycle's error
+  assign sampling  = (phase_q == PhaseTrimRun && cycle_q > 10'(SettleCycles)) ||
+                     (phase_q == PhasePilot) || (phase_q == PhaseMain);
+  assign corr_next = up_prev_q ? corr_q + 24'(e_i) : corr_q - 24'(e_i);
+  assign magnitude = 23'(-corr_next);
+
+  // accept G = -C / (192 d) from 0.05 to 1.5
+  assign trim_end = (phase_q == PhaseTrimRun) && (cycle_q == 10'(TrimCycles));
+  assign in_range = (corr_next < 0) &&
+                    (26'(magnitude) * 26'd5 >= 26'(kick_size_i) * 26'd48) &&
+                    (26'(magnitude) <= 26'(kick_size_i) * 26'd288);
+
+  // steps of about 1.5 KP, which move the phase about 0.16 LSB
+  assign small_kick = ((9'(kp_mant_q) * 9'd3) + (9'd1 << kp_exp_q)) >> (4'(kp_exp_q) + 4'd1);
+
+  // The steps correlate to C = -96 d k G_lock over k blocks, so
+  // w x 128 = 3 G_q d k / -C, built by adding 3 G_q in the first d cycles of every block.
+  assign three_gain       = {1'b0, gain_q, 1'b0} + {2'b0, gain_q};
+  assign numerator_step   = (phase_q == PhaseMain) && (cycle_q < 10'(amplitude_q));
+  assign weight_numerator = numerator_step ? numerator_q + 29'(three_gain) : numerator_q;
+
+  // Stop the main run once k C_p^2 >= 10240 P, with C_p and P the correlation and
+  // the power of e over the 756-cycle pilot. That holds the rms error of the main
+  // run's estimate within 2 %.
+  assign threshold   = {power_q, 13'b0} + {2'b0, power_q, 11'b0};
+  assign e_magnitude = (e_i < 0) ? 6'(-e_i) : 6'(e_i);
+
+  // a pilot correlation above 4095 is taken as 4095, which only lengthens the run
+  always_comb begin
+    if (pilot_q > 16'sd4095 || pilot_q < -16'sd4095) pilot_magnitude = 12'd4095;
+    else if (pilot_q < 0)                            pilot_magnitude = 12'(-pilot_q);
+    else                                             pilot_magnitude = 12'(pilot_q);
+  end
+
+  assign block_end       = (phase_q == PhaseMain) && (cycle_q == 10'(BlockCycles - 1));
+  assign weight_end      = block_end &&
+                           ((block_q != '0 && evidence_q + 35'(square_q) >= 35'(threshold)) ||
+                            block_q == 10'(MaxBlocks - 1));
+  assign weight_overflow = (weight_numerator >> 13) >= 29'(magnitude);
+
+  assign divide_dividend = (phase_q == PhaseTrimRun) ? 36'(kick_size_i) * 36'(KpScale) :
+                                                       36'(weight_numerator);
+
+  // KP with 8 fractional bits and G with 12, side by side
+  vettra_divide #(
+    .DividendWidth (36),
+    .DivisorWidth  (23),
+    .QuotientWidth (13)
+  ) u_kp_divide (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .start_i    ((trim_end && in_range) || (weight_end && corr_next < 0 && !weight_overflow)),
+    .dividend_i (divide_dividend),
+    .divisor_i  (magnitude),
+    .done_o     (kp_done),
+    .quotient_o (kp_quotient)
+  );
+
+  vettra_divide #(
+    .DividendWidth (21),
+    .DivisorWidth  (8),
+    .QuotientWidth (13)
+  ) u_gain_divide (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .start_i    (trim_end && in_range),
+    .dividend_i ({magnitude[14:0], 6'b0}),
+    .divisor_i  (8'(kick_size_i) * 8'd3),
+    .done_o     (gain_done),
+    .quotient_o (gain_quotient)
+  );
+
+  // Round KP to M 2^-E. The first E from the top whose rounded M is at most 31
+  // has M of at least 16, so that M is the nearest.
+  always_comb begin
+    found   = 1'b0;
+    kp_mant = 5'd31;
+    kp_exp  = 3'd1;
+    for (int exp = 7; exp >= 1; exp--) begin
+      rounded = (14'(kp_quotient) + (14'd1 << (7 - exp))) >> (8 - exp);
+      if (!found && rounded <= 14'd31) begin
+        found   = 1'b1;
+        kp_exp  = 3'(exp);
+        kp_mant = (rounded < 14'd16) ? 5'd16 : 5'(rounded);
+      end
+    end
+  end
+
+  assign weight_rounded = (kp_quotient + 13'd1) >> 1;
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_q        <= PhaseIdle;
+      cycle_q        <= '0;
+      block_q        <= '0;
+      lfsr_q         <= StartState;
+      up_prev_q      <= 1'b0;
+      amplitude_q    <= '0;
+      corr_q         <= '0;
+      pilot_q        <= '0;
+      power_q        <= '0;
+      square_q       <= '0;
+      evidence_q     <= '0;
+      numerator_q    <= '0;
+      kp_mant_q      <= 5'd16;
+      kp_exp_q       <= 3'd4;
+      gain_q         <= '0;
+      weight_q       <= 7'd64;
+      trim_done_q    <= 1'b0;
+      trim_fail_q    <= 1'b0;
+      measure_done_q <= 1'b0;
+    end else begin
+      trim_done_q    <= 1'b0;
+      trim_fail_q    <= 1'b0;
+      measure_done_q <= 1'b0;
+      cycle_q        <= cycle_q + 1'b1;
+      up_prev_q      <= up;
+      if (kicking || stepping) lfsr_q <= {lfsr_q[4:0], lfsr_q[5] ^ lfsr_q[4]};
+      if (sampling)            corr_q <= corr_next;
+
+      if (clear_i) begin
+        phase_q <= PhaseIdle;
+      end else if (trim_i) begin
+        phase_q     <= PhaseTrimRun;
+        cycle_q     <= '0;
+        lfsr_q      <= StartState;
+        amplitude_q <= kick_size_i;
+        corr_q      <= '0;
+        weight_q    <= 7'd64;
+      end else if (measure_i) begin
+        phase_q     <= PhaseSettle;
+        cycle_q     <= '0;
+        block_q     <= '0;
+        lfsr_q      <= StartState;
+        amplitude_q <= (small_kick == '0) ? 6'd1 : 6'(small_kick);
+        corr_q      <= '0;
+        power_q     <= '0;
+        square_q    <= '0;
+        evidence_q  <= '0;
+        numerator_q <= '0;
+      end else begin
+        case (phase_q)
+          // kicks, settling, then three periods correlated
+          PhaseTrimRun: begin
+            if (trim_end && in_range) begin
+              phase_q <= PhaseTrimDivide;
+            end else if (trim_end) begin
+              phase_q     <= PhaseIdle;
+              trim_fail_q <= 1'b1;
+            end
+          end
+
+          PhaseTrimDivide: begin
+            if (kp_done && gain_done) begin
+              kp_mant_q   <= kp_mant;
+              kp_exp_q    <= kp_exp;
+              gain_q      <= gain_quotient;
+              phase_q     <= PhaseIdle;
+              trim_done_q <= 1'b1;
+            end
+          end
+
+          // settle, then the pilot that sizes the main run
+          PhaseSettle: begin
+            if (cycle_q == 10'(SettleCycles)) begin
+              phase_q <= PhasePilot;
+              cycle_q <= '0;
+            end
+          end
+
+          PhasePilot: begin
+            power_q <= power_q + 20'(11'(e_magnitude) * 11'(e_magnitude));
+            if (cycle_q == 10'(PilotCycles - 1)) begin
+              phase_q <= PhaseMain;
+              cycle_q <= '0;
+              pilot_q <= 16'(corr_next);
+              corr_q  <= '0;
+            end
+          end
+
+          // main blocks, of which a positive correlation leaves w as it was
+          PhaseMain: begin
+            numerator_q <= weight_numerator;
+            if (block_q == '0 && cycle_q < 10'd12 && pilot_magnitude[cycle_q[3:0]]) begin
+              square_q <= square_q + (24'(pilot_magnitude) << cycle_q[3:0]);
+            end
+            if (block_end) begin
+              cycle_q    <= '0;
+              block_q    <= block_q + 1'b1;
+              evidence_q <= evidence_q + 35'(square_q);
+            end
+            if (weight_end) begin
+              if (corr_next >= 0) begin
+                phase_q        <= PhaseIdle;
+                measure_done_q <= 1'b1;
+              end else if (weight_overflow) begin
+                phase_q        <= PhaseIdle;
+                measure_done_q <= 1'b1;
+                weight_q       <= 7'd127;
+              end else begin
+                phase_q <= PhaseWeightDivide;
+              end
+            end
+          end
+
+          PhaseWeightDivide: begin
+            if (kp_done) begin
+              phase_q        <= PhaseIdle;
+              measure_done_q <= 1'b1;
+              if (weight_rounded > 13'd127)  weight_q <= 7'd127;
+              else if (weight_rounded == '0) weight_q <= 7'd1;
+              else                           weight_q <= weight_rounded[6:0];
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  assign trim_done_o    = trim_done_q;
+  assign trim_fail_o    = trim_fail_q;
+  assign measure_done_o = measure_done_q;
+  assign kp_mant_o      = kp_mant_q;
+  assign kp_exp_o       = kp_exp_q;
+  assign gain_o         = gain_q;
+  assign weight_o       = weight_q;
+
+endmodule
