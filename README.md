@@ -96,16 +96,58 @@ The prescaler samples mc on the input edge that raises ckp, so a value set after
 
 ## Logic
 
-The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The TDC decode forms e = s (2m + 1) in half LSBs, with s = +1 when the reference came first, and full scale (33) with the sign of lead while an edge is still awaited. On the falling edge of ckr the PI filter takes e and sets the new fine code, KP = M 2^-E and KI = KP / 32. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S. The lock flag is set after 32 reference cycles with abs(e) <= 3. Band search, gain trim and the start-up sequencer are not built yet, so the register block's reset values preset the band, fine code, integrator and gains.
+The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The TDC decode forms e = s (2m + 1) in half LSBs, with s = +1 when the reference came first, and full scale (33) with the sign of lead while an edge is still awaited. The sequencer, the PI filter and the lock detectors act on the falling edge of ckr, the registers and div_rst on the rising edge, and the search counter on ckp. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S.
 
-| Register field | Reset parameter | Meaning |
-|---|---|---|
-| S | Ratio | N = 20 + S |
-| band | BandPreset | DCO band |
-| fine, integrator | FinePreset, IntPreset | Fine code and integrator |
-| M, E | KpMant, KpExp | KP = M 2^-E |
-| KI shift | KiShift | KI = KP 2^-KiShift |
-| standby, DCC force, hold | Standby, DccForce, Hold | Modes |
+After reset release the sequencer steps through these states, shown in state[2:0]:
+
+| State | Code | What it does | Reference cycles |
+|---|---|---|---|
+| Start-up | 0 | Fine 64 and aux 8, dco_boost high for the first 40 cycles so the DCO's mirror filters start fast | 50 (25 on a wake from standby) |
+| Band search | 1 | Holds the prescaler at /10 and counts ckp over 80 cycles against 8N after 2 cycles of settling, five binary steps, and takes the nearer of the two bands that bracket 8N. After a ratio change it searches 8 bands around the band predicted from the old band and N_old / N_new in three steps | about 426 (about 256 after a ratio change) |
+| Acquire | 2 | Restarts the divider and TDC on a ckr edge, takes KP from the band table with KI = KP / 8, and ends after 8 cycles with abs(e) <= 3 | at most 150 |
+| Trim | 3 | Adds kicks of plus or minus d from a 63-cycle m-sequence to the fine code, correlates each kick with the next e over three periods and sets KP = M 2^-E for KP G = 0.215, KI = KP / 32 | 225 |
+| Track | 4 | Lock after 32 cycles with abs(e) <= 3, which enables the corrector. w, the weight of the e = +1 and -1 codes, is then measured in lock by small kicks | about 33 to lock |
+| Failed | 5 | cal_fail is raised, the nearest codes are held and lock is never reported | |
+
+The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
+
+In standby the DCO and the corrector are off, the prescaler and TDC are held in div_rst, the sequencer is frozen, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. On wake-up div_rst is released on a ckr edge. With the flag set the loop goes through Acquire to Track, and with the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
+
+In test mode the sequencer is held in Track with the manual band, fine code, aux and gains and w = 1, and the divider is released on the third rising reference edge after reset. The loop bench uses it to start the transistor loop near lock.
+
+`rtl/vettra_band_table.sv`, the Acquire gains by band, is written by `scripts/band_table.py`. `scripts/trim_study.py` is the difference-equation study that chose the trim sequence's start state.
+
+### Registers
+
+The register bus is 8 bits wide, synchronous to ckr and written on its rising edge.
+
+| Address | Field | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | S | [1:0] | Ratio | N = 20 + S. 3 is stored as 2. A change reruns the search and clears the calibration-valid flag |
+| 0x0 | standby | [2] | 0 | DCO and corrector off, divider and TDC held, sequencer frozen |
+| 0x0 | test | [3] | TestMode | Track with the manual codes and gains, w = 1 |
+| 0x0 | DCC force | [4] | 0 | Corrector on without lock, except in standby |
+| 0x1 | band | [4:0] | BandPreset | Manual band (test mode) |
+| 0x2 | fine | [6:0] | FinePreset | Manual fine code. A write in test mode loads the code and the integrator |
+| 0x3 | aux | [3:0] | AuxPreset | Manual aux code (test mode) |
+| 0x4 | M, E | [4:0], [7:5] | KpMant, KpExp | Manual KP = M 2^-E. E = 0 is stored as 1 |
+| 0x5 | KI shift | [2:0] | KiShift | Manual KI = KP 2^-shift |
+| 0x6, 0x7 | search count | [7:0], [0] | 0 | Last search count, bit 8 in 0x7 (read only) |
+| 0x8 | status | [2:0], [3], [4], [5], [7:6] | 0 | State, lock, cal_fail, calibration valid, failure cause (1 search, 2 two reruns without lock, 3 trim) |
+| 0x9, 0xA, 0xB | band, fine, aux | [4:0], [6:0], [3:0] | | Codes in use (read only) |
+| 0xC, 0xD | G | [7:0], [4:0] | 0 | Measured G, 13 bits with 12 fractional (read only) |
+| 0xE | KP | [4:0] M, [7:5] E | | KP in use (read only) |
+| 0xF | w | [6:0] | 64 | w in use, 6 fractional bits (read only) |
+
+### Co-simulation
+
+`rtl/vettra_cosim.sv` wraps the logic for ngspice's d_cosim with one input vector and two output vectors, because ngspice's Verilator interface reads bit 31 and above of a port wrongly. The register bus is tied off and the reset values come from integer parameters (Ratio, TestMode, BandPreset, FinePreset, IntPreset, AuxPreset, KpMant, KpExp, KiShift), which `scripts/build_cosim.sh` passes as -G overrides.
+
+| Vector | Bits, most significant first |
+|---|---|
+| in_i[20:0] | rst_n, ckr, ckp, lead, pend, therm[15:0] |
+| codes_o[15:0] | band[4:0], fine[6:0], aux[3:0] |
+| status_o[17:0] | mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state[2:0], e[6:0] |
 
 ## Loop bench
 

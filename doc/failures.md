@@ -43,6 +43,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Verilator starts every flip-flop at 0 and fires no reset edge at time 0, so the logic drove band 0, fine 0 and dco_en 0 until the first reference edge. Fix: the build adds `--x-initial-edge`.
 - `-G` overrides of sized logic parameters failed the build on a width warning. Fix: the wrapper takes integer parameters and checks their ranges.
 - Icarus handles `$isunknown` wrongly on vectors over 32 bits, so the reset test passed outputs with X. Fix: an XOR-reduction check, shown to catch a planted unreset output on a copy.
+- A 34-bit output port of the co-simulated logic came out scrambled in ngspice (band4 to band2 wrong). Cause: ngspice's Verilator interface tests output bits with a shift of an int, so bits 31 and above read wrongly. Fix: two output ports of 16 and 18 bits, and the build fails if vlnggen lists them in the other order.
+- The trim read G 2 to 5 % low in the difference-equation study. Cause: with the Track gains (KI = KP / 32) the loop's response to a kick outlasts one 63-cycle period. Fix: the loop keeps the Acquire gains (KI = KP / 8) during the trim, which leaves under 0.1 % bias in the study.
+- The first measurement of w in lock, with kicks of one fine code held for whole cycles, put e at plus or minus 3 in 23 % of samples at G = 0.43, outside the two central bins it measures. Fix: the kicks follow the steps of the m-sequence, d (s[n] - s[n-1]) / 2, which cut those samples to about 4 % and the bias of the measured gain from -5.2 % to +0.2 %.
+- The stopping rule of the w measurement was never met. Cause: a pilot of 2 blocks and a cap of 127 blocks of 189 cycles. Fix: a pilot of 4 blocks and a cap of 1023.
+- Acquire would have restarted the divider with the search's ratio. Cause: ckp stands still in div_rst, so the ratio synchroniser in the ckp domain stalls with the /10 setting of the search. Fix: mc is held at 0 only while a band settles and is counted, so the ratio has reached the ckp domain before Acquire stops ckp.
+- The trim reads G low when the band table's G is far too small: 6 % low at 1.6 times the table's value, 7.5 to 27 % low at 2.25 times, from TDC saturation or a clipped fine code. The band table is therefore regenerated from measured figures with `scripts/band_table.py` whenever the DCO or TDC changes.
 
 ## Closing the loop
 
