@@ -1,72 +1,169 @@
-# DCO band map and start-up helpers
+# DCO fixture and measurements
 import math
 import re
 from pathlib import Path
 
+import numpy as np
+
+import loop_measure
 import ngspice_run
 
 BANDS = 32
 FINES = 128
+AUXES = 16
 BAND_BITS = 5
 FINE_BITS = 7
+AUX_BITS = 4
+AUX_CENTRE = 8
 RING_NODES = ["stage1_p", "stage1_n", "stage2_p", "stage2_n", "ckv_p", "ckv_n"]
 PORT_NODES = ("ckv_p", "ckv_n")
-BIAS_NODES = ("pmir", "bsrc", "ntail", "nfine", "vmid")
+GAIN_BAND = 16
 
-# Frequency guesses that size each transient; the slowest sits below the ss map and the fastest above the ff map
-SLOWEST_TOP_HZ = 1.1e9
-FASTEST_TOP_HZ = 2.4e9
-BANK_RATIO = 2.9
+# Every measurement deck runs at the same largest step, so that the map, the
+# step response, the wake-up and the cold start can be compared to a few ppm.
+STEP_S = 20e-12
+CODE_EDGE_S = 100e-12
+SOURCE_OHMS = 1000
+
+# The prescaler loads the ring with a pattern that repeats every ten cycles and
+# moves a five-cycle window by up to 60 ppm, about 0.15 fine LSB. The step
+# response and the settling runs take ten cycles, the gain codes five and the
+# rest of the map two.
+WINDOW_CYCLES = 10
+
+# Guesses that size the map's dwell times. The slowest sits below the slow
+# corner's map, so every dwell holds at least one whole window.
+SLOWEST_TOP_HZ = 1.15e9
+SLOWEST_BOTTOM_HZ = 0.71e9
+MAP_SETTLE_S = 1.5e-9
+BAND_SETTLE_S = 3e-9
+MAP_CYCLES = 2
+BOOST_START_S = 30e-9
+
+# step response
+STEP_HOLD_S = 36e-9
+SETUP_HOLD_S = 24e-9
+END_WINDOW_S = 13.4e-9
+SETTLE_AT_S = 20e-9
+PRECISE_SETTLE_S = 4e-9
+PRECISE_CYCLES = 5
+STEP_CODES = ((0, 127), (127, 0), (63, 64), (64, 63))
+
+# wake-up and cold start
+WAKE_AT_S = 5e-9
+WAKE_RUN_S = 420e-9
+WAKE_TOLERANCE = 1e-3
+BOOST_S = 0.8e-6
+START_RUN_S = 0.5e-6
+START_TOLERANCE = 5e-3
+SETTLED_TAIL_S = 40e-9
+
+NOISE_HZ = 1e6
 
 
-def _has_cell(name):
+class MeasurementFailed(ngspice_run.SimulationFailed):
+    pass
+
+
+# fixture
+
+def has_cell(name):
     netlist = Path(ngspice_run.corner()["netlist"]).read_text(errors="replace")
     return re.search(rf"(?im)^\s*\.subckt\s+{name}\b", netlist) is not None
 
 
 def real_loads():
     """Which next stages load the outputs as transistors, rather than as bench capacitors."""
-    return {"prescaler": _has_cell("vettra_prescaler"), "dcc": _has_cell("vettra_dcc")}
+    return {"prescaler": has_cell("vettra_prescaler"), "dcc": has_cell("vettra_dcc")}
 
 
-def fixture(instance="xdco"):
-    """Bias, DCO, next stages and code sources, with every code bit at 0."""
-    lines = [
-        "Vdd vdd 0 {vdd}",
-        "Vdd_dco vdd_dco 0 {vdd}",
-        "Vpd pd 0 0",
-        "Xbias vdd 0 pd nbias pbias vettra_bias",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en 1k",
-    ]
+def check_code(band, fine, aux):
+    if not (0 <= band < BANDS and 0 <= fine < FINES and 0 <= aux < AUXES):
+        raise ValueError(f"code out of range: band {band}, fine {fine}, aux {aux}")
+
+
+def _bits(band, fine, aux):
+    check_code(band, fine, aux)
+    for name, value, count in (("band", band, BAND_BITS), ("fine", fine, FINE_BITS), ("aux", aux, AUX_BITS)):
+        for bit in range(count):
+            yield f"{name}{bit}", value >> bit & 1
+
+
+def code_waves(schedule, vdd, edge=CODE_EDGE_S):
+    """{source name: value} for the code sources, from [(time, band, fine, aux), ...].
+
+    The first entry sets the level at time zero. Later entries switch the
+    changed bits with edges of `edge`, starting at their time."""
+    if not schedule:
+        raise ValueError("empty code schedule")
+    levels = dict(_bits(*schedule[0][1:]))
+    points = {name: [(0.0, level)] for name, level in levels.items()}
+    last = schedule[0][0]
+    for time, band, fine, aux in schedule[1:]:
+        if time < last + edge:
+            raise ValueError(f"code change at {time:.4g} s comes before the previous edge ends")
+        last = time
+        for name, level in _bits(band, fine, aux):
+            if level != levels[name]:
+                points[name] += [(time, levels[name]), (time + edge, level)]
+                levels[name] = level
+    waves = {}
+    for name, corners in points.items():
+        if len(corners) == 1:
+            waves[name] = f"{corners[0][1] * vdd:g}"
+        else:
+            waves[name] = "pwl(" + " ".join(f"{t:.6e} {level * vdd:g}" for t, level in corners) + ")"
+    return waves
+
+
+def fixture(instance="xdco", codes=(GAIN_BAND, 64, AUX_CENTRE), enable="en", en="{vdd}", boost="0",
+            next_stages="real", bias=True, wires=True):
+    """Bias, DCO, its next stages and code sources through 1 kohm, as deck lines.
+
+    codes is one (band, fine, aux) or a schedule [(time, band, fine, aux), ...].
+    en and boost are the source values of those pins (a number or a pwl).
+    next_stages is "real" (prescaler and corrector, or 15 fF bench capacitors
+    for a block that is not in the netlist), "prescaler" (its caller brings
+    the corrector) or "bench" (15 fF per stage and side). The prescaler shares
+    en, as on the top level; the corrector's own enable stays high, as in
+    lock. The DCO runs from vdd_dco, bias and next stages from vdd."""
+    if next_stages not in ("real", "prescaler", "bench"):
+        raise ValueError(f"unknown next stages {next_stages!r}")
+    vdd = ngspice_run.corner()["vdd"]
+    schedule = [(0.0, *codes)] if isinstance(codes[0], int) else list(codes)
+    waves = code_waves(schedule, vdd)
+
+    lines = ["Vdd vdd 0 {vdd}", "Vdd_dco vdd_dco 0 {vdd}"]
+    if bias:
+        lines += ["Vpd pd 0 0", "Xbias vdd 0 pd nbias pbias vettra_bias"]
+    lines += [f"V{enable} {enable}_src 0 {en}", f"R{enable} {enable}_src {enable} {SOURCE_OHMS}",
+              f"Vboost boost_src 0 {boost}", f"Rboost boost_src boost {SOURCE_OHMS}"]
     ports = []
-    for bit in range(BAND_BITS):
-        lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} 1k"]
-        ports.append(f"band{bit}")
-    for bit in range(FINE_BITS):
-        lines += [f"Vfine{bit} fine{bit}_src 0 0", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
-        ports.append(f"fine{bit}")
-    lines.append(f"{instance} vdd_dco 0 en nbias {' '.join(ports)} ckv_p ckv_n vettra_dco")
+    for name, wave in waves.items():
+        lines += [f"V{name} {name}_src 0 {wave}", f"R{name} {name}_src {name} {SOURCE_OHMS}"]
+        ports.append(name)
+    ports.sort(key=lambda port: (["band", "fine", "aux"].index(port.rstrip("0123456789")), int(port[-1])))
+    lines.append(f"{instance} vdd_dco 0 {enable} boost nbias {' '.join(ports)} ckv_p ckv_n vettra_dco")
 
-    # next stages, or labelled stand-ins until they exist
-    loads = real_loads()
+    loads = real_loads() if next_stages != "bench" else {"prescaler": False, "dcc": False}
     if loads["prescaler"]:
         lines += ["Vrst rst 0 0", "Vmc mc 0 0",
-                  "Xpre vdd 0 en rst nbias ckv_p ckv_n mc ckp vettra_prescaler",
-                  "Cwire_ckp ckp 0 10f"]
+                  f"Xpre vdd 0 {enable} rst nbias ckv_p ckv_n mc ckp vettra_prescaler", "Cwire_ckp ckp 0 10f"]
     else:
         lines += ["Cbench_prescaler_p ckv_p 0 15f", "Cbench_prescaler_n ckv_n 0 15f"]
-    if loads["dcc"]:
-        lines += ["Xdcc vdd 0 en nbias ckv_p ckv_n ckc ckc vettra_dcc",
-                  "Cwire_ckc ckc 0 10f"]
-    else:
-        lines += ["Cbench_dcc_p ckv_p 0 15f", "Cbench_dcc_n ckv_n 0 15f"]
-    lines += ["Cwire_ckv_p ckv_p 0 10f", "Cwire_ckv_n ckv_n 0 10f"]
+    if next_stages != "prescaler":
+        if loads["dcc"]:
+            lines += ["Vdcc_en dcc_en 0 {vdd}", "Xdcc vdd 0 dcc_en nbias ckv_p ckv_n ckc ckc vettra_dcc",
+                      "Cwire_ckc ckc 0 10f"]
+        else:
+            lines += ["Cbench_dcc_p ckv_p 0 15f", "Cbench_dcc_n ckv_n 0 15f"]
+    if wires:
+        lines += ["Cwire_ckv_p ckv_p 0 10f", "Cwire_ckv_n ckv_n 0 10f"]
     return "\n".join(lines) + "\n"
 
 
 def kick(state=None, instance="xdco"):
-    """Initial conditions that start the ring: a steady-state snapshot, or a plain differential kick."""
+    """Initial conditions that start the ring: a snapshot from ring_state, or a plain differential kick."""
     if state is None:
         vdd = ngspice_run.corner()["vdd"]
         state = {f"{instance}.stage1_p": 0.0, f"{instance}.stage1_n": vdd,
@@ -74,219 +171,398 @@ def kick(state=None, instance="xdco"):
     return ic_line(state)
 
 
-def state_nodes():
-    """Ring nodes first, then every other inner node of the DCO.
-
-    The bias mirrors of the fine DAC hold about 20 pF and take about 1 us to
-    settle, so a larger deck must start them at their running voltages too."""
-    netlist = Path(ngspice_run.corner()["netlist"]).read_text(errors="replace")
-    body = re.search(r"(?ims)^\s*\.subckt\s+vettra_dco\b(.*?)^\s*\.ends", netlist)
-    if body is None:
-        raise ngspice_run.SimulationFailed("vettra_dco is not in the netlist")
-    lines = [line.split("$")[0].split() for line in body[1].splitlines()]
-    ports = set(lines[0])
-    inner = set()
-    for words in lines[1:]:
-        if not words or words[0].startswith("*") or words[0].startswith("+"):
-            continue
-        kind = words[0][0].lower()
-        if kind == "x":
-            for word in words[1:]:
-                if "=" in word or word.lower().startswith("sky130"):
-                    break
-                inner.add(word)
-        elif kind in "rc":
-            inner.update(words[1:3])
-    inner -= ports | {"0"}
-    return RING_NODES + sorted(inner - set(RING_NODES))
-
-
-def code_lines(band, fine):
-    """Control lines that set the code sources."""
-    if not (0 <= band < BANDS and 0 <= fine < FINES):
-        raise ValueError(f"code out of range: band {band}, fine {fine}")
-    vdd = ngspice_run.corner()["vdd"]
-    lines = [f"alter vband{bit} dc = {vdd if band >> bit & 1 else 0:g}" for bit in range(BAND_BITS)]
-    lines += [f"alter vfine{bit} dc = {vdd if fine >> bit & 1 else 0:g}" for bit in range(FINE_BITS)]
-    return lines
-
-
-def transient(band, cycles):
-    """Largest step and stop time for one band: 50 steps a cycle at its fastest, enough cycles at its slowest."""
-    share = band / (BANDS - 1)
-    fastest = FASTEST_TOP_HZ / (1 + (BANK_RATIO - 1) * 0.6 * share)
-    slowest = SLOWEST_TOP_HZ / (1 + (BANK_RATIO - 1) * share)
-    return 1 / fastest / 50, (cycles + 4.5) / slowest
-
-
-def _name(prefix, band, fine):
-    return f"{prefix}_{band}_{fine}"
-
-
-def frequencies(points, name="dco_freq", cycles=2, folder=None, detail=(), state=None):
-    """{(band, fine): Hz} for every point, from one ngspice run (two without a state).
-
-    Each point restarts the ring from the same kick, skips three cycles and
-    averages the period over the next cycles. The restart is a snapshot of
-    steady oscillation (ring_state at band 0, run first unless given),
-    because the floating midpoints of the bank take about ten cycles to
-    settle from a plain kick. Points run band by band, fine
-    codes downwards, so each transient can be sized from the period just
-    measured. Points in detail also get the swing, common mode and supply
-    current of the DCO, returned as {"detail": {(band, fine): {...}}}."""
-    if state is None:
-        state, _ = ring_state(0, 64, name=f"{name}_start", folder=folder)
-    points = sorted({tuple(point) for point in points}, key=lambda point: (point[0], -point[1]))
-    control = ["set num_threads=1", "save v(ckv_p) v(ckv_n) i(vdd_dco)"]
-    previous = None
-    for band, fine in points:
-        control += code_lines(band, fine)
-
-        # size the run from the last period when the band is the same or the next one
-        if previous is not None and band - previous <= 1:
-            control += ["let step = $period / 52", f"let stop = $period * {cycles + 3.5} * 1.2"]
-        else:
-            step, stop = transient(band, cycles)
-            control += [f"let step = {step:.4g}", f"let stop = {stop:.4g}"]
-        previous = band
-
-        label = _name("f", band, fine)
-        control += [
-            "tran $&step $&stop 0 $&step",
-            "let vd = v(ckv_p) - v(ckv_n)",
-            "meas tran t_first when vd=0 rise=4",
-            f"meas tran t_last when vd=0 rise={4 + cycles}",
-            f"let {label} = {cycles} / (t_last - t_first)",
-            f"echo \"{label} = $&{label}\"",
-            f"let measured = (t_last - t_first) / {cycles}",
-            "set period = $&measured",
-        ]
-        if (band, fine) in detail:
-            window = "from=$&t_first to=$&t_last"
-            for key, kind, vector in (("hi", "max", "v(ckv_p)"), ("lo", "min", "v(ckv_p)"),
-                                      ("hin", "max", "v(ckv_n)"), ("lon", "min", "v(ckv_n)"),
-                                      ("cm", "avg", "v(ckv_p)"), ("cmn", "avg", "v(ckv_n)"),
-                                      ("idd", "avg", "i(vdd_dco)")):
-                name_here = _name(key, band, fine)
-                control += [f"meas tran {name_here} {kind} {vector} {window}", f"echo \"{name_here} = $&{name_here}\""]
-        control.append("destroy all")
-    body = fixture() + kick(state) + ".control\n" + "\n".join(control) + "\n.endc\n"
-    values = ngspice_run.run(name, body, folder=folder)
-
-    found = {}
-    for band, fine in points:
-        value = values.get(_name("f", band, fine))
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise ngspice_run.SimulationFailed(f"no frequency at band {band}, fine {fine}")
-        found[(band, fine)] = value
-    extra = {}
-    for band, fine in detail:
-        keys = ("hi", "lo", "hin", "lon", "cm", "cmn", "idd")
-        got = {key: values.get(_name(key, band, fine)) for key in keys}
-        if any(value is None or not math.isfinite(value) for value in got.values()):
-            raise ngspice_run.SimulationFailed(f"missing swing or current at band {band}, fine {fine}")
-        extra[(band, fine)] = {
-            "high_v": min(got["hi"], got["hin"]),
-            "low_v": max(got["lo"], got["lon"]),
-            "cm_v": (got["cm"] + got["cmn"]) / 2,
-            "current_ma": -got["idd"] * 1e3,
-        }
-    return found, {"detail": extra}
-
-
-def nearest_code(target_hz, name="dco_search", folder=None, limit=14):
-    """(band, fine, Hz) nearest the target: band bisection at fine 64, then fine bisection.
-
-    Higher codes of either kind lower the frequency for band and raise it for fine.
-    At most limit single-point runs are made."""
-    runs = 0
-    state, _ = ring_state(0, 64, name=f"{name}_start", folder=folder)
-
-    def measure(band, fine):
-        nonlocal runs
-        runs += 1
-        if runs > limit:
-            raise RuntimeError(f"code search gave up after {limit} runs")
-        found, _ = frequencies([(band, fine)], name=f"{name}_{runs}", folder=folder, state=state)
-        return found[(band, fine)]
-
-    # band bisection: a higher band is slower
-    low, high = 0, BANDS - 1
-    seen = {}
-    while low < high:
-        middle = (low + high) // 2
-        seen[middle] = measure(middle, 64)
-        if seen[middle] > target_hz:
-            low = middle + 1
-        else:
-            high = middle
-    band = low
-    if band not in seen:
-        seen[band] = measure(band, 64)
-    if band > 0 and seen[band] < target_hz:
-        faster = band - 1
-        if faster not in seen:
-            seen[faster] = measure(faster, 64)
-        if abs(seen[faster] - target_hz) < abs(seen[band] - target_hz):
-            band = faster
-
-    # fine bisection: a higher fine code is faster
-    low, high = 0, FINES - 1
-    best = (64, seen[band])
-    while low <= high:
-        fine = (low + high) // 2
-        frequency = measure(band, fine) if fine != 64 else seen[band]
-        if abs(frequency - target_hz) < abs(best[1] - target_hz):
-            best = (fine, frequency)
-        if frequency < target_hz:
-            low = fine + 1
-        else:
-            high = fine - 1
-    return band, best[0], best[1]
-
-
-def ring_state(band, fine, instance="xdco", name="dco_state", folder=None, cycles=10, start=None):
-    """Node voltages of the DCO at a rising zero crossing of ckv_p - ckv_n in steady oscillation.
-
-    Returns ({"xdco.stage1_p": volts, ...}, Hz). The last stage drives the
-    ports, so its nodes carry the outer names ckv_p and ckv_n. The ring nodes come first,
-    then the bank midpoints and the ring's rails, so that an .ic line made
-    from it (ic_line) starts a larger deck without the slow settling of a
-    plain kick."""
-    step, stop = transient(band, cycles)
-    nodes = state_nodes()
-    names = [node if node in PORT_NODES else f"{instance}.{node}" for node in nodes]
-    probes = " ".join(f"v({name})" for name in names)
-    control = ["set num_threads=1", f"save v(ckv_p) v(ckv_n) {probes}"]
-    control += code_lines(band, fine)
-    control += [
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        "let vd = v(ckv_p) - v(ckv_n)",
-        f"meas tran t_first when vd=0 rise={cycles - 2}",
-        f"meas tran t_last when vd=0 rise={cycles}",
-        "let state_f = 2 / (t_last - t_first)",
-        "echo \"state_f = $&state_f\"",
-    ]
-    # Bias mirrors hold their operating point in steady oscillation, but the
-    # start-up kick moves them for a few hundred ns, so take them at time 0.
-    for index, (node, name) in enumerate(zip(nodes, names)):
-        instant = "0" if node in BIAS_NODES else "$&t_last"
-        control += [f"meas tran state_{index} find v({name}) at={instant}",
-                    f"echo \"state_{index} = $&state_{index}\""]
-    body = fixture(instance) + kick(start, instance) + ".control\n" + "\n".join(control) + "\n.endc\n"
-    values = ngspice_run.run(name, body, folder=folder)
-    state = {}
-    for index, name in enumerate(names):
-        value = values.get(f"state_{index}")
-        if value is None or not math.isfinite(value):
-            raise ngspice_run.SimulationFailed(f"no voltage for {name}")
-        state[name] = value
-    frequency = values.get("state_f")
-    if frequency is None or not frequency > 0:
-        raise ngspice_run.SimulationFailed("no frequency in the state run")
-    return state, frequency
-
-
 def ic_line(state):
-    """An .ic line from ring_state's voltages."""
+    """An .ic line from node voltages."""
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in state.items()) + "\n"
+
+
+def code_lines(band, fine, aux=AUX_CENTRE):
+    """Control lines that set the DC code sources."""
+    vdd = ngspice_run.corner()["vdd"]
+    return [f"alter v{name} dc = {level * vdd:g}" for name, level in _bits(band, fine, aux)]
+
+
+# waveform measurements
+
+def rising_edges(time, volts):
+    """Times at which volts rises through zero, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise MeasurementFailed("waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeasurementFailed("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementFailed("waveform time does not increase")
+    return loop_measure.crossings(time, volts, 0.0, rising=True)
+
+
+def window_frequency(edges, start, stop, cycles=WINDOW_CYCLES):
+    """Frequency over the last whole multiple of `cycles` periods between start and stop."""
+    inside = np.asarray(edges)[(np.asarray(edges) >= start) & (np.asarray(edges) <= stop)]
+    whole = (len(inside) - 1) // cycles * cycles
+    if whole < cycles:
+        raise MeasurementFailed(f"fewer than {cycles} whole cycles between {start:.4g} s and {stop:.4g} s")
+    return whole / (inside[-1] - inside[-1 - whole])
+
+
+def centred_frequency(edges, centre, cycles=WINDOW_CYCLES):
+    """Frequency over the `cycles` periods whose middle edge lies nearest centre."""
+    edges = np.asarray(edges)
+    middle = int(np.argmin(np.abs(edges - centre)))
+    first = middle - cycles // 2
+    last = first + cycles
+    if first < 0 or last >= len(edges):
+        raise MeasurementFailed(f"no {cycles} whole cycles around {centre:.4g} s")
+    return cycles / (edges[last] - edges[first])
+
+
+def phase_lag(edges, step_at, before, after):
+    """Lag of the phase's response to a frequency step, with the frequencies before and after.
+
+    Straight lines are fitted to edge count against time over `before` and
+    `after` (each a (start, stop) in seconds from the step). The lag is the
+    time from the step to their crossing, which is the time constant for a
+    first-order response."""
+    edges = np.asarray(edges)
+    count = np.arange(len(edges))
+    fits = []
+    for start, stop in (before, after):
+        chosen = (edges >= step_at + start) & (edges <= step_at + stop)
+        if chosen.sum() < 3:
+            raise MeasurementFailed(f"fewer than three edges from {start:.3g} s to {stop:.3g} s after the step")
+        fits.append(np.polyfit(edges[chosen] - step_at, count[chosen], 1))
+    (slope_before, offset_before), (slope_after, offset_after) = fits
+    if abs(slope_after - slope_before) < 1e-4 * slope_before:
+        raise MeasurementFailed("the step moves the frequency too little to find its lag")
+    crossing = (offset_before - offset_after) / (slope_after - slope_before)
+    return crossing, slope_before, slope_after
+
+
+def window_series(edges, start, cycles=WINDOW_CYCLES):
+    """End times and frequencies of consecutive windows of `cycles` periods from start on."""
+    edges = np.asarray(edges)
+    edges = edges[edges >= start]
+    count = (len(edges) - 1) // cycles
+    if count < 1:
+        raise MeasurementFailed(f"fewer than {cycles} whole cycles after {start:.4g} s")
+    ends = edges[cycles:count * cycles + 1:cycles]
+    starts = edges[0:count * cycles:cycles]
+    return ends, cycles / (ends - starts)
+
+
+def settling_time(ends, frequencies, final, tolerance, event, settled_tail=SETTLED_TAIL_S):
+    """Time from event until every later window lies within tolerance of final.
+
+    Fails when a window outside the band comes within settled_tail of the
+    record's end, since the record then cannot show that the ring stays."""
+    ends = np.asarray(ends)
+    frequencies = np.asarray(frequencies)
+    if len(ends) == 0 or len(ends) != len(frequencies) or not final > 0:
+        raise MeasurementFailed("no windows to judge")
+    outside = np.nonzero(np.abs(frequencies / final - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = ends[outside[-1]]
+    if last > ends[-1] - settled_tail:
+        raise MeasurementFailed(f"still {abs(frequencies[outside[-1]] / final - 1) * 100:.3f} % off "
+                                f"at {last:.4g} s, near the end of the record")
+    return max(0.0, last - event)
+
+
+def overlaps(frequencies, fine_low=0, fine_high=FINES - 1, fine_mid=64, aux=AUX_CENTRE):
+    """[(overlap %, band)] for every pair of adjacent bands, from a map {(band, fine, aux): Hz}.
+
+    A higher band is slower, so bands b and b + 1 share the range from
+    f(b, fine_low) up to f(b + 1, fine_high). The step is taken at fine_mid."""
+    result = []
+    for band in range(BANDS - 1):
+        try:
+            upper = frequencies[(band, fine_low, aux)], frequencies[(band, fine_mid, aux)]
+            lower = frequencies[(band + 1, fine_high, aux)], frequencies[(band + 1, fine_mid, aux)]
+        except KeyError as missing:
+            raise MeasurementFailed(f"the map lacks code {missing}") from None
+        step = upper[1] - lower[1]
+        if not step > 0:
+            raise MeasurementFailed(f"band {band + 1} is not slower than band {band} at fine {fine_mid}")
+        result.append((100 * (lower[0] - upper[0]) / step, band))
+    return result
+
+
+def worst_overlap(frequencies, **codes):
+    """The least overlap (%) of adjacent bands and the lower band of that pair."""
+    return min(overlaps(frequencies, **codes))
+
+
+# decks
+
+def _read(folder, name, columns):
+    return loop_measure.read_table(Path(folder) / f"{name}.txt", columns)
+
+
+def _control(saved, stop, table):
+    return ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(saved)}",
+            f"tran {STEP_S:.3g} {stop:.6e} 0 {STEP_S:.3g}",
+            "let vd = v(ckv_p) - v(ckv_n)",
+            f"wrdata {table}.txt vd {' '.join(saved)}"]
+
+
+def _deck(lines, start, control):
+    return lines + start + ".options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def _boost_start():
+    """boost high for the run's first BOOST_START_S, which lets the mirror gates take up the ring's start."""
+    vdd = ngspice_run.corner()["vdd"]
+    return f"pwl(0 {vdd:g} {BOOST_START_S - 1e-9:.4e} {vdd:g} {BOOST_START_S - 0.9e-9:.4e} 0)"
+
+
+def _dwell(band, cycles):
+    """Dwell at one map point: `cycles` and one spare at this band's slowest guess."""
+    share = band / (BANDS - 1)
+    slowest = SLOWEST_TOP_HZ * (SLOWEST_BOTTOM_HZ / SLOWEST_TOP_HZ) ** share
+    return (cycles + 1) / slowest
+
+
+def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_sweep", folder=None,
+          next_stages="real", instance="xdco", map_cycles=MAP_CYCLES, precise=()):
+    """One transient through every map point, then fine steps at (step_band, step_aux).
+
+    points is a list of (band, fine, aux), taken in that order and measured
+    over map_cycles, or over PRECISE_CYCLES after a longer settling for the
+    codes in precise. steps is a list of (from, to) fine codes, each held for
+    STEP_HOLD_S, with a hold of SETUP_HOLD_S first wherever the code before
+    is not the step's start. The run starts with boost high for
+    BOOST_START_S, so the mirror gates take up the running ring's state, and
+    codes then change in turn without a restart.
+
+    Returns {"map": {(band, fine, aux): Hz}, "current": {code: A from
+    vdd_dco}, "tail": {code: V}, "holds": [{"fine", "from", "at", "length",
+    "frequency_end", "frequency_20ns"}], "edges": array, "stop": s}. A hold
+    whose "from" is None only sets up the next step and has no
+    "frequency_20ns"."""
+    points = [tuple(point) for point in points]
+    for point in points:
+        check_code(*point)
+    folder = Path(folder or ngspice_run.corner()["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # schedule: map points in order, then the steps
+    schedule, windows = [], []
+    time = BOOST_START_S
+    previous = None
+    precise = set(precise)
+    for point in points:
+        same_band = previous is not None and point[0] == previous[0] and point[2] == previous[2]
+        settle = MAP_SETTLE_S if same_band else BAND_SETTLE_S
+        cycles = PRECISE_CYCLES if point in precise else map_cycles
+        if point in precise:
+            settle = max(settle, PRECISE_SETTLE_S)
+        schedule.append((time, *point))
+        windows.append((point, time + settle, time + settle + _dwell(point[0], cycles), cycles))
+        time = windows[-1][2]
+        previous = point
+    holds = []
+    for start_fine, end_fine in steps:
+        if not holds or holds[-1]["fine"] != start_fine:
+            holds.append({"fine": start_fine, "from": None, "at": time + CODE_EDGE_S / 2, "length": SETUP_HOLD_S})
+            schedule.append((time, step_band, start_fine, step_aux))
+            time += SETUP_HOLD_S
+        holds.append({"fine": end_fine, "from": start_fine, "at": time + CODE_EDGE_S / 2, "length": STEP_HOLD_S})
+        schedule.append((time, step_band, end_fine, step_aux))
+        time += STEP_HOLD_S
+    if not schedule:
+        raise ValueError("nothing to sweep")
+    stop = time
+    if schedule[0][0] > 0:
+        schedule.insert(0, (0.0, *schedule[0][1:]))
+
+    lines = fixture(instance, codes=schedule, boost=_boost_start(), next_stages=next_stages)
+    saved = ["i(vdd_dco)", f"v({instance}.tail)"]
+    control = _control(["v(ckv_p)", "v(ckv_n)"] + saved, stop, name)
+    ngspice_run.run(name, _deck(lines, kick(instance=instance), control), folder=folder)
+    table = _read(folder, name, ["vd"] + saved)
+    time_axis = table["time"]
+    edges = rising_edges(time_axis, table["vd"])
+
+    result = {"map": {}, "current": {}, "tail": {}, "holds": holds, "edges": edges, "stop": stop}
+    for point, start, end, cycles in windows:
+        result["map"][point] = window_frequency(edges, start, end, cycles=cycles)
+        chosen = (time_axis >= start) & (time_axis <= end)
+        span = time_axis[chosen][-1] - time_axis[chosen][0]
+        result["current"][point] = -float(np.trapezoid(table["i(vdd_dco)"][chosen], time_axis[chosen]) / span)
+        result["tail"][point] = float(np.trapezoid(table[f"v({instance}.tail)"][chosen], time_axis[chosen]) / span)
+    for hold in holds:
+        at = hold["at"]
+        end = at + hold["length"] - CODE_EDGE_S
+        hold["frequency_end"] = window_frequency(edges, end - END_WINDOW_S, end)
+        if hold["from"] is not None:
+            hold["frequency_20ns"] = centred_frequency(edges, at + SETTLE_AT_S)
+    return result
+
+
+def step_response(result, gain_hz):
+    """Lag (s), settling error and memory (fine LSB) of the steps in a sweep result.
+
+    The settling error is the frequency 20 ns after each step against the end
+    of its hold. The memory is the largest difference between the ends of
+    two holds of one code that were reached from different codes. The lag
+    comes from the full-scale steps, whose phase lines cross well defined."""
+    if not gain_hz > 0:
+        raise MeasurementFailed(f"fine gain {gain_hz:.4g} Hz is not positive")
+    steps = [hold for hold in result["holds"] if hold["from"] is not None]
+    if not steps:
+        raise MeasurementFailed("the sweep holds no steps")
+    lags = []
+    for hold in steps:
+        hold["settle_lsb"] = abs(hold["frequency_20ns"] - hold["frequency_end"]) / gain_hz
+        if abs(hold["fine"] - hold["from"]) >= FINES // 2:
+            lag, _, _ = phase_lag(result["edges"], hold["at"], (-SETUP_HOLD_S + 2e-9, -0.5e-9),
+                                  (8e-9, hold["length"] - 0.5e-9))
+            hold["lag_s"] = lag
+            lags.append(lag)
+    if not lags:
+        raise MeasurementFailed("the sweep holds no full-scale step to take the lag from")
+    memory = 0.0
+    for first in result["holds"]:
+        for second in result["holds"]:
+            if first is not second and first["fine"] == second["fine"]:
+                memory = max(memory, abs(first["frequency_end"] - second["frequency_end"]) / gain_hz)
+    return max(lags), max(hold["settle_lsb"] for hold in steps), memory
+
+
+def frequency_map(points, name="dco_map", folder=None, next_stages="real"):
+    """{(band, fine, aux): Hz} for every point, from one ngspice run."""
+    return sweep(points, name=name, folder=folder, next_stages=next_stages)["map"]
+
+
+def fine_steps(band=GAIN_BAND, aux=AUX_CENTRE, steps=STEP_CODES, name="dco_steps", folder=None, next_stages="real"):
+    """Step response at one band, from one ngspice run.
+
+    Returns {"lag_s", "settle_lsb", "memory_lsb", "gain_hz", "holds"}; the fine
+    gain is taken from fine 0 and 127 in the same run."""
+    points = [(band, 0, aux), (band, FINES - 1, aux)]
+    result = sweep(points, steps=steps, step_band=band, step_aux=aux, name=name, folder=folder,
+                   next_stages=next_stages)
+    gain = (result["map"][(band, FINES - 1, aux)] - result["map"][(band, 0, aux)]) / (FINES - 1)
+    lag, settle, memory = step_response(result, gain)
+    return {"lag_s": lag, "settle_lsb": settle, "memory_lsb": memory, "gain_hz": gain, "holds": result["holds"]}
+
+
+def _settling_run(name, folder, lines, start, stop, event, tolerance, final_hz):
+    """Run a deck and time the ring's approach to its final frequency from event on.
+
+    Without final_hz the last four windows of the run stand for the final
+    frequency, which needs a record that ends settled (settling_time checks)."""
+    control = _control(["v(ckv_p)", "v(ckv_n)"], stop, name)
+    ngspice_run.run(name, _deck(lines, start, control), folder=folder)
+    table = _read(folder, name, ["vd"])
+    edges = rising_edges(table["time"], table["vd"])
+    ends, frequencies = window_series(edges, event)
+    final = final_hz if final_hz else float(np.mean(frequencies[-4:]))
+    return settling_time(ends, frequencies, final, tolerance, event), final
+
+
+def wake(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_wake", folder=None,
+         next_stages="real", instance="xdco", run_s=WAKE_RUN_S):
+    """Seconds from en rising, with the bias on, until the ring stays within 0.1 % of its final frequency.
+
+    The run starts in standby at its operating point. final_hz is the
+    frequency of the same code from a sweep, or else the run's last windows
+    stand for it. Returns (s, final Hz)."""
+    folder = Path(folder or ngspice_run.corner()["dir"])
+    vdd = ngspice_run.corner()["vdd"]
+    en = f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
+    lines = fixture(instance, codes=(band, fine, aux), en=en, next_stages=next_stages)
+    return _settling_run(name, folder, lines, "", WAKE_AT_S + run_s, WAKE_AT_S + 50e-12, WAKE_TOLERANCE, final_hz)
+
+
+def cold_start(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_start", folder=None,
+               next_stages="real", instance="xdco", run_s=START_RUN_S):
+    """Seconds from reset release with a cold bias until the ring stays within 0.5 % of its final frequency.
+
+    The bias and the DCO's mirrors start from zero current, en is high and
+    boost is high for the first 0.8 us, as the logic drives them. A run
+    shorter than that ends with boost still high, which leaves the final
+    frequency unchanged because the filter resistors carry no current at
+    rest. final_hz is as for wake. Returns (s, final Hz)."""
+    folder = Path(folder or ngspice_run.corner()["dir"])
+    vdd = ngspice_run.corner()["vdd"]
+    boost = f"pwl(0 {vdd:g} {BOOST_S:.4e} {vdd:g} {BOOST_S + 100e-12:.4e} 0)"
+    lines = fixture(instance, codes=(band, fine, aux), boost=boost, next_stages=next_stages)
+    cold = {"nbias": 0.0, "pbias": vdd, f"{instance}.pmir": vdd, f"{instance}.dtail": 0.0,
+            f"{instance}.gtail": 0.0, f"{instance}.ddac": 0.0, f"{instance}.gdac": 0.0,
+            f"{instance}.vcas": 0.0, f"{instance}.vmid": 0.0}
+    start = ic_line(cold).rstrip("\n") + " " + kick(instance=instance)[4:]
+    return _settling_run(name, folder, lines, start, run_s, 0.0, START_TOLERANCE, final_hz)
+
+
+def tail_noise(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, tail_v=None, name="dco_noise", folder=None,
+               instance="xdco"):
+    """Noise of the ring's tail current at 1 MHz (A/rtHz), from .noise at the operating point.
+
+    The ring's six nodes are held at 0 V, so its stages carry no tail current,
+    and the tail is held at tail_v, its running voltage. The default solver is
+    used because KLU breaks .noise."""
+    if tail_v is None or not 0 < tail_v < ngspice_run.corner()["vdd"]:
+        raise ValueError(f"tail voltage {tail_v} is not a running voltage")
+    folder = Path(folder or ngspice_run.corner()["dir"])
+    lines = fixture(instance, codes=(band, fine, aux))
+    lines += f"Vtail_hold tail_probe 0 dc {tail_v:.4f} ac 1\nVtail_sense tail_probe {instance}.tail 0\n"
+    lines += "Htail tail_noise 0 Vtail_sense 1\n"
+    for node in RING_NODES:
+        full = node if node in PORT_NODES else f"{instance}.{node}"
+        lines += f"Vhold_{node} {full} 0 0\n"
+    control = ["set num_threads=1", "op", "let tail_a = i(vtail_sense)", 'echo "tail_a = $&tail_a"',
+               f"noise v(tail_noise) vtail_hold dec 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+               "setplot noise1", "let tail_noise = onoise_spectrum", 'echo "tail_noise = $&tail_noise"']
+    values = ngspice_run.run(name, lines + ".control\n" + "\n".join(control) + "\n.endc\n", folder=folder)
+    for key in ("tail_a", "tail_noise"):
+        if key not in values or not math.isfinite(values[key]):
+            raise MeasurementFailed(f"{name}: no {key}")
+    return values["tail_noise"], values["tail_a"]
+
+
+# searches that older decks use
+
+def frequencies(points, name="dco_freq", folder=None, next_stages="real"):
+    """({(band, fine): Hz}, {}) for (band, fine) points at aux 8, from one run."""
+    found = frequency_map([(band, fine, AUX_CENTRE) for band, fine in points], name=name, folder=folder,
+                          next_stages=next_stages)
+    return {(band, fine): found[(band, fine, AUX_CENTRE)] for band, fine in points}, {}
+
+
+def nearest_code(target_hz, name="dco_search", folder=None, next_stages="real"):
+    """(band, fine, Hz) nearest the target at aux 8, from two runs: every band at fine 64, then five fine codes."""
+    coarse, _ = frequencies([(band, 64) for band in range(BANDS)], name=f"{name}_bands", folder=folder,
+                            next_stages=next_stages)
+    band = min(range(BANDS), key=lambda candidate: abs(coarse[(candidate, 64)] - target_hz))
+    fines = [0, 32, 64, 96, FINES - 1]
+    fine_map, _ = frequencies([(band, fine) for fine in fines], name=f"{name}_fine", folder=folder,
+                              next_stages=next_stages)
+    curve = np.array([fine_map[(band, fine)] for fine in fines])
+    if np.any(np.diff(curve) <= 0):
+        raise MeasurementFailed(f"band {band}: frequency does not rise with the fine code")
+    fine = int(round(float(np.interp(target_hz, curve, fines))))
+    return band, fine, float(np.interp(fine, fines, curve))
+
+
+def ring_state(band, fine, aux=AUX_CENTRE, instance="xdco", name="dco_state", folder=None, next_stages="real"):
+    """Ring node voltages at a rising zero crossing of ckv_p - ckv_n, and the frequency there.
+
+    Returns ({"xdco.stage1_p": volts, ...}, Hz), for an .ic line that starts a
+    larger deck in steady oscillation. Only the ring nodes are given, since
+    the mirrors hold no state that the ring depends on."""
+    folder = Path(folder or ngspice_run.corner()["dir"])
+    names = [node if node in PORT_NODES else f"{instance}.{node}" for node in RING_NODES]
+    lines = fixture(instance, codes=(band, fine, aux), boost=_boost_start(), next_stages=next_stages)
+    stop = BOOST_START_S + 30e-9
+    control = _control([f"v({node})" for node in names], stop, name)
+    ngspice_run.run(name, _deck(lines, kick(instance=instance), control), folder=folder)
+    table = _read(folder, name, ["vd"] + [f"v({node})" for node in names])
+    edges = rising_edges(table["time"], table["vd"])
+    frequency = window_frequency(edges, stop / 2, stop)
+    at = edges[-1]
+    state = {node: float(np.interp(at, table["time"], table[f"v({node})"])) for node in names}
+    return state, frequency

@@ -137,22 +137,9 @@ def stand_in_lines(frequency, duty):
 
 
 def dco_lines():
-    """The transistor DCO with its code sources, and the prescaler's load on ckv."""
-    lines = ["Vdco vdd_dco 0 {vdd}", "Ven_dco en_dco_src 0 {vdd}", "Ren_dco en_dco_src en_dco 1k"]
-    ports = []
-    for bit in range(dco_lib.BAND_BITS):
-        lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} 1k"]
-        ports.append(f"band{bit}")
-    for bit in range(dco_lib.FINE_BITS):
-        lines += [f"Vfine{bit} fine{bit}_src 0 0", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
-        ports.append(f"fine{bit}")
-    lines.append(f"Xdco vdd_dco 0 en_dco nbias {' '.join(ports)} ckv_p ckv_n vettra_dco")
-    if has_cell("vettra_prescaler"):
-        lines += ["Vrst rst 0 0", "Vmc mc 0 0",
-                  "Xpre vdd_dco 0 en_dco rst nbias ckv_p ckv_n mc ckp vettra_prescaler", "Cwire_ckp ckp 0 10f"]
-    else:
-        lines += ["Cbench_prescaler_p ckv_p 0 15f", "Cbench_prescaler_n ckv_n 0 15f"]
-    return lines + [dco_lib.kick(instance="xdco").strip()]
+    """The shared DCO fixture without bias and corrector, and the prescaler's load on ckv."""
+    fixture = dco_lib.fixture("Xdco", enable="en_dco", next_stages="prescaler", bias=False, wires=False)
+    return fixture.splitlines() + [dco_lib.kick(instance="xdco").strip()]
 
 
 def pick_bands(targets):

@@ -1,176 +1,216 @@
 * Vettra ring DCO
-.subckt vettra_dco vdd vss en nbias band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ckv_p ckv_n
+.subckt vettra_dco vdd vss en boost nbias band0 band1 band2 band3 band4
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 aux0 aux1 aux2 aux3 ckv_p ckv_n
 
 * ring stages
-XMN1p stage1_p ckv_p tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice minimum length for flicker
-XMP1p stage1_p ckv_p head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ minimum length, since 0.30 left the rise too slow for 1.6 GHz
-XML1p stage1_p stage1_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ latch holds the two sides in antiphase
-XMK1p stage1_p stage1_n head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1n stage1_n ckv_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1n stage1_n ckv_n head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML1n stage1_n stage1_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK1n stage1_n stage1_p head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2p stage2_p stage1_p tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2p stage2_p stage1_p head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML2p stage2_p stage2_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK2p stage2_p stage2_n head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2n stage2_n stage1_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2n stage2_n stage1_n head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML2n stage2_n stage2_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK2n stage2_n stage2_p head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3p ckv_p stage2_p tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3p ckv_p stage2_p head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML3p ckv_p ckv_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK3p ckv_p ckv_n head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3n ckv_n stage2_n tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3n ckv_n stage2_n head vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML3n ckv_n ckv_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMK3n ckv_n ckv_p head vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1p stage1_p ckv_p tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ twice minimum length for flicker, wide so the tail stays above 0.42 V at ss
+XMP1p stage1_p ckv_p head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ minimum length and wide for the rise, band 0 above 1.25 GHz at ss
+XML1p stage1_p stage1_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak latch holds the sides in antiphase at little cost in speed
+XMK1p stage1_p stage1_n head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1n stage1_n ckv_n tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMP1n stage1_n ckv_n head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XML1n stage1_n stage1_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK1n stage1_n stage1_p head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2p stage2_p stage1_p tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMP2p stage2_p stage1_p head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XML2p stage2_p stage2_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2p stage2_p stage2_n head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2n stage2_n stage1_n tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMP2n stage2_n stage1_n head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XML2n stage2_n stage2_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2n stage2_n stage2_p head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3p ckv_p stage2_p tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMP3p ckv_p stage2_p head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XML3p ckv_p ckv_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK3p ckv_p ckv_n head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3n ckv_n stage2_n tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMP3n ckv_n stage2_n head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XML3n ckv_n ckv_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK3n ckv_n ckv_p head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* band capacitors, midpoints held at vss when selected
-XCb0s1p stage1_p mb0s1p sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  $ 12 fF unit, 1/31 of the bank
-XCb0s1n stage1_n mb0s1n sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-XMSb0s1 mb0s1p band0 mb0s1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series switch, about 10 ps with the unit
-XMAb0s1p mb0s1p band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ sets the midpoint level
-XMAb0s1n mb0s1n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb0s1p mb0s1p bandb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds an idle midpoint near 0.8 V, so no junction pumps it
-XMRb0s1n mb0s1n bandb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb1s2p stage2_p mb1s2p sky130_fd_pr__cap_mim_m3_1 w=4.75 l=2.3
-XCb1s2n stage2_n mb1s2n sky130_fd_pr__cap_mim_m3_1 w=4.75 l=2.3
-XMSb1s2 mb1s2p band1 mb1s2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAb1s2p mb1s2p band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb1s2n mb1s2n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb1s2p mb1s2p bandb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb1s2n mb1s2n bandb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb2s1p stage1_p mb2s1p sky130_fd_pr__cap_mim_m3_1 w=9.65 l=2.3
-XCb2s1n stage1_n mb2s1n sky130_fd_pr__cap_mim_m3_1 w=9.65 l=2.3
-XMSb2s1 mb2s1p band2 mb2s1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAb2s1p mb2s1p band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb2s1n mb2s1n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb2s1p mb2s1p bandb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb2s1n mb2s1n bandb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb3s1p stage1_p mb3s1p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=2.3
-XCb3s1n stage1_n mb3s1n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=2.3
-XMSb3s1 mb3s1p band3 mb3s1n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMAb3s1p mb3s1p band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb3s1n mb3s1n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s1p mb3s1p bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s1n mb3s1n bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb3s2p stage2_p mb3s2p sky130_fd_pr__cap_mim_m3_1 w=7.2 l=2.3
-XCb3s2n stage2_n mb3s2n sky130_fd_pr__cap_mim_m3_1 w=7.2 l=2.3
-XMSb3s2 mb3s2p band3 mb3s2n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMAb3s2p mb3s2p band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb3s2n mb3s2n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s2p mb3s2p bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s2n mb3s2n bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb3s3p ckv_p mb3s3p sky130_fd_pr__cap_mim_m3_1 w=4.75 l=2.3
-XCb3s3n ckv_n mb3s3n sky130_fd_pr__cap_mim_m3_1 w=4.75 l=2.3
-XMSb3s3 mb3s3p band3 mb3s3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAb3s3p mb3s3p band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb3s3n mb3s3n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s3p mb3s3p bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb3s3n mb3s3n bandb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb4s1p stage1_p mb4s1p sky130_fd_pr__cap_mim_m3_1 w=12.1 l=2.3
-XCb4s1n stage1_n mb4s1n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=2.3
-XMSb4s1 mb4s1p band4 mb4s1n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMAb4s1p mb4s1p band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb4s1n mb4s1n band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s1p mb4s1p bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s1n mb4s1n bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb4s2p stage2_p mb4s2p sky130_fd_pr__cap_mim_m3_1 w=12.1 l=2.3
-XCb4s2n stage2_n mb4s2n sky130_fd_pr__cap_mim_m3_1 w=12.1 l=2.3
-XMSb4s2 mb4s2p band4 mb4s2n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMAb4s2p mb4s2p band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb4s2n mb4s2n band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s2p mb4s2p bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s2n mb4s2n bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCb4s3p ckv_p mb4s3p sky130_fd_pr__cap_mim_m3_1 w=14.55 l=2.3
-XCb4s3n ckv_n mb4s3n sky130_fd_pr__cap_mim_m3_1 w=14.55 l=2.3
-XMSb4s3 mb4s3p band4 mb4s3n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMAb4s3p mb4s3p band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMAb4s3n mb4s3n band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s3p mb4s3p bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRb4s3n mb4s3n bandb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* band capacitors
+* A selected bit joins each cap pair's midpoints, which makes a virtual ground
+* between the antiphase nodes. Every midpoint rests at vmid through a linear
+* resistor, so a band change moves no charge and the ring settles within ns.
+XCb0s1p stage1_p mb0s1p sky130_fd_pr__cap_mim_m3_1 w=1.61 l=2.3  $ 7.4 fF unit, 1/31 of the bank
+XCb0s1n stage1_n mb0s1n sky130_fd_pr__cap_mim_m3_1 w=1.61 l=2.3
+XMSb0s1 mb0s1p band0 mb0s1n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ series switch, about 10 ps with its pair at 0.8 V
+XRHb0s1p mb0s1p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0  $ 20 kohm, many times the unit's reactance at 1 GHz, so an idle cap floats
+XRHb0s1n mb0s1n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb1s2p stage2_p mb1s2p sky130_fd_pr__cap_mim_m3_1 w=3.325 l=2.3
+XCb1s2n stage2_n mb1s2n sky130_fd_pr__cap_mim_m3_1 w=3.325 l=2.3
+XMSb1s2 mb1s2p band1 mb1s2n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRHb1s2p mb1s2p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb1s2n mb1s2n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb2s1p stage1_p mb2s1p sky130_fd_pr__cap_mim_m3_1 w=6.755 l=2.3
+XCb2s1n stage1_n mb2s1n sky130_fd_pr__cap_mim_m3_1 w=6.755 l=2.3
+XMSb2s1 mb2s1p band2 mb2s1n vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XRHb2s1p mb2s1p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb2s1n mb2s1n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb3s1p stage1_p mb3s1p sky130_fd_pr__cap_mim_m3_1 w=5.04 l=2.3  $ bits 3 and 4 spread over the stages
+XCb3s1n stage1_n mb3s1n sky130_fd_pr__cap_mim_m3_1 w=5.04 l=2.3
+XMSb3s1 mb3s1p band3 mb3s1n vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XRHb3s1p mb3s1p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb3s1n mb3s1n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb3s2p stage2_p mb3s2p sky130_fd_pr__cap_mim_m3_1 w=5.04 l=2.3
+XCb3s2n stage2_n mb3s2n sky130_fd_pr__cap_mim_m3_1 w=5.04 l=2.3
+XMSb3s2 mb3s2p band3 mb3s2n vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XRHb3s2p mb3s2p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb3s2n mb3s2n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb3s3p ckv_p mb3s3p sky130_fd_pr__cap_mim_m3_1 w=3.325 l=2.3
+XCb3s3n ckv_n mb3s3n sky130_fd_pr__cap_mim_m3_1 w=3.325 l=2.3
+XMSb3s3 mb3s3p band3 mb3s3n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRHb3s3p mb3s3p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb3s3n mb3s3n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb4s1p stage1_p mb4s1p sky130_fd_pr__cap_mim_m3_1 w=8.47 l=2.3
+XCb4s1n stage1_n mb4s1n sky130_fd_pr__cap_mim_m3_1 w=8.47 l=2.3
+XMSb4s1 mb4s1p band4 mb4s1n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRHb4s1p mb4s1p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb4s1n mb4s1n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb4s2p stage2_p mb4s2p sky130_fd_pr__cap_mim_m3_1 w=8.47 l=2.3
+XCb4s2n stage2_n mb4s2n sky130_fd_pr__cap_mim_m3_1 w=8.47 l=2.3
+XMSb4s2 mb4s2p band4 mb4s2n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRHb4s2p mb4s2p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb4s2n mb4s2n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XCb4s3p ckv_p mb4s3p sky130_fd_pr__cap_mim_m3_1 w=10.185 l=2.3
+XCb4s3n ckv_n mb4s3n sky130_fd_pr__cap_mim_m3_1 w=10.185 l=2.3
+XMSb4s3 mb4s3p band4 mb4s3n vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XRHb4s3p mb4s3p vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
+XRHb4s3n mb4s3n vmid vss sky130_fd_pr__res_high_po_0p35 l=20.0
 
-* band bit inverters
-XMV0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMV0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMV1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMV1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMV2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMV2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMV3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMV3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMV4n bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMV4p bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* head, tail and standby
+XMH head enb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.6 ps=240.6  $ drops about 40 mV and cuts the ring in standby
+XMT tail gtail vss vss sky130_fd_pr__nfet_01v8 w=55 l=0.5 ad=15.95 as=15.95 pd=110.6 ps=110.6  $ 1.25 mA of the ring current, L=0.5 keeps its drain coupling small
+XMQ stage1_n en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks the ring off balance in standby so it restarts at once
+XME1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the head switch
+XME1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME2n en_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+XME2p en_buf enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* local bias
-XMB1 pmir nbias bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from the reference
-XMB2 bsrc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cuts the branch in standby
-XMB3 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4 pmir en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks the mirror off in standby
-XMB5 ntail pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 100 uA into the tail diode
-XMB6 ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMB7 ntail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB8 nfine pmir vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 9 uA into the fine diode
-XMB9 nfine nfine vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ low density keeps the DAC saturated on a low tail
-XMB10 nfine enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB11 vmid pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA sets the idle midpoint level
-XMB12 vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.5 pF holds vmid against the midpoints
-XMI1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI2 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* local bias, on in standby too
+XMB1 pmir nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from the reference
+XMB2 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ every copy has W=8 per 20 uA
+XMB3 dtail pmir vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 125 uA into the tail diode
+XMB4 dtail dtail vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ one tenth of XMT
+XMB5 ddac pmir vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58  $ 86 uA into the DAC diode
+XMB6 ddac ddac vss vss sky130_fd_pr__nfet_01v8 w=168 l=1 ad=48.72 as=48.72 pd=336.6 ps=336.6  $ 100 DAC LSB units, so an LSB is 0.86 uA
+XMB7 vmid pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 100 uA keeps vmid stiff against the midpoints' charge at band changes
+XMB8 vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vmid near 0.8 V
+XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF
+XMB9 vcas pmir vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 84 uA into the cascode bias
+XMB10 vcas vcas vcas_r vss sky130_fd_pr__nfet_01v8 w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ at the density of the DAC cascodes
+XRC vcas_r vss vss sky130_fd_pr__res_high_po_0p69 l=4  $ 2.3 kohm leaves 0.2 V across each DAC unit
+XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
-* tail
-XMT1 tail ntail vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 ad=36.25 as=36.25 pd=250.58 ps=250.58  $ main ring current
-XMH1 head enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ drops the top level by about 0.1 V
-XMT2 tail en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shunt keeps the tail low at the fast corner
+* mirror gate filters
+* The two mirrors' flicker would otherwise reach the ring multiplied by the
+* mirror ratios. boost, standby and the first 0.2 us after en rises short
+* the resistors, so the gates follow their diodes within tens of ns.
+XRT dtail gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=30  $ 200 kohm and 10 pF, 80 kHz
+XCT gtail vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+XST dtail short gtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, because the gate sits near 0.9 V
+XSTd gtail short_b gtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half size, takes back the charge XST releases
+XRD ddac gdac vss sky130_fd_pr__res_xhigh_po_0p35 l=30  $ 200 kohm and 10 pF
+XCD gdac vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+XSD ddac short gdac vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDd gdac short_b gdac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fine current DAC
-XMF0 f0 nfine vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38
-XMG0 dac fine0 f0 vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMF1 f1 nfine vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=2 ad=4.872 as=4.872 pd=34.18 ps=34.18
-XMG1 dac fine1 f1 vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMF2 f2 nfine vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=2 ad=9.744 as=9.744 pd=67.78 ps=67.78
-XMG2 dac fine2 f2 vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
-XMF3 f3 nfine vss vss sky130_fd_pr__nfet_01v8 w=67.2 l=2 ad=19.488 as=19.488 pd=134.98 ps=134.98
-XMG3 dac fine3 f3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=4.872 as=4.872 pd=34.18 ps=34.18
-XMF4 f4 nfine vss vss sky130_fd_pr__nfet_01v8 w=134.4 l=2 ad=38.976 as=38.976 pd=269.38 ps=269.38
-XMG4 dac fine4 f4 vss sky130_fd_pr__nfet_01v8 w=33.6 l=0.15 ad=9.744 as=9.744 pd=67.78 ps=67.78
-XMF5 f5 nfine vss vss sky130_fd_pr__nfet_01v8 w=268.8 l=2 ad=77.952 as=77.952 pd=538.18 ps=538.18
-XMG5 dac fine5 f5 vss sky130_fd_pr__nfet_01v8 w=67.2 l=0.15 ad=19.488 as=19.488 pd=134.98 ps=134.98
-XMF6 f6 nfine vss vss sky130_fd_pr__nfet_01v8 w=537.6 l=2 ad=155.904 as=155.904 pd=1075.78 ps=1075.78
-XMG6 dac fine6 f6 vss sky130_fd_pr__nfet_01v8 w=134.4 l=0.15 ad=38.976 as=38.976 pd=269.38 ps=269.38
-XMG7 tail en dac vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ cuts the DAC in standby
+* filter short: boost, or en low, or less than about 0.2 us since en rose
+* A copy of the bias current charges XCW, so the window holds within about
+* 20 % over corners, longer than the nbias step that the prescaler's enable causes.
+XMB12 late pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 4 uA takes late to the inverter's threshold in about 0.2 us
+XCW late vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
+XMW late enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the timer as soon as en falls
+XME3n late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gates
+XME3p late_b late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME4a short_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME4b short_b late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME4c short_b boost nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME4d nor_mid late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME5n short short_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME5p short short_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* dump for the steered units
+XMDP dump_s enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ off in standby
+XMDD dump_s vfollow dump vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58  $ follower at seven times the density of XMDR, for the dump's mean current
+XMB11 vfollow pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA through XMDR into the tail
+XMDR vfollow vfollow tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ puts vfollow one lvt Vgs above the tail, so the dump tracks the tail at every corner
+
+* fine and auxiliary DACs
+* Each unit is a cascoded source that steers between the tail and the dump,
+* so neither a code step nor the tail's movement reaches gdac.
+XMU_fine0 u_fine0 gdac vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 0.86 uA per W=0.84, weak inversion keeps it saturated at 0.2 V
+XMC_fine0 c_fine0 vcas u_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode holds the unit's drain still
+XMG_fine0 tail fine0 c_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ steering pair, 0.42 per 8 units, the tail side driven by the code line itself
+XMJ_fine0 dump fine0_b c_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine0n fine0_b fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the dump switch
+XMI_fine0p fine0_b fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine1 u_fine1 gdac vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMC_fine1 c_fine1 vcas u_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMG_fine1 tail fine1 c_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ_fine1 dump fine1_b c_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine1n fine1_b fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine1p fine1_b fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine2 u_fine2 gdac vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMC_fine2 c_fine2 vcas u_fine2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG_fine2 tail fine2 c_fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ_fine2 dump fine2_b c_fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine2n fine2_b fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine2p fine2_b fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine3 u_fine3 gdac vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMC_fine3 c_fine3 vcas u_fine3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMG_fine3 tail fine3 c_fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMJ_fine3 dump fine3_b c_fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine3n fine3_b fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine3p fine3_b fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine4 u_fine4 gdac vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=1 ad=7.795 as=7.795 pd=54.34 ps=54.34
+XMC_fine4 c_fine4 vcas u_fine4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMG_fine4 tail fine4 c_fine4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ_fine4 dump fine4_b c_fine4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI_fine4n fine4_b fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_fine4p fine4_b fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine5 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=1 ad=15.59 as=15.59 pd=108.1 ps=108.1
+XMC_fine5 c_fine5 vcas u_fine5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMG_fine5 tail fine5 c_fine5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMJ_fine5 dump fine5_b c_fine5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMI_fine5n fine5_b fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMI_fine5p fine5_b fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XMU_fine6 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 ad=31.18 as=31.18 pd=215.6 ps=215.6
+XMC_fine6 c_fine6 vcas u_fine6 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMG_fine6 tail fine6 c_fine6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMJ_fine6 dump fine6_b c_fine6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMI_fine6n fine6_b fine6 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XMI_fine6p fine6_b fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XMU_aux0 u_aux0 gdac vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=1 ad=7.795 as=7.795 pd=54.34 ps=54.34
+XMC_aux0 c_aux0 vcas u_aux0 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMG_aux0 tail aux0 c_aux0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMJ_aux0 dump aux0_b c_aux0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI_aux0n aux0_b aux0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI_aux0p aux0_b aux0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_aux1 u_aux1 gdac vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=1 ad=15.59 as=15.59 pd=108.1 ps=108.1
+XMC_aux1 c_aux1 vcas u_aux1 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMG_aux1 tail aux1 c_aux1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMJ_aux1 dump aux1_b c_aux1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMI_aux1n aux1_b aux1 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMI_aux1p aux1_b aux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XMU_aux2 u_aux2 gdac vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 ad=31.18 as=31.18 pd=215.6 ps=215.6
+XMC_aux2 c_aux2 vcas u_aux2 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMG_aux2 tail aux2 c_aux2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMJ_aux2 dump aux2_b c_aux2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMI_aux2n aux2_b aux2 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+XMI_aux2p aux2_b aux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XMU_aux3 u_aux3 gdac vss vss sky130_fd_pr__nfet_01v8 w=215 l=1 ad=62.36 as=62.36 pd=430.7 ps=430.7
+XMC_aux3 c_aux3 vcas u_aux3 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
+XMG_aux3 tail aux3 c_aux3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMJ_aux3 dump aux3_b c_aux3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMI_aux3n aux3_b aux3 vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+XMI_aux3p aux3_b aux3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.48 l=0.15 ad=1.299 as=1.299 pd=9.54 ps=9.54
 
 * estimated wire loads
 Cwire_stage1_p stage1_p vss 10f
 Cwire_stage1_n stage1_n vss 10f
 Cwire_stage2_p stage2_p vss 10f
 Cwire_stage2_n stage2_n vss 10f
-Cwire_ckv_p ckv_p vss 10f
-Cwire_ckv_n ckv_n vss 10f
-Cwire_bandb0 bandb0 vss 2f
-Cwire_bandb1 bandb1 vss 2f
-Cwire_bandb2 bandb2 vss 2f
-Cwire_bandb3 bandb3 vss 2f
-Cwire_bandb4 bandb4 vss 2f
-Cwire_vmid vmid vss 2f
-Cwire_head head vss 2f
-Cwire_tail tail vss 2f
-Cwire_ntail ntail vss 2f
-Cwire_nfine nfine vss 2f
-Cwire_pmir pmir vss 2f
-Cwire_dac dac vss 2f
-Cwire_enb enb vss 2f
-Cwire_bsrc bsrc vss 2f
-Cwire_f0 f0 vss 2f
-Cwire_f1 f1 vss 2f
-Cwire_f2 f2 vss 2f
-Cwire_f3 f3 vss 2f
-Cwire_f4 f4 vss 2f
-Cwire_f5 f5 vss 2f
-Cwire_f6 f6 vss 2f
 Cwire_mb0s1p mb0s1p vss 2f
 Cwire_mb0s1n mb0s1n vss 2f
 Cwire_mb1s2p mb1s2p vss 2f
@@ -189,4 +229,59 @@ Cwire_mb4s2p mb4s2p vss 2f
 Cwire_mb4s2n mb4s2n vss 2f
 Cwire_mb4s3p mb4s3p vss 2f
 Cwire_mb4s3n mb4s3n vss 2f
+Cwire_head head vss 2f
+Cwire_tail tail vss 2f
+Cwire_enb enb vss 2f
+Cwire_en_buf en_buf vss 2f
+Cwire_pmir pmir vss 2f
+Cwire_dtail dtail vss 2f
+Cwire_ddac ddac vss 2f
+Cwire_vmid vmid vss 2f
+Cwire_vcas vcas vss 2f
+Cwire_vcas_r vcas_r vss 2f
+Cwire_gtail gtail vss 2f
+Cwire_gdac gdac vss 2f
+Cwire_late late vss 2f
+Cwire_late_b late_b vss 2f
+Cwire_short_b short_b vss 2f
+Cwire_nor_mid nor_mid vss 2f
+Cwire_short short vss 2f
+Cwire_dump_s dump_s vss 2f
+Cwire_dump dump vss 2f
+Cwire_vfollow vfollow vss 2f
+Cwire_u_fine0 u_fine0 vss 2f
+Cwire_c_fine0 c_fine0 vss 2f
+Cwire_fine0_b fine0_b vss 2f
+Cwire_u_fine1 u_fine1 vss 2f
+Cwire_c_fine1 c_fine1 vss 2f
+Cwire_fine1_b fine1_b vss 2f
+Cwire_u_fine2 u_fine2 vss 2f
+Cwire_c_fine2 c_fine2 vss 2f
+Cwire_fine2_b fine2_b vss 2f
+Cwire_u_fine3 u_fine3 vss 2f
+Cwire_c_fine3 c_fine3 vss 2f
+Cwire_fine3_b fine3_b vss 2f
+Cwire_u_fine4 u_fine4 vss 2f
+Cwire_c_fine4 c_fine4 vss 2f
+Cwire_fine4_b fine4_b vss 2f
+Cwire_u_fine5 u_fine5 vss 2f
+Cwire_c_fine5 c_fine5 vss 2f
+Cwire_fine5_b fine5_b vss 2f
+Cwire_u_fine6 u_fine6 vss 2f
+Cwire_c_fine6 c_fine6 vss 2f
+Cwire_fine6_b fine6_b vss 2f
+Cwire_u_aux0 u_aux0 vss 2f
+Cwire_c_aux0 c_aux0 vss 2f
+Cwire_aux0_b aux0_b vss 2f
+Cwire_u_aux1 u_aux1 vss 2f
+Cwire_c_aux1 c_aux1 vss 2f
+Cwire_aux1_b aux1_b vss 2f
+Cwire_u_aux2 u_aux2 vss 2f
+Cwire_c_aux2 c_aux2 vss 2f
+Cwire_aux2_b aux2_b vss 2f
+Cwire_u_aux3 u_aux3 vss 2f
+Cwire_c_aux3 c_aux3 vss 2f
+Cwire_aux3_b aux3_b vss 2f
+Cwire_ckv_p ckv_p vss 10f
+Cwire_ckv_n ckv_n vss 10f
 .ends

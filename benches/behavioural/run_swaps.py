@@ -35,27 +35,8 @@ STAND_IN_TAU = 25e-12
 
 
 def swap_fixture(instance="xdco"):
-    """Bias, DCO, code sources and the loads of loop_swap_dco.sp, for the code search."""
-    lines = [
-        "Vdd vdd 0 {vdd}",
-        "Vdd_dco vdd_dco 0 {vdd}",
-        "Vpd pd 0 0",
-        "Xbias vdd 0 pd nbias pbias vettra_bias",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en 1k",
-    ]
-    ports = []
-    for bit in range(dco_lib.BAND_BITS):
-        lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} 1k"]
-        ports.append(f"band{bit}")
-    for bit in range(dco_lib.FINE_BITS):
-        lines += [f"Vfine{bit} fine{bit}_src 0 0", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
-        ports.append(f"fine{bit}")
-    lines.append(f"{instance} vdd_dco 0 en nbias {' '.join(ports)} ckv_p ckv_n vettra_dco")
-    lines += ["Cbench_prescaler_p ckv_p 0 15f", "Cbench_prescaler_n ckv_n 0 15f",
-              "Cbench_dcc_p ckv_p 0 15f", "Cbench_dcc_n ckv_n 0 15f",
-              "Cwire_ckv_p ckv_p 0 10f", "Cwire_ckv_n ckv_n 0 10f"]
-    return "\n".join(lines) + "\n"
+    """Bias, DCO, code sources and the bench loads of loop_swap_dco.sp, for the code search."""
+    return dco_lib.fixture(instance, next_stages="bench")
 
 
 def cpu_seconds():
@@ -101,15 +82,15 @@ def run_deck(swap, folder, label, shift, stop, tmax, extra=""):
 
 def dco_presets(folder):
     """Band, fine, gain and ring state of the transistor DCO nearest the target, with the swap deck's loads."""
-    # The library's search builds its decks from dco_lib.fixture, so point that at this deck's loads.
-    dco_lib.fixture = swap_fixture
-    band, fine, frequency = dco_lib.nearest_code(TARGET_HZ, folder=folder)
+    # The library's searches build their decks on the shared fixture with this deck's bench loads.
+    band, fine, frequency = dco_lib.nearest_code(TARGET_HZ, folder=folder, next_stages="bench")
     lower, upper = max(fine - 8, 0), min(fine + 8, dco_lib.FINES - 1)
-    span, _ = dco_lib.frequencies([(band, lower), (band, upper)], name="dco_gain", folder=folder)
+    span, _ = dco_lib.frequencies([(band, lower), (band, upper)], name="dco_gain", folder=folder,
+                                  next_stages="bench")
     gain_hz = (span[(band, upper)] - span[(band, lower)]) / (upper - lower)
     if not gain_hz > 0:
         raise ngspice_run.SimulationFailed(f"fine gain {gain_hz:.4g} Hz per LSB is not positive")
-    state, _ = dco_lib.ring_state(band, fine, folder=folder)
+    state, _ = dco_lib.ring_state(band, fine, folder=folder, next_stages="bench")
     return band, fine, frequency, gain_hz, state
 
 

@@ -17,7 +17,13 @@ Vf2 fine2 0 0
 Vf3 fine3 0 0
 Vf4 fine4 0 0
 Vf5 fine5 0 0
-Xdco vdd_dco 0 en nbias band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 ckv_p ckv_n vettra_dco
+Vboost boost 0 0
+Va0 aux0 0 0
+Va1 aux1 0 0
+Va2 aux2 0 0
+Va3 aux3 0 {vdd}
+Xdco vdd_dco 0 en boost nbias band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ aux0 aux1 aux2 aux3 ckv_p ckv_n vettra_dco
 Cbench_load_p ckv_p 0 30f
 Cbench_load_n ckv_n 0 30f
 Cwire_ckv_p ckv_p 0 10f
