@@ -1,0 +1,829 @@
+# Vettra model fit, runs and measurements
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_lib  # noqa: E402
+import loop_measure  # noqa: E402
+import ngspice_run  # noqa: E402
+import tdc_lib  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+MODEL_FILES = ["vettra_model_reference.sv", "vettra_model_dco.sv", "vettra_model_prescaler.sv",
+               "vettra_model_tdc.sv", "vettra_model.sv"]
+REF_HZ = 50e6
+REF_PERIOD = 1 / REF_HZ
+TAPS = 16
+FULL_SCALE = 33
+STATES = {"startup": 0, "search": 1, "acquire": 2, "trim": 3, "track": 4, "failed": 5}
+RECORD_FIELDS = ("cycle", "time", "state", "lock", "cal_fail", "dco_en", "band", "fine", "aux", "e",
+                 "error_lsb", "phase")
+HEADER_KEYS = ("scenario", "ratio", "test_mode", "seed", "map_scale", "noise")
+VVP_TROUBLE = re.compile(r"(?im)^\s*(error|fatal|warning)\b")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class LockFailure(ModelError):
+    pass
+
+
+def say(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# block runs
+
+TDC_CYCLES = 12
+TDC_STEP_TAU = 0.3
+MAP_CODES = (0, 64, 127)
+FULL_BAND_STEPS = 4
+FINE_STEPS = ((0, 127), (127, 0))
+BIT_CYCLES = 10
+START_SETTLED = 1e-3
+AUX_CODES = (0, 15)
+PRESCALER_SPARE = 1.1
+PRESCALER_PROBE_HZ = 1.05e9
+PRESCALER_BISECTIONS = 4
+
+# Times in the prescaler probe are in input periods, so alterparam moves them all.
+PRESCALER_DECK = """
+.param fin=1.05g per={1/fin} trel={2.5*per} tmc={trel+18*per}
+.options klu
+Vdd vdd 0 {vdd}
+Vddp vddp 0 {vdd}
+Vpd pd 0 0
+Xbias vdd 0 pd nbias pbias vettra_bias
+
+* differential drive through 200 ohm
+Vckp srcp 0 pulse(0.4 1.4 0 80p 80p {per/2-80p} {per})
+Vckn srcn 0 pulse(1.4 0.4 0 80p 80p {per/2-80p} {per})
+Rckp srcp ckv_p 200
+Rckn srcn ckv_n 200
+Cwire_ckv_p ckv_p 0 10f
+Cwire_ckv_n ckv_n 0 10f
+
+* controls with 100 ps edges
+Ven en 0 {vdd}
+Vrst rst 0 pwl(0 {vdd} {trel-50p} {vdd} {trel+50p} 0)
+Vmc mc 0 pwl(0 0 {tmc-50p} 0 {tmc+50p} {vdd})
+
+Xdut vddp 0 en rst nbias ckv_p ckv_n mc ckp vettra_prescaler
+
+* retime flip-flop clock pin and wire
+Xretime ckp 0 0 0 vdd vdd retq sky130_fd_sc_hd__dfxtp_1
+Cwire_ckp ckp 0 10f
+Cwire_retq retq 0 2f
+"""
+PRESCALER_PERIODS = [10, 10, 11, 11]
+
+
+def prescaler_periods(table, vdd, frequency):
+    """Input edges in each ckp period after rst release, and the delay of the first ckp edge after its launch edge.
+
+    A prescaler that stops early gives fewer periods, which the caller reads as a wrong division."""
+    time = table["time"]
+    inputs = transition_times(time, table["v(ckv_p)"] - table["v(ckv_n)"], 0.0, True)
+    outputs = transition_times(time, table["v(ckp)"], vdd / 2, True)
+    release = 2.5 / frequency
+    inputs, outputs = inputs[inputs > release], outputs[outputs > release]
+    if not len(outputs) or len(inputs) < 3:
+        raise ModelError(f"prescaler probe at {frequency / 1e9:.3f} GHz gave no ckp edge after release")
+    periods = [int(np.sum((inputs > a) & (inputs <= b))) for a, b in zip(outputs[:-1], outputs[1:])]
+    return periods, outputs[0] - inputs[2]
+
+
+def measure_blocks(folder):
+    """Every block figure that the model takes, from runs at the corner that signoff passes in.
+
+    The functions below are the only ones that call dco_lib, tdc_lib and
+    ngspice, so a change of those libraries touches only them."""
+    folder = Path(folder)
+    blocks = measure_tdc(folder / "tdc")
+    blocks.update(measure_dco(folder / "dco"))
+    blocks.update(measure_prescaler(folder / "prescaler", blocks))
+    return blocks
+
+
+def measure_tdc(folder):
+    """tau, lead flip, bin edges and output delays of the TDC, and the reference buffer's delay."""
+    vdd = ngspice_run.corner()["vdd"]
+    say(f"model: TDC sweep of {TDC_CYCLES} offsets {TDC_STEP_TAU} tau apart")
+    values, rows = tdc_lib.sweep("model_tdc", TDC_CYCLES, TDC_STEP_TAU, folder=folder, max_step="500p")
+    lines = [row[5] for row in rows]
+    if not all(math.isfinite(line) for line in lines):
+        raise ModelError("TDC line delay missing in a cycle")
+    found = {"tau_s": float(np.mean(lines)), "refbuf_delay_s": tdc_lib.checked(values, "refbuf_delay", 1e-12, 2e-9)}
+    found["flip_s"], found["lead_edges_s"], found["lag_edges_s"] = tdc_bins(rows, found["tau_s"])
+    table = loop_measure.read_table(folder / "model_tdc.txt", ["v(ref_in)", "v(ckp)", "v(pend)", "v(lead)"])
+    found["pend_rise_s"], found["pend_delay_s"], found["lead_delay_s"] = tdc_timing(table, vdd)
+    tau = found["tau_s"]
+    say(f"model: tau {tau * 1e12:.2f} ps, lead flips at {found['flip_s'] * 1e12:.1f} ps, "
+        f"zero bins {found['lead_edges_s'][0] / tau:.2f} tau (lead) and {found['lag_edges_s'][0] / tau:.2f} tau (lag)")
+    return found
+
+
+def measure_dco(folder):
+    """Band map, fine bits, aux unit and dynamics of the DCO, from five ngspice runs.
+
+    Every band is measured at fine 64, the search's code, and fine 0 and 127
+    at the bands that the loop can settle in (settling_bands) and at bands 0
+    and 31, where a failed search leaves the code. The model stops if it ever
+    leaves them. The fine band near 1.05 GHz gets its own run with windows of
+    BIT_CYCLES, because a fine LSB is only a few times the resolution of the
+    map's short windows."""
+    say("model: DCO map at fine 64 of every band")
+    found = {"map": dco_lib.frequency_map([(band, 64, 8) for band in range(32)], name="model_bands", folder=folder)}
+    middle = {band: found["map"][(band, 64, 8)] for band in range(32)}
+    band = min(middle, key=lambda band: abs(middle[band] - 21 * REF_HZ))
+    found["fine_band"] = band
+    full = sorted((set(settling_bands(middle)) | {0, 31}) - {band})
+    say(f"model: fine 0 and 127 at bands {', '.join(map(str, full))}, and fine steps at band {band}")
+    points = [(other, fine, 8) for other in full for fine in (0, 127)]
+    steps = dco_lib.sweep(points, steps=FINE_STEPS, step_band=band, step_aux=8, name="model_codes", folder=folder)
+    found["map"].update(steps["map"])
+
+    # Measure the fine bits and the aux unit one code after another in the
+    # fine band. Every bit is taken against fine 0, which a slow residue of a
+    # large step would offset, so the codes run downwards in small steps to
+    # fine 0, after the fastest aux code has taken up the start of the run.
+    say(f"model: fine bits and aux unit at band {band} over {BIT_CYCLES}-cycle windows")
+    points = [(band, 64, AUX_CODES[1])] + [(band, fine, 8) for fine in (127, 64, 32, 16, 8, 4, 2, 1, 0)]
+    points.append((band, 64, AUX_CODES[0]))
+    found["map"].update(dco_lib.sweep(points, name="model_bits", folder=folder, map_cycles=BIT_CYCLES)["map"])
+    base = found["map"][(band, 0, 8)]
+    found["fine_bits_hz"] = [found["map"][(band, 1 << bit, 8)] - base for bit in range(7)]
+    found["aux_unit_hz"] = ((found["map"][(band, 64, AUX_CODES[1])] - found["map"][(band, 64, AUX_CODES[0])])
+                            / (AUX_CODES[1] - AUX_CODES[0]))
+    say("model: fine bits " + ", ".join(f"{weight / 1e6:.3f}" for weight in found["fine_bits_hz"])
+        + f" MHz, aux unit {found['aux_unit_hz'] / 1e6:.3f} MHz")
+
+    # lag and settling of the fine steps
+    gain = (found["map"][(band, 127, 8)] - base) / 127
+    found["lag_s"], settle_lsb, memory_lsb = dco_lib.step_response(steps, gain)
+    found.update(slow_settling(steps["holds"]))
+    say(f"model: lag {found['lag_s'] * 1e12:.0f} ps, settling error {settle_lsb:.3f} LSB one cycle after a step, "
+        f"memory {memory_lsb:.3f} LSB (not modelled)")
+
+    # Take the wake-up and the cold start from the runs' windows. The library's
+    # own verdict on their settling is the dco bench's row, so a start that
+    # has not settled by the end of its run is reported and still fitted.
+    final = found["map"][(band, 64, 8)]
+    for kind, function, event in (("wake", dco_lib.wake, dco_lib.WAKE_AT_S), ("cold", dco_lib.cold_start, 0.0)):
+        name = f"model_{kind}"
+        try:
+            seconds, _ = function(band, 64, 8, final_hz=final, name=name, folder=folder)
+            say(f"model: the {kind} start settles in {seconds * 1e9:.0f} ns")
+        except dco_lib.MeasurementFailed as error:
+            say(f"model: the {kind} start does not settle within its run ({error})")
+        table = loop_measure.read_table(Path(folder) / f"{name}.txt", ["vd"])
+        start = start_profile(dco_lib.rising_edges(table["time"], table["vd"]), event, final)
+        found[f"{kind}_start"] = start
+        say(f"model: {kind} start still for {start['dead_s'] * 1e9:.1f} ns, {len(start['ratios'])} windows from "
+            f"{start['ratios'][0]:.4f} to {start['ratios'][-1]:.4f} of {final / 1e9:.5f} GHz, "
+            f"then a {start['tail_s'] * 1e9:.0f} ns tail")
+    return found
+
+
+def settling_bands(middle, low_hz=20 * REF_HZ, high_hz=22 * REF_HZ, steps=FULL_BAND_STEPS):
+    """Bands whose fine-64 frequency lies within `steps` band steps of the targets.
+
+    middle is {band: Hz at fine 64}. The band step is the median ratio of
+    adjacent bands from a tenth below the lowest target to a tenth above the
+    highest. The margin covers the lock runs' scaling of the map by one step,
+    the search's choice of either bracketing band and an uneven step of the bank."""
+    bands = sorted(middle)
+    ratios = [middle[a] / middle[b] for a, b in zip(bands, bands[1:])
+              if low_hz / 1.1 <= middle[b] and middle[a] <= high_hz * 1.1]
+    if not ratios or min(ratios) <= 1:
+        raise ModelError("the bands near the targets are not slower band by band")
+    step = float(np.median(ratios))
+    chosen = [band for band in bands if low_hz / step ** steps <= middle[band] <= high_hz * step ** steps]
+    if not chosen or chosen != list(range(chosen[0], chosen[-1] + 1)):
+        raise ModelError(f"no run of bands covers {low_hz / 1e9:.3f} to {high_hz / 1e9:.3f} GHz")
+    return chosen
+
+
+def prescaler_session(name, probes, folder):
+    """One ngspice run of the prescaler probe, a transient at each (tag, frequency)."""
+    control = ["set num_threads=1", "option method=trap", "set wr_singlescale", "set wr_vecnames",
+               "save v(ckv_p) v(ckv_n) v(ckp)"]
+    for tag, frequency in probes:
+        stop = (2.5 + sum(PRESCALER_PERIODS) + 6) / frequency
+        control += [f"alterparam fin={frequency:.6g}", "reset", f"tran {1 / frequency / 50:.4g} {stop:.4g}",
+                    f"wrdata prescaler_{tag}.txt v(ckv_p) v(ckv_n) v(ckp)", "destroy all"]
+    deck = PRESCALER_DECK + ".control\n" + "\n".join(control) + "\n.endc\n"
+    ngspice_run.run(name, deck, standard_cells=True, folder=folder)
+
+
+def measure_prescaler(folder, blocks):
+    """Division at 1.05 GHz and above the top of the map with room to spare, and the output delay."""
+    vdd = ngspice_run.corner()["vdd"]
+    top = map_top_hz(blocks) * PRESCALER_SPARE
+    say(f"model: prescaler at {PRESCALER_PROBE_HZ / 1e9:.3f} GHz and at {top / 1e9:.3f} GHz")
+    prescaler_session("model_prescaler", (("probe", PRESCALER_PROBE_HZ), ("top", top)), folder)
+
+    def divides(tag, frequency):
+        table = loop_measure.read_table(folder / f"prescaler_{tag}.txt", ["v(ckv_p)", "v(ckv_n)", "v(ckp)"])
+        periods, delay = prescaler_periods(table, vdd, frequency)
+        say(f"  {frequency / 1e9:.3f} GHz: periods {periods[:len(PRESCALER_PERIODS)]}")
+        return periods[:len(PRESCALER_PERIODS)] == PRESCALER_PERIODS, delay
+
+    right, delay = divides("probe", PRESCALER_PROBE_HZ)
+    if not right:
+        raise ModelError(f"the prescaler divides wrongly at {PRESCALER_PROBE_HZ / 1e9:.3f} GHz")
+    found = {"prescaler_delay_s": float(delay), "prescaler_top_hz": top}
+
+    # bisect for the top in log frequency when it lies below the map's top with room to spare
+    if not divides("top", top)[0]:
+        low, high = PRESCALER_PROBE_HZ, top
+        for step in range(PRESCALER_BISECTIONS):
+            frequency = math.sqrt(low * high)
+            prescaler_session(f"model_prescaler_bisect{step}", ((f"bisect{step}", frequency),), folder)
+            if divides(f"bisect{step}", frequency)[0]:
+                low = frequency
+            else:
+                high = frequency
+        found["prescaler_top_hz"] = low
+        say(f"model: the prescaler misdivides below the map's top; the model takes {low / 1e9:.3f} GHz")
+    say(f"model: prescaler right up to {found['prescaler_top_hz'] / 1e9:.3f} GHz, "
+        f"delay {found['prescaler_delay_s'] * 1e12:.0f} ps")
+    return found
+
+
+# fit
+
+def tdc_bins(rows, tau):
+    """Lead flip and bin edges from a TDC sweep.
+
+    rows are (pin offset, stages, lead, pend, bubbles, line delay) with the
+    offset (ckp minus ref_in) rising row by row. Returns the flip offset and
+    the edges of bins 1 to 16 on the lead and lag sides, each measured from
+    the flip. Edges beyond the sweep are placed one tau apart."""
+    if len(rows) < 4:
+        raise ModelError(f"TDC sweep has {len(rows)} rows, too few for bin edges")
+    offsets = [float(row[0]) for row in rows]
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ModelError("TDC sweep offsets do not rise row by row")
+    if any(row[3] for row in rows):
+        raise ModelError("pend set at a sampling edge of the TDC sweep")
+    leads = [bool(row[2]) for row in rows]
+    flips = [k for k in range(1, len(rows)) if leads[k] != leads[k - 1]]
+    if len(flips) != 1 or not leads[flips[0]]:
+        raise ModelError("lead does not flip once from 0 to 1 across the TDC sweep: "
+                         + "".join("1" if lead else "0" for lead in leads))
+    after = flips[0]
+    flip = (offsets[after - 1] + offsets[after]) / 2
+    sides = {"lead": [(offsets[k] - flip, int(rows[k][1])) for k in range(after, len(rows))],
+             "lag": [(flip - offsets[k], int(rows[k][1])) for k in range(after - 1, -1, -1)]}
+    edges = {}
+    for side, points in sides.items():
+        found = {}
+        for (near, low), (far, high) in zip(points, points[1:]):
+            if high < low:
+                raise ModelError(f"TDC stages fall from {low} to {high} away from zero on the {side} side")
+            for stage in range(low + 1, high + 1):
+                found[stage] = near + (far - near) * (stage - low) / (high - low + 1)
+        if points[0][1] != 0:
+            raise ModelError(f"the {side} side of the TDC sweep starts at {points[0][1]} stages, not 0")
+        if 1 not in found:
+            raise ModelError(f"no bin edge found on the {side} side of the TDC sweep")
+        last = max(found)
+        edges[side] = [found[k] if k <= last else found[last] + (k - last) * tau for k in range(1, TAPS + 1)]
+    return flip, edges["lead"], edges["lag"]
+
+
+def transition_times(time, wave, level, rising):
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - wave[index]) * (t1 - t0) / (wave[index + 1] - wave[index])
+
+
+def tdc_timing(table, vdd):
+    """Delays of pend and lead after the edges of each pair, from a TDC sweep's waveforms.
+
+    table holds time, v(ref_in), v(ckp), v(pend) and v(lead). Returns pend's
+    rise after the first pin edge, its fall after the second, and lead's
+    change after the first pin edge of the pair where it flips."""
+    half = vdd / 2
+    time = table["time"]
+    references = transition_times(time, table["v(ref_in)"], half, True)
+    dividers = transition_times(time, table["v(ckp)"], half, True)
+    rises = transition_times(time, table["v(pend)"], half, True)
+    falls = transition_times(time, table["v(pend)"], half, False)
+    leads = np.concatenate([transition_times(time, table["v(lead)"], half, True),
+                            transition_times(time, table["v(lead)"], half, False)])
+    pairs = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        if not len(fall):
+            continue
+        edges = np.concatenate([references[(references > rise - 2e-9) & (references < fall[0])],
+                                dividers[(dividers > rise - 2e-9) & (dividers < fall[0])]])
+        if len(edges) == 2:
+            pairs.append((edges.min(), edges.max(), rise, fall[0]))
+    if len(pairs) < 3:
+        raise ModelError(f"only {len(pairs)} whole edge pairs found in the TDC waveforms")
+    pend_rise = float(np.median([rise - first for first, _, rise, _ in pairs]))
+    pend_fall = float(np.median([fall - second for _, second, _, fall in pairs]))
+    lead_delays = [change - first for change in leads for first, _, _, fall in pairs if first < change < fall + 5e-9]
+    if len(lead_delays) != 1:
+        raise ModelError(f"lead changed {len(lead_delays)} times within a pair, 1 expected")
+    for name, value in (("pend rise", pend_rise), ("pend fall", pend_fall), ("lead", lead_delays[0])):
+        if not 0 < value < 5e-9:
+            raise ModelError(f"TDC {name} delay {value * 1e12:.0f} ps is out of range")
+    return pend_rise, pend_fall, lead_delays[0]
+
+
+def slow_settling(holds, period=REF_PERIOD):
+    """Share and time constant of the slow part of the settling, from the step holds.
+
+    Each hold of a step holds its codes (from, fine) and settle_lsb, the
+    error one reference cycle after the step. Only the steps of at least half
+    the range are used, because a small step's error is mostly the window's
+    resolution. The run shows the slow part's size at one time only, so it is
+    taken to decay with one reference period."""
+    shares = []
+    for hold in holds:
+        if hold.get("from") is None:
+            continue
+        size = abs(hold["fine"] - hold["from"])
+        if not math.isfinite(hold["settle_lsb"]) or hold["settle_lsb"] < 0:
+            raise ModelError(f"bad step hold {hold}")
+        if size >= 64:
+            shares.append(hold["settle_lsb"] / size * math.e)
+    if not shares:
+        raise ModelError("no step of at least half the fine range")
+    return {"settle_share": max(shares), "slow_s": period}
+
+
+def start_profile(edges, event, final):
+    """A measured start: {"dead_s", "times_s", "ratios", "tail_s"}.
+
+    The ring is still from event to its first edge (dead_s). times_s are the
+    middles of the frequency windows from that edge on, and ratios their
+    frequencies over final. After the last window the ratio approaches 1
+    with tail_s, from a straight line through log(abs(1 - ratio)) over the
+    last half of the windows, or over that half's length when it lies within
+    START_SETTLED. A start whose error is larger there and grows or changes
+    sign fails."""
+    edges = np.asarray(edges)
+    edges = edges[edges >= event]
+    if len(edges) < 2 * dco_lib.WINDOW_CYCLES + 1 or not final > 0:
+        raise ModelError("the ring never starts, or stops within two windows")
+    ends, frequencies = dco_lib.window_series(edges, edges[0])
+    middles = ends - dco_lib.WINDOW_CYCLES / 2 / frequencies - edges[0]
+    ratios = frequencies / final
+    if len(ratios) < 4 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ModelError("too few start windows, or one with no frequency")
+    error = 1 - ratios[len(ratios) // 2:]
+    times = middles[len(ratios) // 2:]
+    if np.all(np.abs(error) < START_SETTLED):
+        tail = float(times[-1] - times[0])
+    else:
+        if np.any(np.sign(error) != np.sign(error[-1])):
+            raise ModelError("the start crosses its final frequency in the last half of its run")
+        slope, _ = np.polyfit(times, np.log(np.abs(error)), 1)
+        if not slope < 0:
+            raise ModelError(f"the start moves away from its final frequency at the end of its run "
+                             f"({error[-1] * 100:.3f} % off)")
+        tail = -1 / slope
+    return {"dead_s": float(edges[0] - event), "times_s": [float(t) for t in middles],
+            "ratios": [float(r) for r in ratios], "tail_s": float(tail)}
+
+
+FIT_KEYS = ("refbuf_delay_s", "tau_s", "flip_s", "pend_rise_s", "pend_delay_s", "lead_delay_s", "prescaler_top_hz",
+            "prescaler_delay_s", "aux_unit_hz", "lag_s", "slow_s", "settle_share", "cold_start", "wake_start",
+            "fine_band", "fine_bits_hz", "lead_edges_s", "lag_edges_s", "map")
+
+
+def fit_source(blocks):
+    """The SystemVerilog package vettra_fit that holds one corner's fitted figures."""
+    missing = [key for key in FIT_KEYS if key not in blocks]
+    if missing:
+        raise ModelError("block figures missing for the fit: " + ", ".join(missing))
+    scalars = [
+        ("RefbufDelayS", blocks["refbuf_delay_s"]),
+        ("TdcTauS", blocks["tau_s"]),
+        ("TdcFlipS", blocks["flip_s"]),
+        ("TdcPendRiseS", blocks["pend_rise_s"]),
+        ("TdcPendDelayS", blocks["pend_delay_s"]),
+        ("TdcCodeDelayS", blocks["pend_delay_s"]),
+        ("TdcResetS", blocks["pend_delay_s"]),
+        ("TdcLeadDelayS", blocks["lead_delay_s"]),
+        ("PrescalerTopHz", blocks["prescaler_top_hz"]),
+        ("PrescalerDelayS", blocks["prescaler_delay_s"]),
+        ("AuxUnitHz", blocks["aux_unit_hz"]),
+        ("DcoLagS", blocks["lag_s"]),
+        ("DcoSlowS", blocks["slow_s"]),
+        ("SettleShare", blocks["settle_share"]),
+    ]
+    for name, value in scalars:
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ModelError(f"fit value {name} is not a finite number: {value!r}")
+    for name in ("TdcTauS", "DcoLagS", "DcoSlowS", "PrescalerTopHz"):
+        if not dict(scalars)[name] > 0:
+            raise ModelError(f"fit value {name} must be positive")
+    lines = ["// Vettra model fit", "package vettra_fit;", ""]
+    lines += [f"  localparam real {name} = {value:.9e};" for name, value in scalars]
+    lines.append(f"  localparam int FineBand = {int(blocks['fine_band'])};")
+
+    # band map at fine 0, 64 and 127
+    lines += ["", "  function automatic real band_hz(input int band, input int column);",
+              "    case (band * 4 + column)"]
+    table = band_table(blocks)
+    for band in sorted(table):
+        for column, value in enumerate(table[band]):
+            if value is not None:
+                lines.append(f"      {band * 4 + column}: return {value:.9e};")
+    lines += ["      default: $fatal(1, \"vettra_fit: band %0d column %0d was not measured\", band, column);",
+              "    endcase", "    return 0.0;", "  endfunction"]
+
+    # fine bit weights at the reference band
+    bits = blocks["fine_bits_hz"]
+    if len(bits) != 7 or not all(value > 0 for value in bits):
+        raise ModelError(f"fine bit weights must be seven positive values: {bits}")
+    lines += ["", "  function automatic real fine_bit_hz(input int index);", "    case (index)"]
+    lines += [f"      {index}: return {value:.9e};" for index, value in enumerate(bits)]
+    lines += ["      default: $fatal(1, \"vettra_fit: no fine bit %0d\", index);", "    endcase",
+              "    return 0.0;", "  endfunction"]
+
+    # start profiles, kind 0 cold and 1 wake-up
+    starts = [blocks["cold_start"], blocks["wake_start"]]
+    for kind, start in enumerate(starts):
+        times, ratios = start["times_s"], start["ratios"]
+        if (len(times) < 2 or len(times) != len(ratios) or any(b <= a for a, b in zip(times, times[1:]))
+                or not all(r > 0 and math.isfinite(r) for r in ratios)
+                or not start["dead_s"] >= 0 or not start["tail_s"] > 0):
+            raise ModelError(f"start profile {kind} is not a rising series of positive ratios")
+    lines += ["", "  function automatic int start_points(input int kind);",
+              f"    return (kind == 0) ? {len(starts[0]['times_s'])} : {len(starts[1]['times_s'])};",
+              "  endfunction"]
+    for name, key in (("start_dead_s", "dead_s"), ("start_tail_s", "tail_s")):
+        lines += ["", f"  function automatic real {name}(input int kind);",
+                  f"    return (kind == 0) ? {starts[0][key]:.9e} : {starts[1][key]:.9e};", "  endfunction"]
+    for name, key in (("start_point_s", "times_s"), ("start_point_ratio", "ratios")):
+        lines += ["", f"  function automatic real {name}(input int kind, input int index);",
+                  "    case (kind * 1024 + index)"]
+        for kind, start in enumerate(starts):
+            lines += [f"      {kind * 1024 + index}: return {value:.9e};" for index, value in enumerate(start[key])]
+        lines += [f"      default: $fatal(1, \"vettra_fit: no start point %0d of kind %0d\", index, kind);",
+                  "    endcase", "    return 0.0;", "  endfunction"]
+
+    # TDC bin edges, side 1 lead and side 0 lag
+    lines += ["", "  function automatic real tdc_edge_s(input int side, input int index);",
+              "    case (side * 32 + index)"]
+    for side, key in ((1, "lead_edges_s"), (0, "lag_edges_s")):
+        edges = blocks[key]
+        if len(edges) != TAPS or any(b <= a for a, b in zip(edges, edges[1:])) or edges[0] <= 0:
+            raise ModelError(f"{key} must be {TAPS} rising positive edges")
+        lines += [f"      {side * 32 + index}: return {value:.9e};" for index, value in enumerate(edges, start=1)]
+    lines += ["      default: $fatal(1, \"vettra_fit: no TDC edge %0d on side %0d\", index, side);",
+              "    endcase", "    return 0.0;", "  endfunction", "", "endpackage", ""]
+    return "\n".join(lines)
+
+
+def band_table(blocks):
+    """{band: (Hz at fine 0, 64, 127)} at aux 8; None where a band was measured at fine 64 alone."""
+    measured = blocks["map"]
+    table = {}
+    for band in range(32):
+        if (band, 64, 8) in measured:
+            table[band] = tuple(measured.get((band, fine, 8)) for fine in MAP_CODES)
+    for band, (low, mid, top) in table.items():
+        if low is None and top is None:
+            continue
+        if low is None or top is None or not 0 < low < mid < top:
+            raise ModelError(f"band {band} is not measured and rising at fine 0, 64 and 127: {low} {mid} {top}")
+    reference = table.get(blocks["fine_band"], (None,))
+    if reference[0] is None:
+        raise ModelError(f"the fine band {blocks['fine_band']} was not measured at fine 0, 64 and 127")
+    return table
+
+
+def code_hz(blocks, band, fine, aux=8, scale=1.0):
+    """Frequency of one code, as the model computes it."""
+    table = band_table(blocks)
+    if band not in table:
+        raise ModelError(f"band {band} was not measured")
+    low, mid, top = table[band]
+    if fine == 64 and aux == 8:
+        return scale * mid
+    if low is None:
+        raise ModelError(f"band {band} was measured at fine 64 alone")
+    bits = blocks["fine_bits_hz"]
+    dac = lambda code: sum(bits[k] for k in range(7) if code >> k & 1)  # noqa: E731
+    x, x_mid, x_top = dac(fine), dac(64), dac(127)
+    reference = table[blocks["fine_band"]]
+    return scale * (low * (x - x_mid) * (x - x_top) / (x_mid * x_top)
+                    + mid * x * (x - x_top) / (x_mid * (x_mid - x_top))
+                    + top * x * (x - x_mid) / (x_top * (x_top - x_mid))
+                    + (aux - 8) * blocks["aux_unit_hz"] * (top - low) / (reference[2] - reference[0]))
+
+
+def map_top_hz(blocks):
+    """Highest frequency that the model can reach: any code of a full band, fine 64 of the others."""
+    table = band_table(blocks)
+    return max(code_hz(blocks, band, 127, 15) if low is not None else mid for band, (low, mid, _) in table.items())
+
+
+# model runs
+
+def logic_files():
+    files = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "vettra_cosim.sv")
+    if not files:
+        raise ModelError("no logic sources in rtl/")
+    return files
+
+
+def compile_model(folder, fit_path, name, parameters, logic=None):
+    """Build one variant of the model with Icarus; parameters go to the top as -P overrides."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", "vettra_model"]
+    command += [f"-Pvettra_model.{key}={int(value)}" for key, value in parameters.items()]
+    command += [str(fit_path)] + [str(MODEL / file) for file in MODEL_FILES]
+    command += [str(path) for path in (logic or logic_files())]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not output.is_file():
+        raise ModelError(f"iverilog failed for {name}:\n{done.stdout}{done.stderr}")
+    return output
+
+
+def run_model(program, record_path, plusargs):
+    """Run one scenario and return its parsed record."""
+    record_path = Path(record_path)
+    if record_path.exists():
+        record_path.unlink()
+    command = ["vvp", "-n", str(program), f"+record={record_path}"]
+    command += [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(command, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or VVP_TROUBLE.search(text):
+        raise ModelError(f"vvp failed ({done.returncode}) for {record_path.name}: {text.strip()[-600:]}")
+    if not record_path.is_file():
+        raise ModelError(f"the model wrote no record {record_path}")
+    return parse_record(record_path.read_text())
+
+
+@dataclass
+class Record:
+    header: dict
+    rows: dict
+    values: dict = field(default_factory=dict)
+    writes: list = field(default_factory=list)
+    phase: tuple = ((), ())
+
+
+def parse_record(text):
+    """Parse a model record strictly: any unknown, short or out-of-order line raises ModelError."""
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise ModelError(f"the record holds {len(lines)} lines")
+    words = lines[0].split()
+    if not words or words[0] != "H":
+        raise ModelError("the record does not begin with its header line")
+    header = {}
+    for word in words[1:]:
+        key, sign, value = word.partition("=")
+        if not sign or not key or not value:
+            raise ModelError(f"bad header entry {word!r}")
+        header[key] = value
+    missing = [key for key in HEADER_KEYS if key not in header]
+    if missing:
+        raise ModelError("header lacks " + ", ".join(missing))
+
+    rows, values, writes, phase_time, phase_cycles = [], {}, [], [], []
+    end = None
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if end is not None:
+            raise ModelError(f"line {number} follows the end line")
+        try:
+            if not words:
+                raise ValueError("empty line")
+            tag = words[0]
+            if tag == "R":
+                if len(words) != 1 + len(RECORD_FIELDS):
+                    raise ValueError(f"{len(words) - 1} fields, {len(RECORD_FIELDS)} expected")
+                row = [int(words[1]), float(words[2])] + [int(word) for word in words[3:11]]
+                row += [float(words[11]), float(words[12])]
+                if row[0] != len(rows):
+                    raise ValueError(f"cycle {row[0]} where {len(rows)} was due")
+                rows.append(row)
+            elif tag == "V" and len(words) == 3:
+                values[words[1]] = float(words[2])
+            elif tag == "W" and len(words) == 4:
+                writes.append(tuple(int(word) for word in words[1:]))
+            elif tag == "P" and len(words) == 3:
+                phase_time.append(float(words[1]))
+                phase_cycles.append(float(words[2]))
+            elif tag == "E" and len(words) == 2:
+                end = int(words[1])
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise ModelError(f"record line {number}: {error}: {line[:80]!r}") from None
+    if end is None:
+        raise ModelError("the record has no end line")
+    if end != len(rows):
+        raise ModelError(f"the end line counts {end} cycles, the record holds {len(rows)}")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ModelError("the record holds a value that is not finite")
+    table = {name: data[:, index] for index, name in enumerate(RECORD_FIELDS)}
+    for name in RECORD_FIELDS:
+        if name not in ("time", "error_lsb", "phase"):
+            table[name] = table[name].astype(int)
+    return Record(header, table, values, writes, (np.array(phase_time), np.array(phase_cycles)))
+
+
+# measurements
+
+def lock_time(record, event_s, ratio, tail_cycles=100, ppm=100.0):
+    """Seconds from the event to the last rising edge of the lock flag.
+
+    The flag is read at each rising reference edge. It must be set from its
+    last rise to the end, with at least tail_cycles after that rise, and the
+    output over the last tail_cycles must lie within ppm of ratio times the
+    reference. cal_fail at any edge after the event fails."""
+    rows = record.rows
+    count = len(rows["cycle"])
+    after = np.nonzero(rows["time"] >= event_s)[0]
+    if not len(after):
+        raise ModelError(f"the event at {event_s * 1e6:.3f} us is after the end of the record")
+    first = int(after[0])
+    if np.any(rows["cal_fail"][first:]):
+        raise LockFailure(f"cal_fail raised at cycle {first + int(np.argmax(rows['cal_fail'][first:]))}")
+    flag = rows["lock"][first:]
+    if flag[-1] != 1:
+        raise LockFailure("the lock flag is not set at the end of the run")
+    rises = np.nonzero((flag[1:] == 1) & (flag[:-1] == 0))[0] + 1
+    if not len(rises):
+        raise LockFailure("the lock flag has no rising edge after the event")
+    rise = first + int(rises[-1])
+    if count - rise < tail_cycles:
+        raise LockFailure(f"the lock flag rose at cycle {rise}, under {tail_cycles} cycles before the end")
+    start, stop = count - tail_cycles, count - 1
+    frequency = (rows["phase"][stop] - rows["phase"][start]) / (rows["time"][stop] - rows["time"][start])
+    error_ppm = (frequency / (ratio * REF_HZ) - 1) * 1e6
+    if not abs(error_ppm) <= ppm:
+        raise LockFailure(f"the output is {error_ppm:.1f} ppm off {ratio} x 50 MHz over the last {tail_cycles} cycles")
+    return float(rows["time"][rise] - event_s)
+
+
+def track_cycles(record):
+    """Reference cycles from each entry into Track after a trim to the lock flag's rise; the longest."""
+    state, flag = record.rows["state"], record.rows["lock"]
+    entries = [k for k in range(1, len(state)) if state[k] == STATES["track"] and state[k - 1] == STATES["trim"]]
+    if not entries:
+        raise ModelError("the record never enters Track after a trim")
+    found = []
+    for entry in entries:
+        risen = np.nonzero(flag[entry:] == 1)[0]
+        if not len(risen):
+            raise LockFailure(f"no lock after Track began at cycle {entry}")
+        found.append(int(risen[0]))
+    return max(found)
+
+
+def spur_dbc(times, cycles, ref_hz=REF_HZ):
+    """Reference spur of a phase record in dBc.
+
+    times and cycles are the output phase on an even grid over a whole
+    number of reference periods. The straight-line fit is removed and the
+    peak phase deviation beta at the reference frequency gives each sideband
+    as beta / 2 of the carrier (narrowband PM)."""
+    times = np.asarray(times, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    if len(times) < 16 or len(times) != len(cycles) or not np.all(np.isfinite(cycles)):
+        raise ModelError("phase record too short, unequal or not finite")
+    steps = np.diff(times)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise ModelError("phase samples are not on an even grid")
+    span = steps.mean() * len(times) * ref_hz
+    if abs(span - round(span)) > 1e-3 or round(span) < 2:
+        raise ModelError(f"phase record spans {span:.4f} reference periods, not a whole number of at least 2")
+    slope, intercept = np.polyfit(times - times[0], cycles, 1)
+    residual = 2 * math.pi * (cycles - intercept - slope * (times - times[0]))
+    beta = 2 * abs(np.mean(residual * np.exp(-2j * math.pi * ref_hz * times)))
+    if beta <= 1e-10:
+        return -200.0
+    return 20 * math.log10(beta / 2)
+
+
+def settle_index(errors, limit):
+    """First index from which every value stays within limit."""
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    return 0 if not len(outside) else int(outside[-1]) + 1
+
+
+def check_codes(name, codes):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) < 2:
+        raise ModelError(f"{name}: too few phase errors")
+    if not np.all(np.isfinite(codes.astype(float))) or np.any(codes != np.round(codes)):
+        raise ModelError(f"{name}: phase errors must be whole codes")
+    codes = codes.astype(int)
+    if np.any(np.abs(codes) > FULL_SCALE) or np.any(codes % 2 == 0):
+        raise ModelError(f"{name}: a code is even or beyond full scale")
+    return codes
+
+
+def model_error_pct(transistor_e, model_e, step_lsb=8.0, settle_lsb=2.0, settled_cycles=10):
+    """Largest difference of two phase-error trajectories over the transient, as a share of the step.
+
+    Both hold the logic's codes e (half LSBs, odd) from the first measured
+    pair on. The transient ends where the later of the two runs comes within
+    settle_lsb for good, and each run must stay there for settled_cycles."""
+    transistor = check_codes("transistor", transistor_e)
+    model = check_codes("model", model_e)
+    limit = 2 * settle_lsb
+    ends = []
+    for name, codes in (("transistor", transistor), ("model", model)):
+        end = settle_index(codes, limit)
+        if len(codes) - end < settled_cycles:
+            raise ModelError(f"the {name} run does not stay within {settle_lsb} LSB for {settled_cycles} cycles")
+        ends.append(end)
+    end = max(ends)
+    length = min(len(transistor), len(model))
+    if end >= length:
+        raise ModelError("the shorter run ends before both have settled")
+    difference = np.abs(transistor[:end + 1] - model[:end + 1]) / 2
+    return 100 * float(difference.max()) / step_lsb
+
+
+def linear_loop(g, kp, ki, old_share=0.5, points=20000):
+    """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees) of the sampled loop.
+
+    A new code reaches the divider's phase old_share of a reference cycle
+    after its sample, so the phase moves by G (a c[k-1] + (1 - a) c[k]) over
+    a cycle, and L(z) = G (a / z + 1 - a) C(z) / (z - 1) with C(z) = KP + KI / (1 - 1/z)."""
+    if not (g > 0 and kp > 0 and ki >= 0 and 0 <= old_share <= 1):
+        raise ModelError(f"loop gains must be positive: G {g}, KP {kp}, KI {ki}, share {old_share}")
+    frequency = np.logspace(3, math.log10(REF_HZ / 2 * 0.999), points)
+    z = np.exp(2j * math.pi * frequency / REF_HZ)
+    control = kp + ki / (1 - 1 / z)
+    open_loop = g * (old_share / z + 1 - old_share) * control / (z - 1)
+    closed = np.abs(open_loop / (1 + open_loop))
+    below = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    if not len(below):
+        raise ModelError("the closed loop never falls 3 dB below the Nyquist frequency")
+    bandwidth = float(frequency[below[0]])
+    cross = np.nonzero(np.abs(open_loop) < 1)[0]
+    if not len(cross):
+        raise ModelError("the open loop never falls below unity gain")
+    angle = float(np.angle(open_loop[cross[0]], deg=True))
+    if angle > 0:
+        angle -= 360
+    return bandwidth, 180 + angle
+
+
+# phase step
+
+MEASURED_EDGE = 4
+
+
+def phase_step(program, folder, tau_s, step_lsb=8.0, seed=1, cycles=80, extra=None):
+    """Record of a start in test mode with the first measured pair step_lsb TDC LSBs apart.
+
+    A short probe finds the first pair, and the reference edges from the
+    measured one on are then moved so that the pair is step_lsb apart, with
+    the reference leading for a positive step."""
+    folder = Path(folder)
+    settings = dict(extra or {}, scenario="step", seed=seed, dco_warm=1)
+    probe = run_model(program, folder / f"step_probe_{seed}.txt", dict(settings, cycles=MEASURED_EDGE + 2))
+    first = probe.rows["error_lsb"][MEASURED_EDGE]
+    if first == 0.0:
+        raise ModelError("the probe measured no pair at the first measured edge")
+    shift = (first - step_lsb) * tau_s
+    record = run_model(program, folder / f"step_{seed}.txt",
+                       dict(settings, cycles=cycles, ref_step_s=f"{shift:.6e}", ref_step_edge=MEASURED_EDGE - 1))
+    start = record.rows["error_lsb"][MEASURED_EDGE]
+    if abs(start - step_lsb) > 0.01:
+        raise ModelError(f"the first measured pair is {start:.3f} LSB apart, not {step_lsb}")
+    return record
+
+
+def step_errors(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
+    """The model's phase errors e from the first measured pair on, for a start in test mode.
+
+    presets are the logic's parameters (Ratio, BandPreset, FinePreset,
+    AuxPreset, KpMant, KpExp, KiShift). The map is scaled so that the preset
+    code runs at ring_hz, the frequency that the transistor loop measured
+    at its start."""
+    program = compile_model(folder, fit_path, f"step_{seed}", dict(presets, TestMode=1))
+    scale = ring_hz / code_hz(blocks, presets["BandPreset"], presets["FinePreset"], presets.get("AuxPreset", 8))
+    record = phase_step(program, folder, blocks["tau_s"], step_lsb, seed, cycles, {"map_scale": f"{scale:.9f}"})
+    return record.rows["e"][MEASURED_EDGE:]

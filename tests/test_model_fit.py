@@ -1,0 +1,312 @@
+# Model fit tests
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_lib  # noqa: E402
+
+TAU = 30e-12
+FLIP = -120e-12
+LEAD_ZERO = 0.75
+LAG_ZERO = 0.5
+
+
+def sweep(step=0.2, count=20, flip=FLIP):
+    """TDC sweep rows from a transfer with zero bins of 0.75 tau (lead) and 0.5 tau (lag), then tau."""
+    rows = []
+    for k in range(count):
+        offset = flip + (k - count / 2 + 0.5) * step * TAU
+        x = (offset - flip) / TAU
+        lead = x > 0
+        if lead:
+            stages = 0 if x < LEAD_ZERO else 1 + int(x - LEAD_ZERO)
+        else:
+            stages = 0 if -x < LAG_ZERO else 1 + int(-x - LAG_ZERO)
+        rows.append((offset, stages, lead, False, 0, TAU))
+    return rows
+
+
+def test_tdc_bins_recover_the_transfer():
+    print("TDC bins: flip, zero bins and the next edges from a 0.2 tau sweep")
+    flip, lead, lag = model_lib.tdc_bins(sweep(), TAU)
+    assert flip == pytest.approx(FLIP, abs=0.11 * TAU)
+    assert lead[0] == pytest.approx(LEAD_ZERO * TAU, abs=0.21 * TAU)
+    assert lag[0] == pytest.approx(LAG_ZERO * TAU, abs=0.21 * TAU)
+    assert lead[1] - lead[0] == pytest.approx(TAU, abs=0.21 * TAU)
+    assert lead[15] - lead[14] == pytest.approx(TAU)
+    assert lag[15] == pytest.approx(lag[0] + 15 * TAU, abs=0.21 * TAU)
+
+
+def test_tdc_bins_keep_their_sides():
+    print("TDC bins: a transfer with a wider lead bin keeps it on the lead side")
+    _, lead, lag = model_lib.tdc_bins(sweep(), TAU)
+    assert lead[0] > lag[0]
+
+
+@pytest.mark.parametrize("change", [
+    lambda rows: rows[::-1],                                                  # falling offsets
+    lambda rows: [(r[0], r[1], not r[2], r[3], r[4], r[5]) for r in rows],   # lead flips from 1 to 0
+    lambda rows: rows[:5] + [(rows[5][0], rows[5][1], True, False, 0, TAU)] + rows[6:],  # two flips
+    lambda rows: rows[:8] + [(rows[8][0], rows[8][1], rows[8][2], True, 0, TAU)] + rows[9:],  # pend set
+    lambda rows: rows[8:12],                                                  # no edge on either side
+    lambda rows: rows[:3],                                                    # too short
+])
+def test_tdc_bins_reject_bad_sweeps(change):
+    print("TDC bins: a bad sweep must fail")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.tdc_bins(change(sweep()), TAU)
+
+
+def edges_wave(time, edges, width, vdd=1.8, rise=40e-12):
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge) / rise + 0.5, 0, 1) - np.clip((time - edge - width) / rise + 0.5, 0, 1)
+    return vdd * wave
+
+
+def test_tdc_timing_of_known_delays():
+    print("TDC timing: pend 0.7 ns after the first edge, 2.1 ns after the second, lead 1.6 ns after the first")
+    time = np.arange(0, 200e-9, 5e-12)
+    references = 23e-9 + 20e-9 * np.arange(8)
+    dividers = references + np.linspace(-60e-12, 60e-12, 8)
+    firsts = np.minimum(references, dividers)
+    seconds = np.maximum(references, dividers)
+    pend = np.zeros_like(time)
+    for first, second in zip(firsts, seconds):
+        pend += edges_wave(time, [first + 0.7e-9], second + 2.1e-9 - first - 0.7e-9) / 1.8
+    flip = 4
+    lead = edges_wave(time, [firsts[flip] + 1.6e-9], 1.0)
+    table = {"time": time, "v(ref_in)": edges_wave(time, references, 10e-9),
+             "v(ckp)": edges_wave(time, dividers, 5e-9), "v(pend)": 1.8 * pend, "v(lead)": lead}
+    rise, fall, lead_delay = model_lib.tdc_timing(table, 1.8)
+    assert rise == pytest.approx(0.7e-9, abs=5e-12)
+    assert fall == pytest.approx(2.1e-9, abs=5e-12)
+    assert lead_delay == pytest.approx(1.6e-9, abs=5e-12)
+
+
+def test_tdc_timing_without_pairs_fails():
+    print("TDC timing: pend never moves")
+    time = np.arange(0, 100e-9, 5e-12)
+    flat = np.zeros_like(time)
+    table = {"time": time, "v(ref_in)": flat, "v(ckp)": flat, "v(pend)": flat, "v(lead)": flat}
+    with pytest.raises(model_lib.ModelError):
+        model_lib.tdc_timing(table, 1.8)
+
+
+def prescaler_table(frequency, periods, delay, vdd=1.8):
+    """Differential input at frequency, released at 2.5 periods, and ckp rising delay after the third input edge from then on."""
+    step = 1 / frequency / 50
+    time = np.arange(0, (2.5 + sum(periods) + 8) / frequency, step)
+    phase = 2 * math.pi * frequency * time
+    edges = [(5.25 + sum(periods[:k])) / frequency + delay for k in range(len(periods) + 1)]
+    return {"time": time, "v(ckv_p)": 0.9 - 0.5 * np.cos(phase), "v(ckv_n)": 0.9 + 0.5 * np.cos(phase),
+            "v(ckp)": edges_wave(time, edges, 4 / frequency, vdd)}
+
+
+def test_prescaler_periods_of_a_known_output():
+    print("prescaler: periods 10, 10, 11, 11 and a 0.6 ns delay")
+    frequency = 1.2e9
+    periods, delay = model_lib.prescaler_periods(prescaler_table(frequency, [10, 10, 11, 11], 0.6e-9), 1.8, frequency)
+    assert periods == [10, 10, 11, 11]
+    assert delay == pytest.approx(0.6e-9, abs=3e-12)
+
+
+def test_prescaler_periods_see_a_misdivision():
+    print("prescaler: a period of 12 is read as 12")
+    frequency = 1.2e9
+    periods, _ = model_lib.prescaler_periods(prescaler_table(frequency, [10, 12, 11, 11], 0.3e-9), 1.8, frequency)
+    assert periods == [10, 12, 11, 11]
+
+
+def test_prescaler_that_stops_gives_fewer_periods():
+    print("prescaler: ckp stops after two periods")
+    frequency = 1.2e9
+    table = prescaler_table(frequency, [10, 10, 11, 11], 0.6e-9)
+    table["v(ckp)"] = np.where(table["time"] < 26.5 / frequency, table["v(ckp)"], 0.0)
+    periods, _ = model_lib.prescaler_periods(table, 1.8, frequency)
+    assert periods == [10, 10]
+
+
+def test_prescaler_without_output_fails():
+    print("prescaler: ckp never rises")
+    frequency = 1.2e9
+    table = prescaler_table(frequency, [10, 10, 11, 11], 0.6e-9)
+    table["v(ckp)"] = np.zeros_like(table["time"])
+    with pytest.raises(model_lib.ModelError):
+        model_lib.prescaler_periods(table, 1.8, frequency)
+
+
+def blocks():
+    """Two bands measured fully, one at fine 64 alone, with a straight DAC."""
+    found = {"map": {}, "fine_band": 9, "aux_unit_hz": 12e6, "fine_bits_hz": [0.75e6 * 2 ** k for k in range(7)]}
+    for band, (low, mid, top) in {9: (1.05e9, 1.098e9, 1.1445e9), 10: (1.02e9, 1.066e9, 1.11e9)}.items():
+        found["map"].update({(band, 0, 8): low, (band, 64, 8): mid, (band, 127, 8): top})
+    found["map"][(11, 64, 8)] = 1.04e9
+    found.update({"refbuf_delay_s": 160e-12, "tau_s": TAU, "flip_s": FLIP, "pend_rise_s": 0.7e-9,
+                  "pend_delay_s": 2.1e-9, "lead_delay_s": 1.6e-9, "prescaler_top_hz": 2e9,
+                  "prescaler_delay_s": 0.77e-9, "lag_s": 0.3e-9, "slow_s": 20e-9, "settle_share": 0.001,
+                  "cold_start": {"dead_s": 20e-9, "times_s": [5e-9, 15e-9, 25e-9], "ratios": [0.6, 0.8, 0.9],
+                                 "tail_s": 30e-9},
+                  "wake_start": {"dead_s": 1e-9, "times_s": [5e-9, 15e-9, 25e-9], "ratios": [1.05, 0.99, 0.995],
+                                 "tail_s": 100e-9},
+                  "lead_edges_s": [(0.75 + k) * TAU for k in range(16)],
+                  "lag_edges_s": [(0.5 + k) * TAU for k in range(16)]})
+    return found
+
+
+def test_code_hz_passes_through_the_measured_points():
+    print("map: the fit returns the measured codes and scales the aux unit")
+    found = blocks()
+    assert model_lib.code_hz(found, 9, 0) == pytest.approx(1.05e9)
+    assert model_lib.code_hz(found, 9, 64) == pytest.approx(1.098e9)
+    assert model_lib.code_hz(found, 10, 127) == pytest.approx(1.11e9)
+    assert model_lib.code_hz(found, 9, 64, aux=9) - model_lib.code_hz(found, 9, 64) == pytest.approx(12e6)
+    assert model_lib.code_hz(found, 9, 64, scale=1.01) == pytest.approx(1.098e9 * 1.01)
+
+
+def test_band_measured_at_fine_64_serves_only_that_code():
+    print("map: band 11 gives its fine-64 frequency and refuses other codes")
+    found = blocks()
+    assert model_lib.code_hz(found, 11, 64) == pytest.approx(1.04e9)
+    with pytest.raises(model_lib.ModelError):
+        model_lib.code_hz(found, 11, 63)
+    with pytest.raises(model_lib.ModelError):
+        model_lib.code_hz(found, 12, 64)
+
+
+def test_map_top_takes_full_bands_at_their_top_and_others_at_fine_64():
+    print("map: the top is band 9 at fine 127 and aux 15")
+    found = blocks()
+    assert model_lib.map_top_hz(found) == pytest.approx(model_lib.code_hz(found, 9, 127, 15))
+    found["map"][(3, 64, 8)] = 1.5e9
+    assert model_lib.map_top_hz(found) == pytest.approx(1.5e9)
+
+
+def test_band_table_rejects_a_half_measured_band():
+    print("map: a band with fine 0 but no fine 127")
+    found = blocks()
+    found["map"][(11, 0, 8)] = 1.0e9
+    with pytest.raises(model_lib.ModelError):
+        model_lib.band_table(found)
+
+
+def test_fit_source_holds_every_figure():
+    print("fit: the package names each figure and each measured code")
+    text = model_lib.fit_source(blocks())
+    assert text.startswith("// Vettra model fit\npackage vettra_fit;")
+    assert "localparam real TdcTauS = 3.000000000e-11;" in text
+    assert "localparam int FineBand = 9;" in text
+    assert f"{9 * 4 + 1}: return 1.098000000e+09;" in text
+    assert "was not measured" in text
+
+
+@pytest.mark.parametrize("key, value", [("tau_s", math.nan), ("lag_s", 0.0), ("fine_bits_hz", [1.0] * 6),
+                                        ("lead_edges_s", [TAU] * 16), ("prescaler_top_hz", -1.0),
+                                        ("cold_start", {"dead_s": 0.0, "times_s": [1e-9, 1e-9], "ratios": [0.5, 0.9],
+                                                        "tail_s": 1e-8}),
+                                        ("wake_start", {"dead_s": 0.0, "times_s": [1e-9, 2e-9], "ratios": [0.5, 0.9],
+                                                        "tail_s": 0.0})])
+def test_fit_source_rejects_bad_figures(key, value):
+    print(f"fit: bad {key}")
+    found = blocks()
+    found[key] = value
+    with pytest.raises(model_lib.ModelError):
+        model_lib.fit_source(found)
+
+
+def test_fit_source_needs_every_figure():
+    print("fit: a missing figure")
+    found = blocks()
+    del found["wake_start"]
+    with pytest.raises(model_lib.ModelError):
+        model_lib.fit_source(found)
+
+
+def test_slow_settling_from_the_large_steps():
+    print("settling: 0.127 LSB one cycle after a full-scale step is a share of e / 1000")
+    holds = [{"fine": 63, "from": None}, {"fine": 64, "from": 63, "settle_lsb": 0.05},
+             {"fine": 0, "from": None}, {"fine": 127, "from": 0, "settle_lsb": 0.127},
+             {"fine": 0, "from": 127, "settle_lsb": 0.0635}]
+    found = model_lib.slow_settling(holds)
+    assert found["settle_share"] == pytest.approx(math.e / 1000)
+    assert found["slow_s"] == pytest.approx(20e-9)
+
+
+@pytest.mark.parametrize("holds", [[{"fine": 64, "from": 63, "settle_lsb": 0.05}],
+                                   [{"fine": 127, "from": 0, "settle_lsb": -0.1}],
+                                   [{"fine": 127, "from": 0, "settle_lsb": math.nan}]])
+def test_slow_settling_rejects_bad_records(holds):
+    print("settling: no large step, a negative or a missing error")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.slow_settling(holds)
+
+
+def ring_edges(event, dead, ratio, stop=900e-9, final=1.0e9):
+    """Rising edges of a ring still for dead after event, then at ratio(t from its first edge) of final."""
+    edges, time = [], event + dead
+    while time < stop:
+        edges.append(time)
+        time += 1 / (final * ratio(time - event - dead))
+    return np.array(edges)
+
+
+def test_start_profile_of_a_known_start():
+    print("start: still for 150 ns, then 1 - 0.2 e^(-t / 50 ns) of 1 GHz")
+    edges = ring_edges(10e-9, 150e-9, lambda t: 1 - 0.2 * math.exp(-t / 50e-9), stop=360e-9)
+    found = model_lib.start_profile(edges, 10e-9, 1.0e9)
+    assert found["dead_s"] == pytest.approx(150e-9, abs=1e-12)
+    assert found["tail_s"] == pytest.approx(50e-9, rel=0.05)
+    for time, ratio in zip(found["times_s"], found["ratios"]):
+        assert ratio == pytest.approx(1 - 0.2 * math.exp(-time / 50e-9), abs=4e-3)
+
+
+def test_start_profile_of_an_overshoot_that_comes_back():
+    print("start: from 5 % fast, back below and up again")
+    edges = ring_edges(5e-9, 1e-9, lambda t: 1 + 0.06 * math.exp(-t / 8e-9) - 0.012 * math.exp(-t / 150e-9), stop=420e-9)
+    found = model_lib.start_profile(edges, 5e-9, 1.0e9)
+    assert found["ratios"][0] > 1.01 and min(found["ratios"]) < 0.995
+    assert found["tail_s"] == pytest.approx(150e-9, rel=0.1)
+
+
+def test_start_profile_of_a_start_settled_within_a_tenth_of_a_percent():
+    print("start: ends 0.05 % fast and drifting, within the settled band")
+    edges = ring_edges(5e-9, 1e-9, lambda t: 1 - 0.05 * math.exp(-t / 30e-9) + 5e-4 * min(t / 300e-9, 1))
+    found = model_lib.start_profile(edges, 5e-9, 1.0e9)
+    assert found["ratios"][-1] == pytest.approx(1.0005, abs=1e-4)
+    assert found["tail_s"] > 0
+
+
+@pytest.mark.parametrize("ratio, reason", [
+    (lambda t: 1 - 0.01 * math.exp(t / 300e-9), "runs away"),
+    (lambda t: 1 + 0.01 * math.cos(t / 40e-9), "crosses at the end"),
+])
+def test_start_profile_rejects_a_start_that_does_not_settle(ratio, reason):
+    print(f"start: a start that {reason}")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.start_profile(ring_edges(5e-9, 1e-9, ratio), 5e-9, 1.0e9)
+
+
+def test_start_profile_of_a_ring_that_never_starts():
+    print("start: no edge after the event")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.start_profile(np.array([1e-9, 2e-9]), 5e-9, 1e9)
+
+
+def test_settling_bands_cover_the_targets_with_margin():
+    print("bands: 2 % steps from 1.6 GHz; four steps either side of 1.00 to 1.10 GHz")
+    middle = {band: 1.6e9 / 1.02 ** band for band in range(32)}
+    chosen = model_lib.settling_bands(middle)
+    assert chosen == [band for band in range(32) if 1e9 / 1.02 ** 4 <= middle[band] <= 1.1e9 * 1.02 ** 4]
+    assert middle[chosen[0]] > 1.1e9 * 1.02 ** 3 and middle[chosen[-1]] < 1e9 / 1.02 ** 3
+
+
+def test_settling_bands_reject_a_map_out_of_order():
+    print("bands: a band faster than the one above it")
+    middle = {band: 1.6e9 / 1.02 ** band for band in range(32)}
+    middle[20], middle[21] = middle[21], middle[20]
+    with pytest.raises(model_lib.ModelError):
+        model_lib.settling_bands(middle)
