@@ -4,7 +4,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Bias
 
-- The start-up device XMS1 (pfet W=0.42 L=20) stops ngspice at ss with "Pclm not positive" when model checking is on. Cause: L=20 lies outside the binned range that the kit's pfet model was fitted for. signoff's start-up file turns model checking off, so the benches run. Not fixed yet.
+- The start-up device XMS1 (pfet W=0.42 L=20) stopped ngspice at ss with "Pclm not positive" when model checking was on. Cause: L=20 lies outside the binned range that the kit's pfet model was fitted for. signoff's start-up file turns model checking off, so the benches ran. Fix: the start-up below, whose devices are all at L = 4 or less. A bias deck and a bias-and-DCO deck at ss, run once outside CI with model checking on, then ran to the end and the bias started. The kit printed only parameter warnings ("Eta0 is negative" and one "A2 set to 1").
+- In the whole loop deck at ff the operating point put the reference in its zero-current state (nbias 0.077 V), and the start-up, a sub-microamp pull-up through an L = 20 pfet, had raised nbias only to 0.52 V after 39 ns. The DCO's mirrors relaxed toward it and the ring slowed from 0.98 to 0.61 GHz, so no divider edge came. Fix: a start-up node fed from the resistor end of the core, which sits 0.2 V or more below the sensing pfet's threshold once the core runs, pulls pbias down until nbias is near its final value. From the zero state nbias is within 0.5 mV of its final value in 75 to 89 ns at tt, ss, ff and both temperature ends (tests/cases/bias_cold_start.sp), and the start-up branch carries at most 4.6 nA once the core runs.
+- The first new start-up released its kick at pbias - nbias of about one threshold, and the pfet_01v8's threshold of about 1.0 V left the core near 0.1 to 0.2 uA for microseconds. Fix: the detector is fed from the resistor end and holds until nbias is near its final value.
+- The 2 pF decoupling capacitors on nbias and pbias slowed the settling to 0.44 to 0.59 us. Fix: removed, which gives at most 89 ns.
 
 ## DCO
 
@@ -12,7 +15,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - With only the tail starved, the common mode at ff was 1.15 V and the low level 0.46 V. Fix: a PMOS head drop of about 0.1 V and a small tail shunt, which hold the common mode within 0.87 to 1.08 V.
 - The bands at ss overlapped by -4 %. Cause: the fine DAC went into triode on the low tail. Fix: a low-density DAC (LSB about 2.4 uA, W=8.4 L=2) with wide switches.
 - Floating bank midpoints drifted the period by 3 % over about ten cycles. Fix: idle midpoints are held at a local node near 0.8 V. Holding them at the tail node disturbed the tail current instead.
-- The frequency at a fixed code depends on how the ring was started and drifts by about 0.17 % over 25 cycles, so the band map is about 1 % off a long run. Not fixed yet. The loop bench therefore measures the first divider edge in the full deck before it sets the phase step.
+- The frequency at a fixed code depended on how the ring was started and drifted by about 0.17 % over 25 cycles after a code change, the bias mirrors parked in standby and took about 1 us to wake, and two measurements of one fine gain differed by a factor of two. Cause: the fine DAC switched its units on and off under a mirror with about 17 pF of gate on a 9 uA diode. Fix: the DCO was redesigned with fine and auxiliary DACs that steer every cascoded unit between the tail and a dump, mirrors that stay biased in standby, and gate filters shorted at start-up. The dco bench now measures at most 0.04 LSB of settling error one reference cycle after a full-scale step.
+- The mirror chain's flicker, multiplied by the 12.5:1 tail mirror, gave about 569 pA/rtHz of tail current noise at 1 MHz at tt, about 9 ps rms after a 2.6 MHz high-pass. Fix: 200 kohm and 10 pF on each mirror gate (80 kHz), shorted while boost is high, in standby and for about 0.2 us after en rises. The dco bench reads 67 to 115 pA/rtHz.
+- Mirror outputs near 0.2 to 0.3 V have 20 to 100 times their saturated drain-to-gate coupling (31 fF against 1.7 fF for W=100 L=1), which gave the DCO memory again. Fix: the tail is kept at 0.45 V or more, the main source is at L=0.5, and the DAC units are cascoded.
+- DAC units steered to a dump at vdd swung their drains by 0.7 V and kicked the DAC gate by about one LSB. Fix: cascodes, and a dump held near the tail by an lvt follower whose gate comes from its own diode on the tail (a follower gate on the cascode bias left 0.27 LSB after 20 ns at ff).
+- Low-swing switch drivers drew charge from the cascode bias, which recovered with a 100 ns time constant. Fix: fixed cascodes with full-swing switches above them.
+- Switched holds on the idle bank midpoints rectified the ring's swing, so a band change pulled vmid by 180 mV and took 15 ns to settle. Fix: linear 20 kohm holds in both states and vmid at 100 uA, so a band change settles in about 4 ns.
+- The wake-up short, released 0.15 us after en, captured the nbias step of the prescaler's enable. Fix: a window of about 0.2 us timed by a copy of the bias current charging 1 pF. A residue of 0.05 to 0.11 % remains and decays over about 2 us.
+- A sweep started from the operating point read 0.39 % high, because the ring's start kicks the tail gate by 0.7 mV. Fix (bench): boost high for the first 30 ns.
+- Trap integration stopped with "timestep too small" on 50 ps code edges at a 20 ps step, and KLU aborted a sweep. Fix: 100 ps code edges and the default solver.
 
 ## Prescaler
 
@@ -49,6 +60,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The stopping rule of the w measurement was never met. Cause: a pilot of 2 blocks and a cap of 127 blocks of 189 cycles. Fix: a pilot of 4 blocks and a cap of 1023.
 - Acquire would have restarted the divider with the search's ratio. Cause: ckp stands still in div_rst, so the ratio synchroniser in the ckp domain stalls with the /10 setting of the search. Fix: mc is held at 0 only while a band settles and is counted, so the ratio has reached the ckp domain before Acquire stops ckp.
 - The trim reads G low when the band table's G is far too small: 6 % low at 1.6 times the table's value, 7.5 to 27 % low at 2.25 times, from TDC saturation or a clipped fine code. The band table is therefore regenerated from measured figures with `scripts/band_table.py` whenever the DCO or TDC changes.
+
+## Model
+
+- Icarus evaluates `$isunknown` wrongly on a concatenation, has no unpacked array parameters, needs a plain variable as the target of `$value$plusargs`, and shares variables between the threads of fork and join_none in automatic tasks. Fix: an XOR-reduction check, the corner's fit as a package of case functions, a helper function for plusargs, and delayed outputs as non-blocking assignments tagged with an epoch.
+- A DCO update that solved its lag with exponentials every half cycle took 5.9 s for 1,500 reference cycles. Fix: plain arithmetic while only the slow terms are active, 1.4 s.
+- The model's TDC paired its edges by arrival order and gave the wrong sign, because lead flips at a pin offset of about -127 ps at tt. Fix: the earlier path is delayed by the measured skew.
+- Times printed with 6 digits lost 10 ps at 20 us. Fix: 12 digits.
+- Fine bit weights from 2-cycle windows gave bit 0 a negative weight, and fine 0 read 0.17 MHz high just after a large step. Fix: a run with longer windows, stepping down to fine 0 in small steps.
+- A two-exponential fit of the DCO's cold start went negative near the first edge, because the ring is still for about 120 ns and then rises in an S-curve. Fix: the model replays the measured windows after the dead time.
 
 ## Closing the loop
 
