@@ -84,9 +84,9 @@ Each block is one hand-written SPICE subcircuit in `spice/`, on the PDK's device
 
 | Block | Ports after vdd vss | Function |
 |---|---|---|
-| vettra_bias | pd nbias pbias | Constant-gm reference with start-up, 20 uA |
+| vettra_bias | pd nbias pbias | Constant-gm reference with a start-up that leaves the zero-current state within 0.1 us, 20 uA |
 | vettra_refbuf | ref_in ckr | Schmitt input and inverter |
-| vettra_dco | en nbias band0..band4 fine0..fine6 ckv_p ckv_n | Three-stage differential ring, 5-bit band bank, 7-bit fine DAC |
+| vettra_dco | en boost nbias band0..band4 fine0..fine6 aux0..aux3 ckv_p ckv_n | Three-stage differential ring, 5-bit band bank, 7-bit fine and 4-bit auxiliary steering DACs (one aux unit is 16 fine LSBs), filtered mirror gates shorted while boost is high |
 | vettra_prescaler | en rst nbias ckv_p ckv_n mc ckp | Divide-by-5/6 core of current-mode latches, then divide-by-2 (mc = 1 selects 11) |
 | vettra_tdc | rst ckr ckp div_d ckd therm0..therm15 lead pend | Retime flip-flop, PFD, 16-stage line sampled by kit flip-flops |
 | vettra_dcc | en nbias ckv_p ckv_n ck_sense ckc | Differential-to-CMOS input, current-starved pair, RC duty detector and error amplifier |
