@@ -40,6 +40,9 @@ module vettra_model_dco (
   real profile_origin_s;
   int  start_request;
   int  pending_profile;
+  real half_jitter_s;
+  real edge_jitter_s;
+  int  jitter_seed;
 
   // map position of a fine code, from the measured bit weights
   function automatic real dac_hz(input logic [6:0] fine);
@@ -85,6 +88,14 @@ module vettra_model_dco (
   function automatic real now_s();
     return $realtime * 1.0e-9;
   endfunction
+
+  // White frequency noise, drawn once for each half cycle, so that a code
+  // change within the half cycle keeps its draw.
+  task automatic draw_jitter();
+    if (half_jitter_s > 0.0) begin
+      edge_jitter_s = half_jitter_s * real'($dist_normal(jitter_seed, 0, 1000000)) * 1.0e-6;
+    end
+  endtask
 
   // Share of the target frequency in a start, from the measured windows and
   // then an exponential tail. The cursor only moves forward in time.
@@ -183,7 +194,8 @@ module vettra_model_dco (
         if (miss < 1.0e-9 && miss > -1.0e-9) break;
       end
     end
-    planned_s = base_s + dt;
+    planned_s = base_s + dt + edge_jitter_s;
+    if (planned_s < now_s()) planned_s = now_s();
     plan++;
     fired <= #((planned_s - now_s()) * 1.0e9) plan;
   endtask
@@ -196,6 +208,16 @@ module vettra_model_dco (
     deviation_hz[Lag]  -= (1.0 - SettleShare) * change;
     deviation_hz[Slow] -= SettleShare * change;
     target_hz = hz;
+  endtask
+
+  // Scale the whole map, as a drift of temperature or supply would. A ring
+  // in standby takes the new scale when it starts.
+  task automatic set_scale(input real new_scale);
+    scale = new_scale;
+    if (running) begin
+      retarget(code_hz(band_i, fine_i, aux_i));
+      schedule();
+    end
   endtask
 
   // start the ring, with the measured profile of a cold start or a wake-up
@@ -225,8 +247,13 @@ module vettra_model_dco (
   initial begin
     int seed;
     bit warm;
+    real period_jitter_s;
     if (!$value$plusargs("map_scale=%f", scale)) scale = 1.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("dco_period_jitter_s=%f", period_jitter_s)) period_jitter_s = 0.0;
+    if (!$value$plusargs("dco_jitter_seed=%d", jitter_seed)) jitter_seed = seed;
+    half_jitter_s = period_jitter_s / $sqrt(2.0);
+    edge_jitter_s = 0.0;
     warm = $test$plusargs("dco_warm");
     time_constant_s[Lag]  = DcoLagS;
     time_constant_s[Slow] = DcoSlowS;
@@ -276,7 +303,8 @@ module vettra_model_dco (
         ckv_o = !ckv_o;
         step = 0.5 / rate;
         step = 0.5 / (rate - slope * step / 2.0);
-        planned_s = base_s + step;
+        draw_jitter();
+        planned_s = base_s + step + edge_jitter_s;
         plan++;
         fired <= #((planned_s - now_s()) * 1.0e9) plan;
       end else begin
@@ -284,6 +312,7 @@ module vettra_model_dco (
         half_cycles += 1.0;
         base_cycles = half_cycles * 0.5;
         ckv_o = !ckv_o;
+        draw_jitter();
         schedule();
       end
     end
@@ -295,6 +324,24 @@ module vettra_model_dco (
     if (running && (^{band_i, fine_i, aux_i}) !== 1'bx) begin
       retarget(code_hz(band_i, fine_i, aux_i));
       schedule();
+    end
+  end
+
+  // Ramp the map's scale by a share per microsecond between two times, in
+  // steps of DriftStepNs, so that the loop sees a slow drift.
+  localparam real DriftStepNs = 20.0;
+
+  initial begin
+    real rate_ppm_per_us, from_ns, to_ns;
+    if (!$value$plusargs("dco_drift_ppm_per_us=%f", rate_ppm_per_us)) rate_ppm_per_us = 0.0;
+    if (!$value$plusargs("dco_drift_from_ns=%f", from_ns)) from_ns = 0.0;
+    if (!$value$plusargs("dco_drift_to_ns=%f", to_ns)) to_ns = 0.0;
+    if (rate_ppm_per_us != 0.0 && to_ns > from_ns) begin
+      #(from_ns);
+      while ($realtime + DriftStepNs <= to_ns) begin
+        #(DriftStepNs);
+        set_scale(scale * (1.0 + rate_ppm_per_us * 1.0e-6 * DriftStepNs * 1.0e-3));
+      end
     end
   end
 

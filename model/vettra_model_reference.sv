@@ -13,13 +13,17 @@ module vettra_model_reference #(
   int  step_edge;
   real modulation_s;
   real modulation_hz;
+  real jitter_s;
+  int  jitter_seed;
 
-  // rising edge k, with the phase step from edge step_edge on and a sine modulation
+  // Rising edge k, with the phase step from edge step_edge on, a sine
+  // modulation and seeded white jitter. Each edge is drawn once, in order.
   function automatic real edge_ns(input int k);
     real t;
     t = FirstEdgeNs + k * PeriodNs;
     if (k >= step_edge) t += step_s * 1.0e9;
     t += modulation_s * 1.0e9 * $sin(2.0 * 3.141592653589793 * modulation_hz * t * 1.0e-9);
+    if (jitter_s > 0.0) t += jitter_s * 1.0e9 * real'($dist_normal(jitter_seed, 0, 1000000)) * 1.0e-6;
     return t;
   endfunction
 
@@ -29,6 +33,8 @@ module vettra_model_reference #(
     if (!$value$plusargs("ref_step_edge=%d", step_edge)) step_edge = 0;
     if (!$value$plusargs("ref_pm_s=%f", modulation_s)) modulation_s = 0.0;
     if (!$value$plusargs("ref_pm_hz=%f", modulation_hz)) modulation_hz = 0.0;
+    if (!$value$plusargs("ref_jitter_s=%f", jitter_s)) jitter_s = 0.0;
+    if (!$value$plusargs("ref_jitter_seed=%d", jitter_seed)) jitter_seed = 1;
     ref_o = 1'b0;
     edges_o = 0;
 
