@@ -15,6 +15,9 @@ module vettra_pi_filter #(
   input  logic [2:0]        kp_exp_i,
   input  logic [2:0]        ki_shift_i,
   input  logic signed [6:0] kick_i,
+  input  logic              shift_up_i,
+  input  logic              shift_down_i,
+  output logic              shifted_o,
   output logic [6:0]        fine_o
 );
 
@@ -22,10 +25,11 @@ module vettra_pi_filter #(
   localparam int unsigned Width    = FracBits + 12;
   localparam int unsigned IntWidth = FracBits + 7;
   localparam logic signed [Width-1:0] IntMax = Width'((1 << IntWidth) - 1);
+  localparam logic signed [Width-1:0] Shift  = Width'(16 << FracBits);
 
   logic signed [12:0]      e_weighted;
   logic signed [17:0]      product;
-  logic signed [Width-1:0] prop, step, integ_next, sum;
+  logic signed [Width-1:0] prop, step, integ_step, integ_next, sum;
   logic [IntWidth-1:0]     integ_q, integ_d, integ_kept;
   logic [6:0]              code, sum_code;
   logic signed [8:0]       kicked;
@@ -45,9 +49,25 @@ module vettra_pi_filter #(
 
   // integrate and clamp to the code range
   always_comb begin
-    integ_next = signed'(Width'(integ_q)) + step;
-    if (integ_next < 0)           integ_next = '0;
-    else if (integ_next > IntMax) integ_next = IntMax;
+    integ_step = signed'(Width'(integ_q)) + step;
+    if (integ_step < 0)           integ_step = '0;
+    else if (integ_step > IntMax) integ_step = IntMax;
+  end
+
+  // Move the integrator by 16 codes for an aux step the other way, but only
+  // where it stays inside the code range, so the frequency never jumps.
+  always_comb begin
+    integ_next = integ_step;
+    shifted_o  = 1'b0;
+    if (run_i && !load_i) begin
+      if (shift_up_i && integ_step <= IntMax - Shift) begin
+        integ_next = integ_step + Shift;
+        shifted_o  = 1'b1;
+      end else if (shift_down_i && integ_step >= Shift) begin
+        integ_next = integ_step - Shift;
+        shifted_o  = 1'b1;
+      end
+    end
   end
 
   // round down the sum and saturate

@@ -57,11 +57,20 @@ module vettra_sequencer #(
 
   localparam int unsigned ColdCycles    = 50;
   localparam int unsigned BoostCycles   = 40;
-  localparam int unsigned WakeCycles    = 25;
   localparam int unsigned AcquireCycles = 150;
   localparam int unsigned AcquireRail   = 16;
   localparam int unsigned TrackRail     = 64;
   localparam int unsigned LossCycles    = 8;
+  localparam logic [2:0]  AcquireShift  = 3'd3;
+  localparam logic [2:0]  TrackShift    = 3'd5;
+
+  // The trim holds the phase 8 LSB from zero, where the TDC's bins are one tau
+  // wide. Its bins next to zero are narrower, which would read G high.
+  localparam logic signed [6:0] TrimHold = 7'sd16;
+
+  // The DCO is within 0.1 % of its frequency 0.12 to 0.16 us after en rises, so
+  // the wake-up holds the divider for 12 cycles (0.24 us) and Acquire takes the rest.
+  localparam int unsigned WakeCycles    = 12;
 
   typedef enum logic [2:0] {
     StateStartUp = 3'd0,
@@ -90,7 +99,6 @@ module vettra_sequencer #(
   logic       restart_q;
   logic [6:0] rail_q;
   logic [3:0] full_q;
-  logic [3:0] aux_q;
   logic       lock_seen_q;
   logic [1:0] divide_ratio_q;
 
@@ -105,6 +113,9 @@ module vettra_sequencer #(
   logic       acquire_clear, lock_clear;
   logic       at_rail, full_scale, loss, acquire_fail;
   logic       track_valid, acquire_valid;
+  logic       recentre, aux_raise, aux_lower, shifted;
+  logic       trim_hold;
+  logic signed [6:0] e_loop;
 
   // search, trim and table
   logic       search_done, search_fail_fast, search_fail_slow, search_counting;
@@ -231,7 +242,6 @@ module vettra_sequencer #(
       restart_q      <= 1'b0;
       rail_q         <= '0;
       full_q         <= '0;
-      aux_q          <= TestMode ? AuxPreset : 4'd8;
       lock_seen_q    <= 1'b0;
       divide_ratio_q <= TestMode ? Ratio : 2'd0;
     end else begin
@@ -256,9 +266,6 @@ module vettra_sequencer #(
         full_q <= full_scale ? full_q + 1'b1 : '0;
       end
       if (acquire_valid) cycle_q <= cycle_q + 1'b1;
-
-      // The aux DAC stays at the centre until its recentring is added here.
-      aux_q <= test_i ? manual_aux_i : 4'd8;
 
       // A changed ratio voids the calibration and clears a failure, in any state.
       // In standby the sequencer restarts at the wake.
@@ -399,16 +406,20 @@ module vettra_sequencer #(
 
   vettra_trim #(
     .StartState (TrimStart),
-    .Invert     (TrimInvert)
+    .Invert     (TrimInvert),
+    .LoopShift  (int'(AcquireShift))
   ) u_trim (
     .clk_i          (clk_i),
     .rst_ni         (rst_ni),
     .clear_i        (trim_clear),
     .trim_i         (trim_start),
     .measure_i      (measure_start),
-    .e_i            (e_i),
+    .e_i            (e_loop),
     .kick_size_i    (kick_size),
+    .loop_kp_mant_i (table_kp_mant),
+    .loop_kp_exp_i  (table_kp_exp),
     .kick_o         (kick),
+    .hold_o         (trim_hold),
     .trim_done_o    (trim_done),
     .trim_fail_o    (trim_fail),
     .measure_done_o (measure_done),
@@ -428,35 +439,60 @@ module vettra_sequencer #(
     end else if (state_q == StateTrack) begin
       kp_mant  = trim_kp_mant;
       kp_exp   = trim_kp_exp;
-      ki_shift = 3'd5;
+      ki_shift = TrackShift;
       weight   = trim_weight;
     end else begin
       kp_mant  = table_kp_mant;
       kp_exp   = table_kp_exp;
-      ki_shift = 3'd3;
+      ki_shift = AcquireShift;
       weight   = 7'd64;
     end
   end
 
+  assign e_loop     = trim_hold ? e_i - TrimHold : e_i;
   assign filter_run = run_i && !frozen && !search_start &&
                       (state_q == StateAcquire || state_q == StateTrim || state_q == StateTrack);
+
+  // When the fine code leaves 24 to 103 in Acquire or Track, aux moves one unit
+  // (16 fine LSBs) toward the side the code has gone to, and the integrator moves
+  // 16 codes back in the same cycle. The search starts aux from the centre.
+  assign recentre = filter_run && !test_i && (state_q == StateAcquire || state_q == StateTrack);
+
+  vettra_aux #(
+    .ResetAux (TestMode ? AuxPreset : 4'd8)
+  ) u_aux (
+    .clk_i        (clk_i),
+    .rst_ni       (rst_ni),
+    .enable_i     (recentre),
+    .centre_i     (search_start),
+    .manual_i     (test_i),
+    .manual_aux_i (manual_aux_i),
+    .fine_i       (fine_o),
+    .shifted_i    (shifted),
+    .raise_o      (aux_raise),
+    .lower_o      (aux_lower),
+    .aux_o        (aux_o)
+  );
 
   vettra_pi_filter #(
     .FinePreset (TestMode ? FinePreset : 7'd64),
     .IntPreset  (TestMode ? IntPreset : 7'd64)
   ) u_filter (
-    .clk_i       (clk_i),
-    .rst_ni      (rst_ni),
-    .run_i       (filter_run),
-    .load_i      (load),
-    .load_code_i (load_code),
-    .e_i         (e_i),
-    .weight_i    (weight),
-    .kp_mant_i   (kp_mant),
-    .kp_exp_i    (kp_exp),
-    .ki_shift_i  (ki_shift),
-    .kick_i      (kick),
-    .fine_o      (fine_o)
+    .clk_i        (clk_i),
+    .rst_ni       (rst_ni),
+    .run_i        (filter_run),
+    .load_i       (load),
+    .load_code_i  (load_code),
+    .e_i          (e_loop),
+    .weight_i     (weight),
+    .kp_mant_i    (kp_mant),
+    .kp_exp_i     (kp_exp),
+    .ki_shift_i   (ki_shift),
+    .kick_i       (kick),
+    .shift_up_i   (aux_lower),
+    .shift_down_i (aux_raise),
+    .shifted_o    (shifted),
+    .fine_o       (fine_o)
   );
 
   // lock detectors
@@ -487,7 +523,6 @@ module vettra_sequencer #(
 
   assign divide_ratio_o = divide_ratio_q;
   assign band_o         = search_band;
-  assign aux_o          = aux_q;
   assign boost_o        = (state_q == StateStartUp) && cold_q && !frozen && !test_i &&
                           (cycle_q < 8'(BoostCycles));
   assign state_o        = state_q;

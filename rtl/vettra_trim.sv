@@ -2,6 +2,7 @@
 module vettra_trim #(
   parameter logic [5:0]  StartState = 6'd10,
   parameter logic        Invert     = 1'b0,
+  parameter int unsigned LoopShift  = 3,
   parameter int unsigned MaxBlocks  = 1023
 ) (
   input  logic              clk_i,
@@ -12,7 +13,12 @@ module vettra_trim #(
   input  logic signed [6:0] e_i,
   input  logic [5:0]        kick_size_i,
 
+  // loop gains during the trim, KP = M 2^-E and KI = KP 2^-LoopShift
+  input  logic [4:0]        loop_kp_mant_i,
+  input  logic [2:0]        loop_kp_exp_i,
+
   output logic signed [6:0] kick_o,
+  output logic              hold_o,
   output logic              trim_done_o,
   output logic              trim_fail_o,
   output logic              measure_done_o,
@@ -24,15 +30,16 @@ module vettra_trim #(
 
   localparam int unsigned SettleCycles = 20;
   localparam int unsigned BlockCycles  = 189;
-  localparam int unsigned TrimCycles   = SettleCycles + BlockCycles;
+  localparam int unsigned TrimCycles   = SettleCycles + BlockCycles + 1;
   localparam int unsigned PilotCycles  = 4 * BlockCycles;
 
-  // 0.215 x 192 x 256, so that 10568 d / -C is the wanted KP with 8 fractional bits
-  localparam logic [13:0] KpScale = 14'd10568;
+  // 0.215 x 256 x 4096 x 36, so that KP with 8 fractional bits is KpScale d^2 / numerator
+  localparam logic [22:0] KpScale = 23'd8115978;
 
   typedef enum logic [2:0] {
     PhaseIdle,
     PhaseTrimRun,
+    PhaseTrimProduct,
     PhaseTrimDivide,
     PhaseSettle,
     PhasePilot,
@@ -44,9 +51,10 @@ module vettra_trim #(
   logic [9:0]         cycle_q;
   logic [9:0]         block_q;
   logic [5:0]         lfsr_q;
-  logic               up_prev_q;
+  logic               up_prev_q, up_before_q;
   logic [5:0]         amplitude_q;
   logic signed [23:0] corr_q;
+  logic signed [14:0] later_q;
   logic signed [15:0] pilot_q;
   logic [19:0]        power_q;
   logic [23:0]        square_q;
@@ -54,14 +62,23 @@ module vettra_trim #(
   logic [28:0]        numerator_q;
   logic [4:0]         kp_mant_q;
   logic [2:0]         kp_exp_q;
-  logic [12:0]        gain_q;
+  logic [12:0]        gain_q, gain_lag_q;
   logic [6:0]         weight_q;
   logic               trim_done_q, trim_fail_q, measure_done_q;
 
-  logic               up, kicking, stepping, sampling;
+  logic               up, kicking, stepping, sampling, sampling_later;
   logic signed [23:0] corr_next;
+  logic signed [14:0] later_next;
   logic [22:0]        magnitude;
-  logic               trim_end, in_range;
+  logic               trim_end, tap_ok;
+  logic [12:0]        tap;
+  logic [25:0]        tap_square;
+  logic [8:0]         loop_gain;
+  logic [30:0]        curvature;
+  logic signed [28:0] slope;
+  logic signed [31:0] numerator_g;
+  logic [17:0]        divisor_g;
+  logic               in_range, product_start;
   logic [8:0]         small_kick;
   logic [5:0]         e_magnitude;
   logic [11:0]        pilot_magnitude;
@@ -70,9 +87,10 @@ module vettra_trim #(
   logic [28:0]        weight_numerator;
   logic [33:0]        threshold;
   logic               block_end, weight_end, weight_overflow;
-  logic               kp_done, gain_done;
-  logic [12:0]        kp_quotient, gain_quotient;
+  logic               kp_done, gain_done, lag_done;
+  logic [12:0]        kp_quotient, gain_quotient, lag_quotient;
   logic [35:0]        divide_dividend;
+  logic [30:0]        divide_divisor;
   logic [13:0]        rounded;
   logic               found;
   logic [4:0]         kp_mant;
@@ -89,24 +107,48 @@ module vettra_trim #(
   assign kick_o   = (!kicking && !(stepping && up != up_prev_q)) ? 7'sd0 :
                     up ? signed'({1'b0, amplitude_q}) : -signed'({1'b0, amplitude_q});
 
-  // correlate the sign of the last cycle's kick with this cycle's error
-  assign sampling  = (phase_q == PhaseTrimRun && cycle_q > 10'(SettleCycles)) ||
-                     (phase_q == PhasePilot) || (phase_q == PhaseMain);
-  assign corr_next = up_prev_q ? corr_q + 24'(e_i) : corr_q - 24'(e_i);
-  assign magnitude = 23'(-corr_next);
+  // Correlate the sign of the last cycle's kick with this cycle's error, and in the
+  // trim also the kick before it. The trim kicks one cycle past the last lag-1
+  // sample, so the lag-2 correlation also spans whole periods.
+  assign sampling       = (phase_q == PhaseTrimRun && cycle_q > 10'(SettleCycles) &&
+                           cycle_q < 10'(TrimCycles)) ||
+                          (phase_q == PhasePilot) || (phase_q == PhaseMain);
+  assign sampling_later = (phase_q == PhaseTrimRun) && (cycle_q > 10'(SettleCycles + 1));
+  assign corr_next      = up_prev_q ? corr_q + 24'(e_i) : corr_q - 24'(e_i);
+  assign later_next     = up_before_q ? later_q + 15'(e_i) : later_q - 15'(e_i);
+  assign magnitude      = 23'(-corr_next);
+  assign trim_end       = (phase_q == PhaseTrimRun) && (cycle_q == 10'(TrimCycles));
 
-  // accept G = -C / (192 d) from 0.05 to 1.5
-  assign trim_end = (phase_q == PhaseTrimRun) && (cycle_q == 10'(TrimCycles));
-  assign in_range = (corr_next < 0) &&
-                    (26'(magnitude) * 26'd5 >= 26'(kick_size_i) * 26'd48) &&
-                    (26'(magnitude) <= 26'(kick_size_i) * 26'd288);
+  // Over three periods a tap of h LSB correlates to C = -384 h. The next sample
+  // sees a kick only from the code change to the DCO edge that makes the divided
+  // edge, t_d before the TDC's stop edge, so its tap is h0 = G d (1/2 - t_d / T).
+  // The sample after it holds the rest, less the loop's answer to the first, so
+  // with h1 the lag-2 tap G = h1 / d + (KP + KI) (h0 / d)^2 whatever t_d is.
+  // In integers 4096 G = (384 d (-C2) + (KP + KI) C1^2) / (36 d^2).
+  assign tap_ok      = (corr_q < 0) && (corr_q > -24'sd8192);
+  assign tap         = 13'(-corr_q);
+  assign tap_square  = 26'(tap) * 26'(tap);
+  assign loop_gain   = 9'(loop_kp_mant_i) * 9'((1 << LoopShift) + 1);
+  assign curvature   = 31'((35'(loop_gain) * 35'(tap_square)) >> (6'(loop_kp_exp_i) + 6'(LoopShift)));
+  assign slope       = -29'(later_q) * signed'(29'(kick_size_i)) * 29'sd384;
+  assign numerator_g = 32'(slope) + signed'({1'b0, curvature});
+  assign divisor_g   = 18'(kick_size_i) * 18'(kick_size_i) * 18'd36;
+
+  // Accept G from 0.05 to 1.5. The lag-1 G is kept for w and must stay below 2.
+  assign in_range = tap_ok && (numerator_g > 0) &&
+                    (34'(numerator_g) * 34'd5 >= 34'(divisor_g) * 34'd1024) &&
+                    (34'(numerator_g) <= 34'(divisor_g) * 34'd6144) &&
+                    (23'(tap) < 23'(kick_size_i) * 23'd384);
+  assign product_start = (phase_q == PhaseTrimProduct) && in_range;
 
   // steps of about 1.5 KP, which move the phase about 0.16 LSB
   assign small_kick = ((9'(kp_mant_q) * 9'd3) + (9'd1 << kp_exp_q)) >> (4'(kp_exp_q) + 4'd1);
 
   // The steps correlate to C = -96 d k G_lock over k blocks, so
   // w x 128 = 3 G_q d k / -C, built by adding 3 G_q in the first d cycles of every block.
-  assign three_gain       = {1'b0, gain_q, 1'b0} + {2'b0, gain_q};
+  // G_q is the trim's lag-1 G, which misses the same share of the cycle as this
+  // lag-1 correlation does, so the two agree on t_d and w corrects only the TDC.
+  assign three_gain       = {1'b0, gain_lag_q, 1'b0} + {2'b0, gain_lag_q};
   assign numerator_step   = (phase_q == PhaseMain) && (cycle_q < 10'(amplitude_q));
   assign weight_numerator = numerator_step ? numerator_q + 29'(three_gain) : numerator_q;
 
@@ -129,36 +171,51 @@ module vettra_trim #(
                             block_q == 10'(MaxBlocks - 1));
   assign weight_overflow = (weight_numerator >> 13) >= 29'(magnitude);
 
-  assign divide_dividend = (phase_q == PhaseTrimRun) ? 36'(kick_size_i) * 36'(KpScale) :
-                                                       36'(weight_numerator);
+  assign divide_dividend = (phase_q == PhaseTrimProduct) ?
+                           36'(kick_size_i) * 36'(kick_size_i) * 36'(KpScale) : 36'(weight_numerator);
+  assign divide_divisor  = (phase_q == PhaseTrimProduct) ? numerator_g[30:0] : 31'(magnitude);
 
-  // KP with 8 fractional bits and G with 12, side by side
+  // KP with 8 fractional bits, G and the lag-1 G with 12, side by side
   vettra_divide #(
     .DividendWidth (36),
-    .DivisorWidth  (23),
+    .DivisorWidth  (31),
     .QuotientWidth (13)
   ) u_kp_divide (
     .clk_i      (clk_i),
     .rst_ni     (rst_ni),
-    .start_i    ((trim_end && in_range) || (weight_end && corr_next < 0 && !weight_overflow)),
+    .start_i    (product_start || (weight_end && corr_next < 0 && !weight_overflow)),
     .dividend_i (divide_dividend),
-    .divisor_i  (magnitude),
+    .divisor_i  (divide_divisor),
     .done_o     (kp_done),
     .quotient_o (kp_quotient)
   );
 
   vettra_divide #(
-    .DividendWidth (21),
-    .DivisorWidth  (8),
+    .DividendWidth (31),
+    .DivisorWidth  (18),
     .QuotientWidth (13)
   ) u_gain_divide (
     .clk_i      (clk_i),
     .rst_ni     (rst_ni),
-    .start_i    (trim_end && in_range),
-    .dividend_i ({magnitude[14:0], 6'b0}),
-    .divisor_i  (8'(kick_size_i) * 8'd3),
+    .start_i    (product_start),
+    .dividend_i (numerator_g[30:0]),
+    .divisor_i  (divisor_g),
     .done_o     (gain_done),
     .quotient_o (gain_quotient)
+  );
+
+  vettra_divide #(
+    .DividendWidth (19),
+    .DivisorWidth  (8),
+    .QuotientWidth (13)
+  ) u_lag_divide (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .start_i    (product_start),
+    .dividend_i ({tap, 6'b0}),
+    .divisor_i  (8'(kick_size_i) * 8'd3),
+    .done_o     (lag_done),
+    .quotient_o (lag_quotient)
   );
 
   // Round KP to M 2^-E. The first E from the top whose rounded M is at most 31
@@ -186,8 +243,10 @@ module vettra_trim #(
       block_q        <= '0;
       lfsr_q         <= StartState;
       up_prev_q      <= 1'b0;
+      up_before_q    <= 1'b0;
       amplitude_q    <= '0;
       corr_q         <= '0;
+      later_q        <= '0;
       pilot_q        <= '0;
       power_q        <= '0;
       square_q       <= '0;
@@ -196,6 +255,7 @@ module vettra_trim #(
       kp_mant_q      <= 5'd16;
       kp_exp_q       <= 3'd4;
       gain_q         <= '0;
+      gain_lag_q     <= '0;
       weight_q       <= 7'd64;
       trim_done_q    <= 1'b0;
       trim_fail_q    <= 1'b0;
@@ -206,8 +266,10 @@ module vettra_trim #(
       measure_done_q <= 1'b0;
       cycle_q        <= cycle_q + 1'b1;
       up_prev_q      <= up;
+      up_before_q    <= up_prev_q;
       if (kicking || stepping) lfsr_q <= {lfsr_q[4:0], lfsr_q[5] ^ lfsr_q[4]};
       if (sampling)            corr_q <= corr_next;
+      if (sampling_later)      later_q <= later_next;
 
       if (clear_i) begin
         phase_q <= PhaseIdle;
@@ -217,6 +279,7 @@ module vettra_trim #(
         lfsr_q      <= StartState;
         amplitude_q <= kick_size_i;
         corr_q      <= '0;
+        later_q     <= '0;
         weight_q    <= 7'd64;
       end else if (measure_i) begin
         phase_q     <= PhaseSettle;
@@ -233,19 +296,25 @@ module vettra_trim #(
         case (phase_q)
           // kicks, settling, then three periods correlated
           PhaseTrimRun: begin
-            if (trim_end && in_range) begin
+            if (trim_end) phase_q <= PhaseTrimProduct;
+          end
+
+          // check G from the finished correlations, then divide
+          PhaseTrimProduct: begin
+            if (in_range) begin
               phase_q <= PhaseTrimDivide;
-            end else if (trim_end) begin
+            end else begin
               phase_q     <= PhaseIdle;
               trim_fail_q <= 1'b1;
             end
           end
 
           PhaseTrimDivide: begin
-            if (kp_done && gain_done) begin
+            if (kp_done && gain_done && lag_done) begin
               kp_mant_q   <= kp_mant;
               kp_exp_q    <= kp_exp;
               gain_q      <= gain_quotient;
+              gain_lag_q  <= lag_quotient;
               phase_q     <= PhaseIdle;
               trim_done_q <= 1'b1;
             end
@@ -310,6 +379,7 @@ module vettra_trim #(
     end
   end
 
+  assign hold_o         = (phase_q == PhaseTrimRun);
   assign trim_done_o    = trim_done_q;
   assign trim_fail_o    = trim_fail_q;
   assign measure_done_o = measure_done_q;

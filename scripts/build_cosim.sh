@@ -17,7 +17,8 @@ done
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 rtl=$root/rtl
 sources=(vettra_sync vettra_tdc_decode vettra_lock vettra_pi_filter vettra_divide vettra_band_table
-         vettra_band_count vettra_search vettra_trim vettra_sequencer vettra_regs vettra_swallow vettra_logic)
+         vettra_band_count vettra_search vettra_aux vettra_trim vettra_sequencer vettra_regs vettra_swallow
+         vettra_logic)
 
 # refuse flags that gcc 12 miscompiles under
 for flags in "${CFLAGS:-}" "${CXXFLAGS:-}" "${CPPFLAGS:-}"; do

@@ -7,8 +7,8 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 sources=()
 for name in vettra_sync vettra_tdc_decode vettra_lock vettra_pi_filter vettra_divide vettra_band_table \
-            vettra_band_count vettra_search vettra_trim vettra_sequencer vettra_regs vettra_swallow \
-            vettra_logic; do
+            vettra_band_count vettra_search vettra_aux vettra_trim vettra_sequencer vettra_regs \
+            vettra_swallow vettra_logic; do
   sources+=("$root/rtl/$name.sv")
 done
 

@@ -17,12 +17,15 @@ module vettra_logic_plant (
   output logic        pend_o
 );
 
-  // band map at fine 64 (period in ns linear in band), fine gain and TDC stage
-  real period_base = 0.629;
-  real period_step = 0.0309;
-  real gain_hz     = 0.78e6;
-  real tau_ns      = 0.0329;
+  // band map at fine 64 (period in ns linear in band), fine gain, TDC stage and the
+  // prescaler's output delay, from the DCO with steering DACs at tt
+  real period_base = 0.7654;
+  real period_step = 0.01492;
+  real gain_hz     = 0.46e6;
+  real tau_ns      = 0.03295;
+  real delay_ns    = 1.0;
   real jitter_lsb  = 0.3;
+  real drift_hz    = 0.0;
   int  seed        = 7;
 
   real phase, next_edge, frequency;
@@ -33,7 +36,7 @@ module vettra_logic_plant (
   function automatic real ring_hz();
     real f;
     f = 1.0e9 / (period_base + period_step * band_i);
-    return f + gain_hz * (real'(fine_i) - 64.0) + 16.0 * gain_hz * (real'(aux_i) - 8.0);
+    return f + gain_hz * (real'(fine_i) - 64.0) + 16.0 * gain_hz * (real'(aux_i) - 8.0) + drift_hz;
   endfunction
 
   // loop gain of this plant at a frequency
@@ -42,8 +45,8 @@ module vettra_logic_plant (
   endfunction
 
   // Step the ring's phase every nanosecond and place each prescaler edge by
-  // interpolation. The first prescaler edge comes three ring cycles after div_rst
-  // falls, as the prescaler bench measures.
+  // interpolation, delay_ns late. The first prescaler edge comes three ring cycles
+  // after div_rst falls, as the prescaler bench measures.
   initial begin
     ckp_o = 1'b0;
     phase = 0.0;
@@ -56,8 +59,8 @@ module vettra_logic_plant (
         phase = 0.0;
         next_edge = 3.0;
       end else if (phase + frequency * 1.0e-9 >= next_edge) begin
-        ckp_o <= #((next_edge - phase) / frequency * 1.0e9) 1'b1;
-        ckp_o <= #((next_edge - phase) / frequency * 1.0e9 + 2.0) 1'b0;
+        ckp_o <= #((next_edge - phase) / frequency * 1.0e9 + delay_ns) 1'b1;
+        ckp_o <= #((next_edge - phase) / frequency * 1.0e9 + delay_ns + 2.0) 1'b0;
         phase = phase + frequency * 1.0e-9 - next_edge;
         next_edge = mc_i ? 11.0 : 10.0;
       end else begin
@@ -441,7 +444,8 @@ module vettra_logic_tb;
           $sformatf("lock %b after %0d cycles", seq_lock, total));
     check("every state visited in order", seen[0] >= 45 && seen[1] > 400 && seen[2] > 0 && seen[3] > 200,
           $sformatf("%0d %0d %0d %0d", seen[0], seen[1], seen[2], seen[3]));
-    check("search leaves band 9 for 1.10 GHz", seq_band == 5'd9, $sformatf("band %0d", seq_band));
+    check("search leaves band 9 or 10, which bracket 1.10 GHz", seq_band == 5'd9 || seq_band == 5'd10,
+          $sformatf("band %0d", seq_band));
     check("DCC enabled at lock", seq_dcc_en, "dcc_en low");
 
     // G and KP from the trim against the plant's own G
@@ -453,7 +457,8 @@ module vettra_logic_tb;
     kp = real'(kp_value[4:0]) * (2.0 ** -real'(kp_value[7:5]));
     $display("sequence: G measured %0.4f, plant %0.4f, KP %0d/2^%0d", measured, true_gain,
              kp_value[4:0], kp_value[7:5]);
-    check("trim reads G within 5 %", measured > 0.95 * true_gain && measured < 1.05 * true_gain,
+    check("trim reads G within 4 % with the divided edge 1 ns late",
+          measured > 0.96 * true_gain && measured < 1.04 * true_gain,
           $sformatf("G %0.4f against %0.4f", measured, true_gain));
     check("trimmed KP G within 0.19 to 0.24", kp * true_gain > 0.19 && kp * true_gain < 0.24,
           $sformatf("KP G %0.3f", kp * true_gain));
@@ -479,6 +484,45 @@ module vettra_logic_tb;
     check("lock holds with w applied", seq_lock && seq_state == 3'd4, $sformatf("state %0d", seq_state));
   endtask
 
+  // Drift the ring by a total change over a number of cycles in Track, and follow
+  // aux, the fine code and the lock flag.
+  task automatic drift(input real change_hz, input int cycles, inout int aux_low, inout int aux_high,
+                       inout int fine_low, inout int fine_high, inout int unlocked);
+    real start_hz;
+    start_hz = u_plant.drift_hz;
+    for (int k = 1; k <= cycles; k++) begin
+      @(posedge ckr);
+      u_plant.drift_hz = start_hz + change_hz * k / cycles;
+      if (!seq_lock) unlocked++;
+      if (int'(seq_aux) < aux_low)   aux_low = int'(seq_aux);
+      if (int'(seq_aux) > aux_high)  aux_high = int'(seq_aux);
+      if (int'(seq_fine) < fine_low)  fine_low = int'(seq_fine);
+      if (int'(seq_fine) > fine_high) fine_high = int'(seq_fine);
+    end
+  endtask
+
+  // A slow drift of half a fine span either way in Track: aux takes what the fine
+  // code's window of 80 codes can't, at least three units over the 130 codes.
+  task automatic test_drift();
+    int aux_start, aux_low, aux_high, fine_low, fine_high, unlocked;
+    aux_start = int'(seq_aux);
+    aux_low   = aux_start;
+    aux_high  = aux_start;
+    fine_low  = int'(seq_fine);
+    fine_high = int'(seq_fine);
+    unlocked  = 0;
+    drift(-65.0 * u_plant.gain_hz, 6000, aux_low, aux_high, fine_low, fine_high, unlocked);
+    drift(130.0 * u_plant.gain_hz, 12000, aux_low, aux_high, fine_low, fine_high, unlocked);
+    drift(-65.0 * u_plant.gain_hz, 6000, aux_low, aux_high, fine_low, fine_high, unlocked);
+    $display("drift: aux %0d to %0d from %0d, fine %0d to %0d, %0d cycles unlocked",
+             aux_low, aux_high, aux_start, fine_low, fine_high, unlocked);
+    check("drift in Track moves aux up and down and keeps lock",
+          unlocked == 0 && aux_high > aux_start && aux_low < aux_start && aux_high - aux_low >= 3,
+          $sformatf("aux %0d to %0d from %0d, %0d cycles unlocked", aux_low, aux_high, aux_start, unlocked));
+    check("drift keeps the fine code within 16 to 111", fine_low >= 16 && fine_high <= 111,
+          $sformatf("fine %0d to %0d", fine_low, fine_high));
+  endtask
+
   // ratio change from N = 22 to 20: the short search, then Acquire, Trim and Track
   task automatic test_ratio_change();
     int cycles, seen[6];
@@ -502,7 +546,8 @@ module vettra_logic_tb;
     check("relock after N 22 -> 20 within 750 cycles (15 us)", seq_lock && cycles <= 750,
           $sformatf("lock %b after %0d cycles", seq_lock, cycles));
     check("short search takes three counts", seen[1] < 300, $sformatf("%0d search cycles", seen[1]));
-    check("band for 1.00 GHz", seq_band == 5'd12, $sformatf("band %0d", seq_band));
+    check("band 15 or 16, which bracket 1.00 GHz", seq_band == 5'd15 || seq_band == 5'd16,
+          $sformatf("band %0d", seq_band));
   endtask
 
   // standby keeps the codes, and the wake goes through Acquire to Track only
@@ -511,6 +556,7 @@ module vettra_logic_tb;
     logic [4:0] band_kept;
     logic [6:0] fine_kept;
     logic [7:0] kp_kept, kp_now, status;
+    realtime enabled_ns, released_ns;
     write_seq(4'h0, 8'h04);
     repeat (5) @(posedge ckr);
     #1;
@@ -528,6 +574,15 @@ module vettra_logic_tb;
           seq_state == 3'd4,
           $sformatf("band %0d/%0d fine %0d/%0d kp 0x%02h/0x%02h status 0x%02h", seq_band, band_kept,
                     seq_fine, fine_kept, kp_now, kp_kept, status));
+    // time the divider's release from the DCO's enable
+    fork
+      begin
+        @(posedge seq_dco_en);
+        enabled_ns = $realtime;
+        @(negedge seq_div_rst);
+        released_ns = $realtime;
+      end
+    join_none
     write_seq(4'h0, 8'h00);
     cycles = 0;
     foreach (seen[i]) seen[i] = 0;
@@ -536,8 +591,12 @@ module vettra_logic_tb;
       cycles++;
       seen[seq_state]++;
     end
-    $display("wake: start-up %0d, search %0d, acquire %0d, trim %0d, track %0d cycles",
-             seen[0], seen[1], seen[2], seen[3], seen[4]);
+    $display("wake: start-up %0d, search %0d, acquire %0d, trim %0d, track %0d cycles, %s %0.0f ns after en",
+             seen[0], seen[1], seen[2], seen[3], seen[4], "divider released", released_ns - enabled_ns);
+    check("wake waits 12 cycles in start-up", seen[0] == 12, $sformatf("%0d cycles", seen[0]));
+    check("wake releases the divider 0.24 to 0.30 us after en",
+          released_ns - enabled_ns >= 240.0 && released_ns - enabled_ns <= 300.0,
+          $sformatf("%0.1f ns", released_ns - enabled_ns));
     check("wake relocks through Acquire and Track only", seq_lock && seen[1] == 0 && seen[3] == 0,
           $sformatf("lock %b search %0d trim %0d", seq_lock, seen[1], seen[3]));
     check("wake relock within 100 cycles (2 us)", cycles <= 100, $sformatf("%0d cycles", cycles));
@@ -560,7 +619,8 @@ module vettra_logic_tb;
     end
     check("wake after a ratio change searches and trims", seq_lock && seen[1] > 0 && seen[3] > 0,
           $sformatf("lock %b search %0d trim %0d", seq_lock, seen[1], seen[3]));
-    check("band for 1.10 GHz again", seq_band == 5'd9, $sformatf("band %0d", seq_band));
+    check("band 9 or 10 for 1.10 GHz again", seq_band == 5'd9 || seq_band == 5'd10,
+          $sformatf("band %0d", seq_band));
   endtask
 
   // calibration failures
@@ -582,9 +642,9 @@ module vettra_logic_tb;
     repeat (200) @(posedge ckr);
     check("no lock after cal_fail", !seq_lock && seq_cal_fail, "lock reported");
 
-    // a TDC stage so slow that G = 0.039, below the trim's range
-    u_plant.period_base = 0.629;
-    u_plant.period_step = 0.0309;
+    // a TDC stage so slow that G = 0.023, below the trim's range
+    u_plant.period_base = 0.7654;
+    u_plant.period_step = 0.01492;
     u_plant.tau_ns = 0.36;
     seq_rst_n = 1'b0;
     #30 seq_rst_n = 1'b1;
@@ -596,16 +656,17 @@ module vettra_logic_tb;
 
     // a fine code that can't reach the target half a band step away: Acquire
     // reruns twice, then fails
-    u_plant.tau_ns = 0.0329;
-    u_plant.gain_hz = 0.05e6;
-    u_plant.period_base = 0.6445;
+    u_plant.tau_ns = 0.03295;
+    u_plant.gain_hz = 0.02e6;
+    u_plant.period_base = 0.7729;
     seq_rst_n = 1'b0;
     #30 seq_rst_n = 1'b1;
     wait_state(5, 6000, cycles);
     read_seq(4'h8, status);
     check("Acquire that never ends fails after two reruns", seq_cal_fail && status[7:6] == 2'd2,
           $sformatf("cal_fail %b status 0x%02h after %0d cycles", seq_cal_fail, status, cycles));
-    u_plant.period_base = 0.629;
+    u_plant.period_base = 0.7654;
+    u_plant.gain_hz = 0.46e6;
   endtask
 
   initial begin
@@ -614,6 +675,8 @@ module vettra_logic_tb;
     test_test_mode();
     $display("vettra_logic_tb: sequence");
     test_sequence();
+    $display("vettra_logic_tb: drift in Track");
+    test_drift();
     $display("vettra_logic_tb: ratio change");
     test_ratio_change();
     $display("vettra_logic_tb: standby");

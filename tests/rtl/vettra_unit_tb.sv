@@ -106,8 +106,10 @@ module vettra_unit_tb;
   logic              trim_clear, trim_start, measure_start;
   logic signed [6:0] trim_e;
   logic [5:0]        kick_size;
+  logic [4:0]        loop_mant;
+  logic [2:0]        loop_exp;
   logic signed [6:0] kick;
-  logic              trim_done, trim_fail, measure_done;
+  logic              trim_hold, trim_done, trim_fail, measure_done;
   logic [4:0]        kp_mant;
   logic [2:0]        kp_exp;
   logic [12:0]       gain;
@@ -121,7 +123,10 @@ module vettra_unit_tb;
     .measure_i      (measure_start),
     .e_i            (trim_e),
     .kick_size_i    (kick_size),
+    .loop_kp_mant_i (loop_mant),
+    .loop_kp_exp_i  (loop_exp),
     .kick_o         (kick),
+    .hold_o         (trim_hold),
     .trim_done_o    (trim_done),
     .trim_fail_o    (trim_fail),
     .measure_done_o (measure_done),
@@ -131,18 +136,64 @@ module vettra_unit_tb;
     .weight_o       (weight)
   );
 
-  // Synthetic loop response: a kick k moves the next sample by -A sign(k) and the
-  // one after by +A sign(k), so the responses sum to zero as in a PI loop and the
-  // trim must read G = A / d exactly.
-  int response = 0;
-  int sign_last = 0;
-  int sign_before = 0;
+  // Synthetic loop response: a kick moves the next sample by -first sign(kick),
+  // the one after by -second sign(kick) and the third by +(first + second)
+  // sign(kick), so the responses sum to zero as in a PI loop. Over whole periods
+  // the trim then reads its lag-1 and lag-2 correlations as -192 first and
+  // -192 second exactly.
+  int first_tap = 0;
+  int second_tap = 0;
+  int sign_1 = 0;
+  int sign_2 = 0;
+  int sign_3 = 0;
 
   always @(negedge ck) begin
-    sign_before = sign_last;
-    sign_last   = (kick > 0) ? 1 : (kick < 0) ? -1 : 0;
-    #1 trim_e = 7'(-response * sign_last + response * sign_before);
+    sign_3 = sign_2;
+    sign_2 = sign_1;
+    sign_1 = (kick > 0) ? 1 : (kick < 0) ? -1 : 0;
+    #1 trim_e = 7'(-first_tap * sign_1 - second_tap * sign_2 + (first_tap + second_tap) * sign_3);
   end
+
+  // PI filter and aux recentring under test
+  logic              filter_run, filter_load, shift_up, shift_down, shifted;
+  logic [6:0]        filter_load_code, filter_fine;
+  logic signed [6:0] filter_e;
+  logic [4:0]        filter_mant;
+  logic [2:0]        filter_exp, filter_shift;
+  logic              aux_enable, aux_centre, aux_manual;
+  logic [3:0]        aux_manual_code, aux_code;
+
+  vettra_pi_filter u_filter (
+    .clk_i        (ck),
+    .rst_ni       (rst_n),
+    .run_i        (filter_run),
+    .load_i       (filter_load),
+    .load_code_i  (filter_load_code),
+    .e_i          (filter_e),
+    .weight_i     (7'd64),
+    .kp_mant_i    (filter_mant),
+    .kp_exp_i     (filter_exp),
+    .ki_shift_i   (filter_shift),
+    .kick_i       (7'sd0),
+    .shift_up_i   (shift_up),
+    .shift_down_i (shift_down),
+    .shifted_o    (shifted),
+    .fine_o       (filter_fine)
+  );
+
+  vettra_aux u_aux (
+    .clk_i        (ck),
+    .rst_ni       (rst_n),
+    .enable_i     (aux_enable),
+    .centre_i     (aux_centre),
+    .manual_i     (aux_manual),
+    .manual_aux_i (aux_manual_code),
+    .fine_i       (filter_fine),
+    .shifted_i    (shifted),
+    .raise_o      (shift_down),
+    .lower_o      (shift_up),
+    .aux_o        (aux_code)
+  );
 
   // check the decode
   task automatic test_decode();
@@ -213,6 +264,30 @@ module vettra_unit_tb;
     check($sformatf("swallow S=%0d mc pattern gives N=%0d", ratio, 20 + ratio), total_ok,
           $sformatf("last count %0d", total));
     check($sformatf("swallow S=%0d div_d one ckp cycle wide", ratio), width_ok, "div_d held");
+  endtask
+
+  // The first divider cycle after reset divides by 10 in both prescaler cycles,
+  // so the retimed edge (ckp edge 3) comes 20 input cycles after ckp edge 1.
+  task automatic test_swallow_start(input int ratio);
+    bit first_ok, second_ok, third_ok;
+    swallow_ratio = 2'(ratio);
+    swallow_rst_n = 1'b0;
+    #20;
+    swallow_rst_n = 1'b1;
+    #1;
+    first_ok = !swallow_mc && !swallow_div;
+    #3 ckp_test = 1'b1;
+    #1;
+    second_ok = !swallow_mc && !swallow_div;
+    #4 ckp_test = 1'b0;
+    #4 ckp_test = 1'b1;
+    #1;
+    third_ok = swallow_div && (swallow_mc == (ratio > 0));
+    #4 ckp_test = 1'b0;
+    check($sformatf("swallow S=%0d divides the first two prescaler cycles by 10", ratio),
+          first_ok && second_ok && third_ok,
+          $sformatf("mc low before edges 1 and 2: %b %b, div_d after edge 2 with mc = %0d: %b",
+                    first_ok, second_ok, ratio > 0, third_ok));
   endtask
 
   // run one search over a band map and report the band, the outcome and the steps
@@ -350,11 +425,14 @@ module vettra_unit_tb;
     end
   endtask
 
-  // run one trim against the synthetic response
-  task automatic run_trim(input int amplitude, input int d, output int outcome);
-    int cycles;
-    response  = amplitude;
-    kick_size = 6'(d);
+  // run one trim against the synthetic response, with the loop at KP = M 2^-E, KI = KP / 8
+  task automatic run_trim(input int first, input int second, input int d, input int mant, input int exp,
+                          output int outcome, output int cycles);
+    first_tap  = first;
+    second_tap = second;
+    kick_size  = 6'(d);
+    loop_mant  = 5'(mant);
+    loop_exp   = 3'(exp);
     @(posedge ck);
     trim_start = 1'b1;
     @(posedge ck);
@@ -370,39 +448,87 @@ module vettra_unit_tb;
     end
   endtask
 
-  // check the trim arithmetic and the choice of KP
-  task automatic test_trim();
-    int cases[8][2] = '{'{4, 8}, '{1, 8}, '{3, 7}, '{5, 9}, '{2, 33}, '{9, 7}, '{1, 20}, '{6, 4}};
-    int outcome, mant, exp, expected_gain;
-    real g;
-    foreach (cases[i]) begin
-      run_trim(cases[i][0], cases[i][1], outcome);
-      g = real'(cases[i][0]) / real'(cases[i][1]);
-      expected_gain = int'($floor(4096.0 * g));
-      best_gain(g, mant, exp);
-      check($sformatf("trim G = %0d/%0d reads %0d/4096", cases[i][0], cases[i][1], expected_gain),
-            outcome == 1 && int'(gain) == expected_gain,
-            $sformatf("outcome %0d, G %0d", outcome, gain));
-      check($sformatf("trim G = %0d/%0d chooses KP = %0d/2^%0d", cases[i][0], cases[i][1], mant, exp),
-            int'(kp_mant) == mant && int'(kp_exp) == exp,
-            $sformatf("KP = %0d/2^%0d", kp_mant, kp_exp));
-    end
-
-    run_trim(-4, 8, outcome);
-    check("trim fails on a negative correlation", outcome == 2, $sformatf("outcome %0d", outcome));
-    run_trim(0, 8, outcome);
-    check("trim fails on a vanishing correlation", outcome == 2, $sformatf("outcome %0d", outcome));
-    run_trim(1, 21, outcome);
-    check("trim fails below G = 0.05", outcome == 2, $sformatf("outcome %0d", outcome));
-    run_trim(7, 4, outcome);
-    check("trim fails above G = 1.5", outcome == 2, $sformatf("outcome %0d", outcome));
+  // The taps are -h0 and -h1 in half LSB, so with h0 = G d (1/2 - t_d / T) and
+  // h1 = G d - (KP + KI) h0^2 / d in LSB the trim must read
+  // G = h1 / d + (KP + KI) (h0 / d)^2, here t_d / T = 1/2 - h0 / (G d).
+  task automatic check_trim(input string name, input int first, input int second, input int d,
+                            input int mant, input int exp);
+    int outcome, cycles, kp_mant_best, kp_exp_best;
+    longint tap, numerator, expected;
+    real h0, h1, loop_gain, g, delay;
+    run_trim(first, second, d, mant, exp, outcome, cycles);
+    h0 = first / 2.0;
+    h1 = second / 2.0;
+    loop_gain = mant * (2.0 ** -exp) * 1.125;
+    g = h1 / d + loop_gain * (h0 / d) * (h0 / d);
+    delay = 0.5 - h0 / (g * d);
+    tap = 192 * first;
+    numerator = 384 * d * 192 * second + ((9 * mant * tap * tap) >>> (exp + 3));
+    expected = numerator / (36 * d * d);
+    best_gain(real'(numerator) / real'(36 * d * d * 4096), kp_mant_best, kp_exp_best);
+    $display("trim %s: G %0.4f, t_d/T %+0.3f, lag-1 alone reads %0.4f", name, g, delay, 2.0 * h0 / d);
+    check($sformatf("trim %s reads G = %0d/4096", name, expected),
+          outcome == 1 && longint'(gain) == expected &&
+          (expected - 4096.0 * g) < 1.0 && (expected - 4096.0 * g) > -1.0,
+          $sformatf("outcome %0d, G %0d, real %0.2f", outcome, gain, 4096.0 * g));
+    check($sformatf("trim %s chooses KP = %0d/2^%0d", name, kp_mant_best, kp_exp_best),
+          int'(kp_mant) == kp_mant_best && int'(kp_exp) == kp_exp_best,
+          $sformatf("KP = %0d/2^%0d", kp_mant, kp_exp));
   endtask
 
-  // check the lock-gain measurement: G = 0.5 trimmed, 1.0 seen in lock, so w = 0.5
+  task automatic check_trim_fails(input string name, input int first, input int second, input int d,
+                                  input int mant, input int exp);
+    int outcome, cycles;
+    run_trim(first, second, d, mant, exp, outcome, cycles);
+    check($sformatf("trim fails %s", name), outcome == 2, $sformatf("outcome %0d", outcome));
+  endtask
+
+  // check the trim arithmetic, the choice of KP and the phase hold
+  task automatic test_trim();
+    int outcome, cycles, held;
+
+    // known answers with the divided edge late (t_d > 0) and early (t_d < 0)
+    check_trim("G 0.47, t_d/T +0.10", 3, 7, 8, 29, 5);
+    check_trim("G 0.07, t_d/T +0.03", 2, 4, 30, 28, 3);
+    check_trim("G 1.08, t_d/T +0.04", 5, 10, 5, 18, 6);
+    check_trim("G 0.51, t_d/T +0.01", 6, 8, 12, 20, 3);
+    check_trim("G 0.44, t_d/T -0.07", 4, 6, 8, 29, 5);
+    check_trim("G 0.41, t_d/T -0.26", 5, 5, 8, 29, 5);
+
+    // the phase hold covers exactly the kicks and the last lag-2 sample
+    first_tap  = 3;
+    second_tap = 7;
+    kick_size  = 6'd8;
+    @(posedge ck);
+    trim_start = 1'b1;
+    @(posedge ck);
+    trim_start = 1'b0;
+    held = 0;
+    cycles = 0;
+    while (!trim_done && !trim_fail && cycles < 400) begin
+      if (trim_hold) held++;
+      @(negedge ck);
+      #2;
+      cycles++;
+    end
+    check("trim holds the phase offset over 211 cycles and ends within 230",
+          held == 211 && trim_done && cycles <= 230,
+          $sformatf("held %0d, done %b after %0d", held, trim_done, cycles));
+
+    check_trim_fails("on a negative lag-1 correlation", -4, 8, 8, 29, 5);
+    check_trim_fails("on a vanishing lag-1 correlation", 0, 8, 8, 29, 5);
+    check_trim_fails("on a negative numerator", 4, -6, 8, 29, 5);
+    check_trim_fails("below G = 0.05", 1, 2, 21, 28, 3);
+    check_trim_fails("above G = 1.5", 7, 12, 4, 18, 6);
+    check_trim_fails("with the lag-1 G at 2", 10, 2, 5, 18, 6);
+  endtask
+
+  // check the lock-gain measurement: lag-1 G = 0.5 trimmed, 1.0 seen in lock, so w = 0.5
   task automatic test_weight();
     int outcome, cycles;
-    run_trim(4, 8, outcome);
-    response = 1;
+    run_trim(4, 8, 8, 29, 5, outcome, cycles);
+    first_tap  = 1;
+    second_tap = -1;
     @(posedge ck);
     measure_start = 1'b1;
     @(posedge ck);
@@ -414,10 +540,112 @@ module vettra_unit_tb;
       cycles++;
     end
     $display("lock-gain measurement: w %0d/64 after %0d cycles", weight, cycles);
-    check("w measured as 0.5 for a gain twice the trimmed one", measure_done && weight == 7'd32,
+    check("w measured as 0.5 for a lag-1 gain twice the trimmed one", measure_done && weight == 7'd32,
           $sformatf("done %b w %0d/64 after %0d cycles", measure_done, weight, cycles));
     check("w measurement stops by its own criterion", cycles < 100 * 189,
           $sformatf("%0d cycles", cycles));
+  endtask
+
+  // step the filter by one falling edge with error e
+  task automatic filter_edge(input int e);
+    filter_e = 7'(e);
+    @(negedge ck);
+    #2;
+  endtask
+
+  task automatic filter_load_to(input int code);
+    filter_load      = 1'b1;
+    filter_load_code = 7'(code);
+    filter_edge(1);
+    filter_load      = 1'b0;
+  endtask
+
+  // check that aux takes over the fine code's excursions, in both directions and at its limits
+  task automatic test_recentre();
+    int previous;
+    filter_run   = 1'b1;
+    filter_mant  = 5'd16;
+    filter_exp   = 3'd4;
+    filter_shift = 3'd3;
+    aux_enable   = 1'b1;
+    aux_manual   = 1'b0;
+    aux_centre   = 1'b0;
+
+    // fine 110 is above 103: aux up, code down 16 in the same edge
+    filter_load_to(110);
+    check("recentring starts from aux 8", aux_code == 4'd8, $sformatf("aux %0d", aux_code));
+    filter_edge(1);
+    check("fine above 103 raises aux and lowers the code by 16", aux_code == 4'd9 && filter_fine == 7'd94,
+          $sformatf("aux %0d fine %0d, expected 9 and 94", aux_code, filter_fine));
+    filter_edge(1);
+    check("a recentred code stays put", aux_code == 4'd9 && filter_fine == 7'd94,
+          $sformatf("aux %0d fine %0d", aux_code, filter_fine));
+
+    // fine 20 is below 24: aux down, code up 16
+    filter_load_to(20);
+    filter_edge(-1);
+    check("fine below 24 lowers aux and raises the code by 16", aux_code == 4'd8 && filter_fine == 7'd35,
+          $sformatf("aux %0d fine %0d, expected 8 and 35", aux_code, filter_fine));
+
+    // the codes at the window's edges stay
+    filter_load_to(103);
+    filter_edge(1);
+    filter_load_to(24);
+    filter_edge(-1);
+    check("fine 24 and 103 leave aux alone", aux_code == 4'd8, $sformatf("aux %0d", aux_code));
+
+    // at aux 15 a high code stays where it is
+    aux_manual      = 1'b1;
+    aux_manual_code = 4'd15;
+    filter_edge(1);
+    aux_manual = 1'b0;
+    filter_load_to(110);
+    previous = int'(filter_fine);
+    filter_edge(1);
+    check("aux 15 is the upper limit", aux_code == 4'd15 && int'(filter_fine) == previous && !shifted,
+          $sformatf("aux %0d fine %0d from %0d", aux_code, filter_fine, previous));
+
+    // at aux 0 a low code stays where it is
+    aux_manual      = 1'b1;
+    aux_manual_code = 4'd0;
+    filter_edge(1);
+    aux_manual = 1'b0;
+    filter_load_to(10);
+    previous = int'(filter_fine);
+    filter_edge(1);
+    check("aux 0 is the lower limit", aux_code == 4'd0 && int'(filter_fine) == previous && !shifted,
+          $sformatf("aux %0d fine %0d from %0d", aux_code, filter_fine, previous));
+
+    // a step that would clamp the integrator is refused, and aux stays
+    aux_manual      = 1'b1;
+    aux_manual_code = 4'd8;
+    filter_edge(1);
+    aux_manual   = 1'b0;
+    filter_mant  = 5'd31;
+    filter_exp   = 3'd1;
+    filter_shift = 3'd7;
+    filter_load_to(120);
+    filter_edge(-33);
+    filter_edge(-33);
+    check("no step where the integrator has no room", aux_code == 4'd8 && filter_fine == 7'd0,
+          $sformatf("aux %0d fine %0d", aux_code, filter_fine));
+    filter_mant  = 5'd16;
+    filter_exp   = 3'd4;
+    filter_shift = 3'd3;
+
+    // nothing moves outside Acquire and Track, and the search recentres
+    aux_enable = 1'b0;
+    filter_load_to(110);
+    filter_edge(1);
+    check("no recentring while disabled", aux_code == 4'd8 && filter_fine == 7'd110,
+          $sformatf("aux %0d fine %0d", aux_code, filter_fine));
+    aux_enable = 1'b1;
+    filter_edge(1);
+    aux_centre = 1'b1;
+    filter_edge(1);
+    aux_centre = 1'b0;
+    check("the search start puts aux back to 8", aux_code == 4'd8, $sformatf("aux %0d", aux_code));
+    filter_run = 1'b0;
   endtask
 
   initial begin
@@ -438,18 +666,34 @@ module vettra_unit_tb;
     measure_start = 1'b0;
     trim_e = '0;
     kick_size = 6'd8;
+    loop_mant = 5'd29;
+    loop_exp = 3'd5;
+    filter_run = 1'b0;
+    filter_load = 1'b0;
+    filter_load_code = 7'd64;
+    filter_e = '0;
+    filter_mant = 5'd16;
+    filter_exp = 3'd4;
+    filter_shift = 3'd3;
+    aux_enable = 1'b0;
+    aux_centre = 1'b0;
+    aux_manual = 1'b0;
+    aux_manual_code = 4'd8;
     #35 rst_n = 1'b1;
 
     $display("vettra_unit_tb: decode");
     test_decode();
     $display("vettra_unit_tb: swallow counter");
     for (int ratio = 0; ratio < 3; ratio++) test_swallow(ratio);
+    for (int ratio = 0; ratio < 3; ratio++) test_swallow_start(ratio);
     $display("vettra_unit_tb: band search");
     test_search();
     $display("vettra_unit_tb: trim and KP");
     test_trim();
     $display("vettra_unit_tb: lock-gain measurement");
     test_weight();
+    $display("vettra_unit_tb: aux recentring");
+    test_recentre();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
