@@ -102,16 +102,20 @@ After reset release the sequencer steps through these states, shown in state[2:0
 
 | State | Code | What it does | Reference cycles |
 |---|---|---|---|
-| Start-up | 0 | Fine 64 and aux 8, dco_boost high for the first 40 cycles so the DCO's mirror filters start fast | 50 (25 on a wake from standby) |
+| Start-up | 0 | Fine 64 and aux 8, dco_boost high for the first 40 cycles so the DCO's mirror filters start fast | 51 (12 on a wake from standby) |
 | Band search | 1 | Holds the prescaler at /10 and counts ckp over 80 cycles against 8N after 2 cycles of settling, five binary steps, and takes the nearer of the two bands that bracket 8N. After a ratio change it searches 8 bands around the band predicted from the old band and N_old / N_new in three steps | about 426 (about 256 after a ratio change) |
-| Acquire | 2 | Restarts the divider and TDC on a ckr edge, takes KP from the band table with KI = KP / 8, and ends after 8 cycles with abs(e) <= 3 | at most 150 |
-| Trim | 3 | Adds kicks of plus or minus d from a 63-cycle m-sequence to the fine code, correlates each kick with the next e over three periods and sets KP = M 2^-E for KP G = 0.215, KI = KP / 32 | 225 |
-| Track | 4 | Lock after 32 cycles with abs(e) <= 3, which enables the corrector. w, the weight of the e = +1 and -1 codes, is then measured in lock by small kicks | about 33 to lock |
+| Acquire | 2 | Restarts the divider and TDC on a ckr edge, takes KP from the band table with KI = KP / 8, recentres aux, and ends after 8 cycles with abs(e) <= 3 | at most 152 |
+| Trim | 3 | Holds the phase 8 LSB off zero, adds kicks of plus or minus d from a 63-cycle m-sequence to the fine code, correlates each kick with e one and two cycles later over three periods, and sets KP = M 2^-E for KP G = 0.215, KI = KP / 32 | 227 |
+| Track | 4 | Recentres aux, and locks after 32 cycles with abs(e) <= 3, which enables the corrector. w, the weight of the e = +1 and -1 codes, is then measured in lock by small kicks | about 33 to lock |
 | Failed | 5 | cal_fail is raised, the nearest codes are held and lock is never reported | |
+
+The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The phase is held 8 LSB off zero while the kicks run, because the TDC's bins next to zero are narrower than tau.
+
+When the fine code leaves 24 to 103 in Acquire or Track, aux moves one unit toward the centre and the integrator 16 codes the other way on the same edge. aux is set to 8 at the start of each search, stays within 0 to 15, and is kept in standby. The first divider cycle after a restart divides by 10 in both prescaler cycles, which brings the first divided edge about one DCO cycle nearer the reference at N = 21 and two at N = 22.
 
 The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
 
-In standby the DCO and the corrector are off, the prescaler and TDC are held in div_rst, the sequencer is frozen, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. On wake-up div_rst is released on a ckr edge. With the flag set the loop goes through Acquire to Track, and with the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
+In standby the DCO and the corrector are off, the prescaler and TDC are held in div_rst, the sequencer is frozen, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. On wake-up the logic waits 12 reference cycles for the DCO, then releases div_rst on a ckr edge. With the flag set the loop goes through Acquire to Track, and with the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
 
 In test mode the sequencer is held in Track with the manual band, fine code, aux and gains and w = 1, and the divider is released on the third rising reference edge after reset. The loop bench uses it to start the transistor loop near lock.
 
@@ -135,7 +139,7 @@ The register bus is 8 bits wide, synchronous to ckr and written on its rising ed
 | 0x6, 0x7 | search count | [7:0], [0] | 0 | Last search count, bit 8 in 0x7 (read only) |
 | 0x8 | status | [2:0], [3], [4], [5], [7:6] | 0 | State, lock, cal_fail, calibration valid, failure cause (1 search, 2 two reruns without lock, 3 trim) |
 | 0x9, 0xA, 0xB | band, fine, aux | [4:0], [6:0], [3:0] | | Codes in use (read only) |
-| 0xC, 0xD | G | [7:0], [4:0] | 0 | Measured G, 13 bits with 12 fractional (read only) |
+| 0xC, 0xD | G | [7:0], [4:0] | 0 | G from the trim's two lags, 13 bits with 12 fractional (read only) |
 | 0xE | KP | [4:0] M, [7:5] E | | KP in use (read only) |
 | 0xF | w | [6:0] | 64 | w in use, 6 fractional bits (read only) |
 

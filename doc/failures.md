@@ -60,6 +60,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The stopping rule of the w measurement was never met. Cause: a pilot of 2 blocks and a cap of 127 blocks of 189 cycles. Fix: a pilot of 4 blocks and a cap of 1023.
 - Acquire would have restarted the divider with the search's ratio. Cause: ckp stands still in div_rst, so the ratio synchroniser in the ckp domain stalls with the /10 setting of the search. Fix: mc is held at 0 only while a band settles and is counted, so the ratio has reached the ckp domain before Acquire stops ckp.
 - The trim reads G low when the band table's G is far too small: 6 % low at 1.6 times the table's value, 7.5 to 27 % low at 2.25 times, from TDC saturation or a clipped fine code. The band table is therefore regenerated from measured figures with `scripts/band_table.py` whenever the DCO or TDC changes.
+- The trim read G low by about 2 t_d / T_ref on the model bench (4 % at tt, 17 % at ss, 7 % at ff), where t_d is the prescaler's output delay, the retime flip-flop and the DCO's lag. Cause: the divided edge that the TDC measures left the DCO t_d earlier, so the next sample sees a kick for only T_ref / 2 - t_d. Fix: the trim also correlates each kick with e two cycles later and forms G = h1 / d + (KP' + KI') (h0 / d)^2 from the two lags and the loop's gains during the trim. The model bench then read G within 1.6 % of its true value at every corner.
+- The two-lag G then read 6 to 12 % high in the study and 8.6 % high at ff in the model. Cause: the TDC's bins next to zero are 0.3 to 0.9 tau wide, so its gain there is above 1 / tau. Fix: the phase is held 8 LSB off zero while the kicks run.
+- With that hold and kicks of 2 LSB, G read 2 to 5 % low with up to 6 % rms. Cause: the phase reached the TDC's 16 LSB full scale. Fix: kicks sized for G d / 2 = 1.25 LSB.
+- Lock failed at ff (N = 22, map scaled by 1.018): Acquire railed the fine code at 127 while removing the phase error of the divider restart, and the search reran twice into cal_fail. Cause: a band table from the first-cut DCO that gave Acquire KP G of about 0.21, no aux recentring, and a first divided edge 3 to 4 ns late, because the prescaler's first output comes three input cycles after div_rst falls. Fix: the band table regenerated from the new DCO, aux recentring in Acquire and Track, and a first divider cycle of two divide-by-10 prescaler cycles. Acquire then took 23 to 46 cycles and every model lock run passed.
+- The logic bench's own DCO jitter stopped its model ring. Cause: new jitter was drawn at every reschedule, so a code change just before an edge put the next edge in the past. Fix: jitter is drawn once a half cycle and no edge is scheduled before the present time.
 
 ## Model
 
