@@ -174,6 +174,7 @@ module vettra_logic #(
     .manual_ki_shift_i (manual_ki_shift),
     .run_i             (run_q),
     .e_i               (e_raw),
+    .pend_i            (pend_i),
     .count_active_i    (count_active_ckr),
     .count_i           (count_ckp),
     .window_o          (window),

@@ -10,7 +10,7 @@ module vettra_search #(
   input  logic       clear_i,
   input  logic       start_i,
   input  logic       short_i,
-  input  logic [4:0] low_i,
+  input  logic [5:0] offset_i,
   input  logic [8:0] target_i,
   input  logic       manual_i,
   input  logic [4:0] manual_band_i,
@@ -55,6 +55,8 @@ module vettra_search #(
   logic [8:0] count_fast_q, count_slow_q, count_q;
   logic [4:0] band_q;
   logic       done_q, fail_fast_q, fail_slow_q;
+  logic [4:0] counted_q;
+  logic       first_q, moved_q;
 
   logic       finished;
   logic [8:0] count;
@@ -63,6 +65,48 @@ module vettra_search #(
   logic       slow_seen_next;
   logic [8:0] count_fast_next, count_slow_next;
   logic       nearer_fast;
+  logic [4:0] start_low, count_low;
+  logic       count_inside;
+
+  // Predict the band at the target from one count. The period at fine 64 is
+  // close to linear in band, so (band + offset) scales as the count:
+  // (band + offset) count / target = predicted + offset, with 65536 / target
+  // 410, 390 or 372 for a target of 160, 168 or 176.
+  logic [8:0]        inverse;
+  logic signed [9:0] predicted;
+  logic [4:0]        predict_band;
+  logic [8:0]        predict_count;
+
+  always_comb begin
+    case (target_i)
+      9'd160:  inverse = 9'd410;
+      9'd168:  inverse = 9'd390;
+      default: inverse = 9'd372;
+    endcase
+  end
+
+  function automatic logic signed [9:0] predict(input logic [4:0] counted_band, input logic [8:0] counted);
+    logic [9:0] scale;
+    scale = 10'((18'(counted) * 18'(inverse) + 18'd128) >> 8);
+    return signed'(10'((17'(7'(counted_band) + 7'(offset_i)) * 17'(scale) + 17'd128) >> 8)) -
+           signed'(10'(offset_i));
+  endfunction
+
+  // a window of eight bands from three below the prediction
+  function automatic logic [4:0] window_low(input logic signed [9:0] centre);
+    if (centre < 10'sd3)       return 5'd0;
+    else if (centre > 10'sd27) return 5'd24;
+    else                       return 5'(centre - 10'sd3);
+  endfunction
+
+  // from the last count to open a short search, and from its first count to
+  // check the window, with one predictor
+  assign predict_band  = start_i ? counted_q : band_q;
+  assign predict_count = start_i ? count_q : count;
+  assign predicted     = predict(predict_band, predict_count);
+  assign start_low     = window_low(predicted);
+  assign count_low     = start_low;
+  assign count_inside  = (predicted >= signed'(10'(low_q))) && (predicted <= signed'(10'(low_q) + 10'sd7));
 
   // read the held count once active has fallen, or zero if it never rose
   assign finished = (phase_q == PhaseWait) &&
@@ -108,6 +152,9 @@ module vettra_search #(
       done_q       <= 1'b0;
       fail_fast_q  <= 1'b0;
       fail_slow_q  <= 1'b0;
+      counted_q    <= ResetBand;
+      first_q      <= 1'b0;
+      moved_q      <= 1'b0;
     end else begin
       done_q      <= 1'b0;
       fail_fast_q <= 1'b0;
@@ -126,11 +173,13 @@ module vettra_search #(
         seen_q      <= 1'b0;
         window_q    <= 1'b0;
         slow_seen_q <= 1'b0;
+        first_q     <= short_i;
+        moved_q     <= 1'b0;
         if (short_i) begin
-          low_q  <= {1'b0, low_i};
-          fast_q <= {1'b0, low_i};
+          low_q  <= {1'b0, start_low};
+          fast_q <= {1'b0, start_low};
           span_q <= 6'd8;
-          band_q <= low_i + 5'd3;
+          band_q <= start_low + 5'd3;
         end else begin
           low_q  <= '0;
           fast_q <= '0;
@@ -159,12 +208,23 @@ module vettra_search #(
           PhaseWait: begin
             seen_q <= seen_q || active_i;
             if (finished) begin
-              count_q <= count;
-              phase_q <= PhaseSettle;
-              cycle_q <= '0;
-              seen_q  <= 1'b0;
+              count_q   <= count;
+              counted_q <= band_q;
+              phase_q   <= PhaseSettle;
+              cycle_q   <= '0;
+              seen_q    <= 1'b0;
+              first_q   <= 1'b0;
 
-              case (edge_q)
+              // The first count of a short search moves a window that it shows
+              // to be wrong, once, as a drift in standby would leave it.
+              if (first_q && !moved_q && !count_inside) begin
+                moved_q     <= 1'b1;
+                low_q       <= {1'b0, count_low};
+                fast_q      <= {1'b0, count_low};
+                span_q      <= 6'd8;
+                slow_seen_q <= 1'b0;
+                band_q      <= count_low + 5'd3;
+              end else case (edge_q)
                 // bisection step
                 EdgeNone: begin
                   fast_q       <= fast_next;

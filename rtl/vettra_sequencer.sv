@@ -28,6 +28,7 @@ module vettra_sequencer #(
   // phase error, valid while the divider runs
   input  logic              run_i,
   input  logic signed [6:0] e_i,
+  input  logic              pend_i,
 
   // search counter in the prescaler domain
   input  logic              count_active_i,
@@ -64,6 +65,12 @@ module vettra_sequencer #(
   localparam logic [2:0]  AcquireShift  = 3'd3;
   localparam logic [2:0]  TrackShift    = 3'd5;
 
+  // Acquire halves its gain at the sixth reversal of sign between errors of 9 or
+  // more. A loop gain above 2 rings on for ever, and a stable one at 1.4 stops
+  // after four.
+  localparam logic [2:0]        SwingReversals = 3'd6;
+  localparam logic signed [6:0] SwingError     = 7'sd9;
+
   // The trim holds the phase 8 LSB from zero, where the TDC's bins are one tau
   // wide. Its bins next to zero are narrower, which would read G high.
   localparam logic signed [6:0] TrimHold = 7'sd16;
@@ -93,14 +100,21 @@ module vettra_sequencer #(
   state_e     state_q;
   cause_e     cause_q;
   logic [7:0] cycle_q;
-  logic       cold_q, valid_q, band_valid_q;
-  logic [1:0] search_ratio_q, reruns_q;
+  logic       cold_q, valid_q, counted_q;
+  logic [1:0] reruns_q;
   logic       standby_seen_q, test_seen_q;
-  logic       restart_q;
+  logic       restart_q, entry_q, late_q;
+  logic [1:0] push_q;
+  logic       pushed_q, started_q;
   logic [6:0] rail_q;
   logic [3:0] full_q;
   logic       lock_seen_q;
   logic [1:0] divide_ratio_q;
+  logic [4:0] loop_mant_q;
+  logic [2:0] loop_exp_q;
+  logic [5:0] loop_kick_q;
+  logic [2:0] swing_q;
+  logic       swing_sign_q, swing_seen_q;
 
   // decisions of this cycle
   logic       wake, test_enter, test_leave, frozen;
@@ -116,48 +130,28 @@ module vettra_sequencer #(
   logic       recentre, aux_raise, aux_lower, shifted;
   logic       trim_hold;
   logic signed [6:0] e_loop;
+  logic       swinging, reversal, back_off;
+  logic       realign, pushing, acquire_time;
 
   // search, trim and table
   logic       search_done, search_fail_fast, search_fail_slow, search_counting;
   logic [4:0] search_band;
-  logic [4:0] low;
   logic [8:0] target;
   logic       trim_done, trim_fail, measure_done;
+  logic       resize;
+  logic [5:0] resize_kick;
+  logic [4:0] resize_kp_mant;
+  logic [2:0] resize_kp_exp;
   logic signed [6:0] kick;
   logic [4:0] trim_kp_mant, table_kp_mant, kp_mant;
   logic [2:0] trim_kp_exp, table_kp_exp, kp_exp, ki_shift;
   logic [5:0] kick_size, band_offset;
   logic [6:0] trim_weight, weight;
-  logic [8:0] ratio_scale;
-  logic [6:0] predicted;
 
   assign frozen     = standby_i;
   assign wake       = standby_seen_q && !standby_i;
   assign test_enter = test_i && !test_seen_q;
   assign test_leave = !test_i && test_seen_q;
-
-  // Predict the band for a new ratio. The period at fine 64 is close to linear in
-  // band, so (band + offset) N stays constant, with the offset from the band
-  // table's fit. ratio_scale is 256 N_old / N_new.
-  always_comb begin
-    case ({search_ratio_q, ratio_i})
-      4'b00_01: ratio_scale = 9'd244;
-      4'b00_10: ratio_scale = 9'd233;
-      4'b01_00: ratio_scale = 9'd269;
-      4'b01_10: ratio_scale = 9'd244;
-      4'b10_00: ratio_scale = 9'd282;
-      4'b10_01: ratio_scale = 9'd268;
-      default:  ratio_scale = 9'd256;
-    endcase
-  end
-
-  assign predicted = 7'((16'(7'(search_band) + 7'(band_offset)) * 16'(ratio_scale) + 16'd128) >> 8);
-
-  always_comb begin
-    if (predicted < 7'(band_offset) + 7'd3)       low = 5'd0;
-    else if (predicted > 7'(band_offset) + 7'd27) low = 5'd24;
-    else                                          low = 5'(predicted - 7'(band_offset) - 7'd3);
-  end
 
   assign target = 9'd160 + {4'b0, ratio_i, 3'b0};
 
@@ -169,14 +163,34 @@ module vettra_sequencer #(
   assign loss          = track_valid &&
                          ((full_scale && full_q == 4'(LossCycles - 1)) ||
                           (at_rail && rail_q == 7'(TrackRail - 1)));
-  assign acquire_fail  = acquire_valid && !near_acquire &&
-                         ((cycle_q == 8'(AcquireCycles - 1)) ||
-                          (at_rail && rail_q == 7'(AcquireRail - 1)));
+  // Acquire's time runs from its first sample and through its own restarts
+  assign acquire_time  = (state_q == StateAcquire) && !frozen && !test_i && (started_q || run_i);
+  assign acquire_fail  = !near_acquire &&
+                         ((acquire_time && cycle_q >= 8'(AcquireCycles - 1)) ||
+                          (acquire_valid && at_rail && rail_q == 7'(AcquireRail - 1)));
+
+  // Halve Acquire's gain and the trim's first kick when the error keeps swinging
+  // across zero, as it does where the DCO's G is far above the band table's.
+  assign swinging = acquire_valid && (e_i >= SwingError || e_i <= -SwingError);
+  assign reversal = swinging && swing_seen_q && (e_i[6] != swing_sign_q);
+  assign back_off = reversal && (swing_q == SwingReversals - 3'd1) && (loop_exp_q != 3'd7);
+
+  // Restart the divider in Acquire when the phase error has grown beyond what
+  // the codes can pull back: the divided edge more than half a cycle late twice
+  // in a row, or a full-scale error pushing the fine code into its rail for four
+  // cycles. A large frequency step, as a drift in standby leaves, builds up that
+  // much phase before the codes catch up, and pulling it back would need as much
+  // range again beyond the new frequency. The restart clears the phase and keeps
+  // the codes, and the rail count runs on, so a drift beyond the range still fails.
+  assign pushing = acquire_valid &&
+                   ((fine_o == 7'd127 && e_i == 7'sd33) || (fine_o == 7'd0 && e_i == -7'sd33));
+  assign realign = !restart_q &&
+                   ((acquire_valid && pend_i && late_q) || (pushing && push_q == 2'd3 && !pushed_q));
 
   // sequence
   always_comb begin
     search_start  = 1'b0;
-    search_short  = band_valid_q;
+    search_short  = counted_q;
     trim_start    = 1'b0;
     measure_start = 1'b0;
     trim_clear    = frozen || test_i;
@@ -234,20 +248,31 @@ module vettra_sequencer #(
       cycle_q        <= '0;
       cold_q         <= !TestMode;
       valid_q        <= 1'b0;
-      band_valid_q   <= 1'b0;
-      search_ratio_q <= '0;
+      counted_q      <= 1'b0;
       reruns_q       <= '0;
       standby_seen_q <= 1'b0;
       test_seen_q    <= TestMode;
       restart_q      <= 1'b0;
+      entry_q        <= 1'b0;
+      late_q         <= 1'b0;
+      push_q         <= '0;
+      pushed_q       <= 1'b0;
+      started_q      <= 1'b0;
       rail_q         <= '0;
       full_q         <= '0;
       lock_seen_q    <= 1'b0;
       divide_ratio_q <= TestMode ? Ratio : 2'd0;
+      loop_mant_q    <= 5'd24;
+      loop_exp_q     <= 3'd4;
+      loop_kick_q    <= 6'd8;
+      swing_q        <= '0;
+      swing_sign_q   <= 1'b0;
+      swing_seen_q   <= 1'b0;
     end else begin
       standby_seen_q <= standby_i;
       test_seen_q    <= test_i;
       restart_q      <= 1'b0;
+      entry_q        <= 1'b0;
       lock_seen_q    <= lock;
       // Divide by 10 while a band settles and counts. Between counts the ratio is
       // back at S, so it has crossed into the prescaler domain before Acquire
@@ -265,7 +290,40 @@ module vettra_sequencer #(
         rail_q <= at_rail ? rail_q + 1'b1 : '0;
         full_q <= full_scale ? full_q + 1'b1 : '0;
       end
-      if (acquire_valid) cycle_q <= cycle_q + 1'b1;
+      if (acquire_time) cycle_q <= cycle_q + 1'b1;
+      started_q <= acquire_time && !entry_q;
+
+      // count late edges, pushes into a rail and reversals in Acquire
+      late_q <= acquire_valid && pend_i && !realign;
+      if (acquire_valid) begin
+        push_q   <= !pushing ? '0 : (push_q == 2'd3) ? push_q : push_q + 1'b1;
+        pushed_q <= at_rail && (pushed_q || realign);
+      end
+      if (swinging) begin
+        swing_sign_q <= e_i[6];
+        swing_seen_q <= 1'b1;
+      end
+      if (back_off)      swing_q <= '0;
+      else if (reversal) swing_q <= swing_q + 1'b1;
+      if (state_q != StateAcquire) begin
+        swing_q      <= '0;
+        swing_seen_q <= 1'b0;
+      end
+
+      // Acquire and trim gains: from the table for a new band, then backed off
+      // or sized by the trim
+      if (search_done) begin
+        loop_mant_q <= table_kp_mant;
+        loop_exp_q  <= table_kp_exp;
+        loop_kick_q <= kick_size;
+      end else if (back_off) begin
+        loop_exp_q  <= loop_exp_q + 1'b1;
+        loop_kick_q <= (loop_kick_q == 6'd1) ? 6'd1 : loop_kick_q >> 1;
+      end else if (resize) begin
+        loop_mant_q <= resize_kp_mant;
+        loop_exp_q  <= resize_kp_exp;
+        loop_kick_q <= resize_kick;
+      end
 
       // A changed ratio voids the calibration and clears a failure, in any state.
       // In standby the sequencer restarts at the wake.
@@ -282,7 +340,7 @@ module vettra_sequencer #(
         state_q      <= StateTrack;
         cause_q      <= CauseNone;
         valid_q      <= 1'b0;
-        band_valid_q <= 1'b0;
+        counted_q    <= 1'b0;
         reruns_q     <= '0;
       end else if (test_leave) begin
         state_q <= StateStartUp;
@@ -307,6 +365,7 @@ module vettra_sequencer #(
                 state_q   <= StateAcquire;
                 cycle_q   <= '0;
                 restart_q <= 1'b1;
+                entry_q   <= 1'b1;
               end
             end
 
@@ -315,12 +374,12 @@ module vettra_sequencer #(
                 state_q        <= StateAcquire;
                 cycle_q        <= '0;
                 restart_q      <= 1'b1;
-                band_valid_q   <= 1'b1;
-                search_ratio_q <= ratio_i;
+                entry_q        <= 1'b1;
+                counted_q      <= 1'b1;
               end else if (search_fail_fast || search_fail_slow) begin
-                state_q      <= StateFailed;
-                cause_q      <= CauseSearch;
-                band_valid_q <= 1'b0;
+                state_q   <= StateFailed;
+                cause_q   <= CauseSearch;
+                counted_q <= 1'b1;
               end
             end
 
@@ -333,6 +392,8 @@ module vettra_sequencer #(
                 state_q <= StateTrack;
               end else if (near_acquire) begin
                 state_q <= StateTrim;
+              end else if (realign) begin
+                restart_q <= 1'b1;
               end
             end
 
@@ -362,7 +423,7 @@ module vettra_sequencer #(
       end
 
       // leave the rail and full-scale counts at zero in every new state
-      if (search_start || restart_q || (state_q != StateAcquire && state_q != StateTrack)) begin
+      if (search_start || entry_q || (state_q != StateAcquire && state_q != StateTrack)) begin
         rail_q <= '0;
         full_q <= '0;
       end
@@ -381,7 +442,7 @@ module vettra_sequencer #(
     .clear_i        (frozen || test_i),
     .start_i        (search_start),
     .short_i        (search_short),
-    .low_i          (low),
+    .offset_i       (band_offset),
     .target_i       (target),
     .manual_i       (test_i),
     .manual_band_i  (manual_band_i),
@@ -409,24 +470,28 @@ module vettra_sequencer #(
     .Invert     (TrimInvert),
     .LoopShift  (int'(AcquireShift))
   ) u_trim (
-    .clk_i          (clk_i),
-    .rst_ni         (rst_ni),
-    .clear_i        (trim_clear),
-    .trim_i         (trim_start),
-    .measure_i      (measure_start),
-    .e_i            (e_loop),
-    .kick_size_i    (kick_size),
-    .loop_kp_mant_i (table_kp_mant),
-    .loop_kp_exp_i  (table_kp_exp),
-    .kick_o         (kick),
-    .hold_o         (trim_hold),
-    .trim_done_o    (trim_done),
-    .trim_fail_o    (trim_fail),
-    .measure_done_o (measure_done),
-    .kp_mant_o      (trim_kp_mant),
-    .kp_exp_o       (trim_kp_exp),
-    .gain_o         (gain_o),
-    .weight_o       (trim_weight)
+    .clk_i            (clk_i),
+    .rst_ni           (rst_ni),
+    .clear_i          (trim_clear),
+    .trim_i           (trim_start),
+    .measure_i        (measure_start),
+    .e_i              (e_loop),
+    .kick_size_i      (loop_kick_q),
+    .loop_kp_mant_i   (loop_mant_q),
+    .loop_kp_exp_i    (loop_exp_q),
+    .kick_o           (kick),
+    .hold_o           (trim_hold),
+    .resize_o         (resize),
+    .resize_kick_o    (resize_kick),
+    .resize_kp_mant_o (resize_kp_mant),
+    .resize_kp_exp_o  (resize_kp_exp),
+    .trim_done_o      (trim_done),
+    .trim_fail_o      (trim_fail),
+    .measure_done_o   (measure_done),
+    .kp_mant_o        (trim_kp_mant),
+    .kp_exp_o         (trim_kp_exp),
+    .gain_o           (gain_o),
+    .weight_o         (trim_weight)
   );
 
   // gains: manual in test mode, trimmed in Track, from the table before
@@ -442,8 +507,8 @@ module vettra_sequencer #(
       ki_shift = TrackShift;
       weight   = trim_weight;
     end else begin
-      kp_mant  = table_kp_mant;
-      kp_exp   = table_kp_exp;
+      kp_mant  = loop_mant_q;
+      kp_exp   = loop_exp_q;
       ki_shift = AcquireShift;
       weight   = 7'd64;
     end

@@ -19,6 +19,13 @@ module vettra_trim #(
 
   output logic signed [6:0] kick_o,
   output logic              hold_o,
+
+  // a new kick and loop gain, sized from the first period
+  output logic              resize_o,
+  output logic [5:0]        resize_kick_o,
+  output logic [4:0]        resize_kp_mant_o,
+  output logic [2:0]        resize_kp_exp_o,
+
   output logic              trim_done_o,
   output logic              trim_fail_o,
   output logic              measure_done_o,
@@ -33,12 +40,30 @@ module vettra_trim #(
   localparam int unsigned TrimCycles   = SettleCycles + BlockCycles + 1;
   localparam int unsigned PilotCycles  = 4 * BlockCycles;
 
+  // A lag-1 correlation over the first period, from the third cycle, is about
+  // -128 h0. Where it lies outside half to twice 128 (h0 = 1 LSB), the band
+  // table's G is that far off, so the kick is scaled to read 128, KP follows as
+  // 23 d / 128 (KP G = 0.45 at G d / 2 = 1.25), and the run restarts. The target
+  // sits a little below the table's G d / 2 = 1.25 because a first period whose
+  // kicks are too large clips at the TDC's full scale and reads low.
+  localparam int unsigned SizeSettle   = 2;
+  localparam int unsigned PeriodCycles = 63;
+  localparam int unsigned SizeTarget   = 128;
+  localparam int unsigned SizeLow      = SizeTarget / 2;
+  localparam int unsigned SizeHigh     = 2 * SizeTarget;
+  localparam int unsigned SizeKickMax  = 16;
+
+  // accepted G with 12 fractional bits
+  localparam int unsigned GainLow      = 197;
+  localparam int unsigned GainHigh     = 6390;
+
   // 0.215 x 256 x 4096 x 36, so that KP with 8 fractional bits is KpScale d^2 / numerator
   localparam logic [22:0] KpScale = 23'd8115978;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     PhaseIdle,
     PhaseTrimRun,
+    PhaseTrimSize,
     PhaseTrimProduct,
     PhaseTrimDivide,
     PhaseSettle,
@@ -65,12 +90,25 @@ module vettra_trim #(
   logic [12:0]        gain_q, gain_lag_q;
   logic [6:0]         weight_q;
   logic               trim_done_q, trim_fail_q, measure_done_q;
+  logic               sized_q, resize_q, capped_q;
+  logic signed [12:0] size_corr_q;
+  logic [5:0]         resize_kick_q;
 
   logic               up, kicking, stepping, sampling, sampling_later;
   logic signed [23:0] corr_next;
   logic signed [14:0] later_next;
   logic [22:0]        magnitude;
   logic               trim_end, tap_ok;
+  logic               period_end, resize_start, size_done;
+  logic [11:0]        period_magnitude;
+  logic signed [12:0] size_corr_next;
+  logic               size_sampling, size_above;
+  logic [13:0]        size_dividend;
+  logic [4:0]         size_quotient;
+  logic [5:0]         size_kick;
+  logic [10:0]        size_gain;
+  logic [4:0]         size_mant;
+  logic [2:0]         size_exp;
   logic [12:0]        tap;
   logic [25:0]        tap_square;
   logic [8:0]         loop_gain;
@@ -78,7 +116,7 @@ module vettra_trim #(
   logic signed [28:0] slope;
   logic signed [31:0] numerator_g;
   logic [17:0]        divisor_g;
-  logic               in_range, product_start;
+  logic               in_range, accepted, product_start;
   logic [8:0]         small_kick;
   logic [5:0]         e_magnitude;
   logic [11:0]        pilot_magnitude;
@@ -119,6 +157,55 @@ module vettra_trim #(
   assign magnitude      = 23'(-corr_next);
   assign trim_end       = (phase_q == PhaseTrimRun) && (cycle_q == 10'(TrimCycles));
 
+  // size the kick once, from the first period
+  assign size_sampling    = (phase_q == PhaseTrimRun) && !sized_q && (cycle_q > 10'(SizeSettle));
+  assign size_corr_next   = up_prev_q ? size_corr_q + 13'(e_i) : size_corr_q - 13'(e_i);
+  assign period_end       = (phase_q == PhaseTrimRun) && !sized_q &&
+                            (cycle_q == 10'(SizeSettle + PeriodCycles));
+  assign period_magnitude = 12'(-size_corr_next);
+  assign resize_start     = period_end && (size_corr_next < 0) &&
+                            (period_magnitude < 12'(SizeLow) || period_magnitude > 12'(SizeHigh));
+
+  // d SizeTarget / magnitude, rounded, in five cycles where it is below 17
+  assign size_dividend = 14'(amplitude_q) * 14'(SizeTarget) + 14'(period_magnitude >> 1);
+  assign size_above    = 18'(size_dividend) >= 18'(period_magnitude) * 18'(SizeKickMax + 1);
+
+  vettra_divide #(
+    .DividendWidth (14),
+    .DivisorWidth  (12),
+    .QuotientWidth (5)
+  ) u_size_divide (
+    .clk_i      (clk_i),
+    .rst_ni     (rst_ni),
+    .start_i    (resize_start && !size_above),
+    .dividend_i (size_dividend),
+    .divisor_i  (period_magnitude),
+    .done_o     (size_done),
+    .quotient_o (size_quotient)
+  );
+
+  // Kicks above 16 codes, with the loop's own steps, could push a code that
+  // Acquire left at 24 or 103 into its rail, so a G below about 0.06 is
+  // measured with a smaller kick.
+  always_comb begin
+    if (size_quotient == '0) size_kick = 6'd1;
+    else                     size_kick = 6'(size_quotient);
+  end
+
+  // KP = 23 d / 128 as M 2^-E, M from 16 to 31
+  assign size_gain = 11'(resize_kick_q) * 11'd23;
+
+  always_comb begin
+    size_mant = 5'(size_gain);
+    size_exp  = 3'd7;
+    for (int shift = 1; shift <= 6; shift++) begin
+      if ((size_gain >> shift) >= 11'd16) begin
+        size_mant = 5'(size_gain >> shift);
+        size_exp  = 3'(7 - shift);
+      end
+    end
+  end
+
   // Over three periods a tap of h LSB correlates to C = -384 h. The next sample
   // sees a kick only from the code change to the DCO edge that makes the divided
   // edge, t_d before the TDC's stop edge, so its tap is h0 = G d (1/2 - t_d / T).
@@ -130,15 +217,18 @@ module vettra_trim #(
   assign tap_square  = 26'(tap) * 26'(tap);
   assign loop_gain   = 9'(loop_kp_mant_i) * 9'((1 << LoopShift) + 1);
   assign curvature   = 31'((35'(loop_gain) * 35'(tap_square)) >> (6'(loop_kp_exp_i) + 6'(LoopShift)));
-  assign slope       = -29'(later_q) * signed'(29'(kick_size_i)) * 29'sd384;
+  assign slope       = -29'(later_q) * signed'(29'(amplitude_q)) * 29'sd384;
   assign numerator_g = 32'(slope) + signed'({1'b0, curvature});
-  assign divisor_g   = 18'(kick_size_i) * 18'(kick_size_i) * 18'd36;
+  assign divisor_g   = 18'(amplitude_q) * 18'(amplitude_q) * 18'd36;
 
-  // Accept G from 0.05 to 1.5. The lag-1 G is kept for w and must stay below 2.
+  // Divide only a G below 2, whose quotient fits, and a lag-1 G below 2, which
+  // is kept for w. The divided G must then lie within 0.05 to 1.5 widened by the
+  // 4 % that its measurement is allowed, so from 0.048 to 1.56, because a DCO
+  // at either end of the range must still lock.
   assign in_range = tap_ok && (numerator_g > 0) &&
-                    (34'(numerator_g) * 34'd5 >= 34'(divisor_g) * 34'd1024) &&
-                    (34'(numerator_g) <= 34'(divisor_g) * 34'd6144) &&
-                    (23'(tap) < 23'(kick_size_i) * 23'd384);
+                    (32'(numerator_g) < {1'b0, divisor_g, 13'b0}) &&
+                    (23'(tap) < 23'(amplitude_q) * 23'd384);
+  assign accepted = (gain_quotient >= 13'(GainLow)) && (gain_quotient <= 13'(GainHigh));
   assign product_start = (phase_q == PhaseTrimProduct) && in_range;
 
   // steps of about 1.5 KP, which move the phase about 0.16 LSB
@@ -172,7 +262,7 @@ module vettra_trim #(
   assign weight_overflow = (weight_numerator >> 13) >= 29'(magnitude);
 
   assign divide_dividend = (phase_q == PhaseTrimProduct) ?
-                           36'(kick_size_i) * 36'(kick_size_i) * 36'(KpScale) : 36'(weight_numerator);
+                           36'(amplitude_q) * 36'(amplitude_q) * 36'(KpScale) : 36'(weight_numerator);
   assign divide_divisor  = (phase_q == PhaseTrimProduct) ? numerator_g[30:0] : 31'(magnitude);
 
   // KP with 8 fractional bits, G and the lag-1 G with 12, side by side
@@ -213,7 +303,7 @@ module vettra_trim #(
     .rst_ni     (rst_ni),
     .start_i    (product_start),
     .dividend_i ({tap, 6'b0}),
-    .divisor_i  (8'(kick_size_i) * 8'd3),
+    .divisor_i  (8'(amplitude_q) * 8'd3),
     .done_o     (lag_done),
     .quotient_o (lag_quotient)
   );
@@ -260,16 +350,23 @@ module vettra_trim #(
       trim_done_q    <= 1'b0;
       trim_fail_q    <= 1'b0;
       measure_done_q <= 1'b0;
+      sized_q        <= 1'b0;
+      resize_q       <= 1'b0;
+      resize_kick_q  <= '0;
+      size_corr_q    <= '0;
+      capped_q       <= 1'b0;
     end else begin
       trim_done_q    <= 1'b0;
       trim_fail_q    <= 1'b0;
       measure_done_q <= 1'b0;
+      resize_q       <= 1'b0;
       cycle_q        <= cycle_q + 1'b1;
       up_prev_q      <= up;
       up_before_q    <= up_prev_q;
       if (kicking || stepping) lfsr_q <= {lfsr_q[4:0], lfsr_q[5] ^ lfsr_q[4]};
       if (sampling)            corr_q <= corr_next;
       if (sampling_later)      later_q <= later_next;
+      if (size_sampling)       size_corr_q <= size_corr_next;
 
       if (clear_i) begin
         phase_q <= PhaseIdle;
@@ -281,6 +378,8 @@ module vettra_trim #(
         corr_q      <= '0;
         later_q     <= '0;
         weight_q    <= 7'd64;
+        sized_q     <= 1'b0;
+        size_corr_q <= '0;
       end else if (measure_i) begin
         phase_q     <= PhaseSettle;
         cycle_q     <= '0;
@@ -297,6 +396,25 @@ module vettra_trim #(
           // kicks, settling, then three periods correlated
           PhaseTrimRun: begin
             if (trim_end) phase_q <= PhaseTrimProduct;
+            if (period_end) sized_q <= 1'b1;
+            if (resize_start) begin
+              phase_q  <= PhaseTrimSize;
+              capped_q <= size_above;
+            end
+          end
+
+          // new kick and gain, then the whole run again
+          PhaseTrimSize: begin
+            if (size_done || capped_q) begin
+              phase_q       <= PhaseTrimRun;
+              cycle_q       <= '0;
+              lfsr_q        <= StartState;
+              amplitude_q   <= capped_q ? 6'(SizeKickMax) : size_kick;
+              corr_q        <= '0;
+              later_q       <= '0;
+              resize_q      <= 1'b1;
+              resize_kick_q <= capped_q ? 6'(SizeKickMax) : size_kick;
+            end
           end
 
           // check G from the finished correlations, then divide
@@ -310,7 +428,10 @@ module vettra_trim #(
           end
 
           PhaseTrimDivide: begin
-            if (kp_done && gain_done && lag_done) begin
+            if (kp_done && gain_done && lag_done && !accepted) begin
+              phase_q     <= PhaseIdle;
+              trim_fail_q <= 1'b1;
+            end else if (kp_done && gain_done && lag_done) begin
               kp_mant_q   <= kp_mant;
               kp_exp_q    <= kp_exp;
               gain_q      <= gain_quotient;
@@ -379,13 +500,17 @@ module vettra_trim #(
     end
   end
 
-  assign hold_o         = (phase_q == PhaseTrimRun);
-  assign trim_done_o    = trim_done_q;
-  assign trim_fail_o    = trim_fail_q;
-  assign measure_done_o = measure_done_q;
-  assign kp_mant_o      = kp_mant_q;
-  assign kp_exp_o       = kp_exp_q;
-  assign gain_o         = gain_q;
-  assign weight_o       = weight_q;
+  assign hold_o           = (phase_q == PhaseTrimRun) || (phase_q == PhaseTrimSize);
+  assign resize_o         = resize_q;
+  assign resize_kick_o    = resize_kick_q;
+  assign resize_kp_mant_o = size_mant;
+  assign resize_kp_exp_o  = size_exp;
+  assign trim_done_o      = trim_done_q;
+  assign trim_fail_o      = trim_fail_q;
+  assign measure_done_o   = measure_done_q;
+  assign kp_mant_o        = kp_mant_q;
+  assign kp_exp_o         = kp_exp_q;
+  assign gain_o           = gain_q;
+  assign weight_o         = weight_q;
 
 endmodule

@@ -623,6 +623,92 @@ module vettra_logic_tb;
           $sformatf("band %0d", seq_band));
   endtask
 
+  // A drift of 15 % in standby, beyond what fine and aux cover: Acquire gives
+  // up, and the short search's first count moves its window to the drifted band.
+  // The plant's detector wraps at half a cycle where the TDC's phase detector
+  // does not, so a drift that Acquire can follow is left to the logic bench.
+  task automatic test_wake_drift();
+    int cycles, seen[6];
+    real drift_before;
+    logic [4:0] band_before;
+    drift_before = u_plant.drift_hz;
+    band_before = seq_band;
+    write_seq(4'h0, 8'h04);
+    repeat (10) @(posedge ckr);
+    u_plant.drift_hz = u_plant.drift_hz - 0.15 * u_plant.ring_hz();
+    repeat (10) @(posedge ckr);
+    write_seq(4'h0, 8'h00);
+    cycles = 0;
+    foreach (seen[i]) seen[i] = 0;
+    while (!seq_lock && cycles < 2000) begin
+      @(posedge ckr);
+      cycles++;
+      seen[seq_state]++;
+    end
+    $display("wake 15 %% slow: acquire %0d, search %0d, trim %0d cycles, band %0d -> %0d, lock after %0d cycles",
+             seen[2], seen[1], seen[3], band_before, seq_band, cycles);
+    check("wake 15 % slow fails Acquire, searches in four or five counts and relocks within 1000 cycles",
+          seq_lock && seen[1] > 0 && seen[1] < 450 && seen[3] > 0 && cycles <= 1000,
+          $sformatf("lock %b search %0d trim %0d after %0d cycles", seq_lock, seen[1], seen[3], cycles));
+    u_plant.drift_hz = drift_before;
+  endtask
+
+  // Lock from reset with a TDC stage shortened by a factor, counting Acquire's
+  // back-offs and the trim's resizes.
+  int gain_backoffs, gain_resizes, gain_cycles;
+
+  task automatic lock_scaled(input real factor, output real kp_gain, output real gain_error);
+    logic [2:0] exp_before;
+    logic [7:0] low, high, kp_value;
+    real measured;
+    u_plant.tau_ns = 0.03295 / factor;
+    gain_backoffs = 0;
+    gain_resizes = 0;
+    seq_rst_n = 1'b0;
+    #30 seq_rst_n = 1'b1;
+    gain_cycles = 0;
+    exp_before = u_seq.u_sequencer.loop_exp_q;
+    while (!seq_lock && !seq_cal_fail && gain_cycles < 1500) begin
+      @(negedge ckr);
+      #1;
+      gain_cycles++;
+      if (seq_state == 3'd2 && u_seq.u_sequencer.loop_exp_q == exp_before + 3'd1) gain_backoffs++;
+      if (u_seq.u_sequencer.u_trim.resize_q) gain_resizes++;
+      exp_before = u_seq.u_sequencer.loop_exp_q;
+    end
+    true_gain = u_plant.loop_gain(u_plant.ring_hz());
+    read_seq(4'hC, low);
+    read_seq(4'hD, high);
+    measured = real'({high[4:0], low}) / 4096.0;
+    read_seq(4'hE, kp_value);
+    kp_gain = real'(kp_value[4:0]) * (2.0 ** -real'(kp_value[7:5])) * true_gain;
+    gain_error = measured / true_gain - 1.0;
+    $display("G x %0.0f: %0d back-offs, %0d resizes, G %0.4f measured, plant %0.4f, KP G %0.4f, lock after %0d cycles",
+             factor, gain_backoffs, gain_resizes, measured, true_gain, kp_gain, gain_cycles);
+    u_plant.tau_ns = 0.03295;
+  endtask
+
+  // The band table expects G near 0.2 in bands 9 and 10. Twice this plant's
+  // G (0.51) has the trim size its kick from its first period, and five times
+  // (1.27) also has Acquire back off.
+  task automatic test_high_gain();
+    real kp_gain, gain_error;
+    lock_scaled(2.0, kp_gain, gain_error);
+    check("G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles",
+          seq_lock && gain_resizes == 1 && gain_cycles <= 1000,
+          $sformatf("lock %b, %0d resizes, %0d cycles", seq_lock, gain_resizes, gain_cycles));
+    check("G 2.5 times the table's: G within 4 %, KP G within 0.19 to 0.24",
+          gain_error < 0.04 && gain_error > -0.04 && kp_gain > 0.19 && kp_gain < 0.24,
+          $sformatf("G error %+0.3f, KP G %0.3f", gain_error, kp_gain));
+    lock_scaled(5.0, kp_gain, gain_error);
+    check("G six times the table's: Acquire backs off and lock comes within 1000 cycles",
+          seq_lock && gain_backoffs >= 1 && gain_cycles <= 1000,
+          $sformatf("lock %b, %0d back-offs, %0d cycles", seq_lock, gain_backoffs, gain_cycles));
+    check("G six times the table's: G within 4 %, KP G within 0.19 to 0.24",
+          gain_error < 0.04 && gain_error > -0.04 && kp_gain > 0.19 && kp_gain < 0.24,
+          $sformatf("G error %+0.3f, KP G %0.3f", gain_error, kp_gain));
+  endtask
+
   // calibration failures
   task automatic test_failures();
     int cycles;
@@ -681,8 +767,12 @@ module vettra_logic_tb;
     test_ratio_change();
     $display("vettra_logic_tb: standby");
     test_standby();
+    $display("vettra_logic_tb: wake after a drift");
+    test_wake_drift();
     $display("vettra_logic_tb: calibration failures");
     test_failures();
+    $display("vettra_logic_tb: high gain");
+    test_high_gain();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

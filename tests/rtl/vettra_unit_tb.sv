@@ -53,7 +53,7 @@ module vettra_unit_tb;
   always #10 ck = !ck;
 
   logic       search_clear, search_start, search_short;
-  logic [4:0] search_low;
+  logic [5:0] search_offset;
   logic [8:0] search_target;
   logic       count_active;
   logic [8:0] count_held;
@@ -68,7 +68,7 @@ module vettra_unit_tb;
     .clear_i       (search_clear),
     .start_i       (search_start),
     .short_i       (search_short),
-    .low_i         (search_low),
+    .offset_i      (search_offset),
     .target_i      (search_target),
     .manual_i      (1'b0),
     .manual_band_i (5'd0),
@@ -110,6 +110,10 @@ module vettra_unit_tb;
   logic [2:0]        loop_exp;
   logic signed [6:0] kick;
   logic              trim_hold, trim_done, trim_fail, measure_done;
+  logic              resize;
+  logic [5:0]        resize_kick;
+  logic [4:0]        resize_mant;
+  logic [2:0]        resize_exp;
   logic [4:0]        kp_mant;
   logic [2:0]        kp_exp;
   logic [12:0]       gain;
@@ -125,8 +129,12 @@ module vettra_unit_tb;
     .kick_size_i    (kick_size),
     .loop_kp_mant_i (loop_mant),
     .loop_kp_exp_i  (loop_exp),
-    .kick_o         (kick),
-    .hold_o         (trim_hold),
+    .kick_o           (kick),
+    .hold_o           (trim_hold),
+    .resize_o         (resize),
+    .resize_kick_o    (resize_kick),
+    .resize_kp_mant_o (resize_mant),
+    .resize_kp_exp_o  (resize_exp),
     .trim_done_o    (trim_done),
     .trim_fail_o    (trim_fail),
     .measure_done_o (measure_done),
@@ -135,6 +143,21 @@ module vettra_unit_tb;
     .gain_o         (gain),
     .weight_o       (weight)
   );
+
+  // The sequencer takes a resized kick and loop gain from the trim.
+  bit resize_follow = 1'b0;
+  int resizes = 0;
+
+  always @(negedge ck) begin
+    if (resize) begin
+      resizes++;
+      if (resize_follow) begin
+        kick_size <= resize_kick;
+        loop_mant <= resize_mant;
+        loop_exp  <= resize_exp;
+      end
+    end
+  end
 
   // Synthetic loop response: a kick moves the next sample by -first sign(kick),
   // the one after by -second sign(kick) and the third by +(first + second)
@@ -291,13 +314,12 @@ module vettra_unit_tb;
   endtask
 
   // run one search over a band map and report the band, the outcome and the steps
-  task automatic run_search(input int short_search, input int low, input int target,
+  task automatic run_search(input int short_search, input int target,
                             output int band, output int outcome, output int steps);
     int cycles;
     windows = 0;
     search_target = 9'(target);
     search_short  = short_search[0];
-    search_low    = 5'(low);
     @(posedge ck);
     search_start = 1'b1;
     @(posedge ck);
@@ -325,13 +347,22 @@ module vettra_unit_tb;
     end
   endtask
 
+  // fill the band map as the period model has it, count = scale / (band + 52),
+  // with the count rounded and saturated
+  task automatic set_period_map(input real scale);
+    for (int b = 0; b < 32; b++) begin
+      band_count[b] = int'(scale / real'(b + 52));
+      if (band_count[b] > 511) band_count[b] = 511;
+    end
+  endtask
+
   // check the band search decision
   task automatic test_search();
     int band, outcome, steps;
 
     // c(20) = 180 and c(21) = 174 bracket 176, and band 21 is nearer
     set_map(300, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search chooses the nearer slower band", outcome == 1 && band == 21 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
     check("search keeps the last count", int'(last_count) == 174 || int'(last_count) == 180,
@@ -339,70 +370,80 @@ module vettra_unit_tb;
 
     // c(20) = 177 and c(21) = 171 bracket 176, and band 20 is nearer
     set_map(297, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search chooses the nearer faster band", outcome == 1 && band == 20 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
     // a count equal to the target wins
     set_map(296, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search takes a band at the target", outcome == 1 && band == 20,
           $sformatf("outcome %0d band %0d", outcome, band));
 
     // the target between bands 0 and 1 needs band 0's count, which the fifth step takes
     set_map(180, 8);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search counts band 0 and picks it", outcome == 1 && band == 0 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
     set_map(180, 5);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search picks band 1 next to band 0", outcome == 1 && band == 1 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
     // every band below the target
     set_map(170, 3);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search fails with every band slow", outcome == 3 && band == 0 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
     // every band above: band 31 is counted in a sixth step
     set_map(420, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search fails with every band fast", outcome == 2 && band == 31 && steps == 6,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
     // the target between bands 30 and 31
     set_map(358, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search counts band 31 when needed", outcome == 1 && band == 30 && steps == 6,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
-    // eight bands from 18 hold the 20/21 bracket, so three counts do
-    set_map(300, 6);
-    run_search(1, 18, 176, band, outcome, steps);
-    check("short search finds the band in three counts", outcome == 1 && band == 21 && steps == 3,
+    // A short search opens eight bands around the band that the last count
+    // predicts. On the period model, c(20) = 177 and c(21) = 174 bracket 176.
+    search_offset = 6'd52;
+    set_period_map(12730.0);
+    run_search(0, 176, band, outcome, steps);
+    check("period map: full search keeps band 20", outcome == 1 && band == 20 && steps == 5,
+          $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
+    run_search(1, 176, band, outcome, steps);
+    check("short search from the last count takes three counts", outcome == 1 && band == 20 && steps == 3,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
-    // a window that starts at the bracket needs the band below it counted
-    set_map(297, 6);
-    run_search(1, 21, 176, band, outcome, steps);
-    check("short search counts the band below its window", outcome == 1 && band == 20 && steps == 4,
+    // a new target: c(27) = 161 and c(28) = 159 bracket 160, and the tie keeps 27
+    run_search(1, 160, band, outcome, steps);
+    check("short search after a ratio change takes three counts", outcome == 1 && band == 27 && steps == 3,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
-    // a window that misses falls back to the full search
+    // The ring slows by 15 %, so the window around band 27 misses the target,
+    // now between bands 15 and 16. The first count moves the window once.
+    set_period_map(0.85 * 12730.0);
+    run_search(1, 160, band, outcome, steps);
+    check("short search moves a window that its first count shows wrong", outcome == 1 && band == 16 &&
+          steps <= 5, $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
+
+    // On a map far from the period model the first count of band 15 predicts
+    // band 36, the window moves to 24 to 31, and the bracket 23/24 needs band 23
+    // counted beside it.
     set_map(300, 6);
-    run_search(1, 4, 176, band, outcome, steps);
-    check("short search falls back when the window misses", outcome == 1 && band == 21 && steps == 9,
-          $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
-    run_search(1, 24, 176, band, outcome, steps);
-    check("short search falls back from the slow side", outcome == 1 && band == 21 && steps == 9,
+    run_search(1, 160, band, outcome, steps);
+    check("short search counts the band beside a moved window", outcome == 1 && band == 23 && steps == 5,
           $sformatf("outcome %0d band %0d after %0d counts", outcome, band, steps));
 
     // a dead prescaler counts zero
     counter_alive = 1'b0;
     count_active  = 1'b0;
     set_map(300, 6);
-    run_search(0, 0, 176, band, outcome, steps);
+    run_search(0, 176, band, outcome, steps);
     check("search fails when the prescaler never answers", outcome == 3,
           $sformatf("outcome %0d band %0d", outcome, band));
     counter_alive = 1'b1;
@@ -490,10 +531,12 @@ module vettra_unit_tb;
     // known answers with the divided edge late (t_d > 0) and early (t_d < 0)
     check_trim("G 0.47, t_d/T +0.10", 3, 7, 8, 29, 5);
     check_trim("G 0.07, t_d/T +0.03", 2, 4, 30, 28, 3);
-    check_trim("G 1.08, t_d/T +0.04", 5, 10, 5, 18, 6);
-    check_trim("G 0.51, t_d/T +0.01", 6, 8, 12, 20, 3);
+    check_trim("G 1.08, t_d/T +0.04", 4, 8, 4, 18, 6);
+    check_trim("G 0.68, t_d/T +0.13", 4, 8, 8, 20, 3);
     check_trim("G 0.44, t_d/T -0.07", 4, 6, 8, 29, 5);
-    check_trim("G 0.41, t_d/T -0.26", 5, 5, 8, 29, 5);
+    check_trim("G 0.31, t_d/T -0.30", 4, 4, 8, 29, 5);
+    check_trim("G 0.0498, in range with the measurement's allowance", 1, 2, 21, 28, 3);
+    check_trim("G 1.53, in range with the measurement's allowance", 3, 5, 2, 28, 6);
 
     // the phase hold covers exactly the kicks and the last lag-2 sample
     first_tap  = 3;
@@ -518,9 +561,53 @@ module vettra_unit_tb;
     check_trim_fails("on a negative lag-1 correlation", -4, 8, 8, 29, 5);
     check_trim_fails("on a vanishing lag-1 correlation", 0, 8, 8, 29, 5);
     check_trim_fails("on a negative numerator", 4, -6, 8, 29, 5);
-    check_trim_fails("below G = 0.05", 1, 2, 21, 28, 3);
-    check_trim_fails("above G = 1.5", 7, 12, 4, 18, 6);
+    check_trim_fails("below G = 0.048", 1, 2, 24, 28, 3);
+    check_trim_fails("above G = 1.56", 4, 6, 2, 18, 6);
     check_trim_fails("with the lag-1 G at 2", 10, 2, 5, 18, 6);
+  endtask
+
+  // A first period reading 5/2 LSB on a kick of 8 sizes the kick to 3, with
+  // KP = 23 x 3 / 128 as 17/2^5, and the whole run repeats with them.
+  task automatic test_resize();
+    int outcome, cycles, held, expected;
+    longint tap, numerator;
+    resizes = 0;
+    resize_follow = 1'b1;
+    first_tap  = 5;
+    second_tap = 2;
+    kick_size  = 6'd8;
+    loop_mant  = 5'd29;
+    loop_exp   = 3'd5;
+    @(posedge ck);
+    trim_start = 1'b1;
+    @(posedge ck);
+    trim_start = 1'b0;
+    held = 0;
+    cycles = 0;
+    while (!trim_done && !trim_fail && cycles < 400) begin
+      if (trim_hold) held++;
+      @(negedge ck);
+      #2;
+      cycles++;
+    end
+    resize_follow = 1'b0;
+    check("trim resizes once, to d = 3 and KP = 17/2^5",
+          resizes == 1 && kick_size == 6'd3 && loop_mant == 5'd17 && loop_exp == 3'd5,
+          $sformatf("%0d resizes, d %0d KP %0d/2^%0d", resizes, kick_size, loop_mant, loop_exp));
+    tap = 192 * 5;
+    numerator = 384 * 3 * 192 * 2 + ((9 * 17 * tap * tap) >>> 8);
+    expected = int'(numerator / (36 * 9));
+    check($sformatf("resized trim reads G = %0d/4096 with the new kick and gain", expected),
+          trim_done && int'(gain) == expected, $sformatf("done %b G %0d", trim_done, gain));
+    check("resized trim holds the phase through both runs and ends within 300 cycles",
+          held >= 65 + 211 && held <= 65 + 10 + 211 && cycles <= 300,
+          $sformatf("held %0d, %0d cycles", held, cycles));
+
+    // a first period within half to twice the target keeps the kick
+    resizes = 0;
+    run_trim(4, 8, 8, 29, 5, outcome, cycles);
+    check("trim keeps a kick that reads within the window", resizes == 0 && outcome == 1,
+          $sformatf("%0d resizes, outcome %0d", resizes, outcome));
   endtask
 
   // check the lock-gain measurement: lag-1 G = 0.5 trimmed, 1.0 seen in lock, so w = 0.5
@@ -657,7 +744,7 @@ module vettra_unit_tb;
     search_clear = 1'b0;
     search_start = 1'b0;
     search_short = 1'b0;
-    search_low = '0;
+    search_offset = 6'd52;
     search_target = 9'd176;
     count_active = 1'b0;
     count_held = '0;
@@ -690,6 +777,8 @@ module vettra_unit_tb;
     test_search();
     $display("vettra_unit_tb: trim and KP");
     test_trim();
+    $display("vettra_unit_tb: kick sizing");
+    test_resize();
     $display("vettra_unit_tb: lock-gain measurement");
     test_weight();
     $display("vettra_unit_tb: aux recentring");
