@@ -65,6 +65,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - With that hold and kicks of 2 LSB, G read 2 to 5 % low with up to 6 % rms. Cause: the phase reached the TDC's 16 LSB full scale. Fix: kicks sized for G d / 2 = 1.25 LSB.
 - Lock failed at ff (N = 22, map scaled by 1.018): Acquire railed the fine code at 127 while removing the phase error of the divider restart, and the search reran twice into cal_fail. Cause: a band table from the first-cut DCO that gave Acquire KP G of about 0.21, no aux recentring, and a first divided edge 3 to 4 ns late, because the prescaler's first output comes three input cycles after div_rst falls. Fix: the band table regenerated from the new DCO, aux recentring in Acquire and Track, and a first divider cycle of two divide-by-10 prescaler cycles. Acquire then took 23 to 46 cycles and every model lock run passed.
 - The logic bench's own DCO jitter stopped its model ring. Cause: new jitter was drawn at every reschedule, so a code change just before an edge put the next edge in the past. Fix: jitter is drawn once a half cycle and no edge is scheduled before the present time.
+- On the logic bench a plant with G = 1.5 never locked: Acquire took KP from the band table, designed for the measured DCO's G of 0.18 to 0.35, so KP G was 2.16 and the loop rang. Fix: Acquire halves its gain, and the trim its first kick, at the sixth reversal of sign between errors of 9 or more.
+- At G = 0.93, 2.7 times the band table's G, the trim read G 11 to 23 % low, because kicks sized from the table's G plus the 8 LSB hold reached the TDC's 16 LSB full scale. Fix: a lag-1 correlation over the first period sizes the kick and KP, and the run restarts with them when the table's G is off by more than a factor of two.
+- g_high (G = 2.0) raised cal_fail for two reruns without lock (cause 2) instead of the trim's range (cause 3). With the back-off, Acquire ends in one run of 46 cycles, the trim reads G 1.78, and its range check raises cause 3.
+- A ring that slowed by 15 % in standby took 22.4 us to lock after the wake: the short search around the old band failed and fell back to a full search. Fix: the first count of a short search moves a window that it shows to be wrong, once, and Acquire restarts the divider when the phase error outgrows what the codes can pull back (the divided edge more than half a cycle late twice, or a full-scale error railing the fine code for four cycles). Lock now comes 15.68 us after the wake.
+- A ring that slowed by 6 % in standby, within fine and aux together, reran the search: aux moved only one unit before the fine code railed. With the divider restart in Acquire, aux now follows from 9 to 15 and lock comes 2.46 us after the wake.
 
 ## Model
 
