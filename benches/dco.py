@@ -12,26 +12,51 @@ from ngspice_run import say  # noqa: E402
 MAP_FINES = (0, dco_lib.FINES - 1)
 GAIN_BAND = dco_lib.GAIN_BAND
 CENTRE = dco_lib.AUX_CENTRE
+WAKE_CODE = (GAIN_BAND, 64, CENTRE)
+AUX_CODE = (GAIN_BAND, 64, CENTRE + 1)
 
+# The map takes one whole cycle a code, from rising or falling crossings, and
+# changes the fine code only once, because a full-scale fine change still
+# leaves several hundred ppm after 1.5 ns, where a band change has settled.
+# The prescaler's ten-cycle pattern moves one cycle by up to about 250 ppm, a
+# hundredth of a band step.
+MAP_CYCLES = 1
+BAND_SETTLE_S = 1.5e-9
+FINE_SETTLE_S = 4e-9
 
-GAIN_CODES = [(GAIN_BAND, 0, CENTRE), (GAIN_BAND, 64, CENTRE), (GAIN_BAND, 64, CENTRE + 1),
-              (GAIN_BAND, dco_lib.FINES - 1, CENTRE)]
+# The small steps start from the last map point, fine 64, so they need no
+# setup hold. K comes from the ends of the full-scale steps' holds.
+STEPS = ((64, 63), (63, 64), (0, dco_lib.FINES - 1), (dco_lib.FINES - 1, 0))
+
+# The sweep opens with the wake-up from standby at the gain band's code. The
+# code stays until the DCO's own timer has released the mirror filters' short
+# (0.09 to 0.14 us after en) and the ring has shown SETTLED_TAIL_S more. A
+# code change near the release would kick the gates just as the filters
+# close, and the filters would hold that error through the map.
+WAKE_RECORD_S = 195e-9
+START_RUN_S = 215e-9
 
 
 def map_points():
-    """Every band at fine 0 and 127, in a snake so that a band change keeps the fine code,
-    then the gain band's codes for K and the auxiliary unit."""
-    points = []
-    for band in range(dco_lib.BANDS):
-        fines = MAP_FINES if band % 2 == 0 else MAP_FINES[::-1]
-        points += [(band, fine, CENTRE) for fine in fines]
-    return points + GAIN_CODES
+    """One aux unit up from the wake-up's code, every band at fine 127, every band at fine 0 back down,
+    then the wake-up's code again."""
+    points = [(band, MAP_FINES[1], CENTRE) for band in range(dco_lib.BANDS)]
+    points += [(band, MAP_FINES[0], CENTRE) for band in reversed(range(dco_lib.BANDS))]
+    return [AUX_CODE] + points + [WAKE_CODE]
+
+
+def hold_end(holds, fine):
+    """End frequency of the last hold of one fine code that a step reached."""
+    ends = [hold["frequency_end"] for hold in holds if hold["fine"] == fine and hold["from"] is not None]
+    if not ends:
+        raise dco_lib.MeasurementFailed(f"no step ends at fine {fine}")
+    return ends[-1]
 
 
 def consistency(name, final, found):
-    """Report how far a settling run's own final frequency lies from the sweep's at the same code."""
-    sweep = found[(GAIN_BAND, 64, CENTRE)]
-    say(f"dco: {name} ends at {final / 1e9:.5f} GHz, {(final / sweep - 1) * 1e6:+.0f} ppm from the sweep")
+    """Report how far a settling run's own final frequency lies from the map's at the same code."""
+    sweep = found[WAKE_CODE]
+    say(f"dco: {name} ends at {final / 1e9:.5f} GHz, {(final / sweep - 1) * 1e6:+.0f} ppm from the map")
 
 
 def centre(found, band):
@@ -44,10 +69,14 @@ def main():
     for stage, real in dco_lib.real_loads().items():
         say(f"dco: {stage} load is " + ("the transistor block" if real else "a 15 fF bench capacitor per output"))
 
-    # map and fine steps in one run
+    # run the wake-up, map and fine steps
     points = map_points()
-    say(f"dco: {len(points)} codes and {len(dco_lib.STEP_CODES)} fine steps in one run at {corner['corner']}")
-    result = dco_lib.sweep(points, steps=dco_lib.STEP_CODES, name="dco_sweep", precise=GAIN_CODES)
+    say(f"dco: wake-up, {len(points)} codes and {len(STEPS)} fine steps in one run at {corner['corner']}")
+    wake_end = dco_lib.WAKE_AT_S + WAKE_RECORD_S
+    result = dco_lib.sweep(points, steps=STEPS, name="dco_sweep", precise=[AUX_CODE, WAKE_CODE],
+                           map_cycles=MAP_CYCLES, band_settle_s=BAND_SETTLE_S, fine_settle_s=FINE_SETTLE_S,
+                           boost_s=0.0, en=dco_lib.wake_enable(corner["vdd"]), lead=(WAKE_CODE, wake_end),
+                           kick_ring=False, either_edge=True)
     found = result["map"]
     say(f"dco: sweep done, {ngspice_run.cpu_minutes():.2f} CPU minutes so far")
 
@@ -58,7 +87,7 @@ def main():
             writer.writerow([band] + [f"{found[(band, fine, CENTRE)] / 1e9:.6f}" for fine in MAP_FINES]
                             + [f"{result['current'][(band, 0, CENTRE)] * 1e3:.4f}"])
 
-    # coverage and overlap, with each band's centre between fine 0 and 127 as its position
+    # find coverage and overlap, each band placed at its centre between fine 0 and 127
     low = min(found.values())
     high = max(found.values())
     table = dict(found)
@@ -67,9 +96,21 @@ def main():
     overlap, worst = dco_lib.worst_overlap(table)
     say(f"dco: least overlap between bands {worst} and {worst + 1}")
 
-    # gains at the gain band
-    gain = (found[(GAIN_BAND, dco_lib.FINES - 1, CENTRE)] - found[(GAIN_BAND, 0, CENTRE)]) / (dco_lib.FINES - 1)
-    aux_step = (found[(GAIN_BAND, 64, CENTRE + 1)] - found[(GAIN_BAND, 64, CENTRE)]) / gain
+    # Time the wake-up against its own last windows, which follow the filters' release at the
+    # code held since en. The map's value of that code carries the kicks of every code change.
+    wake_s, final = dco_lib.wake_settling(result["edges"], dco_lib.WAKE_AT_S, wake_end)
+    record = result["table"]
+    release = dco_lib.release_time(record["time"], record["v(xdco.short)"], corner["vdd"], dco_lib.WAKE_AT_S)
+    if release > wake_end - dco_lib.SETTLED_TAIL_S:
+        raise dco_lib.MeasurementFailed(f"the filter short releases {(release - dco_lib.WAKE_AT_S) * 1e9:.0f} ns "
+                                        "after en, too near the end of the wake-up record")
+    say(f"dco: wake-up to {dco_lib.WAKE_TOLERANCE:.1%} of {final / 1e9:.5f} GHz in {wake_s * 1e9:.1f} ns, "
+        f"filter short released {(release - dco_lib.WAKE_AT_S) * 1e9:.0f} ns after en")
+    consistency("wake-up", final, found)
+
+    # take K from the full-scale steps and the aux unit against the wake-up's last windows
+    gain = (hold_end(result["holds"], dco_lib.FINES - 1) - hold_end(result["holds"], 0)) / (dco_lib.FINES - 1)
+    aux_step = (found[AUX_CODE] - final) / gain
     lag, settle, memory = dco_lib.step_response(result, gain)
     for hold in result["holds"]:
         if hold["from"] is not None:
@@ -77,24 +118,21 @@ def main():
                 + (f", lag {hold['lag_s'] * 1e9:.3f} ns" if "lag_s" in hold else ""))
     say(f"dco: one code's final frequency differs by up to {memory:.3f} LSB with the code it came from")
 
-    # supply current nearest 1.1 GHz
+    # report the supply current nearest 1.1 GHz
     near = min(found, key=lambda code: abs(found[code] - 1.1e9))
     say(f"dco: {result['current'][near] * 1e3:.3f} mA from the DCO supply at band {near[0]}, fine {near[1]} "
         f"({found[near] / 1e9:.4f} GHz), tail at {result['tail'][near]:.3f} V")
 
-    # wake-up and cold start
-    wake_s, wake_hz = dco_lib.wake(GAIN_BAND, 64, CENTRE)
-    consistency("wake-up", wake_hz, found)
-    say(f"dco: wake-up to {dco_lib.WAKE_TOLERANCE:.1%} of {wake_hz / 1e9:.5f} GHz in {wake_s * 1e9:.1f} ns, "
-        f"{ngspice_run.cpu_minutes():.2f} CPU minutes so far")
-    start_s, start_hz = dco_lib.cold_start(GAIN_BAND, 64, CENTRE)
-    consistency("cold start", start_hz, found)
-    say(f"dco: cold start to {dco_lib.START_TOLERANCE:.1%} of {start_hz / 1e9:.5f} GHz in {start_s * 1e9:.1f} ns, "
+    # time the cold start against the wake-up's final frequency
+    details = {}
+    start_s, _ = dco_lib.cold_start(*WAKE_CODE, final_hz=final, run_s=START_RUN_S, details=details)
+    consistency("cold start", details["end_hz"], found)
+    say(f"dco: cold start to {dco_lib.START_TOLERANCE:.1%} of {final / 1e9:.5f} GHz in {start_s * 1e9:.1f} ns, "
         f"{ngspice_run.cpu_minutes():.2f} CPU minutes so far")
 
-    # tail current noise at the running tail voltage
-    noise, tail_a = dco_lib.tail_noise(GAIN_BAND, 64, CENTRE, tail_v=result["tail"][(GAIN_BAND, 64, CENTRE)])
-    say(f"dco: tail carries {tail_a * 1e3:.3f} mA at {result['tail'][(GAIN_BAND, 64, CENTRE)]:.3f} V")
+    # find the tail current noise at the running tail voltage
+    noise, tail_a = dco_lib.tail_noise(*WAKE_CODE, tail_v=result["tail"][WAKE_CODE])
+    say(f"dco: tail carries {tail_a * 1e3:.3f} mA at {result['tail'][WAKE_CODE]:.3f} V")
 
     print(f"low_ghz = {low / 1e9:.4f}")
     print(f"high_ghz = {high / 1e9:.4f}")

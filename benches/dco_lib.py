@@ -206,6 +206,22 @@ def window_frequency(edges, start, stop, cycles=WINDOW_CYCLES):
     return whole / (inside[-1] - inside[-1 - whole])
 
 
+def latest_frequency(rising, falling, start, stop, cycles=1):
+    """Frequency over the latest `cycles` whole periods between start and stop, rising or falling.
+
+    Periods may run from rising to rising or from falling to falling
+    crossings, whichever set ends later, so a window of cycles + 0.5
+    periods always holds them."""
+    best = None
+    for edges in (rising, falling):
+        inside = np.asarray(edges)[(np.asarray(edges) >= start) & (np.asarray(edges) <= stop)]
+        if len(inside) > cycles and (best is None or inside[-1] > best[-1]):
+            best = inside
+    if best is None:
+        raise MeasurementFailed(f"fewer than {cycles} whole cycles between {start:.4g} s and {stop:.4g} s")
+    return cycles / (best[-1] - best[-1 - cycles])
+
+
 def centred_frequency(edges, centre, cycles=WINDOW_CYCLES):
     """Frequency over the `cycles` periods whose middle edge lies nearest centre."""
     edges = np.asarray(edges)
@@ -312,36 +328,54 @@ def _deck(lines, start, control):
     return lines + start + ".options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def _boost_start():
-    """boost high for the run's first BOOST_START_S, which lets the mirror gates take up the ring's start."""
+def _boost_start(boost_s=BOOST_START_S):
+    """boost high for the run's first boost_s, which lets the mirror gates take up the ring's start."""
+    if boost_s <= 0:
+        return "0"
     vdd = ngspice_run.corner()["vdd"]
-    return f"pwl(0 {vdd:g} {BOOST_START_S - 1e-9:.4e} {vdd:g} {BOOST_START_S - 0.9e-9:.4e} 0)"
+    return f"pwl(0 {vdd:g} {boost_s - 1e-9:.4e} {vdd:g} {boost_s - 0.9e-9:.4e} 0)"
 
 
-def _dwell(band, cycles):
-    """Dwell at one map point: `cycles` and one spare at this band's slowest guess."""
+def _dwell(band, cycles, spare=1.0):
+    """Dwell at one map point: `cycles` and `spare` more at this band's slowest guess."""
     share = band / (BANDS - 1)
     slowest = SLOWEST_TOP_HZ * (SLOWEST_BOTTOM_HZ / SLOWEST_TOP_HZ) ** share
-    return (cycles + 1) / slowest
+    return (cycles + spare) / slowest
 
 
 def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_sweep", folder=None,
-          next_stages="real", instance="xdco", map_cycles=MAP_CYCLES, precise=()):
+          next_stages="real", instance="xdco", map_cycles=MAP_CYCLES, precise=(), boost_s=BOOST_START_S,
+          band_settle_s=BAND_SETTLE_S, fine_settle_s=MAP_SETTLE_S, en="{vdd}", lead=None, kick_ring=True,
+          either_edge=False):
     """One transient through every map point, then fine steps at (step_band, step_aux).
 
     points is a list of (band, fine, aux), taken in that order and measured
     over map_cycles, or over PRECISE_CYCLES after a longer settling for the
-    codes in precise. steps is a list of (from, to) fine codes, each held for
-    STEP_HOLD_S, with a hold of SETUP_HOLD_S first wherever the code before
-    is not the step's start. The run starts with boost high for
-    BOOST_START_S, so the mirror gates take up the running ring's state, and
-    codes then change in turn without a restart.
+    codes in precise. A point waits fine_settle_s after a change of the fine
+    code alone and band_settle_s after any other change. steps is a list of
+    (from, to) fine codes, each held for STEP_HOLD_S, with a hold of
+    SETUP_HOLD_S first wherever the code before is not the step's start. A
+    small first step (under half the range, so no lag is taken from it) may
+    start from the last map point instead. The run starts with boost high
+    for boost_s, so the mirror gates take up the running ring's state, and
+    codes then change in turn without a restart. A map that only picks
+    bands can start at once (boost_s = 0). lead, a ((band, fine, aux),
+    seconds), holds that code from time zero before the first point, and en
+    is the source value of the enable (a number or a pwl), so that a run can
+    begin with a wake-up from standby (kick_ring False, since the ring then
+    starts from its parked state). With either_edge, the points outside
+    precise are measured from rising or falling crossings (latest_frequency)
+    and dwell half a cycle less.
+
+    The filtered mirror gates hold for microseconds whatever kick they get
+    when their short opens, and every code change kicks them a little, so a
+    long map reads up to several hundred ppm off the settled frequency.
 
     Returns {"map": {(band, fine, aux): Hz}, "current": {code: A from
     vdd_dco}, "tail": {code: V}, "holds": [{"fine", "from", "at", "length",
-    "frequency_end", "frequency_20ns"}], "edges": array, "stop": s}. A hold
-    whose "from" is None only sets up the next step and has no
-    "frequency_20ns"."""
+    "frequency_end", "frequency_20ns"}], "edges": array, "stop": s, "table":
+    {"time", "vd", "v(INSTANCE.short)", ...}}. A hold whose "from" is None
+    only sets up the next step and has no "frequency_20ns"."""
     points = [tuple(point) for point in points]
     for point in points:
         check_code(*point)
@@ -350,22 +384,32 @@ def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_
 
     # schedule: map points in order, then the steps
     schedule, windows = [], []
-    time = BOOST_START_S
+    time = boost_s
     previous = None
+    if lead is not None:
+        check_code(*lead[0])
+        schedule.append((0.0, *lead[0]))
+        time = max(time, lead[1])
+        previous = tuple(lead[0])
     precise = set(precise)
     for point in points:
         same_band = previous is not None and point[0] == previous[0] and point[2] == previous[2]
-        settle = MAP_SETTLE_S if same_band else BAND_SETTLE_S
+        settle = fine_settle_s if same_band else band_settle_s
         cycles = PRECISE_CYCLES if point in precise else map_cycles
         if point in precise:
             settle = max(settle, PRECISE_SETTLE_S)
         schedule.append((time, *point))
-        windows.append((point, time + settle, time + settle + _dwell(point[0], cycles), cycles))
+        spare = 0.5 if either_edge and point not in precise else 1.0
+        windows.append((point, time + settle, time + settle + _dwell(point[0], cycles, spare), cycles))
         time = windows[-1][2]
         previous = point
     holds = []
     for start_fine, end_fine in steps:
-        if not holds or holds[-1]["fine"] != start_fine:
+        if holds:
+            ready = holds[-1]["fine"] == start_fine
+        else:
+            ready = abs(end_fine - start_fine) < FINES // 2 and previous == (step_band, start_fine, step_aux)
+        if not ready:
             holds.append({"fine": start_fine, "from": None, "at": time + CODE_EDGE_S / 2, "length": SETUP_HOLD_S})
             schedule.append((time, step_band, start_fine, step_aux))
             time += SETUP_HOLD_S
@@ -378,17 +422,21 @@ def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_
     if schedule[0][0] > 0:
         schedule.insert(0, (0.0, *schedule[0][1:]))
 
-    lines = fixture(instance, codes=schedule, boost=_boost_start(), next_stages=next_stages)
-    saved = ["i(vdd_dco)", f"v({instance}.tail)"]
+    lines = fixture(instance, codes=schedule, en=en, boost=_boost_start(boost_s), next_stages=next_stages)
+    saved = ["i(vdd_dco)", f"v({instance}.tail)", f"v({instance}.short)"]
     control = _control(["v(ckv_p)", "v(ckv_n)"] + saved, stop, name)
-    ngspice_run.run(name, _deck(lines, kick(instance=instance), control), folder=folder)
+    ngspice_run.run(name, _deck(lines, kick(instance=instance) if kick_ring else "", control), folder=folder)
     table = _read(folder, name, ["vd"] + saved)
     time_axis = table["time"]
     edges = rising_edges(time_axis, table["vd"])
+    falls = rising_edges(time_axis, -table["vd"])
 
-    result = {"map": {}, "current": {}, "tail": {}, "holds": holds, "edges": edges, "stop": stop}
+    result = {"map": {}, "current": {}, "tail": {}, "holds": holds, "edges": edges, "stop": stop, "table": table}
     for point, start, end, cycles in windows:
-        result["map"][point] = window_frequency(edges, start, end, cycles=cycles)
+        if either_edge and point not in precise:
+            result["map"][point] = latest_frequency(edges, falls, start, end, cycles=cycles)
+        else:
+            result["map"][point] = window_frequency(edges, start, end, cycles=cycles)
         chosen = (time_axis >= start) & (time_axis <= end)
         span = time_axis[chosen][-1] - time_axis[chosen][0]
         result["current"][point] = -float(np.trapezoid(table["i(vdd_dco)"][chosen], time_axis[chosen]) / span)
@@ -450,18 +498,43 @@ def fine_steps(band=GAIN_BAND, aux=AUX_CENTRE, steps=STEP_CODES, name="dco_steps
     return {"lag_s": lag, "settle_lsb": settle, "memory_lsb": memory, "gain_hz": gain, "holds": result["holds"]}
 
 
-def _settling_run(name, folder, lines, start, stop, event, tolerance, final_hz):
+def _settling_run(name, folder, lines, start, stop, event, tolerance, final_hz, details=None):
     """Run a deck and time the ring's approach to its final frequency from event on.
 
     Without final_hz the last four windows of the run stand for the final
-    frequency, which needs a record that ends settled (settling_time checks)."""
+    frequency, which needs a record that ends settled (settling_time checks).
+    details, a dict, receives the run's own end frequency ("end_hz")."""
     control = _control(["v(ckv_p)", "v(ckv_n)"], stop, name)
     ngspice_run.run(name, _deck(lines, start, control), folder=folder)
     table = _read(folder, name, ["vd"])
     edges = rising_edges(table["time"], table["vd"])
     ends, frequencies = window_series(edges, event)
-    final = final_hz if final_hz else float(np.mean(frequencies[-4:]))
+    end_hz = float(np.mean(frequencies[-4:]))
+    if details is not None:
+        details["end_hz"] = end_hz
+    final = final_hz if final_hz else end_hz
     return settling_time(ends, frequencies, final, tolerance, event), final
+
+
+def release_time(time, short, vdd, event):
+    """Time of the first fall of the filter short through vdd/2 after event."""
+    falls = loop_measure.crossings(np.asarray(time), np.asarray(short), vdd / 2, rising=False)
+    falls = falls[falls > event]
+    if len(falls) == 0:
+        raise MeasurementFailed("the filter short never releases within the run")
+    return float(falls[0])
+
+
+def wake_settling(edges, event, stop, final_hz=None):
+    """Wake-up time and end frequency from a record in which en rises at event.
+
+    Only the edges up to stop count. final_hz is as for wake; without it the
+    last four windows before stop stand for the final frequency. Returns
+    (seconds from event, end Hz)."""
+    edges = np.asarray(edges)
+    ends, frequencies = window_series(edges[edges <= stop], event)
+    end_hz = float(np.mean(frequencies[-4:]))
+    return settling_time(ends, frequencies, final_hz if final_hz else end_hz, WAKE_TOLERANCE, event), end_hz
 
 
 def wake(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_wake", folder=None,
@@ -470,23 +543,41 @@ def wake(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_wake"
 
     The run starts in standby at its operating point. final_hz is the
     frequency of the same code from a sweep, or else the run's last windows
-    stand for it. Returns (s, final Hz)."""
+    stand for it. The run must go on for SETTLED_TAIL_S past the release of
+    the mirror filters' short, since the release itself moves the ring.
+    Returns (s, final Hz)."""
     folder = Path(folder or ngspice_run.corner()["dir"])
     vdd = ngspice_run.corner()["vdd"]
-    en = f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
-    lines = fixture(instance, codes=(band, fine, aux), en=en, next_stages=next_stages)
-    return _settling_run(name, folder, lines, "", WAKE_AT_S + run_s, WAKE_AT_S + 50e-12, WAKE_TOLERANCE, final_hz)
+    lines = fixture(instance, codes=(band, fine, aux), en=wake_enable(vdd), next_stages=next_stages)
+    short = f"v({instance}.short)"
+    stop = WAKE_AT_S + run_s
+    control = _control(["v(ckv_p)", "v(ckv_n)", short], stop, name)
+    ngspice_run.run(name, _deck(lines, "", control), folder=folder)
+    table = _read(folder, name, ["vd", short])
+    edges = rising_edges(table["time"], table["vd"])
+    seconds, end_hz = wake_settling(edges, WAKE_AT_S, stop, final_hz)
+    release = release_time(table["time"], table[short], vdd, WAKE_AT_S)
+    if release > stop - SETTLED_TAIL_S:
+        raise MeasurementFailed(f"the filter short releases {(release - WAKE_AT_S) * 1e9:.0f} ns after en, "
+                                f"too near the end of a {run_s * 1e9:.0f} ns run")
+    return seconds, final_hz if final_hz else end_hz
+
+
+def wake_enable(vdd):
+    """The en source of a wake-up: standby until WAKE_AT_S, then a 100 ps rise."""
+    return f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
 
 
 def cold_start(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_start", folder=None,
-               next_stages="real", instance="xdco", run_s=START_RUN_S):
+               next_stages="real", instance="xdco", run_s=START_RUN_S, details=None):
     """Seconds from reset release with a cold bias until the ring stays within 0.5 % of its final frequency.
 
     The bias and the DCO's mirrors start from zero current, en is high and
     boost is high for the first 0.8 us, as the logic drives them. A run
     shorter than that ends with boost still high, which leaves the final
     frequency unchanged because the filter resistors carry no current at
-    rest. final_hz is as for wake. Returns (s, final Hz)."""
+    rest. final_hz is as for wake. details, a dict, receives "end_hz".
+    Returns (s, final Hz)."""
     folder = Path(folder or ngspice_run.corner()["dir"])
     vdd = ngspice_run.corner()["vdd"]
     boost = f"pwl(0 {vdd:g} {BOOST_S:.4e} {vdd:g} {BOOST_S + 100e-12:.4e} 0)"
@@ -495,7 +586,7 @@ def cold_start(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco
             f"{instance}.gtail": 0.0, f"{instance}.ddac": 0.0, f"{instance}.gdac": 0.0,
             f"{instance}.vcas": 0.0, f"{instance}.vmid": 0.0}
     start = ic_line(cold).rstrip("\n") + " " + kick(instance=instance)[4:]
-    return _settling_run(name, folder, lines, start, run_s, 0.0, START_TOLERANCE, final_hz)
+    return _settling_run(name, folder, lines, start, run_s, 0.0, START_TOLERANCE, final_hz, details=details)
 
 
 def tail_noise(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, tail_v=None, name="dco_noise", folder=None,

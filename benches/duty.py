@@ -1,6 +1,5 @@
 # Vettra duty bench
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -11,15 +10,28 @@ import dco_lib  # noqa: E402
 import ngspice_run  # noqa: E402
 
 STEPS_PER_CYCLE = 50
-RAW_NS = 10.0
-SETTLE_NS = 58.0
 WINDOW = 8
 SETTLED_PCT = 0.4
 SETTLE_BAND_PCT = 0.5
 TARGETS_HZ = (1.00e9, 1.10e9)
-MAP_BANDS = (0, 16, 31)
-STAND_IN_HZ = 1.10e9
-STAND_IN_DUTIES = (0.45, 0.55)
+MAP_BANDS = (0, 8, 16, 24, 31)
+MAP_START_S = 3e-9
+MAP_SETTLE_S = 1.5e-9
+SERIALIZER_PINS = 16
+
+# One transient steps through both targets: the first band with the corrector
+# off, the second band likewise, the corrector on at the second band, then
+# back to the first band with the corrector still on. The corrector's final
+# control voltage barely moves between the two targets, so the return to the
+# first band settles in much less time than the start from mid-scale.
+START_S = 4e-9
+BAND_SETTLE_S = 3e-9
+CORRECT_S = 75e-9
+RETURN_S = 30e-9
+
+# A mismatch sample is judged on the corrected duty alone, so it leaves out
+# the two phases with the corrector off and enables it once the ring runs.
+SAMPLE_START_S = 8e-9
 
 
 class MeasurementFailed(RuntimeError):
@@ -58,9 +70,9 @@ def cycle_duties(time, volts, level, start, stop):
     return rises[:-1], 100.0 * (falls - rises[:-1]) / periods, periods
 
 
-def window_duty(time, volts, level, stop, cycles):
-    """Mean duty (%) and period over the last whole cycles that end by stop."""
-    _, duties, periods = cycle_duties(time, volts, level, 0.0, stop)
+def window_duty(time, volts, level, stop, cycles, start=0.0):
+    """Mean duty (%) and period over the last whole cycles between start and stop."""
+    _, duties, periods = cycle_duties(time, volts, level, start, stop)
     if len(duties) < cycles:
         raise MeasurementFailed(f"only {len(duties)} whole cycles before {stop:.3g} s, {cycles} needed")
     return float(np.mean(duties[-cycles:])), float(np.mean(periods[-cycles:]))
@@ -95,57 +107,36 @@ def read_table(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def has_cell(name):
-    netlist = Path(ngspice_run.corner()["netlist"]).read_text(errors="replace")
-    return re.search(rf"(?im)^\s*\.subckt\s+{name}\b", netlist) is not None
+def schedule(periods, raw=True):
+    """Event times (s) of the transient, from the two targets' periods (first, second).
+
+    Without the phases that measure the raw duty, the run starts at the
+    second band and has no "second_band" event."""
+    if raw:
+        events = {"second_band": START_S + (2 * WINDOW + 2) * periods[0]}
+        events["enable"] = events["second_band"] + BAND_SETTLE_S + (2 * WINDOW + 2) * periods[1]
+    else:
+        events = {"enable": SAMPLE_START_S}
+    events["first_band"] = events["enable"] + CORRECT_S
+    events["stop"] = events["first_band"] + RETURN_S
+    return events
 
 
-def bias_lines():
-    if has_cell("vettra_bias"):
-        return ["Vbias vdd_bias 0 {vdd}", "Vpd pd 0 0", "Xbias vdd_bias 0 pd nbias pbias vettra_bias"]
-
-    # stand-in for vettra_bias until it exists
-    return ["Vbias vdd_bias 0 {vdd}", "Ibench_bias vdd_bias nbias 20u",
-            "XMbench_bias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-
-
-def load_lines():
-    """Output buffer into the serializer's clock pins and wire, the flip-flops on their own supply."""
-    lines = ["Vbuf vdd_buf 0 {vdd}", "Vload vdd_load 0 {vdd}",
-             "Xbuf vdd_buf 0 ckc ck_tx vettra_outbuf",
-             "Cwire_ck_tx ck_tx 0 100f"]
-    for index in range(16):
-        lines.append(f"Xserializer{index} ck_tx 0 0 0 vdd_load vdd_load q{index} sky130_fd_sc_hd__dfxtp_1")
-    return lines
-
-
-def dcc_lines(enable):
-    vdd = ngspice_run.corner()["vdd"]
-    return ["Vdcc vdd_dcc 0 {vdd}",
-            f"Ven en 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {vdd:g})",
-            "Xdcc vdd_dcc 0 en nbias ckv_p ckv_n ck_tx ckc vettra_dcc",
-            "Cwire_ckv_p ckv_p 0 10f", "Cwire_ckv_n ckv_n 0 10f"]
-
-
-def stand_in_lines(frequency, duty):
-    """Differential pulse pair, 0.4 V to 1.4 V, 80 ps edges through 200 ohm."""
-    period = 1.0 / frequency
-    width = duty * period - 80e-12
-    return [f"Vsource_p source_p 0 pulse(0.4 1.4 0.2n 80p 80p {width:.6g} {period:.6g})",
-            f"Vsource_n source_n 0 pulse(1.4 0.4 0.2n 80p 80p {width:.6g} {period:.6g})",
-            "Rsource_p source_p ckv_p 200", "Rsource_n source_n ckv_n 200"]
-
-
-def dco_lines():
-    """The shared DCO fixture without bias and corrector, and the prescaler's load on ckv."""
-    fixture = dco_lib.fixture("Xdco", enable="en_dco", next_stages="prescaler", bias=False, wires=False)
-    return fixture.splitlines() + [dco_lib.kick(instance="xdco").strip()]
+def settled_duty(label, time, clock, level, start, stop):
+    """Mean duty (%) and period over the last whole cycles before stop, checked against the cycles before them."""
+    duty, period = window_duty(time, clock, level, stop, WINDOW, start=start)
+    before, _ = window_duty(time, clock, level, stop - WINDOW * period, WINDOW, start=start)
+    if abs(duty - before) > SETTLED_PCT:
+        raise MeasurementFailed(f"{label}: duty still moving, {before:.2f} % then {duty:.2f} %")
+    return duty, period
 
 
 def pick_bands(targets):
     """Band at fine 64 nearest each target, from a coarse map with the period interpolated between bands."""
-    found, _ = dco_lib.frequencies([(band, 64) for band in MAP_BANDS], name="duty_map")
-    periods = np.array([1.0 / found[(band, 64)] for band in MAP_BANDS])
+    points = [(band, 64, dco_lib.AUX_CENTRE) for band in MAP_BANDS]
+    found = dco_lib.sweep(points, name="duty_map", boost_s=0.0, lead=(points[0], MAP_START_S), map_cycles=1,
+                          band_settle_s=MAP_SETTLE_S)["map"]
+    periods = np.array([1.0 / found[point] for point in points])
     if np.any(np.diff(periods) <= 0):
         raise MeasurementFailed("DCO period does not rise with the band code")
     ngspice_run.say("duty: DCO map at fine 64: " + ", ".join(
@@ -155,64 +146,64 @@ def pick_bands(targets):
         if not periods[0] <= 1.0 / target <= periods[-1]:
             raise MeasurementFailed(f"{target / 1e9:.2f} GHz lies outside the DCO's map at fine 64")
         chosen.append(int(round(float(np.interp(1.0 / target, periods, MAP_BANDS)))))
-    return chosen
+    return chosen, [float(np.interp(band, MAP_BANDS, periods)) for band in chosen]
 
 
-def transient_lines(label, period, stop):
-    """Control lines for one transient, its supply currents and its waveform file."""
-    step = period / STEPS_PER_CYCLE
-    start = stop - WINDOW * period
-    return [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-            f"meas tran dcc_amps avg i(Vdcc) from={start:.6g} to={stop:.6g}",
-            f"meas tran buf_amps avg i(Vbuf) from={start:.6g} to={stop:.6g}",
-            f"echo \"{label}_dcc_amps = $&dcc_amps\"",
-            f"echo \"{label}_buf_amps = $&buf_amps\"",
-            f"wrdata {label}.txt v(ck_tx) v(xdcc.vctl)",
-            "destroy all"]
+def circuit(bands, events):
+    """DCO stepping its bands, corrector, output buffer and the serializer's clock pins."""
+    vdd = ngspice_run.corner()["vdd"]
+    codes = [(0.0, bands[1], 64, dco_lib.AUX_CENTRE), (events["first_band"], bands[0], 64, dco_lib.AUX_CENTRE)]
+    if "second_band" in events:
+        codes = [(0.0, bands[0], 64, dco_lib.AUX_CENTRE), (events["second_band"], *codes[0][1:]), codes[1]]
+    lines = ["Vbias vdd_bias 0 {vdd}", "Vpd pd 0 0", "Xbias vdd_bias 0 pd nbias pbias vettra_bias"]
+    lines += dco_lib.fixture("xdco", codes=codes, enable="en_dco", next_stages="prescaler", bias=False,
+                             wires=False).splitlines()
+    enable = events["enable"]
+    lines += ["Vdcc vdd_dcc 0 {vdd}",
+              f"Ven en_src 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {vdd:g})",
+              f"Ren en_src en {dco_lib.SOURCE_OHMS}",
+              "Xdcc vdd_dcc 0 en nbias ckv_p ckv_n ck_tx ckc vettra_dcc",
+              "Cwire_ckv_p ckv_p 0 10f", "Cwire_ckv_n ckv_n 0 10f"]
+
+    # The serializer's flip-flops are identical and share one clock net, so
+    # one dfxtp_1 is simulated and a current-controlled source draws the
+    # other fifteen copies of its clock-pin current from ck_tx. The buffer
+    # sees the same load to the last printed digit at a fraction of the cost.
+    lines += ["Vbuf vdd_buf 0 {vdd}", "Vload vdd_load 0 {vdd}",
+              "Xbuf vdd_buf 0 ckc ck_tx vettra_outbuf",
+              "Cwire_ck_tx ck_tx 0 100f",
+              "Vpin ck_tx ck_pin 0",
+              f"Fpins ck_tx 0 Vpin {SERIALIZER_PINS - 1}",
+              "Xserializer ck_pin 0 0 0 vdd_load vdd_load serializer_q sky130_fd_sc_hd__dfxtp_1",
+              "Cwire_serializer_q serializer_q 0 2f"]
+    return "\n".join(lines) + "\n" + dco_lib.kick(instance="xdco")
 
 
-def analyse(label, values, period, stop, enable):
-    """Raw and corrected duty, settling time and currents of one transient."""
-    for key in ("dcc_amps", "buf_amps"):
-        value = values.get(f"{label}_{key}")
-        if value is None or not np.isfinite(value):
-            raise MeasurementFailed(f"{label}: {key} missing")
-    time, (clock, control) = read_table(Path(ngspice_run.corner()["dir"]) / f"{label}.txt", 2)
+def control(step, events, windows):
+    """Control lines: the transient, the supply currents over each corrected window and the waveform file."""
+    lines = ["set num_threads=1", f"tran {step:.4g} {events['stop']:.6g} 0 {step:.4g}"]
+    for label, (start, stop) in windows.items():
+        lines += [f"meas tran {label}_dcc_amps avg i(Vdcc) from={start:.6g} to={stop:.6g}",
+                  f"meas tran {label}_buf_amps avg i(Vbuf) from={start:.6g} to={stop:.6g}",
+                  f"echo \"{label}_dcc_amps = $&{label}_dcc_amps\"",
+                  f"echo \"{label}_buf_amps = $&{label}_buf_amps\""]
+    return lines + ["wrdata duty.txt v(ck_tx) v(xdcc.vctl)"]
 
-    # duty at vdd/2 before and after enable
+
+def corrected(label, time, clock, control_volts, event, stop, values):
+    """Corrected duty at the end of one phase, checked for settling."""
     level = ngspice_run.corner()["vdd"] / 2
-    raw, _ = window_duty(time, clock, level, enable, WINDOW)
-    corrected, corrected_period = window_duty(time, clock, level, stop, WINDOW)
-    before, _ = window_duty(time, clock, level, stop - WINDOW * period, WINDOW)
-    if abs(corrected - before) > SETTLED_PCT:
-        raise MeasurementFailed(f"{label}: duty still moving, {before:.2f} % then {corrected:.2f} %")
-    starts, duties, _ = cycle_duties(time, clock, level, enable, stop)
-    settle = settling_time(starts, duties, corrected, enable, SETTLE_BAND_PCT)
-
-    result = {"raw": raw, "corrected": corrected}
-    ngspice_run.say(f"duty: {label}: {1e-9 / corrected_period:.3f} GHz, raw {raw:.2f} %, corrected {corrected:.2f} %, "
-                    f"within {SETTLE_BAND_PCT} % {settle * 1e9:.1f} ns after enable, vctl {control[-1]:.3f} V, "
-                    f"DCC {-values[f'{label}_dcc_amps'] * 1e6:.0f} uA, outbuf {-values[f'{label}_buf_amps'] * 1e6:.0f} uA")
-    return result
-
-
-def session(name, source, runs):
-    """One ngspice run with a transient for each (label, period, control lines before it)."""
-    enable = RAW_NS * 1e-9
-    stop = enable + SETTLE_NS * 1e-9
-    control = ["set num_threads=1"]
-    for label, period, setup in runs:
-        control += setup + transient_lines(label, period, stop)
-    body = "\n".join(bias_lines() + source + dcc_lines(enable) + load_lines())
-    body += "\n.options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n"
-    values = ngspice_run.run(name, body, standard_cells=True)
-    ngspice_run.say(f"duty: {name} done, ngspice CPU so far {child_cpu():.1f} s")
-    return [analyse(label, values, period, stop, enable) for label, period, _ in runs]
-
-
-def child_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+    duty, period = settled_duty(label, time, clock, level, event, stop)
+    starts, duties, _ = cycle_duties(time, clock, level, event, stop)
+    settle = settling_time(starts, duties, duty, event, SETTLE_BAND_PCT)
+    currents = [values.get(f"{label}_{key}_amps") for key in ("dcc", "buf")]
+    if not all(value is not None and np.isfinite(value) for value in currents):
+        raise MeasurementFailed(f"{label}: supply currents missing")
+    vctl = float(np.interp(stop, time, control_volts))
+    ngspice_run.say(f"duty: {label}: {1e-9 / period:.3f} GHz, corrected {duty:.2f} %, within {SETTLE_BAND_PCT} % "
+                    f"{settle * 1e9:.1f} ns after the event, vctl {vctl:.3f} V, "
+                    f"DCC {-currents[0] * 1e6:.0f} uA, outbuf {-currents[1] * 1e6:.0f} uA")
+    return duty
 
 
 def mismatch_sample():
@@ -221,31 +212,40 @@ def mismatch_sample():
 
 
 def main():
-    results = []
-    targets = TARGETS_HZ
+    corner = ngspice_run.corner()
+    sample = mismatch_sample()
+    bands, periods = pick_bands(TARGETS_HZ)
+    ngspice_run.say(f"duty: bands {bands[0]} and {bands[1]} at fine 64, "
+                    f"{ngspice_run.cpu_minutes():.2f} CPU minutes so far")
+    if sample:
+        ngspice_run.say("duty: mismatch sample, so the corrected duty alone")
 
-    # A mismatch sample runs 1.10 GHz alone to stay within a minute of CPU.
-    if mismatch_sample():
-        targets = TARGETS_HZ[-1:]
-        ngspice_run.say("duty: mismatch sample, so 1.10 GHz only")
+    # run both bands in one transient
+    events = schedule(periods, raw=not sample)
+    windows = {}
+    for label, stop, period in (("second", events["first_band"], periods[1]), ("first", events["stop"], periods[0])):
+        windows[label] = (stop - WINDOW * period * 1.02, stop)
+    step = min(periods) / STEPS_PER_CYCLE
+    body = circuit(bands, events) + ".options method=trap\n.control\n" + "\n".join(control(step, events, windows))
+    values = ngspice_run.run("duty", body + "\n.endc\n", standard_cells=True)
+    time, (clock, control_volts) = read_table(Path(corner["dir"]) / "duty.txt", 2)
 
-    if has_cell("vettra_dco"):
-        bands = pick_bands(targets)
-        ngspice_run.say(f"duty: DCO map done, ngspice CPU so far {child_cpu():.1f} s")
-        runs = [(f"dco_band{band}", 1.0 / target, dco_lib.code_lines(band, 64))
-                for band, target in zip(bands, targets)]
-        ngspice_run.say("duty: driven by the transistor DCO at bands " + ", ".join(map(str, bands)) + ", fine 64")
-        results += session("duty_dco", dco_lines(), runs)
-    else:
-        for duty in STAND_IN_DUTIES:
-            label = f"stand_in_{round(duty * 100)}"
-            ngspice_run.say(f"duty: pulse pair at {STAND_IN_HZ / 1e9:.2f} GHz with {duty:.0%} duty "
-                            "(stand-in for the DCO)")
-            results += session(label, stand_in_lines(STAND_IN_HZ, duty), [(label, 1.0 / STAND_IN_HZ, [])])
+    # measure the corrected duty at each band
+    level = corner["vdd"] / 2
+    second = corrected("second", time, clock, control_volts, events["enable"], events["first_band"], values)
+    first = corrected("first", time, clock, control_volts, events["first_band"] + BAND_SETTLE_S, events["stop"],
+                      values)
+    print(f"duty_pct = {worst([first, second]):.3f}")
 
-    ngspice_run.say(f"duty: ngspice CPU {child_cpu():.1f} s")
-    print(f"duty_pct = {worst(result['corrected'] for result in results):.3f}")
-    print(f"raw_pct = {worst(result['raw'] for result in results):.3f}")
+    # measure the raw duty at each band
+    if not sample:
+        raw_first, period_first = settled_duty("first, corrector off", time, clock, level, 0.0,
+                                               events["second_band"])
+        raw_second, period_second = settled_duty("second, corrector off", time, clock, level,
+                                                 events["second_band"] + BAND_SETTLE_S, events["enable"])
+        ngspice_run.say(f"duty: corrector off: {1e-9 / period_first:.3f} GHz {raw_first:.2f} %, "
+                        f"{1e-9 / period_second:.3f} GHz {raw_second:.2f} %")
+        print(f"raw_pct = {worst([raw_first, raw_second]):.3f}")
     print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
 
 

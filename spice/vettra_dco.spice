@@ -88,8 +88,10 @@ XME2n en_buf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XME2p en_buf enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * local bias, on in standby too
-XMB1 pmir nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from the reference
+XMB1 pmir nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from the reference, twice over so that pmir's large gate load falls quickly at a cold start
+XMB1b pmir nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ every copy has W=8 per 20 uA
+XMB2b pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB3 dtail pmir vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 125 uA into the tail diode
 XMB4 dtail dtail vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ one tenth of XMT
 XMB5 ddac pmir vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58  $ 86 uA into the DAC diode
@@ -104,21 +106,22 @@ XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * mirror gate filters
 * The two mirrors' flicker would otherwise reach the ring multiplied by the
-* mirror ratios. boost, standby and the first 0.2 us after en rises short
+* mirror ratios. boost, standby and the first 0.12 us after en rises short
 * the resistors, so the gates follow their diodes within tens of ns.
-XRT dtail gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=30  $ 200 kohm and 10 pF, 80 kHz
-XCT gtail vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+XRT dtail gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ 400 kohm and 5 pF, 80 kHz, a small cap that the mirrors charge quickly at a cold start
+XCT gtail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 XST dtail short gtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, because the gate sits near 0.9 V
-XSTd gtail short_b gtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half size, takes back the charge XST releases
-XRD ddac gdac vss sky130_fd_pr__res_xhigh_po_0p35 l=30  $ 200 kohm and 10 pF
-XCD gdac vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF
+XSTd gtail release gtail vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.15 ad=1.378 as=1.378 pd=10.08 ps=10.08  $ takes back the charge XST releases, a little over half size because more of it lands on this side
+XRD ddac gdac vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ 400 kohm and 5 pF
+XCD gdac vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 XSD ddac short gdac vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSDd gdac short_b gdac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSDd gdac release gdac vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.15 ad=1.378 as=1.378 pd=10.08 ps=10.08
 
-* filter short: boost, or en low, or less than about 0.2 us since en rose
+* filter short: boost, or en low, or less than about 0.12 us since en rose
 * A copy of the bias current charges XCW, so the window holds within about
-* 20 % over corners, longer than the nbias step that the prescaler's enable causes.
-XMB12 late pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ 4 uA takes late to the inverter's threshold in about 0.2 us
+* 20 % over corners, longer than the mirror gates take to recover from the
+* kick that the ring's own start gives them.
+XMB12 late pmir vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ 7 uA takes late to the inverter's threshold in about 0.12 us
 XCW late vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 XMW late enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the timer as soon as en falls
 XME3n late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum gates
@@ -129,6 +132,8 @@ XME4c short_b boost nor_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 
 XME4d nor_mid late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XME5n short short_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XME5p short short_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME6n release short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one gate after short, so the dummies close only once the shorts are open
+XME6p release short vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dump for the steered units
 XMDP dump_s enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ off in standby
@@ -246,6 +251,7 @@ Cwire_late_b late_b vss 2f
 Cwire_short_b short_b vss 2f
 Cwire_nor_mid nor_mid vss 2f
 Cwire_short short vss 2f
+Cwire_release release vss 2f
 Cwire_dump_s dump_s vss 2f
 Cwire_dump dump vss 2f
 Cwire_vfollow vfollow vss 2f

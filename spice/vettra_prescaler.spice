@@ -2,8 +2,13 @@
 .subckt vettra_prescaler vdd vss en rst nbias ckv_p ckv_n mc ckp
 
 * tail bias
-XMB1 bp nbias bs vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from nbias, the one gate load on it
-XMB2 bs en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ en = 0 stops the reference current
+* The reference current always flows and en only steers it between the local
+* diode and vdd, so XMB1 stays saturated and enabling the block barely moves
+* nbias. A switch that stopped the current would kick nbias by about 20 mV,
+* which the DCO's filtered mirror gates can hold for microseconds.
+XMB1 bs nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA from nbias, the one gate load on it
+XMB2 bp en bs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ en = 1 passes the current to the diode
+XMB2d vdd enb bs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ en = 0 dumps it, 20 uA in standby
 XMB3 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ local diode, L=0.5 for matching
 XMB4 tb bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 into the tail diode
 XMB5 tb tb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tails at W=5 carry 5 x 20 uA

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dco  # noqa: E402
 import dco_lib  # noqa: E402
 
 F0 = 1.0e9
@@ -172,3 +173,114 @@ def test_code_waves_switch_only_changed_bits():
         dco_lib.code_waves([(0.0, 32, 0, 8)], 1.8)
     with pytest.raises(ValueError):
         dco_lib.code_waves([(0.0, 16, 0, 8), (0.05e-9, 16, 1, 8)], 1.8)
+
+
+def short_record(release, stop, vdd=1.8, step=0.1e-9):
+    """A filter short that is high from zero and falls in 100 ps at release."""
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, [0, release, release + 0.1e-9, stop], [vdd, vdd, 0, 0])
+
+
+def test_release_time_of_a_known_short():
+    print("dco: short falling at 205 ns")
+    time, short = short_record(205e-9, 300e-9)
+    assert dco_lib.release_time(time, short, 1.8, 5e-9) == pytest.approx(205.05e-9, abs=1e-12)
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco_lib.release_time(time, np.full_like(time, 1.8), 1.8, 5e-9)
+
+
+def test_wake_settling_against_a_given_final():
+    print("dco: wake-up from 2 % fast")
+    tau = 20e-9
+    event = 5e-9
+
+    def phase(time):
+        after = np.clip(time - event, 0, None)
+        return F0 * time + 0.02 * F0 * tau * (1 - np.exp(-after / tau))
+
+    edges = edges_of(phase, 320e-9)
+    seconds, end = dco_lib.wake_settling(edges, event, 300e-9, F0)
+    assert end == pytest.approx(F0, rel=1e-5)
+
+    # 2 % decaying to 0.1 % takes tau ln 20, give or take a ten-cycle window
+    assert seconds == pytest.approx(tau * math.log(20), abs=12e-9)
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco_lib.wake_settling(edges, event, 90e-9, F0)
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco_lib.wake_settling(edges, event, 300e-9, F0 * 1.01)
+
+
+def step_result(ends):
+    """A sweep result with one full-scale step at STEP_AT and holds ending at the given (fine, from, Hz)."""
+    edges = edges_of(lagged_phase(0.3e-9), 80e-9)
+    holds = [{"fine": fine, "from": start, "at": STEP_AT, "length": 36e-9, "frequency_end": hz,
+              "frequency_20ns": hz} for fine, start, hz in ends]
+    return {"edges": edges, "holds": holds}
+
+
+def test_memory_of_one_code_reached_two_ways():
+    print("dco: fine 127 ends 0.05 LSB apart after two different codes, in both orders")
+    gain = (F1 - F0) / 127
+    for first, second in ((F1, F1 + 0.05 * gain), (F1 + 0.05 * gain, F1)):
+        result = step_result([(127, 0, first), (0, 127, F0), (127, None, second)])
+        lag, settle, memory = dco_lib.step_response(result, gain)
+        assert memory == pytest.approx(0.05, rel=1e-6)
+        assert settle == pytest.approx(0.0, abs=1e-9)
+        assert lag == pytest.approx(0.3e-9, abs=0.01e-9)
+
+
+def test_memory_is_zero_for_codes_held_once():
+    print("dco: no code held twice, no memory")
+    gain = (F1 - F0) / 127
+    _, _, memory = dco_lib.step_response(step_result([(127, 0, F1), (0, 127, F0)]), gain)
+    assert memory == 0.0
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco_lib.step_response(step_result([(127, 0, F1)]), -gain)
+
+
+def test_latest_frequency_takes_either_crossing():
+    print("dco: one period at 1.02 GHz from windows of 1.5 periods, rising or falling first")
+    rising = np.arange(20) / F1
+    falling = rising + 0.5 / F1
+    period = 1 / F1
+    for start in (0.1 * period, 0.6 * period, 3.3 * period):
+        stop = start + 1.5 * period
+        assert dco_lib.latest_frequency(rising, falling, start, stop) == pytest.approx(F1, rel=1e-12)
+        assert dco_lib.latest_frequency(falling, rising, start, stop) == pytest.approx(F1, rel=1e-12)
+
+    # the set that ends later wins, in either argument order
+    stretched = falling.copy()
+    stretched[2:] += 0.01 * period
+    for first, second in ((rising, stretched), (stretched, rising)):
+        assert dco_lib.latest_frequency(first, second, 0.1 * period, 2.2 * period) == pytest.approx(F1, rel=1e-9)
+        assert dco_lib.latest_frequency(first, second, 0.4 * period, 2.6 * period) == pytest.approx(
+            F1 / 1.01, rel=1e-9)
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco_lib.latest_frequency(rising, falling, 0.1 * period, 0.9 * period)
+
+
+def test_map_points_change_the_fine_code_once():
+    print("dco: aux unit first, fine 127 up the bands, fine 0 down, wake-up code last")
+    points = dco.map_points()
+    assert points[0] == dco.AUX_CODE and points[-1] == dco.WAKE_CODE
+    middle = points[1:-1]
+    assert len(middle) == 2 * dco_lib.BANDS
+    assert len(set(middle)) == len(middle)
+    assert [point[0] for point in middle[:dco_lib.BANDS]] == list(range(dco_lib.BANDS))
+    assert [point[0] for point in middle[dco_lib.BANDS:]] == list(reversed(range(dco_lib.BANDS)))
+    fines = [point[1] for point in middle]
+    assert sum(first != second for first, second in zip(fines, fines[1:])) == 1
+
+
+def test_hold_end_takes_the_last_step_to_a_code():
+    print("dco: end of the last step to fine 127, a setup hold left out")
+    holds = [{"fine": 127, "from": 0, "frequency_end": 1.01e9},
+             {"fine": 127, "from": None, "frequency_end": 1.03e9},
+             {"fine": 0, "from": 127, "frequency_end": 0.99e9},
+             {"fine": 127, "from": 0, "frequency_end": 1.02e9}]
+    assert dco.hold_end(holds, 127) == 1.02e9
+    assert dco.hold_end(holds, 0) == 0.99e9
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco.hold_end(holds, 64)
+    with pytest.raises(dco_lib.MeasurementFailed):
+        dco.hold_end(holds[1:2], 127)

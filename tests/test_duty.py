@@ -47,6 +47,48 @@ def test_window_takes_the_last_cycles():
     assert early == pytest.approx(40.0, abs=0.05)
 
 
+def test_window_ignores_cycles_before_its_start():
+    print("duty: a 60 % start is left out of a window that begins later")
+    first_time, first = clock(60.0, cycles=10)
+    second_time, second = clock(45.0, cycles=10)
+    time = np.concatenate([first_time, second_time + 10 * PERIOD])
+    volts = np.concatenate([first, second])
+    with pytest.raises(duty.MeasurementFailed):
+        duty.window_duty(time, volts, VDD / 2, time[-1], 12, start=10 * PERIOD)
+    value, _ = duty.window_duty(time, volts, VDD / 2, time[-1], 8, start=10 * PERIOD)
+    assert value == pytest.approx(45.0, abs=0.05)
+
+
+def test_schedule_leaves_room_for_every_window():
+    print("duty: event times for 1.00 and 1.10 GHz")
+    periods = (1 / 1.0e9, 1 / 1.1e9)
+    events = duty.schedule(periods)
+    order = ["second_band", "enable", "first_band", "stop"]
+    assert all(events[a] < events[b] for a, b in zip(order, order[1:]))
+    assert events["second_band"] >= (2 * duty.WINDOW + 1) * periods[0]
+    assert events["enable"] - events["second_band"] >= (2 * duty.WINDOW + 1) * periods[1]
+    assert events["first_band"] - events["enable"] >= 2 * duty.WINDOW * periods[1]
+    assert events["stop"] - events["first_band"] >= 2 * duty.WINDOW * periods[0]
+    short = duty.schedule(periods, raw=False)
+    assert "second_band" not in short
+    assert short["first_band"] - short["enable"] == pytest.approx(events["first_band"] - events["enable"])
+    assert short["stop"] < events["stop"]
+
+
+def test_settled_duty_rejects_a_moving_duty():
+    print("duty: 48 % then 52 % is still moving, 50 % is settled")
+    first_time, first = clock(48.0, cycles=10)
+    second_time, second = clock(52.0, cycles=10)
+    time = np.concatenate([first_time, second_time + 10 * PERIOD])
+    volts = np.concatenate([first, second])
+    with pytest.raises(duty.MeasurementFailed):
+        duty.settled_duty("step", time, volts, VDD / 2, 0.0, time[-1])
+    time, volts = clock(50.0, cycles=20)
+    value, period = duty.settled_duty("steady", time, volts, VDD / 2, 0.0, time[-1])
+    assert value == pytest.approx(50.0, abs=0.05)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+
+
 def test_worst_is_furthest_from_half():
     print("duty: worst of unequal values in both orders")
     assert duty.worst([49.0, 52.5]) == 52.5

@@ -16,12 +16,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The bands at ss overlapped by -4 %. Cause: the fine DAC went into triode on the low tail. Fix: a low-density DAC (LSB about 2.4 uA, W=8.4 L=2) with wide switches.
 - Floating bank midpoints drifted the period by 3 % over about ten cycles. Fix: idle midpoints are held at a local node near 0.8 V. Holding them at the tail node disturbed the tail current instead.
 - The frequency at a fixed code depended on how the ring was started and drifted by about 0.17 % over 25 cycles after a code change, the bias mirrors parked in standby and took about 1 us to wake, and two measurements of one fine gain differed by a factor of two. Cause: the fine DAC switched its units on and off under a mirror with about 17 pF of gate on a 9 uA diode. Fix: the DCO was redesigned with fine and auxiliary DACs that steer every cascoded unit between the tail and a dump, mirrors that stay biased in standby, and gate filters shorted at start-up. The dco bench now measures at most 0.04 LSB of settling error one reference cycle after a full-scale step.
-- The mirror chain's flicker, multiplied by the 12.5:1 tail mirror, gave about 569 pA/rtHz of tail current noise at 1 MHz at tt, about 9 ps rms after a 2.6 MHz high-pass. Fix: 200 kohm and 10 pF on each mirror gate (80 kHz), shorted while boost is high, in standby and for about 0.2 us after en rises. The dco bench reads 67 to 115 pA/rtHz.
+- The mirror chain's flicker, multiplied by the 12.5:1 tail mirror, gave about 569 pA/rtHz of tail current noise at 1 MHz at tt, about 9 ps rms after a 2.6 MHz high-pass. Fix: 200 kohm and 10 pF on each mirror gate (80 kHz), shorted while boost is high, in standby and for about 0.2 us after en rises, later 400 kohm and 5 pF with the same corner. The dco bench reads 66 to 113 pA/rtHz.
 - Mirror outputs near 0.2 to 0.3 V have 20 to 100 times their saturated drain-to-gate coupling (31 fF against 1.7 fF for W=100 L=1), which gave the DCO memory again. Fix: the tail is kept at 0.45 V or more, the main source is at L=0.5, and the DAC units are cascoded.
 - DAC units steered to a dump at vdd swung their drains by 0.7 V and kicked the DAC gate by about one LSB. Fix: cascodes, and a dump held near the tail by an lvt follower whose gate comes from its own diode on the tail (a follower gate on the cascode bias left 0.27 LSB after 20 ns at ff).
 - Low-swing switch drivers drew charge from the cascode bias, which recovered with a 100 ns time constant. Fix: fixed cascodes with full-swing switches above them.
 - Switched holds on the idle bank midpoints rectified the ring's swing, so a band change pulled vmid by 180 mV and took 15 ns to settle. Fix: linear 20 kohm holds in both states and vmid at 100 uA, so a band change settles in about 4 ns.
-- The wake-up short, released 0.15 us after en, captured the nbias step of the prescaler's enable. Fix: a window of about 0.2 us timed by a copy of the bias current charging 1 pF. A residue of 0.05 to 0.11 % remains and decays over about 2 us.
+- The wake-up short, released 0.15 us after en, captured the nbias step of the prescaler's enable. Fix: a window of about 0.2 us timed by a copy of the bias current charging 1 pF. A residue of 0.05 to 0.11 % remained and decayed over about 2 us.
+- That residue came from the prescaler: its enable switch sat in the source of its nbias mirror, so every enable kicked nbias by about 20 mV. Fix: the prescaler steers its reference current between its local diode and vdd instead of switching it off (20 uA more in standby), and the DCO's window was cut to 0.12 us.
+- Releasing the filter shorts injected charge onto the tail gate and the DAC gate. Fix: half-size dummy switches clocked one gate after the shorts open. About plus or minus 0.03 % is left across corners and decays over the filter's 2 us. A gentler release (a current-starved fall of 6 ns with smaller dummies) was worse, -0.23 % at ss, because overlap feedthrough dominates.
+- The dco bench took 4.5 to 5.1 CPU-minutes a corner against its 4, mostly a slow cold start (the mirror gates fell at only 20 uA and then charged 10 pF) and a wake-up record that waited out the 0.2 us window. Fix: 5 pF filters with 400 kohm, a second 20 uA reference leg for the cold start, the 0.12 us window, and map points timed from one period. The cold start at ss fell from 0.303 to 0.150 us and the bench to 3.2 to 3.6 CPU-minutes.
+- Making three mirror devices single devices of twice the width moved the ring by +4.4 %, because they fall in other model bins than their copies. Fix: repeated instances at the copies' width.
 - A sweep started from the operating point read 0.39 % high, because the ring's start kicks the tail gate by 0.7 mV. Fix (bench): boost high for the first 30 ns.
 - Trap integration stopped with "timestep too small" on 50 ps code edges at a 20 ps step, and KLU aborted a sweep. Fix: 100 ps code edges and the default solver.
 
