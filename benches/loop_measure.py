@@ -120,3 +120,32 @@ def mean_power_mw(time, volts, current, window):
     if not math.isfinite(result):
         raise MeasurementError("power is not finite")
     return result
+
+
+def first_pair(time, divider, reference, after, vdd, period=20e-9):
+    """Times of the first rising divider edge after `after` and of the reference edge nearest it, at vdd/2.
+
+    The reference edge must lie within half a reference period of the divider edge."""
+    divider_edges = crossings(time, divider, vdd / 2, rising=True)
+    divider_edges = divider_edges[divider_edges >= after]
+    if not len(divider_edges):
+        raise MeasurementError(f"no divider edge after {after:.4g} s")
+    edge = divider_edges[0]
+    reference_edges = crossings(time, reference, vdd / 2, rising=True)
+    if not len(reference_edges):
+        raise MeasurementError("no reference edge")
+    nearest = reference_edges[np.argmin(np.abs(reference_edges - edge))]
+    if abs(nearest - edge) > period / 2:
+        raise MeasurementError(f"no reference edge within half a period of the divider edge at {edge:.4g} s")
+    return edge, nearest
+
+
+def last_rise(flag):
+    """Index of the flag's last rise when it holds to the end, else None."""
+    flag = np.asarray(flag)
+    if flag.ndim != 1 or not len(flag) or np.any((flag != 0) & (flag != 1)):
+        raise MeasurementError("a flag must be a row of 0 and 1")
+    rises = np.nonzero((flag[1:] == 1) & (flag[:-1] == 0))[0] + 1
+    if not len(rises) or flag[-1] != 1:
+        return None
+    return int(rises[-1])

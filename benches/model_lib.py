@@ -1,8 +1,10 @@
 # Vettra model fit, runs and measurements
 import math
 import re
+import resource
 import subprocess
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -41,21 +43,59 @@ def say(message):
     print(message, file=sys.stderr, flush=True)
 
 
+def children_cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+@contextmanager
+def cost(label):
+    """Report the CPU minutes of the runs started inside the block."""
+    before = children_cpu_s()
+    yield
+    say(f"model: {label} took {(children_cpu_s() - before) / 60:.2f} CPU-minutes")
+
+
 # block runs
 
-TDC_CYCLES = 12
-TDC_STEP_TAU = 0.3
+TDC_CYCLES = 8
+TDC_STEP_TAU = 0.45
 MAP_CODES = (0, 64, 127)
 FULL_BAND_STEPS = 4
 FINE_STEPS = ((0, 127), (127, 0))
+MAP_CYCLES = 2
+PRECISE_CYCLES = 5
 BIT_CYCLES = 10
+SMALL_BITS = (8, 4, 2, 1, 0)
+LARGE_BITS = (127, 64, 32, 16)
 START_SETTLED = 1e-3
 AUX_CODES = (0, 15)
 PRESCALER_SPARE = 1.1
 PRESCALER_PROBE_HZ = 1.05e9
 PRESCALER_BISECTIONS = 4
 
-# Times in the prescaler probe are in input periods, so alterparam moves them all.
+# DCO runs
+BOOST_START_S = 30e-9
+WAKE_AT_S = 5e-9
+BAND_SETTLE_S = 1.5e-9
+CODE_SETTLE_S = 1.5e-9
+GUESS_SHARE = 0.9
+
+# The DCO wakes within 45 ns and starts within 0.16 us at every corner. Each
+# start segment runs on long enough to show the settled tail, and a preset
+# code is measured once the ring has woken.
+WAKE_RUN_S = 0.1e-6
+COLD_RUN_S = 0.24e-6
+COLD_BAND = dco_lib.GAIN_BAND
+PRESET_WAKE_S = 70e-9
+
+# KLU moves the map by under 20 ppm and saves a sixth of the time. Device
+# bypass would save more but moves it by several hundred ppm.
+DCO_OPTIONS = ".options method=trap klu\n"
+STEP_BEFORE_S = 12e-9
+STEP_HOLD_S = 36e-9
+LAG_AFTER_S = 8e-9
+
 PRESCALER_DECK = """
 .param fin=1.05g per={1/fin} trel={2.5*per} tmc={trel+18*per}
 .options klu
@@ -102,6 +142,7 @@ def prescaler_periods(table, vdd, frequency):
     return periods, outputs[0] - inputs[2]
 
 
+
 def measure_blocks(folder):
     """Every block figure that the model takes, from runs at the corner that signoff passes in.
 
@@ -114,17 +155,18 @@ def measure_blocks(folder):
     return blocks
 
 
-def measure_tdc(folder):
+def measure_tdc(folder, cycles=TDC_CYCLES, step_tau=TDC_STEP_TAU, name="model_tdc"):
     """tau, lead flip, bin edges and output delays of the TDC, and the reference buffer's delay."""
     vdd = ngspice_run.corner()["vdd"]
-    say(f"model: TDC sweep of {TDC_CYCLES} offsets {TDC_STEP_TAU} tau apart")
-    values, rows = tdc_lib.sweep("model_tdc", TDC_CYCLES, TDC_STEP_TAU, folder=folder, max_step="500p")
+    say(f"model: TDC sweep of {cycles} offsets {step_tau} tau apart")
+    with cost("the TDC sweep"):
+        values, rows = tdc_lib.sweep(name, cycles, step_tau, folder=folder, max_step="500p")
     lines = [row[5] for row in rows]
     if not all(math.isfinite(line) for line in lines):
         raise ModelError("TDC line delay missing in a cycle")
     found = {"tau_s": float(np.mean(lines)), "refbuf_delay_s": tdc_lib.checked(values, "refbuf_delay", 1e-12, 2e-9)}
     found["flip_s"], found["lead_edges_s"], found["lag_edges_s"] = tdc_bins(rows, found["tau_s"])
-    table = loop_measure.read_table(folder / "model_tdc.txt", ["v(ref_in)", "v(ckp)", "v(pend)", "v(lead)"])
+    table = loop_measure.read_table(Path(folder) / f"{name}.txt", ["v(ref_in)", "v(ckp)", "v(pend)", "v(lead)"])
     found["pend_rise_s"], found["pend_delay_s"], found["lead_delay_s"] = tdc_timing(table, vdd)
     tau = found["tau_s"]
     say(f"model: tau {tau * 1e12:.2f} ps, lead flips at {found['flip_s'] * 1e12:.1f} ps, "
@@ -132,66 +174,278 @@ def measure_tdc(folder):
     return found
 
 
-def measure_dco(folder):
-    """Band map, fine bits, aux unit and dynamics of the DCO, from five ngspice runs.
+def code_schedule(points, guess, steps=(), step_code=None, start_s=0.0, start_code=None):
+    """Code changes and measuring windows of one DCO run.
 
-    Every band is measured at fine 64, the search's code, and fine 0 and 127
-    at the bands that the loop can settle in (settling_bands) and at bands 0
-    and 31, where a failed search leaves the code. The model stops if it ever
-    leaves them. The fine band near 1.05 GHz gets its own run with windows of
-    BIT_CYCLES, because a fine LSB is only a few times the resolution of the
-    map's short windows."""
-    say("model: DCO map at fine 64 of every band")
-    found = {"map": dco_lib.frequency_map([(band, 64, 8) for band in range(32)], name="model_bands", folder=folder)}
-    middle = {band: found["map"][(band, 64, 8)] for band in range(32)}
-    band = min(middle, key=lambda band: abs(middle[band] - 21 * REF_HZ))
-    found["fine_band"] = band
-    full = sorted((set(settling_bands(middle)) | {0, 31}) - {band})
-    say(f"model: fine 0 and 127 at bands {', '.join(map(str, full))}, and fine steps at band {band}")
-    points = [(other, fine, 8) for other in full for fine in (0, 127)]
-    steps = dco_lib.sweep(points, steps=FINE_STEPS, step_band=band, step_aux=8, name="model_codes", folder=folder)
-    found["map"].update(steps["map"])
+    The run holds start_code (default the first point's) until start_s.
+    points is [((band, fine, aux), cycles)]. Each point settles (a code
+    held from the start settles as after a band change) and is then
+    measured over cycles periods, with one period to spare at guess(code).
+    steps is [(from, to)] fine codes at step_code's band and aux, each held
+    for STEP_HOLD_S, after a hold of STEP_BEFORE_S at its start code where
+    the code before is another. Returns (schedule, windows, holds, stop):
+    schedule [(time, band, fine, aux)] from time zero, windows [(code, start,
+    end, cycles)] and holds [{"fine", "from", "at", "length", "before"}],
+    where "before" is how long the code before the step was held."""
+    if not points:
+        raise ValueError("a DCO run needs at least one map point")
+    code = tuple(start_code or points[0][0])
+    dco_lib.check_code(*code)
+    schedule, windows, holds = [(0.0, *code)], [], []
+    time = changed = start_s
+    for point, cycles in points:
+        point = tuple(point)
+        dco_lib.check_code(*point)
+        if point == code and windows:
+            raise ValueError(f"code {point} is measured twice in a row")
+        settle = BAND_SETTLE_S
+        if point != code:
+            if (point[0], point[2]) == (code[0], code[2]):
+                settle = CODE_SETTLE_S
+            schedule.append((time, *point))
+            changed = time
+        start = time + settle
+        time = start + (cycles + 1) / guess(point)
+        windows.append((point, start, time, cycles))
+        code = point
+    for start_fine, end_fine in steps:
+        first = (step_code[0], start_fine, step_code[2])
+        if code != first:
+            schedule.append((time, *first))
+            changed = time
+            time += STEP_BEFORE_S
+        code = (step_code[0], end_fine, step_code[2])
+        holds.append({"fine": end_fine, "from": start_fine, "at": time + dco_lib.CODE_EDGE_S / 2,
+                      "length": STEP_HOLD_S, "before": time - changed})
+        schedule.append((time, *code))
+        changed = time
+        time += STEP_HOLD_S
+    return schedule, windows, holds, time
 
-    # Measure the fine bits and the aux unit one code after another in the
-    # fine band. Every bit is taken against fine 0, which a slow residue of a
-    # large step would offset, so the codes run downwards in small steps to
-    # fine 0, after the fastest aux code has taken up the start of the run.
-    say(f"model: fine bits and aux unit at band {band} over {BIT_CYCLES}-cycle windows")
-    points = [(band, 64, AUX_CODES[1])] + [(band, fine, 8) for fine in (127, 64, 32, 16, 8, 4, 2, 1, 0)]
-    points.append((band, 64, AUX_CODES[0]))
-    found["map"].update(dco_lib.sweep(points, name="model_bits", folder=folder, map_cycles=BIT_CYCLES)["map"])
-    base = found["map"][(band, 0, 8)]
-    found["fine_bits_hz"] = [found["map"][(band, 1 << bit, 8)] - base for bit in range(7)]
-    found["aux_unit_hz"] = ((found["map"][(band, 64, AUX_CODES[1])] - found["map"][(band, 64, AUX_CODES[0])])
-                            / (AUX_CODES[1] - AUX_CODES[0]))
-    say("model: fine bits " + ", ".join(f"{weight / 1e6:.3f}" for weight in found["fine_bits_hz"])
-        + f" MHz, aux unit {found['aux_unit_hz'] / 1e6:.3f} MHz")
 
-    # lag and settling of the fine steps
-    gain = (found["map"][(band, 127, 8)] - base) / 127
-    found["lag_s"], settle_lsb, memory_lsb = dco_lib.step_response(steps, gain)
-    found.update(slow_settling(steps["holds"]))
-    say(f"model: lag {found['lag_s'] * 1e12:.0f} ps, settling error {settle_lsb:.3f} LSB one cycle after a step, "
-        f"memory {memory_lsb:.3f} LSB (not modelled)")
+def cold_state(vdd, instance="xdco"):
+    """Node voltages of a bias and DCO that carry no current, as the cold start of dco_lib sets them."""
+    state = {"nbias": 0.0, "pbias": vdd, f"{instance}.pmir": vdd}
+    for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"):
+        state[f"{instance}.{node}"] = 0.0
+    return state
 
-    # Take the wake-up and the cold start from the runs' windows. The library's
-    # own verdict on their settling is the dco bench's row, so a start that
-    # has not settled by the end of its run is reported and still fitted.
-    final = found["map"][(band, 64, 8)]
-    for kind, function, event in (("wake", dco_lib.wake, dco_lib.WAKE_AT_S), ("cold", dco_lib.cold_start, 0.0)):
-        name = f"model_{kind}"
-        try:
-            seconds, _ = function(band, 64, 8, final_hz=final, name=name, folder=folder)
-            say(f"model: the {kind} start settles in {seconds * 1e9:.0f} ns")
-        except dco_lib.MeasurementFailed as error:
-            say(f"model: the {kind} start does not settle within its run ({error})")
-        table = loop_measure.read_table(Path(folder) / f"{name}.txt", ["vd"])
-        start = start_profile(dco_lib.rising_edges(table["time"], table["vd"]), event, final)
-        found[f"{kind}_start"] = start
-        say(f"model: {kind} start still for {start['dead_s'] * 1e9:.1f} ns, {len(start['ratios'])} windows from "
-            f"{start['ratios'][0]:.4f} to {start['ratios'][-1]:.4f} of {final / 1e9:.5f} GHz, "
-            f"then a {start['tail_s'] * 1e9:.0f} ns tail")
+
+def dco_run(name, folder, points, guess, steps=(), step_code=None, start="boost", start_code=None,
+            wake_s=WAKE_RUN_S):
+    """One DCO run through map points and fine steps on the shared fixture.
+
+    The run starts at start_code (default the first point's) in one of three
+    ways. "boost" holds boost high for BOOST_START_S after a kick. "wake"
+    starts in standby, with en rising at WAKE_AT_S and held for wake_s.
+    "cold" starts from a bias and mirrors that carry no current, with boost
+    high for COLD_RUN_S, as the logic drives it after reset. The points
+    follow. Returns {"map": {code: Hz}, "holds", "edges", "start": (event,
+    end) of the wake-up or cold start, or None}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = ngspice_run.corner()["vdd"]
+    start_s = {"boost": BOOST_START_S, "wake": WAKE_AT_S + wake_s, "cold": COLD_RUN_S}[start]
+    schedule, windows, holds, stop = code_schedule(points, guess, steps, step_code, start_s, start_code)
+    boost = f"pwl(0 {vdd:g} {start_s - 1e-9:.4e} {vdd:g} {start_s - 0.9e-9:.4e} 0)"
+    if start == "wake":
+        en = f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
+        lines = dco_lib.fixture(codes=schedule, en=en)
+    elif start == "cold":
+        # cold bias and ring kick in one line
+        ic = dco_lib.ic_line(cold_state(vdd)).rstrip("\n") + " " + dco_lib.kick()[len(".ic "):]
+        lines = dco_lib.fixture(codes=schedule, boost=boost) + ic
+    else:
+        lines = dco_lib.fixture(codes=schedule, boost=boost) + dco_lib.kick()
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ckv_p) v(ckv_n)",
+               f"tran {dco_lib.STEP_S:.3g} {stop:.6e} 0 {dco_lib.STEP_S:.3g}",
+               "let vd = v(ckv_p) - v(ckv_n)", f"wrdata {name}.txt vd"]
+    with cost(f"DCO run {name} over {stop * 1e9:.0f} ns"):
+        ngspice_run.run(name, lines + DCO_OPTIONS + ".control\n" + "\n".join(control) + "\n.endc\n", folder=folder)
+    table = loop_measure.read_table(folder / f"{name}.txt", ["vd"])
+    edges = dco_lib.rising_edges(table["time"], table["vd"])
+    event = {"boost": None, "wake": WAKE_AT_S, "cold": 0.0}[start]
+    found = {"map": {}, "holds": holds, "edges": edges, "start": None if event is None else (event, start_s)}
+    for code, begin, end, cycles in windows:
+        found["map"][code] = dco_lib.window_frequency(edges, begin, end, cycles=cycles)
     return found
+
+
+def band_guess(bands, share=GUESS_SHARE):
+    """A dwell guess from the fine-64 map of every band: the band's frequency, or a share of it below fine 64."""
+    def guess(code):
+        slower = code[1] < 64 or code[2] < dco_lib.AUX_CENTRE
+        return (share if slower else 1.0) * bands[(code[0], 64, dco_lib.AUX_CENTRE)]
+    return guess
+
+
+def fine_band_points(band):
+    """Codes that give the fine bits and the aux unit at one band, with their window lengths.
+
+    The small bits need long windows, because the prescaler's load pattern
+    moves a short window by about 0.15 fine LSB."""
+    points = [((band, 64, aux), MAP_CYCLES) for aux in reversed(AUX_CODES)]
+    points += [((band, fine, 8), PRECISE_CYCLES) for fine in LARGE_BITS]
+    points += [((band, fine, 8), BIT_CYCLES) for fine in SMALL_BITS]
+    return points
+
+
+def step_figures(edges, holds, gain_hz):
+    """Lag (s) and largest settling error (fine LSB) of the steps of a DCO run.
+
+    The settling error is the frequency one reference cycle after a step
+    against the end of its hold. The lag is where straight lines through
+    the phase before and after a step of at least half the range cross.
+    Each hold gains its "settle_lsb" (and "lag_s" for a large step)."""
+    if not gain_hz > 0:
+        raise ModelError(f"fine gain {gain_hz:.4g} Hz is not positive")
+    if not holds:
+        raise ModelError("the run holds no steps")
+    lags = []
+    for hold in holds:
+        end = hold["at"] + hold["length"] - dco_lib.CODE_EDGE_S
+        final = dco_lib.window_frequency(edges, end - dco_lib.END_WINDOW_S, end)
+        early = dco_lib.centred_frequency(edges, hold["at"] + dco_lib.SETTLE_AT_S)
+        hold["settle_lsb"] = abs(early - final) / gain_hz
+        if abs(hold["fine"] - hold["from"]) >= dco_lib.FINES // 2:
+            before = (-hold["before"] + 1e-9, -0.5e-9)
+            hold["lag_s"] = dco_lib.phase_lag(edges, hold["at"], before, (LAG_AFTER_S, hold["length"] - 0.5e-9))[0]
+            lags.append(hold["lag_s"])
+    if not lags:
+        raise ModelError("no step of at least half the fine range to take the lag from")
+    return max(lags), max(hold["settle_lsb"] for hold in holds)
+
+
+def fine_band_figures(found, band):
+    """Fine bits, aux unit and step dynamics at the fine band, from a run with fine_band_points and FINE_STEPS.
+
+    The points end at fine 0, where the first step starts."""
+    measured = found["map"]
+    base = measured[(band, 0, 8)]
+    figures = {"fine_band": band, "fine_bits_hz": [measured[(band, 1 << bit, 8)] - base for bit in range(7)],
+               "aux_unit_hz": ((measured[(band, 64, AUX_CODES[1])] - measured[(band, 64, AUX_CODES[0])])
+                               / (AUX_CODES[1] - AUX_CODES[0]))}
+    gain = (measured[(band, 127, 8)] - base) / 127
+    figures["lag_s"], settle_lsb = step_figures(found["edges"], found["holds"], gain)
+    figures.update(slow_settling(found["holds"]))
+    say("model: fine bits " + ", ".join(f"{weight / 1e6:.3f}" for weight in figures["fine_bits_hz"])
+        + f" MHz, aux unit {figures['aux_unit_hz'] / 1e6:.3f} MHz")
+    say(f"model: lag {figures['lag_s'] * 1e12:.0f} ps, settling error {settle_lsb:.3f} LSB one cycle after a step")
+    return figures
+
+
+def slowest_guess(code):
+    """A frequency below every corner's map at fine 64, which sizes the dwells before the map is known."""
+    share = code[0] / (dco_lib.BANDS - 1)
+    return dco_lib.SLOWEST_TOP_HZ * (dco_lib.SLOWEST_BOTTOM_HZ / dco_lib.SLOWEST_TOP_HZ) ** share
+
+
+def measure_bands(folder, cold=False):
+    """Frequency at fine 64 of every band, from one run; with cold, after a cold start at band COLD_BAND.
+
+    Returns the run (see dco_run)."""
+    say("model: " + ("cold start, then " if cold else "") + "DCO map at fine 64 of every band")
+    points = [((band, 64, 8), MAP_CYCLES) for band in range(dco_lib.BANDS)]
+    if not cold:
+        return dco_run("model_bands", folder, points, slowest_guess)
+    return dco_run("model_bands", folder, points, slowest_guess, start="cold", start_code=(COLD_BAND, 64, 8))
+
+
+def measured_start(found, final, tolerance, kind):
+    """The start profile of a run that began with a wake-up or a cold start, and a line on its settling.
+
+    The dco bench's rows judge the settling, so a start that has not settled
+    by the end of its segment is reported here and still fitted."""
+    event, end = found["start"]
+    edges = found["edges"][found["edges"] <= end]
+    profile = start_profile(edges, event, final)
+    try:
+        ends, frequencies = dco_lib.window_series(edges, event)
+        seconds = dco_lib.settling_time(ends, frequencies, final, tolerance, event)
+        say(f"model: the {kind} start settles in {seconds * 1e9:.0f} ns")
+    except dco_lib.MeasurementFailed as error:
+        say(f"model: the {kind} start does not settle within its run ({error})")
+    say(f"model: {kind} start still for {profile['dead_s'] * 1e9:.1f} ns, {len(profile['ratios'])} windows "
+        f"from {profile['ratios'][0]:.4f} to {profile['ratios'][-1]:.4f} of {final / 1e9:.5f} GHz, "
+        f"then a {profile['tail_s'] * 1e9:.0f} ns tail")
+    return profile
+
+
+def measure_dco(folder):
+    """Band map, fine bits, aux unit, dynamics, wake-up and cold start of the DCO, from two runs.
+
+    The first run starts cold at fine 64 of COLD_BAND and then measures
+    every band at fine 64, the search's code. The second wakes from standby
+    at fine 64 of the band nearest 1.05 GHz, takes fine 0 and 127 at the
+    bands that the loop can settle in (settling_bands) and at bands 0 and 31,
+    where a failed search leaves the code, and then the fine bits, aux unit
+    and fine steps at that band. The model stops if it ever leaves the
+    measured codes."""
+    folder = Path(folder)
+    first = measure_bands(folder, cold=True)
+    bands = first["map"]
+    middle = {band: bands[(band, 64, 8)] for band in range(dco_lib.BANDS)}
+    band = min(middle, key=lambda band: abs(middle[band] - 21 * REF_HZ))
+    full = sorted((set(settling_bands(middle)) | {0, dco_lib.BANDS - 1}) - {band})
+    say(f"model: wake-up, fine 0 and 127 at bands {', '.join(map(str, full))}, "
+        f"and fine bits, aux unit and steps at band {band}")
+    points = [((other, fine, 8), MAP_CYCLES) for other in full for fine in (0, 127)] + fine_band_points(band)
+    found = dco_run("model_codes", folder, points, band_guess(bands), FINE_STEPS, (band, 0, 8), start="wake",
+                    start_code=(band, 64, 8))
+    blocks = {"map": dict(bands)}
+    blocks["map"].update(found["map"])
+    blocks.update(fine_band_figures(found, band))
+
+    # starts as measured profiles
+    blocks["wake_start"] = measured_start(found, blocks["map"][(band, 64, 8)], dco_lib.WAKE_TOLERANCE, "wake")
+    blocks["cold_start"] = measured_start(first, bands[(COLD_BAND, 64, 8)], dco_lib.START_TOLERANCE, "cold")
+    return blocks
+
+
+def measure_loop_blocks(folder, target_hz):
+    """Block figures for a start in test mode near target_hz, and the preset code nearest it.
+
+    The DCO's figures come from four runs: every band at fine 64, the band
+    nearest the target with its fine bits, aux unit and steps, and two runs
+    that wake from standby, as the loop deck does. The first wakes at the
+    code that the map puts nearest the target and takes the codes 8 either
+    side for the local fine gain. The second wakes at the code that this
+    gain puts nearest the target and takes one code either side, and the
+    preset is the one of the three nearest the target. The preset is
+    {"band", "fine", "hz", "gain_hz"}."""
+    folder = Path(folder)
+    blocks = measure_tdc(folder / "tdc", name="loop_tdc")
+    bands = measure_bands(folder / "dco")["map"]
+    band = min(range(dco_lib.BANDS), key=lambda band: abs(bands[(band, 64, 8)] - target_hz))
+    say(f"model: fine bits, aux unit and steps at band {band}")
+    found = dco_run("loop_codes", folder / "dco", fine_band_points(band), band_guess(bands), FINE_STEPS,
+                    (band, 0, 8))
+    blocks["map"] = dict(bands)
+    blocks["map"].update(found["map"])
+    blocks.update(fine_band_figures(found, band))
+
+    # The map reads up to a few fine LSBs off a ring that has woken from
+    # standby, so the preset is picked from wake-ups.
+    guess = min(range(dco_lib.FINES), key=lambda code: abs(code_hz(blocks, band, code) - target_hz))
+    lower, upper = max(guess - 8, 0), min(guess + 8, dco_lib.FINES - 1)
+    say(f"model: code {guess} at band {band} after a wake-up, with codes {lower} and {upper} for the local fine gain")
+    points = [((band, code, 8), BIT_CYCLES) for code in dict.fromkeys((guess, lower, upper))]
+    local = dco_run("loop_gain", folder / "dco", points, band_guess(bands), start="wake",
+                    start_code=(band, guess, 8), wake_s=PRESET_WAKE_S)["map"]
+    gain = (local[(band, upper, 8)] - local[(band, lower, 8)]) / (upper - lower)
+    if not gain > 0:
+        raise ModelError(f"fine gain {gain:.4g} Hz per LSB at band {band} is not positive")
+    centre = guess + round((target_hz - local[(band, guess, 8)]) / gain)
+    centre = min(max(centre, 1), dco_lib.FINES - 2)
+    near = (centre, centre - 1, centre + 1)
+    say(f"model: codes {centre - 1} to {centre + 1} after a wake-up")
+    local = dco_run("loop_preset", folder / "dco", [((band, code, 8), BIT_CYCLES) for code in near],
+                    band_guess(bands), start="wake", start_code=(band, centre, 8), wake_s=PRESET_WAKE_S)["map"]
+    fine = min(near, key=lambda code: abs(local[(band, code, 8)] - target_hz))
+    say(f"model: preset code {fine}, {(local[(band, fine, 8)] / target_hz - 1) * 1e6:.0f} ppm off the target")
+    blocks["preset"] = {"band": band, "fine": fine, "hz": local[(band, fine, 8)], "gain_hz": gain}
+    blocks.update(measure_prescaler(folder / "prescaler", blocks, target_hz))
+    return blocks
 
 
 def settling_bands(middle, low_hz=20 * REF_HZ, high_hz=22 * REF_HZ, steps=FULL_BAND_STEPS):
@@ -222,15 +476,16 @@ def prescaler_session(name, probes, folder):
         control += [f"alterparam fin={frequency:.6g}", "reset", f"tran {1 / frequency / 50:.4g} {stop:.4g}",
                     f"wrdata prescaler_{tag}.txt v(ckv_p) v(ckv_n) v(ckp)", "destroy all"]
     deck = PRESCALER_DECK + ".control\n" + "\n".join(control) + "\n.endc\n"
-    ngspice_run.run(name, deck, standard_cells=True, folder=folder)
+    with cost(f"prescaler run {name}"):
+        ngspice_run.run(name, deck, standard_cells=True, folder=folder)
 
 
-def measure_prescaler(folder, blocks):
-    """Division at 1.05 GHz and above the top of the map with room to spare, and the output delay."""
+def measure_prescaler(folder, blocks, probe_hz=PRESCALER_PROBE_HZ):
+    """Division at probe_hz and above the top of the map with room to spare, and the output delay."""
     vdd = ngspice_run.corner()["vdd"]
     top = map_top_hz(blocks) * PRESCALER_SPARE
-    say(f"model: prescaler at {PRESCALER_PROBE_HZ / 1e9:.3f} GHz and at {top / 1e9:.3f} GHz")
-    prescaler_session("model_prescaler", (("probe", PRESCALER_PROBE_HZ), ("top", top)), folder)
+    say(f"model: prescaler at {probe_hz / 1e9:.3f} GHz and at {top / 1e9:.3f} GHz")
+    prescaler_session("model_prescaler", (("probe", probe_hz), ("top", top)), folder)
 
     def divides(tag, frequency):
         table = loop_measure.read_table(folder / f"prescaler_{tag}.txt", ["v(ckv_p)", "v(ckv_n)", "v(ckp)"])
@@ -238,14 +493,14 @@ def measure_prescaler(folder, blocks):
         say(f"  {frequency / 1e9:.3f} GHz: periods {periods[:len(PRESCALER_PERIODS)]}")
         return periods[:len(PRESCALER_PERIODS)] == PRESCALER_PERIODS, delay
 
-    right, delay = divides("probe", PRESCALER_PROBE_HZ)
+    right, delay = divides("probe", probe_hz)
     if not right:
-        raise ModelError(f"the prescaler divides wrongly at {PRESCALER_PROBE_HZ / 1e9:.3f} GHz")
+        raise ModelError(f"the prescaler divides wrongly at {probe_hz / 1e9:.3f} GHz")
     found = {"prescaler_delay_s": float(delay), "prescaler_top_hz": top}
 
     # bisect for the top in log frequency when it lies below the map's top with room to spare
     if not divides("top", top)[0]:
-        low, high = PRESCALER_PROBE_HZ, top
+        low, high = probe_hz, top
         for step in range(PRESCALER_BISECTIONS):
             frequency = math.sqrt(low * high)
             prescaler_session(f"model_prescaler_bisect{step}", ((f"bisect{step}", frequency),), folder)
@@ -287,6 +542,10 @@ def tdc_bins(rows, tau):
              "lag": [(flip - offsets[k], int(rows[k][1])) for k in range(after - 1, -1, -1)]}
     edges = {}
     for side, points in sides.items():
+        # A narrow zero bin can hide between the flip and the first offset
+        # on a side, so the flip itself then stands for the last zero.
+        if points[0][1] == 1:
+            points.insert(0, (0.0, 0))
         found = {}
         for (near, low), (far, high) in zip(points, points[1:]):
             if high < low:
@@ -403,12 +662,17 @@ def start_profile(edges, event, final):
 
 
 FIT_KEYS = ("refbuf_delay_s", "tau_s", "flip_s", "pend_rise_s", "pend_delay_s", "lead_delay_s", "prescaler_top_hz",
-            "prescaler_delay_s", "aux_unit_hz", "lag_s", "slow_s", "settle_share", "cold_start", "wake_start",
-            "fine_band", "fine_bits_hz", "lead_edges_s", "lag_edges_s", "map")
+            "prescaler_delay_s", "aux_unit_hz", "lag_s", "slow_s", "settle_share", "fine_band", "fine_bits_hz",
+            "lead_edges_s", "lag_edges_s", "map")
+START_KEYS = ("cold_start", "wake_start")
 
 
 def fit_source(blocks):
-    """The SystemVerilog package vettra_fit that holds one corner's fitted figures."""
+    """The SystemVerilog package vettra_fit that holds one corner's fitted figures.
+
+    The cold-start and wake-up profiles may be left out for a model that
+    starts warm and never enters standby. The model then stops if a start
+    needs one."""
     missing = [key for key in FIT_KEYS if key not in blocks]
     if missing:
         raise ModelError("block figures missing for the fit: " + ", ".join(missing))
@@ -459,23 +723,25 @@ def fit_source(blocks):
               "    return 0.0;", "  endfunction"]
 
     # start profiles, kind 0 cold and 1 wake-up
-    starts = [blocks["cold_start"], blocks["wake_start"]]
-    for kind, start in enumerate(starts):
+    starts = {kind: blocks[key] for kind, key in enumerate(START_KEYS) if key in blocks}
+    for kind, start in starts.items():
         times, ratios = start["times_s"], start["ratios"]
         if (len(times) < 2 or len(times) != len(ratios) or any(b <= a for a, b in zip(times, times[1:]))
                 or not all(r > 0 and math.isfinite(r) for r in ratios)
                 or not start["dead_s"] >= 0 or not start["tail_s"] > 0):
             raise ModelError(f"start profile {kind} is not a rising series of positive ratios")
-    lines += ["", "  function automatic int start_points(input int kind);",
-              f"    return (kind == 0) ? {len(starts[0]['times_s'])} : {len(starts[1]['times_s'])};",
-              "  endfunction"]
+    missing = "      default: $fatal(1, \"vettra_fit: no start profile of kind %0d\", kind);"
+    lines += ["", "  function automatic int start_points(input int kind);", "    case (kind)"]
+    lines += [f"      {kind}: return {len(start['times_s'])};" for kind, start in starts.items()]
+    lines += [missing, "    endcase", "    return 0;", "  endfunction"]
     for name, key in (("start_dead_s", "dead_s"), ("start_tail_s", "tail_s")):
-        lines += ["", f"  function automatic real {name}(input int kind);",
-                  f"    return (kind == 0) ? {starts[0][key]:.9e} : {starts[1][key]:.9e};", "  endfunction"]
+        lines += ["", f"  function automatic real {name}(input int kind);", "    case (kind)"]
+        lines += [f"      {kind}: return {start[key]:.9e};" for kind, start in starts.items()]
+        lines += [missing, "    endcase", "    return 0.0;", "  endfunction"]
     for name, key in (("start_point_s", "times_s"), ("start_point_ratio", "ratios")):
         lines += ["", f"  function automatic real {name}(input int kind, input int index);",
                   "    case (kind * 1024 + index)"]
-        for kind, start in enumerate(starts):
+        for kind, start in starts.items():
             lines += [f"      {kind * 1024 + index}: return {value:.9e};" for index, value in enumerate(start[key])]
         lines += [f"      default: $fatal(1, \"vettra_fit: no start point %0d of kind %0d\", index, kind);",
                   "    endcase", "    return 0.0;", "  endfunction"]
@@ -816,8 +1082,8 @@ def phase_step(program, folder, tau_s, step_lsb=8.0, seed=1, cycles=80, extra=No
     return record
 
 
-def step_errors(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
-    """The model's phase errors e from the first measured pair on, for a start in test mode.
+def step_record(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
+    """The model's record of a start in test mode, with the first measured pair step_lsb apart.
 
     presets are the logic's parameters (Ratio, BandPreset, FinePreset,
     AuxPreset, KpMant, KpExp, KiShift). The map is scaled so that the preset
@@ -825,5 +1091,10 @@ def step_errors(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1
     at its start."""
     program = compile_model(folder, fit_path, f"step_{seed}", dict(presets, TestMode=1))
     scale = ring_hz / code_hz(blocks, presets["BandPreset"], presets["FinePreset"], presets.get("AuxPreset", 8))
-    record = phase_step(program, folder, blocks["tau_s"], step_lsb, seed, cycles, {"map_scale": f"{scale:.9f}"})
+    return phase_step(program, folder, blocks["tau_s"], step_lsb, seed, cycles, {"map_scale": f"{scale:.9f}"})
+
+
+def step_errors(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
+    """The model's phase errors e from the first measured pair on, for a start in test mode (see step_record)."""
+    record = step_record(blocks, folder, fit_path, presets, ring_hz, step_lsb, seed, cycles)
     return record.rows["e"][MEASURED_EDGE:]

@@ -229,3 +229,47 @@ def test_frequency_needs_edges():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(measure.MeasurementError):
         measure.frequency(time, np.ones_like(time), 0.0, 10e-9)
+
+
+def pulses(time, rises, width=5e-9):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.where((time >= rise) & (time < rise + width), VDD, wave)
+    return wave
+
+
+@pytest.mark.parametrize("lag", [0.39e-9, -0.39e-9])
+def test_first_pair_takes_the_nearest_reference_edge(lag):
+    print(f"pair: the divider edge at 100 ns and the reference {lag * 1e9:+.2f} ns from it")
+    time = np.arange(0, 200e-9, 5e-12)
+    divider = pulses(time, [60e-9, 100e-9, 120e-9])
+    reference = pulses(time, [40e-9, 80e-9, 100e-9 + lag, 120e-9 + lag])
+    edge, nearest = measure.first_pair(time, divider, reference, 90e-9, VDD)
+    assert edge == pytest.approx(100e-9, abs=3e-12)
+    assert nearest - edge == pytest.approx(lag, abs=6e-12)
+
+
+def test_first_pair_needs_both_edges():
+    print("pair: no divider edge after the time, or no reference edge near it")
+    time = np.arange(0, 200e-9, 5e-12)
+    divider = pulses(time, [100e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.first_pair(time, divider, pulses(time, [100.3e-9]), 150e-9, VDD)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_pair(time, divider, pulses(time, [130e-9]), 90e-9, VDD)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_pair(time, divider, np.zeros_like(time), 90e-9, VDD)
+
+
+@pytest.mark.parametrize("flag, index", [([0, 0, 1, 1], 2), ([0, 1, 0, 1, 1], 3), ([1, 1, 1], None),
+                                         ([0, 1, 1, 0], None), ([0, 0, 0], None)])
+def test_last_rise(flag, index):
+    print(f"flag {flag}: last rise at {index}")
+    assert measure.last_rise(flag) == index
+
+
+@pytest.mark.parametrize("flag", [[0, 2, 1], [], [[0, 1]]])
+def test_last_rise_rejects_a_garbled_flag(flag):
+    print(f"flag {flag} is not a row of 0 and 1")
+    with pytest.raises(measure.MeasurementError):
+        measure.last_rise(flag)

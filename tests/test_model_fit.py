@@ -47,6 +47,26 @@ def test_tdc_bins_keep_their_sides():
     assert lead[0] > lag[0]
 
 
+@pytest.mark.parametrize("narrow", ["lead", "lag"])
+def test_tdc_bins_with_a_zero_bin_narrower_than_the_step(narrow):
+    print(f"TDC bins: a 0.45 tau sweep whose first {narrow} offset already reads one stage")
+    global LEAD_ZERO, LAG_ZERO
+    saved = LEAD_ZERO, LAG_ZERO
+    try:
+        if narrow == "lag":
+            LAG_ZERO = 0.15
+        else:
+            LEAD_ZERO = 0.15
+        rows = sweep(step=0.45, count=8, flip=FLIP + 0.05 * TAU)
+        _, lead, lag = model_lib.tdc_bins(rows, TAU)
+    finally:
+        LEAD_ZERO, LAG_ZERO = saved
+    narrow_edges, wide_edges = (lag, lead) if narrow == "lag" else (lead, lag)
+    assert 0 < narrow_edges[0] < 0.45 * TAU
+    assert narrow_edges[0] < wide_edges[0]
+    assert narrow_edges[1] - narrow_edges[0] == pytest.approx(TAU, abs=0.5 * TAU)
+
+
 @pytest.mark.parametrize("change", [
     lambda rows: rows[::-1],                                                  # falling offsets
     lambda rows: [(r[0], r[1], not r[2], r[3], r[4], r[5]) for r in rows],   # lead flips from 1 to 0
@@ -218,12 +238,31 @@ def test_fit_source_rejects_bad_figures(key, value):
         model_lib.fit_source(found)
 
 
-def test_fit_source_needs_every_figure():
-    print("fit: a missing figure")
+@pytest.mark.parametrize("key", ["lag_s", "lead_edges_s", "map"])
+def test_fit_source_needs_every_figure(key):
+    print(f"fit: {key} missing")
     found = blocks()
-    del found["wake_start"]
+    del found[key]
     with pytest.raises(model_lib.ModelError):
         model_lib.fit_source(found)
+
+
+def test_fit_source_without_start_profiles_stops_at_a_start():
+    print("fit: no start profiles, so every start function stops the model")
+    found = blocks()
+    del found["cold_start"], found["wake_start"]
+    text = model_lib.fit_source(found)
+    body = text[text.index("function automatic int start_points"):text.index("function automatic real tdc_edge_s")]
+    assert "return" in body and "no start profile of kind" in body
+    assert "      0: return" not in body and "      1: return" not in body
+
+
+def test_fit_source_keeps_one_start_profile():
+    print("fit: the wake-up profile alone")
+    found = blocks()
+    del found["cold_start"]
+    text = model_lib.fit_source(found)
+    assert "      1: return" in text and "      0: return" not in text.split("start_points")[1].split("endfunction")[0]
 
 
 def test_slow_settling_from_the_large_steps():
@@ -310,3 +349,29 @@ def test_settling_bands_reject_a_map_out_of_order():
     middle[20], middle[21] = middle[21], middle[20]
     with pytest.raises(model_lib.ModelError):
         model_lib.settling_bands(middle)
+
+
+def test_measured_start_keeps_to_its_segment():
+    print("start segment: a cold start to 260 ns, then a map point 3 % slower that must not enter the profile")
+    start = ring_edges(0.0, 100e-9, lambda t: 1 - 0.3 * math.exp(-t / 30e-9), stop=260e-9)
+    later = 260e-9 + np.arange(1, 200) / 0.97e9
+    found = {"edges": np.concatenate([start, later]), "start": (0.0, 260e-9)}
+    profile = model_lib.measured_start(found, 1.0e9, 5e-3, "cold")
+    assert profile["dead_s"] == pytest.approx(100e-9, abs=1e-12)
+    last = profile["times_s"][-1]
+    assert profile["ratios"][-1] == pytest.approx(1 - 0.3 * math.exp(-last / 30e-9), abs=5e-4)
+    assert last < 160e-9
+
+
+def test_measured_start_of_a_ring_that_never_starts():
+    print("start segment: no edge before the end of the segment")
+    found = {"edges": 300e-9 + np.arange(50) * 1e-9, "start": (0.0, 260e-9)}
+    with pytest.raises(model_lib.ModelError):
+        model_lib.measured_start(found, 1.0e9, 5e-3, "cold")
+
+
+def test_cold_state_leaves_the_bias_without_current():
+    print("cold state: nbias and the mirrors at 0 V, pbias and pmir at vdd")
+    state = model_lib.cold_state(1.8)
+    assert state["nbias"] == 0.0 and state["pbias"] == 1.8 and state["xdco.pmir"] == 1.8
+    assert all(state[f"xdco.{node}"] == 0.0 for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"))

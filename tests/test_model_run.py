@@ -175,3 +175,19 @@ def test_step_errors_at_the_ring_frequency(tmp_path):
     assert list(same) == list(direct)
     faster = model_lib.step_errors(blocks, tmp_path, fit, presets, own * 1.0005, cycles=30)
     assert faster[0] == same[0] and faster[2] < same[2]
+
+
+def test_warm_start_needs_no_start_profile(tmp_path):
+    print("model: a fit without start profiles runs a warm step, and a cold start stops the model")
+    blocks = load_blocks()
+    del blocks["cold_start"], blocks["wake_start"]
+    fit = tmp_path / "fit.sv"
+    fit.write_text(model_lib.fit_source(blocks))
+    presets = {key: value for key, value in PRESETS.items() if key != "TestMode"}
+    record = model_lib.step_record(blocks, tmp_path, fit, presets, model_lib.code_hz(blocks, BAND, FINE, 8),
+                                   step_lsb=-8.0, cycles=12)
+    assert record.rows["error_lsb"][model_lib.MEASURED_EDGE] == pytest.approx(-8.0, abs=0.01)
+    assert record.rows["e"][model_lib.MEASURED_EDGE] < 0
+    program = build(tmp_path, blocks, "no_profiles")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.run_model(program, tmp_path / "cold.txt", {"cycles": 6})

@@ -136,3 +136,13 @@ def test_judge_without_readback_fails():
     found[0]["record"].values.clear()
     with pytest.raises(model_lib.ModelError):
         pll.judge(found, blocks())
+
+
+def test_judge_without_a_locked_spur_run_prints_lock_figures_only():
+    print("judge: the N = 22 spur run never locks, so only the lock figures print")
+    found = runs((600,))
+    found[0]["record"] = record(pll.LOCK_CYCLES + 5, pll.LOCK_CYCLES)
+    figures, failures = pll.judge(found, blocks())
+    assert figures["lock_us"] == pll.FAILED_US
+    assert "trim_g" not in figures and "spur_dbc" not in figures
+    assert len(failures) == 1
