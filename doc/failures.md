@@ -95,6 +95,11 @@ The loop was first closed with behavioural DCO, prescaler, TDC and reference buf
 - DCO swap, then the first whole transistor run: the loop never locked. Cause: the ring's state for `.ic` came from a short DCO-only run, in which the start-up kick had moved the fine DAC's bias mirror (about 17 pF of gate on a 9 uA diode) by about 6 mV. It then drifted back over about 300 ns, and the ring's frequency with it, faster than the integrator (KI = KP / 32) could follow. Fix: the bias mirrors' voltages are taken at the operating point and the ring nodes at a zero crossing.
 - First whole transistor run: the ring ran 5.6 % slow in the loop deck at the code found alone. Cause: the same parked mirrors. Fix: as above. The loop bench now also measures the ring in the whole deck and corrects the fine code by up to three passes, because the ring still runs about 0.3 % slower there than alone.
 - First whole transistor run: the loop bench failed on repeated time points in ngspice's output, which XSPICE writes at digital events. Fix: the reader keeps the last sample of each time point and fails only when time runs backwards.
-- The whole deck took about 2.4 CPU-seconds a nanosecond. Cause: XSPICE cuts trtol to 1 when it sees A devices, and the 16 serializer flip-flops were a third of the devices. Fix: `set xtrtol=7`, KLU with device bypass, a 25 ps step (the first divider edge lands within 0.5 ps of a 20 ps run after 70 ns), and the serializer's clock pins as their measured switched capacitance in the loop deck only.
+- The whole deck took about 2.4 CPU-seconds a nanosecond. Cause: XSPICE cuts trtol to 1 when it sees A devices, and the 16 serializer flip-flops were a third of the devices. Fix: `set xtrtol=7`, KLU with device bypass, a 25 ps step (both dropped later, see below) (the first divider edge lands within 0.5 ps of a 20 ps run after 70 ns), and the serializer's clock pins as their measured switched capacitance in the loop deck only.
+- The transistor loop disagreed with the model by 50 % of the step at tt. Cause: device bypass in the loop deck moved the ring by about 600 ppm and let it drift by about 1,400 ppm over a microsecond at a constant code, which the model can't follow. Fix: KLU without bypass at a 20 ps step, the same as the block runs, which costs about 40 % more a microsecond. The disagreement is now 12.5 % (one code) at tt, ss and ff.
+- The loop then started 1 to 4 fine LSB of frequency off and its lock flag came after about 75 cycles. Cause: the preset code came from band maps started with boost, which read 450 ppm (tt) to 1,600 ppm (ss) off a ring that has woken from standby. Fix: two short runs that wake from standby pick the preset. The lock flag now rises at 0.74 us.
+- The model bench stopped at ff: the TDC's lag zero bin there is 0.11 tau, narrower than the sweep's 0.45 tau step, so the lag side started at stage 1. Fix: the sign flip stands in for the last zero reading.
+- The model bench took 6.4 CPU-minutes at tt against its 5. Fix: the cold start runs at the head of the band-map deck, and the DCO decks run with KLU. It now takes 4.3 to 5.0.
+- A DCO fault that stopped the N = 22 run holding the spur window made the model bench exit instead of printing its missed lock times. Fix: the lock figures print and the trim and spur figures are left out, so their rows fail as not measured.
 - At ff the ring runs at 0.61 GHz in the whole loop deck, where the same code gives 1.10 GHz alone, and no divider edge comes, so the loop bench fails there. Not diagnosed yet. The tt and ss loops lock.
 - The first CI script failed a `SIGNOFF OPEN` run. Cause: it compared the whole verdict line with the bare verdict. Fix: it matches the verdict word and what follows.
