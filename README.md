@@ -2,7 +2,7 @@
 
 Vettra is an all-digital PLL with a duty-cycle corrector on SKY130. It makes the 1.00, 1.05 or 1.10 GHz transmit clock of a 2.0 to 2.2 Gb/s half-rate serializer from a 50 MHz reference, at 1.8 V within 5 % and from -40 to 125 C. Because the serializer fires on both clock edges, the corrector ships inside the IP.
 
-A three-stage differential ring DCO on nfet_01v8_lvt is tuned by a 5-bit MIM capacitor bank and a 7-bit current DAC. A pulse-swallow counter around a differential 10/11 prescaler of current-mode latches divides it by N = 20, 21 or 22. A 16-stage TDC compares the divided edge with the reference, and SystemVerilog logic closes the loop with a proportional-integral filter. The corrector sits between the DCO and the output buffer and servos the duty cycle seen at the serializer's clock pins.
+A three-stage differential ring DCO on nfet_01v8_lvt is tuned by a 5-bit MIM capacitor bank, a 7-bit fine current DAC and a 4-bit auxiliary DAC that recentres the fine code. A pulse-swallow counter around a differential 10/11 prescaler of current-mode latches divides it by N = 20, 21 or 22. A 16-stage TDC compares the divided edge with the reference, and SystemVerilog logic closes the loop with a proportional-integral filter. The corrector sits between the DCO and the output buffer and servos the duty cycle seen at the serializer's clock pins.
 
 ```
 ref_in -> refbuf --ckr-----------------+-------------------------> logic
@@ -21,37 +21,50 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-Every figure below is from `signoff run signoff/vettra.toml` on this version, on the schematic (no block is drawn yet), at the corner named: tt is 1.80 V and 27 C, ss is 1.71 V and 125 C with high R and C, ff is 1.89 V and -40 C with low R and C. Mismatch figures are 10 fixed-seed samples at tt.
+Every figure below comes from the schematic (no block is drawn yet), from a `signoff sim signoff/vettra.toml BENCH --corner C` run of the bench named on this version's sources. tt is 1.80 V and 27 C, ss is 1.71 V and 125 C with high R and C, ff is 1.89 V and -40 C with low R and C. Mismatch figures are 10 fixed-seed samples at tt. Model figures come from the real-number model fitted at that corner, with noise off.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (GHz) | at most 0.95 | 0.632 | 0.468 | 0.831 | dco |
-| Highest DCO frequency (GHz) | at least 1.16 | 1.589 | 1.238 | 1.972 | dco |
-| Least band overlap (% of step) | at least 20 | 146 | 73 | 199 | dco |
-| Fine gain at band 16 (MHz per LSB) | | 0.78 | 0.43 | 1.27 | dco |
-| Prescaler range, both /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.92 | 0.30 to 3.30 | 0.30 to 4.65 | prescaler |
+| Lowest DCO frequency (GHz) | at most 0.95 | 0.797 | 0.742 | 0.869 | dco |
+| Highest DCO frequency (GHz) | at least 1.16 | 1.332 | 1.267 | 1.409 | dco |
+| Least band overlap (% of step) | at least 20 | 66.0 | 69.0 | 61.8 | dco |
+| Fine gain at band 16 (MHz per LSB) | | 0.428 | 0.380 | 0.478 | dco |
+| Settling error one cycle after a fine step (LSB) | at most 0.1 | 0.034 | 0.026 | 0.027 | dco |
+| Lag of the frequency after a fine step (ns) | at most 0.4 | 0.241 | 0.339 | 0.227 | dco |
+| Wake-up to 0.1 % (us) | at most 0.5 | 0.030 | 0.042 | 0.019 | dco |
+| Cold start to 0.5 % (us) | at most 1.0 | 0.118 | 0.150 | 0.106 | dco |
+| Auxiliary unit (fine LSB) | 14.5 to 17.5 | 15.90 | 15.81 | 15.95 | dco |
+| Tail current noise at 1 MHz (pA/rtHz) | | 87.4 | 66.4 | 113.3 | dco |
+| Prescaler range, both /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 4.11 | 0.30 to 3.38 | 0.30 to 4.32 | prescaler |
 | Prescaler range in mismatch (GHz) | 0.7 to 1.4 | 0.30 to at least 3.07 | | | prescaler |
 | Input cycles over two ckp cycles, mc toggled every cycle | 21 | 21 | 21 | 21 | prescaler |
-| TDC stage delay tau (ps) | | 32.9 | | | tdc |
-| Widest TDC bin at zero (tau) | at most 1.2 | 0.73 | | | tdc |
-| Codes at +0.3 and -0.3 tau | opposite, non-zero | +1, -1 | | | tdc |
-| Duty cycle after correction (%) | 48 to 52 | 50.31 | 49.75 | 50.60 | duty |
-| Duty cycle after correction in mismatch (%) | 48 to 52 | 49.70 to 50.75 | | | duty |
-| Duty cycle with the corrector off (%) | reported | 50.25 | 56.48 | 44.33 | duty |
-| Transistor loop locked | 1 | 1 | 1 | 0 (no divider edge) | loop |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 6.25 | 5.35 | | loop |
+| TDC stage delay tau (ps) | | 32.95 | 43.08 | 25.54 | tdc |
+| Widest TDC bin at zero (tau) | at most 1.2 | 0.73 | 1.09 | 0.54 | tdc |
+| Codes at +0.3 and -0.3 tau | opposite, non-zero | +1, -1 | +1, -1 | +1, -1 | tdc |
+| Duty cycle after correction (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | duty |
+| Duty cycle after correction in mismatch (%) | 48 to 52 | 49.81 to 50.49 | | | duty |
+| Duty cycle with the corrector off (%) | reported | 54.12 | 61.54 | 47.81 | duty |
+| Lock from reset, worst case (us) | at most 20 | 15.66 | 15.60 | 15.52 | model |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.88 | 10.92 | 10.94 | model |
+| Relock from standby (us) | at most 2 (stretch) | 1.46 | 1.48 | 1.50 | model |
+| Reference spur (dBc) | at most -35 (stretch) | -105.2 | -69.0 | -75.2 | model |
+| G read by the trim, against the model's true G | | 0.2585, 0.2579 | 0.1833, 0.1862 | 0.3489, 0.3451 | model |
+| Linear loop bandwidth (MHz), information only | | 2.65 | 2.72 | 2.61 | model |
+| Linear loop phase margin (degrees), information only | | 68.8 | 68.5 | 68.9 | model |
+| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | loop |
+| Model against transistors after an 8 LSB step (% of step) | at most 20 | 12.5 | 12.5 | 12.5 | loop |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.00 | 6.48 | 7.56 | loop |
+| Logic bench failures | 0 | 0 of 58 | | | logic |
 
-The duty figures are the worse of 1.00 and 1.10 GHz at each corner. The mismatch samples measure near 1.10 GHz only. The prescaler's low end is where its bench stops searching, not where it fails. The loop figures come from the whole transistor deck with the logic co-simulated (loop bench).
+The duty figures are the worse of 1.00 and 1.10 GHz at each corner, in the samples too. The prescaler's low end is where its bench stops searching, not where it fails. Lock from reset is the worst over N = 20, 21 and 22, targets moved across a band step and two seeds of starting phase, and every lock case ends in Track after 32 cycles. In the transistor loop the lock flag rose 0.74 us after the step at each corner, and the model's within 0.02 us of it. The disagreement of 12.5 % is one code of e (half an LSB).
 
-At tt the loop bench preset band 9 and fine code 61, where the ring runs at 1.09988 GHz in the whole deck (K = 0.657 MHz per LSB, tau = 32.8 ps, G = 0.364, KP = 19/32). The first measured pair was 8.0 LSB apart (e = 19 in half LSBs, the TDC's own offset adding one stage), the loop settled within about 8 reference cycles, the lock flag rose at 0.81 us and held, and abs(e) stayed at 1 or 3 over the last 20 cycles. At ss (band 2, fine 90, tau = 42.9 ps) the flag rose at 0.77 us. At ff the ring runs at 0.61 GHz in the whole deck against 1.10 GHz alone, so no divider edge came and the bench failed; this is not diagnosed yet. The loop bench used 22.7 CPU-minutes at tt, of which the 1.5 us transistor run itself was about 17, with other benches running beside it.
-
-The bandwidth, phase margin, lock and relock times, jitter, reference spur, standby relock and the model's agreement with the transistors are not measured yet, because the model is not built. The logic bench and the flow's slack and routing rows are not built yet either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass.
+The jitter, and the bandwidth and phase margin measured in lock with noise, are not measured yet, because the noise estimate is not built. The flow's slack and routing rows are not built either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass. At the crossings of the specification's ranges, run outside CI, the DCO can't reach 1.00 GHz with low R and C (`doc/corners.md`).
 
 ![DCO band map at tt](doc/dco_tuning.png)
 
 ![Lock from an 8 LSB step at tt](doc/lock_transient.png)
 
-The two plots are drawn by `scripts/plot_results.py` from a dco bench run and a loop bench run at tt on this version's schematic.
+The two plots are drawn by `scripts/plot_results.py` from a dco bench run and a loop bench run at tt.
 
 ## Sign-off
 
@@ -70,13 +83,16 @@ The first command builds the co-simulation library of the logic from source with
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB. Prints the loop bench's figures. CORNER is tt, ss or ff and N is 20, 21 or 22. It exits 1 while the loop's model_agreement row can't be measured, because the model is not built yet. |
+| `make loop CORNER=ss N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB, and compares it with a model run from the same start. CORNER is tt, ss or ff and N is 20, 21 or 22. |
+| `make model CORNER=ff` | Measures the blocks at that corner, fits the real-number model to them and runs it in Icarus around the RTL. Prints lock, relock and standby times, the trim's G against the model's true G, the spur and the linear loop's figures. |
 | `make test` | Runs the unit tests of the measurement code, the logic's Icarus testbench, then `signoff run signoff/vettra.toml`. |
 | `make cosim` | Builds `build/cosim/vettra_cosim.so`. |
-| `benches/behavioural/run_loop.sh` | Runs the loop with behavioural DCO, prescaler, TDC and reference buffer around the real logic. |
-| `make model`, `make budget`, `make prescaler-gds`, `make sweeps` | Not built yet. Each stops with a message. |
+| `python3 tests/logic/run.py` | The self-checking logic bench around the model's plant, with typed plants. |
+| `make budget`, `make prescaler-gds`, `make sweeps` | Not built yet. Each stops with a message. |
 
-You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs what the packages can give and runs `make test`.
+An unknown corner or ratio stops `make loop` and `make model` with a message that lists the allowed values.
+
+You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs what the packages can give and runs `make test`.
 
 ## Blocks
 
@@ -112,6 +128,8 @@ After reset release the sequencer steps through these states, shown in state[2:0
 The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The phase is held 8 LSB off zero while the kicks run, because the TDC's bins next to zero are narrower than tau.
 
 When the fine code leaves 24 to 103 in Acquire or Track, aux moves one unit toward the centre and the integrator 16 codes the other way on the same edge. aux is set to 8 at the start of each search, stays within 0 to 15, and is kept in standby. The first divider cycle after a restart divides by 10 in both prescaler cycles, which brings the first divided edge about one DCO cycle nearer the reference at N = 21 and two at N = 22.
+
+Where the DCO's G is far above the band table's, Acquire's error keeps swinging across zero at large values: at the sixth reversal of sign between errors of 9 or more, Acquire halves its gain and the trim its first kick. The trim's first period also gives a lag-1 correlation; where it lies outside half to twice what the table's G predicts, the kick and KP are rescaled from it and the trim runs again. Acquire restarts the divider, keeping the codes, when the phase error outgrows what the codes can pull back: the divided edge more than half a cycle late twice in a row, or a full-scale error that holds the fine code at a rail for four cycles. A short search after a wake or a ratio change moves its window of eight bands once when its first count shows the window to be wrong.
 
 The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
 
@@ -153,13 +171,16 @@ The register bus is 8 bits wide, synchronous to ckr and written on its rising ed
 | codes_o[15:0] | band[4:0], fine[6:0], aux[3:0] |
 | status_o[17:0] | mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state[2:0], e[6:0] |
 
-## Loop bench
+## Model and loop benches
 
-The loop bench (`benches/loop.py`) finds, at its own corner, the band and fine code nearest N times 50 MHz from short DCO runs, tau from a short TDC run, and the serializer's clock-pin capacitance from one edge into 16 dfxtp_1. It sets KP so that KP G is nearest 0.215, with G = K T_ref / (f tau), and builds the logic with those presets. A short run of the whole deck finds the first divider edge, and the reference edges from then on are moved so that the first measured pair is 8 TDC LSB apart with the reference leading. The deck then runs for 1.5 us. It prints `locked` (1 when the lock flag is set and abs(e) <= 3 at each of the last 20 reference cycles) and `power_mw` (supply power over the last 0.5 us).
+Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, offset and bin edges from 8 offsets, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, and the prescaler's delay and top frequency. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. Until the noise estimate is built, the model runs with TDC and fine-code quantization alone. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, and prints the worst of each. The linear loop's bandwidth and phase margin are printed for information only, from the trimmed KP and the model's true G.
 
-The loop deck loads ck_tx with the measured capacitance of the 16 clock pins and 100 fF of wire. The flip-flops themselves would cost a third of every time step, and the duty bench keeps them.
+The loop bench (`pll.py loop`, N from `VETTRA_N`, default 22) picks the band and fine code nearest N times 50 MHz from two short runs that wake the DCO from standby, measures the local fine gain, tau and the TDC's bins, and builds the logic in test mode with those presets, aux 8 and KP for KP G = 0.215 with KI = KP / 32. The whole transistor deck starts from standby with reset held for 8 reference cycles, and the reference edge is then placed 8 TDC LSB before the first divided edge. It runs for 1.38 us, 21 cycles past the lock flag. A model run starts from the same codes, gains and first phase error, with the model's map scaled to the ring frequency measured in the deck. The bench prints `locked` (the lock flag set and abs(e) <= 3 at each of the last 20 reference cycles), `power_mw` (supply power over the last 0.5 us) and `model_error_pct`, the largest difference between the two runs' e, cycle by cycle from the step until both stay within 2 LSB, as a share of the 8 LSB step. One code of e is half an LSB, so 6.25 %.
+
+The loop deck runs with KLU and no device bypass at a 20 ps step, the same as the block runs, because bypass moved the ring by about 600 ppm. It loads ck_tx with the measured capacitance of the 16 serializer clock pins and 100 fF of wire. The flip-flops themselves would cost a third of every time step, and the duty bench keeps them.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, with fixes and the tests that cover them.
 - `doc/failures.md`: design failures met, with cause and fix.
+- `doc/corners.md`: each block's shortest bench at the crossings of the specification's ranges.
