@@ -517,6 +517,22 @@ module vettra_unit_tb;
           $sformatf("KP = %0d/2^%0d", kp_mant, kp_exp));
   endtask
 
+  // Start the trim and count the cycles in which it holds the phase
+  task automatic run_held_trim(output int held, output int cycles);
+    @(posedge ck);
+    trim_start = 1'b1;
+    @(posedge ck);
+    trim_start = 1'b0;
+    held = 0;
+    cycles = 0;
+    while (!trim_done && !trim_fail && cycles < 400) begin
+      if (trim_hold) held++;
+      @(negedge ck);
+      #2;
+      cycles++;
+    end
+  endtask
+
   task automatic check_trim_fails(input string name, input int first, input int second, input int d,
                                   input int mant, input int exp);
     int outcome, cycles;
@@ -542,18 +558,7 @@ module vettra_unit_tb;
     first_tap  = 3;
     second_tap = 7;
     kick_size  = 6'd8;
-    @(posedge ck);
-    trim_start = 1'b1;
-    @(posedge ck);
-    trim_start = 1'b0;
-    held = 0;
-    cycles = 0;
-    while (!trim_done && !trim_fail && cycles < 400) begin
-      if (trim_hold) held++;
-      @(negedge ck);
-      #2;
-      cycles++;
-    end
+    run_held_trim(held, cycles);
     check("trim holds the phase offset over 211 cycles and ends within 230",
           held == 211 && trim_done && cycles <= 230,
           $sformatf("held %0d, done %b after %0d", held, trim_done, cycles));
@@ -578,18 +583,7 @@ module vettra_unit_tb;
     kick_size  = 6'd8;
     loop_mant  = 5'd29;
     loop_exp   = 3'd5;
-    @(posedge ck);
-    trim_start = 1'b1;
-    @(posedge ck);
-    trim_start = 1'b0;
-    held = 0;
-    cycles = 0;
-    while (!trim_done && !trim_fail && cycles < 400) begin
-      if (trim_hold) held++;
-      @(negedge ck);
-      #2;
-      cycles++;
-    end
+    run_held_trim(held, cycles);
     resize_follow = 1'b0;
     check("trim resizes once, to d = 3 and KP = 17/2^5",
           resizes == 1 && kick_size == 6'd3 && loop_mant == 5'd17 && loop_exp == 3'd5,
