@@ -30,7 +30,7 @@ STEPS = ((64, 63), (63, 64), (0, dco_lib.FINES - 1), (dco_lib.FINES - 1, 0))
 
 # The sweep opens with the wake-up from standby at the gain band's code. The
 # code stays until the DCO's own timer has released the mirror filters' short
-# (0.09 to 0.14 us after en) and the ring has shown SETTLED_TAIL_S more. A
+# (0.09 to 0.14 us after en at tt, ss and ff) and the ring has shown SETTLED_TAIL_S more. A
 # code change near the release would kick the gates just as the filters
 # close, and the filters would hold that error through the map.
 WAKE_RECORD_S = 195e-9

@@ -31,8 +31,10 @@ SOURCE_OHMS = 1000
 # rest of the map two.
 WINDOW_CYCLES = 10
 
-# Guesses that size the map's dwell times. The slowest sits below the slow
-# corner's map, so every dwell holds at least one whole window.
+# Guesses that size the map's dwell times. The slowest sits below the maps of
+# tt, ss and ff, so every dwell there holds at least one whole window. At the
+# crossings of slow and cold or of high R and C the ring runs slower and the
+# bench stops on too few cycles.
 SLOWEST_TOP_HZ = 1.15e9
 SLOWEST_BOTTOM_HZ = 0.71e9
 MAP_SETTLE_S = 1.5e-9

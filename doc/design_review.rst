@@ -138,9 +138,11 @@ First review
        known (``vettra:spec:jitter``, ``budget``).
 
        The crossings run outside CI (``doc/corners.md``) break the plan's
-       spread: with low R and C the map moves up by about 30 %, so the
-       lowest band is 1.032 GHz at tt and 1.096 GHz at ff, 125 C, 1.71 V,
-       above 1.00 GHz. This is listed as ``dco_range_crossings``. The
+       spread of 1.7: across them the frequency at a fixed code spreads by
+       2.13, so the lowest band is 1.032 GHz with low R and C at tt and
+       1.097 GHz at ff, 125 C, 1.71 V, and the highest is 0.881 GHz at ss,
+       -40 C and 1.130 GHz with high R and C. This is listed as
+       ``dco_range_crossings``. The
        planted fault ``tests/faults/dco_fine_msb_quarter.patch`` gives the
        fine DAC's MSB a quarter of its weight; the model inherits it from
        the bit measurement, and row lock_time fails at tt and ss (lock_us

@@ -119,8 +119,9 @@ XSDd gdac release gdac vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.15 ad=1.378 as
 
 * filter short: boost, or en low, or less than about 0.12 us since en rose
 * A copy of the bias current charges XCW, so the window holds within about
-* 20 % over corners, longer than the mirror gates take to recover from the
-* kick that the ring's own start gives them.
+* 20 % over tt, ss and ff (up to 55 % longer at ss and -40 C), longer than
+* the mirror gates take to recover from the kick that the ring's own start
+* gives them.
 XMB12 late pmir vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ 7 uA takes late to the inverter's threshold in about 0.12 us
 XCW late vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 XMW late enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears the timer as soon as en falls

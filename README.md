@@ -58,7 +58,7 @@ Every figure below comes from the schematic (no block is drawn yet), from a `sig
 
 The duty figures are the worse of 1.00 and 1.10 GHz at each corner, in the samples too. The prescaler's low end is where its bench stops searching, not where it fails. Lock from reset is the worst over N = 20, 21 and 22, targets moved across a band step and two seeds of starting phase, and every lock case ends in Track after 32 cycles. In the transistor loop the lock flag rose 0.74 us after the step at each corner, and the model's within 0.02 us of it. The disagreement of 12.5 % is one code of e (half an LSB).
 
-The jitter, and the bandwidth and phase margin measured in lock with noise, are not measured yet, because the noise estimate is not built. The flow's slack and routing rows are not built either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass. At the crossings of the specification's ranges, run outside CI, the DCO can't reach 1.00 GHz with low R and C (`doc/corners.md`).
+The jitter, and the bandwidth and phase margin measured in lock with noise, are not measured yet, because the noise estimate is not built. The flow's slack and routing rows are not built either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass. At the crossings of the specification's ranges, run outside CI, the DCO can't reach 1.00 GHz with low R and C, nor 1.10 GHz at ss and -40 C or with high R and C, because its bias current follows the resistor and the temperature (`doc/corners.md`).
 
 ![DCO band map at tt](doc/dco_tuning.png)
 

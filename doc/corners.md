@@ -33,19 +33,52 @@ The TDC and the reference buffer hold no kit resistor or capacitor, so the two t
 
 ## DCO and bias (dco bench)
 
-| Figure | Limit | ss cold | ff hot, 1.71 V | tt, R and C high | tt, R and C low |
-|---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 0.95 | see below | 1.096 (missed) | see below | 1.032 (missed) |
-| Highest frequency (GHz) | at least 1.16 | see below | 1.653 | see below | 1.592 |
-| Band overlap (%) | at least 20 | | 78.2 | | 63.6 |
-| Fine gain at band 16 (MHz per LSB) | | | 0.513 | | 0.519 |
-| Settling error one cycle after a step (LSB) | at most 0.1 | | 0.037 | | 0.025 |
-| Lag (ns) | at most 0.4 | | 0.219 | | 0.211 |
-| Wake-up (us) | at most 0.5 | | 0.030 | | 0.024 |
-| Cold start (us) | at most 1.0 | | 0.100 | | 0.095 |
-| Auxiliary unit (fine LSB) | 14.5 to 17.5 | | 15.90 | | 15.88 |
+The dco bench meets every row at the two fast crossings except the lowest frequency:
 
-The bias starts and the ring runs at all four crossings. With low R and C the whole band map moves up by about 30 % from tt, so the lowest band is above 1.00 GHz and the DCO can't make the 1.00 GHz clock there, at tt and at ff hot. At ss cold and tt with high R and C the dco bench stopped before it printed a figure, because the ring runs at about 0.6 and 0.8 GHz in its wake-up code and the bench's measurement windows hold fewer whole cycles than it needs. This is a miss of the DCO's range, listed in `signoff/pending` as `dco_range_crossings`.
+| Figure | Limit | ff hot, 1.71 V | tt, R and C low |
+|---|---|---|---|
+| Lowest frequency (GHz) | at most 0.95 | 1.096 (missed) | 1.032 (missed) |
+| Highest frequency (GHz) | at least 1.16 | 1.653 | 1.592 |
+| Band overlap (%) | at least 20 | 78.2 | 63.6 |
+| Fine gain at band 16 (MHz per LSB) | | 0.513 | 0.519 |
+| Settling error one cycle after a step (LSB) | at most 0.1 | 0.037 | 0.025 |
+| Lag (ns) | at most 0.4 | 0.219 | 0.211 |
+| Wake-up (us) | at most 0.5 | 0.030 | 0.024 |
+| Cold start (us) | at most 1.0 | 0.100 | 0.095 |
+| Auxiliary unit (fine LSB) | 14.5 to 17.5 | 15.90 | 15.88 |
+
+At ss cold and at tt with high R and C the dco bench stops before it prints a figure, because the ring runs slower than its measurement windows assume (dwell times sized for 0.71 GHz at band 31, a 13.4 ns window at the end of a step, 195 ns of wake-up and 215 ns of cold start). A scratch script that calls the bench's own functions with windows sized for 0.36 GHz measured the band map at all seven corners, on the same schematic:
+
+| Corner | Bias current (uA) | Band 16, fine 64 (GHz) | K at band 16 (MHz per LSB) | Lowest (GHz) | Highest (GHz) | Overlap (%) | DCO current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 20.14 | 0.988 | 0.429 | 0.797 | 1.333 | 63.8 | 1.80 |
+| ss | 20.46 | 0.932 | 0.383 | 0.742 | 1.269 | 70.0 | 1.81 |
+| ff | 20.31 | 1.064 | 0.478 | 0.869 | 1.411 | 58.9 | 1.81 |
+| ss cold | 13.26 | 0.613 | 0.289 | 0.478 | 0.881 (missed) | 42.1 | 1.18 |
+| ff hot, 1.71 V | 27.96 | 1.309 | 0.515 | 1.097 (missed) | 1.654 | 76.8 | 2.33 |
+| tt, R and C high | 15.98 | 0.796 | 0.354 | 0.622 | 1.130 (missed) | 68.5 | 1.45 |
+| tt, R and C low | 26.53 | 1.240 | 0.521 | 1.032 (missed) | 1.594 | 62.2 | 2.30 |
+
+With longer records the same script ran the dynamic rows at the two slow crossings, and they hold: at ss cold, settling 0.043 LSB, lag 0.345 ns, wake-up 0.032 us, cold start 0.190 us and an auxiliary unit of 16.17 LSB; at tt with high R and C, 0.012 LSB, 0.267 ns, 0.144 us and 15.91 LSB.
+
+The DCO therefore can't make the 1.00 GHz clock with low R and C, nor 1.10 GHz at ss cold or with high R and C. The cause is the constant-gm bias, whose current goes as 1/(mu R^2). One factor at a time from tt, at band 16 and fine 64:
+
+| Factor | Bias current (uA) | Frequency against tt | Part through the bias current | Part in the ring itself |
+|---|---|---|---|---|
+| R high, low | 15.98, 26.53 | 0.846, 1.202 | 0.834, 1.205 | 1.01, 1.00 |
+| MIM capacitor high, low | 20.14 | 0.954, 1.046 | 1.00 | 0.954, 1.046 |
+| Transistors ss, ff | 21.60, 18.71 | 1.006, 0.994 | 1.051, 0.942 | 0.957, 1.055 |
+| -40 C, 125 C | 16.00, 24.56 | 0.799, 1.167 | 0.825, 1.156 | 0.97, 1.01 |
+| 1.71 V, 1.89 V | 19.51, 20.53 | 0.959, 1.028 | 0.961, 1.021 | 1.00, 1.01 |
+
+The ring follows its current with d ln f / d ln I of 0.7 to 0.8, and the factors multiply: their product predicts ss cold within 0.2 %. The regular corners pair high R with heat and low R with cold, so resistor and temperature cancel there and the current stays within 20.1 to 20.5 uA. The crossings pair them the other way, and the spread of the frequency at a fixed code grows to 2.13, against maps that span 1.5 to 1.8. At a fixed code the ring also moves by a factor of 1.46 from -40 to 125 C, far more than fine code and aux can follow in lock.
+
+No change of sizes in the DCO or the bias closes all four crossings. Two mends were studied:
+
+- A two-bit range setting of the DCO's local reference (0.75, 1, 1.25 or 1.5 times), chosen from one count before the band search. Tried on transistors with fixed leg counts, it brings all four crossings inside the coverage rows (lowest 0.674 to 0.910 GHz, highest 1.202 to 1.378 GHz) at 1.65 to 1.77 mA. At ss cold its settling error (0.094 LSB) and lag (0.372 ns) sit just inside their limits. It costs two DCO ports, a register and about 46 reference cycles of lock. It does nothing for the drift with temperature.
+- A switched-capacitor reference for the DCO's mirror, with a current of C V f_ref from the 50 MHz reference, which tracks the band capacitors and removes the resistor. With an ideal current in its place the frequency at a fixed code spans only 1.135 over the seven corners and 1.07 from -40 to 125 C, and every coverage row holds with today's bank. No circuit of it has been simulated.
+
+Both change the architecture and need their review before they are built. The miss stands in `signoff/pending` as `dco_range_crossings`.
 
 ## Corrector (duty bench)
 

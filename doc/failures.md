@@ -28,6 +28,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Making three mirror devices single devices of twice the width moved the ring by +4.4 %, because they fall in other model bins than their copies. Fix: repeated instances at the copies' width.
 - A sweep started from the operating point read 0.39 % high, because the ring's start kicks the tail gate by 0.7 mV. Fix (bench): boost high for the first 30 ns.
 - Trap integration stopped with "timestep too small" on 50 ps code edges at a 20 ps step, and KLU aborted a sweep. Fix: 100 ps code edges and the default solver.
+- At the crossings of the specification's ranges the band map misses 1.00 GHz with low R and C (lowest band 1.032 GHz at tt, 1.097 GHz at ff, 125 C, 1.71 V) and 1.16 GHz at ss, -40 C (0.881 GHz) and with high R and C (1.130 GHz). Cause: the constant-gm bias current goes as 1/(mu R^2) and runs from 13.3 to 28.0 uA across them, and the ring follows it. Not mended yet: a range setting of the DCO's reference and a switched-capacitor reference were studied (`doc/corners.md`).
+- The dco bench stops at ss, -40 C and at tt with high R and C. Cause: its dwell times and records are sized for the rings of tt, ss and ff. Not changed, because those crossings run outside CI.
 
 ## Prescaler
 
