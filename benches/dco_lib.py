@@ -509,13 +509,10 @@ def _settling_run(name, folder, lines, start, stop, event, tolerance, final_hz, 
     control = _control(["v(ckv_p)", "v(ckv_n)"], stop, name)
     ngspice_run.run(name, _deck(lines, start, control), folder=folder)
     table = _read(folder, name, ["vd"])
-    edges = rising_edges(table["time"], table["vd"])
-    ends, frequencies = window_series(edges, event)
-    end_hz = float(np.mean(frequencies[-4:]))
+    seconds, end_hz = edge_settling(rising_edges(table["time"], table["vd"]), event, tolerance, final_hz)
     if details is not None:
         details["end_hz"] = end_hz
-    final = final_hz if final_hz else end_hz
-    return settling_time(ends, frequencies, final, tolerance, event), final
+    return seconds, final_hz if final_hz else end_hz
 
 
 def release_time(time, short, vdd, event):
@@ -533,10 +530,21 @@ def wake_settling(edges, event, stop, final_hz=None):
     Only the edges up to stop count. final_hz is as for wake; without it the
     last four windows before stop stand for the final frequency. Returns
     (seconds from event, end Hz)."""
+    return edge_settling(edges, event, WAKE_TOLERANCE, final_hz, stop)
+
+
+def edge_settling(edges, event, tolerance, final_hz=None, stop=None):
+    """Settling time from event to within tolerance of final_hz, and the end frequency, from rising edges.
+
+    Only the edges up to stop count, when it is given. Without final_hz the
+    last four windows stand for the final frequency. Returns (seconds from
+    event, end Hz)."""
     edges = np.asarray(edges)
-    ends, frequencies = window_series(edges[edges <= stop], event)
+    if stop is not None:
+        edges = edges[edges <= stop]
+    ends, frequencies = window_series(edges, event)
     end_hz = float(np.mean(frequencies[-4:]))
-    return settling_time(ends, frequencies, final_hz if final_hz else end_hz, WAKE_TOLERANCE, event), end_hz
+    return settling_time(ends, frequencies, final_hz if final_hz else end_hz, tolerance, event), end_hz
 
 
 def wake(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_wake", folder=None,
@@ -584,11 +592,21 @@ def cold_start(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco
     vdd = ngspice_run.corner()["vdd"]
     boost = f"pwl(0 {vdd:g} {BOOST_S:.4e} {vdd:g} {BOOST_S + 100e-12:.4e} 0)"
     lines = fixture(instance, codes=(band, fine, aux), boost=boost, next_stages=next_stages)
-    cold = {"nbias": 0.0, "pbias": vdd, f"{instance}.pmir": vdd, f"{instance}.dtail": 0.0,
-            f"{instance}.gtail": 0.0, f"{instance}.ddac": 0.0, f"{instance}.gdac": 0.0,
-            f"{instance}.vcas": 0.0, f"{instance}.vmid": 0.0}
-    start = ic_line(cold).rstrip("\n") + " " + kick(instance=instance)[4:]
-    return _settling_run(name, folder, lines, start, run_s, 0.0, START_TOLERANCE, final_hz, details=details)
+    return _settling_run(name, folder, lines, cold_ic(vdd, instance), run_s, 0.0, START_TOLERANCE, final_hz,
+                         details=details)
+
+
+def cold_state(vdd, instance="xdco"):
+    """Node voltages of a bias and DCO that carry no current."""
+    state = {"nbias": 0.0, "pbias": vdd, f"{instance}.pmir": vdd}
+    for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"):
+        state[f"{instance}.{node}"] = 0.0
+    return state
+
+
+def cold_ic(vdd, instance="xdco"):
+    """One .ic line that holds a cold bias and DCO and the ring's kick."""
+    return ic_line(cold_state(vdd, instance)).rstrip("\n") + " " + kick(instance=instance)[len(".ic "):]
 
 
 def tail_noise(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, tail_v=None, name="dco_noise", folder=None,

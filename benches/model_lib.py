@@ -142,7 +142,6 @@ def prescaler_periods(table, vdd, frequency):
     return periods, outputs[0] - inputs[2]
 
 
-
 def measure_blocks(folder):
     """Every block figure that the model takes, from runs at the corner that signoff passes in.
 
@@ -223,14 +222,6 @@ def code_schedule(points, guess, steps=(), step_code=None, start_s=0.0, start_co
     return schedule, windows, holds, time
 
 
-def cold_state(vdd, instance="xdco"):
-    """Node voltages of a bias and DCO that carry no current, as the cold start of dco_lib sets them."""
-    state = {"nbias": 0.0, "pbias": vdd, f"{instance}.pmir": vdd}
-    for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"):
-        state[f"{instance}.{node}"] = 0.0
-    return state
-
-
 def dco_run(name, folder, points, guess, steps=(), step_code=None, start="boost", start_code=None,
             wake_s=WAKE_RUN_S):
     """One DCO run through map points and fine steps on the shared fixture.
@@ -252,9 +243,7 @@ def dco_run(name, folder, points, guess, steps=(), step_code=None, start="boost"
         en = f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
         lines = dco_lib.fixture(codes=schedule, en=en)
     elif start == "cold":
-        # cold bias and ring kick in one line
-        ic = dco_lib.ic_line(cold_state(vdd)).rstrip("\n") + " " + dco_lib.kick()[len(".ic "):]
-        lines = dco_lib.fixture(codes=schedule, boost=boost) + ic
+        lines = dco_lib.fixture(codes=schedule, boost=boost) + dco_lib.cold_ic(vdd)
     else:
         lines = dco_lib.fixture(codes=schedule, boost=boost) + dco_lib.kick()
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ckv_p) v(ckv_n)",

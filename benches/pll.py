@@ -2,7 +2,6 @@
 # Vettra model and loop benches
 import json
 import os
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -174,11 +173,6 @@ def judge(runs, blocks):
     return figures, failures
 
 
-def children_cpu_s():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def model_figures(blocks, folder, logic=None):
     """Fit the model to the blocks, run every case and return its figures and failures."""
     folder = Path(folder)
@@ -202,15 +196,15 @@ def model_bench():
     here = ngspice_run.corner()
     folder = Path(here["dir"])
     say(f"model: corner {here['corner']}; the model runs with noise off, TDC and fine-code quantization only")
-    before = children_cpu_s()
+    before = model_lib.children_cpu_s()
     blocks = model_lib.measure_blocks(folder / "blocks")
-    blocks_min = (children_cpu_s() - before) / 60
+    blocks_min = (model_lib.children_cpu_s() - before) / 60
     readable = dict(blocks, map={",".join(map(str, code)): hz for code, hz in sorted(blocks["map"].items())})
     (folder / "blocks.json").write_text(json.dumps(readable, indent=1))
-    before = children_cpu_s()
+    before = model_lib.children_cpu_s()
     figures, failures = model_figures(blocks, folder)
     figures["blocks_cpu_min"] = blocks_min
-    figures["icarus_cpu_min"] = (children_cpu_s() - before) / 60
+    figures["icarus_cpu_min"] = (model_lib.children_cpu_s() - before) / 60
     if failures:
         say(f"model: {len(failures)} runs failed; their figures print as {FAILED_US:g}")
     for name, form in FORMATS:
@@ -467,9 +461,9 @@ def loop_bench():
     if values_path.exists():
         values_path.unlink()
     say(f"loop: whole deck from standby, reset held for {LEAD_IN_CYCLES} cycles, then a {step_s / tau:.2f} LSB step")
-    before = children_cpu_s()
+    before = model_lib.children_cpu_s()
     ngspice_run.run("loop", loop_deck(library, load, blocks["flip_s"], step_s), folder=folder, timeout=3 * 3600)
-    transient_min = (children_cpu_s() - before) / 60
+    transient_min = (model_lib.children_cpu_s() - before) / 60
     values = read_values(values_path)
     if values.get("reference_late"):
         raise ModelError(f"the first divider edge came too late to place the reference {step_s / tau:.2f} LSB after it")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dco_lib  # noqa: E402
 import model_lib  # noqa: E402
 
 TAU = 30e-12
@@ -372,6 +373,6 @@ def test_measured_start_of_a_ring_that_never_starts():
 
 def test_cold_state_leaves_the_bias_without_current():
     print("cold state: nbias and the mirrors at 0 V, pbias and pmir at vdd")
-    state = model_lib.cold_state(1.8)
+    state = dco_lib.cold_state(1.8)
     assert state["nbias"] == 0.0 and state["pbias"] == 1.8 and state["xdco.pmir"] == 1.8
     assert all(state[f"xdco.{node}"] == 0.0 for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"))
