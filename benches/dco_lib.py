@@ -53,7 +53,6 @@ STEP_CODES = ((0, 127), (127, 0), (63, 64), (64, 63))
 
 # wake-up and cold start
 WAKE_AT_S = 5e-9
-WAKE_RUN_S = 420e-9
 WAKE_TOLERANCE = 1e-3
 BOOST_S = 0.8e-6
 START_RUN_S = 0.5e-6
@@ -165,7 +164,7 @@ def fixture(instance="xdco", codes=(GAIN_BAND, 64, AUX_CENTRE), enable="en", en=
 
 
 def kick(state=None, instance="xdco"):
-    """Initial conditions that start the ring: a snapshot from ring_state, or a plain differential kick."""
+    """Initial conditions that start the ring: a snapshot of node voltages, or a plain differential kick."""
     if state is None:
         vdd = ngspice_run.corner()["vdd"]
         state = {f"{instance}.stage1_p": 0.0, f"{instance}.stage1_n": vdd,
@@ -482,11 +481,6 @@ def step_response(result, gain_hz):
     return max(lags), max(hold["settle_lsb"] for hold in steps), memory
 
 
-def frequency_map(points, name="dco_map", folder=None, next_stages="real"):
-    """{(band, fine, aux): Hz} for every point, from one ngspice run."""
-    return sweep(points, name=name, folder=folder, next_stages=next_stages)["map"]
-
-
 def fine_steps(band=GAIN_BAND, aux=AUX_CENTRE, steps=STEP_CODES, name="dco_steps", folder=None, next_stages="real"):
     """Step response at one band, from one ngspice run.
 
@@ -527,9 +521,9 @@ def release_time(time, short, vdd, event):
 def wake_settling(edges, event, stop, final_hz=None):
     """Wake-up time and end frequency from a record in which en rises at event.
 
-    Only the edges up to stop count. final_hz is as for wake; without it the
-    last four windows before stop stand for the final frequency. Returns
-    (seconds from event, end Hz)."""
+    Only the edges up to stop count. final_hz is the frequency of the same
+    code from a sweep; without it the last four windows before stop stand
+    for the final frequency. Returns (seconds from event, end Hz)."""
     return edge_settling(edges, event, WAKE_TOLERANCE, final_hz, stop)
 
 
@@ -547,32 +541,6 @@ def edge_settling(edges, event, tolerance, final_hz=None, stop=None):
     return settling_time(ends, frequencies, final_hz if final_hz else end_hz, tolerance, event), end_hz
 
 
-def wake(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco_wake", folder=None,
-         next_stages="real", instance="xdco", run_s=WAKE_RUN_S):
-    """Seconds from en rising, with the bias on, until the ring stays within 0.1 % of its final frequency.
-
-    The run starts in standby at its operating point. final_hz is the
-    frequency of the same code from a sweep, or else the run's last windows
-    stand for it. The run must go on for SETTLED_TAIL_S past the release of
-    the mirror filters' short, since the release itself moves the ring.
-    Returns (s, final Hz)."""
-    folder = Path(folder or ngspice_run.corner()["dir"])
-    vdd = ngspice_run.corner()["vdd"]
-    lines = fixture(instance, codes=(band, fine, aux), en=wake_enable(vdd), next_stages=next_stages)
-    short = f"v({instance}.short)"
-    stop = WAKE_AT_S + run_s
-    control = _control(["v(ckv_p)", "v(ckv_n)", short], stop, name)
-    ngspice_run.run(name, _deck(lines, "", control), folder=folder)
-    table = _read(folder, name, ["vd", short])
-    edges = rising_edges(table["time"], table["vd"])
-    seconds, end_hz = wake_settling(edges, WAKE_AT_S, stop, final_hz)
-    release = release_time(table["time"], table[short], vdd, WAKE_AT_S)
-    if release > stop - SETTLED_TAIL_S:
-        raise MeasurementFailed(f"the filter short releases {(release - WAKE_AT_S) * 1e9:.0f} ns after en, "
-                                f"too near the end of a {run_s * 1e9:.0f} ns run")
-    return seconds, final_hz if final_hz else end_hz
-
-
 def wake_enable(vdd):
     """The en source of a wake-up: standby until WAKE_AT_S, then a 100 ps rise."""
     return f"pwl(0 0 {WAKE_AT_S:.4e} 0 {WAKE_AT_S + 100e-12:.4e} {vdd:g})"
@@ -586,7 +554,8 @@ def cold_start(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, final_hz=None, name="dco
     boost is high for the first 0.8 us, as the logic drives them. A run
     shorter than that ends with boost still high, which leaves the final
     frequency unchanged because the filter resistors carry no current at
-    rest. final_hz is as for wake. details, a dict, receives "end_hz".
+    rest. final_hz is as for wake_settling. details, a dict, receives
+    "end_hz".
     Returns (s, final Hz)."""
     folder = Path(folder or ngspice_run.corner()["dir"])
     vdd = ngspice_run.corner()["vdd"]
@@ -633,47 +602,3 @@ def tail_noise(band=GAIN_BAND, fine=64, aux=AUX_CENTRE, tail_v=None, name="dco_n
         if key not in values or not math.isfinite(values[key]):
             raise MeasurementFailed(f"{name}: no {key}")
     return values["tail_noise"], values["tail_a"]
-
-
-# searches that older decks use
-
-def frequencies(points, name="dco_freq", folder=None, next_stages="real"):
-    """({(band, fine): Hz}, {}) for (band, fine) points at aux 8, from one run."""
-    found = frequency_map([(band, fine, AUX_CENTRE) for band, fine in points], name=name, folder=folder,
-                          next_stages=next_stages)
-    return {(band, fine): found[(band, fine, AUX_CENTRE)] for band, fine in points}, {}
-
-
-def nearest_code(target_hz, name="dco_search", folder=None, next_stages="real"):
-    """(band, fine, Hz) nearest the target at aux 8, from two runs: every band at fine 64, then five fine codes."""
-    coarse, _ = frequencies([(band, 64) for band in range(BANDS)], name=f"{name}_bands", folder=folder,
-                            next_stages=next_stages)
-    band = min(range(BANDS), key=lambda candidate: abs(coarse[(candidate, 64)] - target_hz))
-    fines = [0, 32, 64, 96, FINES - 1]
-    fine_map, _ = frequencies([(band, fine) for fine in fines], name=f"{name}_fine", folder=folder,
-                              next_stages=next_stages)
-    curve = np.array([fine_map[(band, fine)] for fine in fines])
-    if np.any(np.diff(curve) <= 0):
-        raise MeasurementFailed(f"band {band}: frequency does not rise with the fine code")
-    fine = int(round(float(np.interp(target_hz, curve, fines))))
-    return band, fine, float(np.interp(fine, fines, curve))
-
-
-def ring_state(band, fine, aux=AUX_CENTRE, instance="xdco", name="dco_state", folder=None, next_stages="real"):
-    """Ring node voltages at a rising zero crossing of ckv_p - ckv_n, and the frequency there.
-
-    Returns ({"xdco.stage1_p": volts, ...}, Hz), for an .ic line that starts a
-    larger deck in steady oscillation. Only the ring nodes are given, since
-    the mirrors hold no state that the ring depends on."""
-    folder = Path(folder or ngspice_run.corner()["dir"])
-    names = [node if node in PORT_NODES else f"{instance}.{node}" for node in RING_NODES]
-    lines = fixture(instance, codes=(band, fine, aux), boost=_boost_start(), next_stages=next_stages)
-    stop = BOOST_START_S + 30e-9
-    control = _control([f"v({node})" for node in names], stop, name)
-    ngspice_run.run(name, _deck(lines, kick(instance=instance), control), folder=folder)
-    table = _read(folder, name, ["vd"] + [f"v({node})" for node in names])
-    edges = rising_edges(table["time"], table["vd"])
-    frequency = window_frequency(edges, stop / 2, stop)
-    at = edges[-1]
-    state = {node: float(np.interp(at, table["time"], table[f"v({node})"])) for node in names}
-    return state, frequency
