@@ -220,9 +220,11 @@ First review
      - The CI script prints each bench's CPU time, the total and its own
        wall time at the end of every run, faults included, and does not fail
        on the total. The loop bench prints its transistor run's CPU time
-       (transient_cpu_min): the run is 1.38 us and took 20.8 to 25.1
-       CPU-minutes a corner, 24.4 to 28.8 for the whole bench, over the
-       plan's 20 (listed as ``loop_cpu``).
+       (transient_cpu_min): in ``signoff sim`` runs of the loop bench at tt,
+       ss and ff the run is 1.38 us and took 20.8 to 25.1 CPU-minutes a
+       corner, 24.4 to 28.8 for the whole bench, and 26.4 to 30.1 in a CI run
+       with the other benches beside it, over the plan's 20 (listed as
+       ``loop_cpu``).
 
 Second review
 -------------
