@@ -3,9 +3,11 @@
 CORNER ?= tt
 N ?= 22
 CONFIG := signoff/vettra.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 RATIOS := 20 21 22
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all cosim loop model test unit rtl-test signoff budget prescaler-gds sweeps clean
 
@@ -34,12 +36,28 @@ unit:
 rtl-test:
 	bash tests/rtl/run.sh
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, each to its own verdict
+signoff: cosim prescaler-gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit rtl-test signoff
 
-budget prescaler-gds sweeps:
+# prescaler layout from its Magic script
+prescaler-gds: build/gds/vettra_prescaler.gds
+
+build/gds/vettra_prescaler.gds: layout/vettra_prescaler.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vettra_prescaler.tcl </dev/null
+	test -s $@
+
+# noise budget at tt from a model bench run that it starts; plots need matplotlib
+budget: build/python/matplotlib
+	PYTHONPATH=build/python $(PYTHON) scripts/noise_budget.py
+
+build/python/matplotlib:
+	$(PYTHON) -m pip install --quiet --target build/python matplotlib
+
+sweeps:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

@@ -149,3 +149,18 @@ def last_rise(flag):
     if not len(rises) or flag[-1] != 1:
         return None
     return int(rises[-1])
+
+
+def periods(outputs, frequency):
+    """Length of each output period in whole input cycles, from the edge times.
+
+    Counting input edges between output edges miscounts when an output edge
+    lands within picoseconds of an input edge, as the first edge after reset
+    does, because it comes a few ps later than the steady ones. The period
+    rounded to whole input cycles has no such race."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 1 or not np.all(np.isfinite(outputs)) or not frequency > 0:
+        raise MeasurementError("output edges must be a row of finite times and the frequency positive")
+    if np.any(np.diff(outputs) <= 0):
+        raise MeasurementError("output edges must rise in time")
+    return [int(round(cycles)) for cycles in np.diff(outputs) * frequency]

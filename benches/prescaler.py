@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco_lib  # noqa: E402
+import loop_measure  # noqa: E402
 import ngspice_run  # noqa: E402
 
 # search limits, probe timing in input periods, and the ends of the mc window
@@ -30,9 +32,7 @@ CIRCUIT = """
 .options klu
 Vdd vdd 0 {{vdd}}
 Vddp vddp 0 {{vdd}}
-Vpd pd 0 0
-Xbias vdd 0 pd nbias pbias vettra_bias
-
+{bias}
 * differential drive through 200 ohm
 Vckp srcp 0 pulse(0.4 1.4 0 80p 80p {{per/2-80p}} {{per}})
 Vckn srcn 0 pulse(1.4 0.4 0 80p 80p {{per/2-80p}} {{per}})
@@ -88,8 +88,16 @@ def alternate_lines(fin, rises, delay, tag):
             f"wrdata {tag}.txt {SAVE}"]
 
 
+# The drawn block's own configuration holds the prescaler alone, so there the
+# bias reference's 20 uA comes from the bench into a copy of its output diode.
+BIAS_CELL = "Vpd pd 0 0\nXbias vdd 0 pd nbias pbias vettra_bias\n"
+BIAS_FIXTURE = ("Ibias vdd nbias 20u\n"
+                "XMref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
+
+
 def session(name, lines):
-    body = CIRCUIT.format(fin=f"{CENTER:.6g}", release=RELEASE, mc_step=MC_STEP)
+    bias = BIAS_CELL if dco_lib.has_cell("vettra_bias") else BIAS_FIXTURE
+    body = CIRCUIT.format(fin=f"{CENTER:.6g}", release=RELEASE, mc_step=MC_STEP, bias=bias)
     body += "\n.control\nset num_threads=1\noption method=trap\n" + "\n".join(lines) + "\n.endc\n"
     ngspice_run.run(name, body, standard_cells=True)
 
@@ -111,12 +119,12 @@ def rises(time, wave, level):
 
 
 def counts(run, fin):
-    """Input edges between successive rising edges of ckp, after rst release."""
+    """Input cycles between successive rising edges of ckp, after rst release."""
     release = RELEASE / fin
     inputs = rises(run["t"], run["ckv"], 0.0)
     outputs = rises(run["t"], run["ckp"], VDD / 2)
     outputs = outputs[outputs > release]
-    found = [int(np.sum((inputs > a) & (inputs <= b))) for a, b in zip(outputs[:-1], outputs[1:])]
+    found = loop_measure.periods(outputs, fin)
     return found, inputs[inputs > release], outputs
 
 

@@ -151,66 +151,4 @@ XS2p sel6 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 * output
 XO1n ckp c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the retime flip-flop and 10 fF
 XO1p ckp c2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-Cwire_m1p m1p vss 10f
-Cwire_m1n m1n vss 10f
-Cwire_q1p q1p vss 10f
-Cwire_q1n q1n vss 10f
-Cwire_m2p m2p vss 10f
-Cwire_m2n m2n vss 10f
-Cwire_q2p q2p vss 10f
-Cwire_q2n q2n vss 10f
-Cwire_m3p m3p vss 10f
-Cwire_m3n m3n vss 10f
-Cwire_q3p q3p vss 10f
-Cwire_q3n q3n vss 10f
-Cwire_ckv_p ckv_p vss 10f
-Cwire_ckv_n ckv_n vss 10f
-Cwire_ka ka vss 10f
-Cwire_kb kb vss 10f
-Cwire_kc kc vss 10f
-Cwire_ko ko vss 10f
-Cwire_c3 c3 vss 10f
-Cwire_c3b c3b vss 10f
-Cwire_fa fa vss 10f
-Cwire_fb fb vss 10f
-Cwire_fa2 fa2 vss 10f
-Cwire_fc fc vss 10f
-Cwire_fq fq vss 10f
-Cwire_c2 c2 vss 10f
-Cwire_ckp ckp vss 10f
-Cwire_sel5 sel5 vss 10f
-Cwire_sel6 sel6 vss 10f
-Cwire_bp bp vss 2f
-Cwire_bs bs vss 2f
-Cwire_tb tb vss 2f
-Cwire_enb enb vss 2f
-Cwire_sk sk vss 2f
-Cwire_sx sx vss 2f
-Cwire_fn fn vss 2f
-Cwire_sm1 sm1 vss 2f
-Cwire_tm1 tm1 vss 2f
-Cwire_hm1 hm1 vss 2f
-Cwire_ss1 ss1 vss 2f
-Cwire_ts1 ts1 vss 2f
-Cwire_hs1 hs1 vss 2f
-Cwire_sm2 sm2 vss 2f
-Cwire_tm2 tm2 vss 2f
-Cwire_hm2 hm2 vss 2f
-Cwire_ss2 ss2 vss 2f
-Cwire_ts2 ts2 vss 2f
-Cwire_hs2 hs2 vss 2f
-Cwire_sm3 sm3 vss 2f
-Cwire_tm3 tm3 vss 2f
-Cwire_hm3 hm3 vss 2f
-Cwire_ss3 ss3 vss 2f
-Cwire_ts3 ts3 vss 2f
-Cwire_hs3 hs3 vss 2f
-Cwire_xm1 xm1 vss 2f
-Cwire_ym1 ym1 vss 2f
-Cwire_en en vss 2f
-Cwire_rst rst vss 2f
-Cwire_mc mc vss 2f
-Cwire_nbias nbias vss 2f
 .ends

@@ -273,3 +273,26 @@ def test_last_rise_rejects_a_garbled_flag(flag):
     print(f"flag {flag} is not a row of 0 and 1")
     with pytest.raises(measure.MeasurementError):
         measure.last_rise(flag)
+
+
+# periods in input cycles
+
+def test_periods_survive_a_late_first_edge():
+    frequency = 2.291e9
+    steady = 3e-9 + np.cumsum([0, 10, 10, 11, 11]) / frequency
+    outputs = steady.copy()
+    outputs[0] += 15e-12
+    assert measure.periods(outputs, frequency) == [10, 10, 11, 11]
+
+
+def test_periods_catch_a_misdivision():
+    frequency = 1.4e9
+    outputs = np.cumsum([0, 10, 9, 11, 12]) / frequency
+    assert measure.periods(outputs, frequency) == [10, 9, 11, 12]
+
+
+@pytest.mark.parametrize("outputs, frequency", [([1e-9, float("nan"), 3e-9], 1e9), ([2e-9, 1e-9], 1e9),
+                                                 ([1e-9, 2e-9], 0.0), ([[1e-9, 2e-9]], 1e9)])
+def test_periods_reject_garbled_edges(outputs, frequency):
+    with pytest.raises(measure.MeasurementError):
+        measure.periods(outputs, frequency)
