@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-# DCO band map, step response, wake-up, cold start and tail noise
+# DCO band map, step response, wake-up, cold start and noise
 import csv
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_lib  # noqa: E402
+import dco_noise  # noqa: E402
 import ngspice_run  # noqa: E402
 from ngspice_run import say  # noqa: E402
 
@@ -134,6 +135,11 @@ def main():
     noise, tail_a = dco_lib.tail_noise(*WAKE_CODE, tail_v=result["tail"][WAKE_CODE])
     say(f"dco: tail carries {tail_a * 1e3:.3f} mA at {result['tail'][WAKE_CODE]:.3f} V")
 
+    # estimate the phase noise at the gain band's code
+    estimate = dco_noise.estimate(folder, *WAKE_CODE)
+    say(f"dco: L(1 MHz) {estimate['pn_1mhz_dbc']:.1f} dBc/Hz is an estimate from kicks and frozen-cycle noise, "
+        "not a measured spectrum")
+
     print(f"low_ghz = {low / 1e9:.4f}")
     print(f"high_ghz = {high / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -146,6 +152,12 @@ def main():
     print(f"aux_step_lsb = {aux_step:.3f}")
     print(f"tail_noise_pa = {noise * 1e12:.2f}")
     print(f"supply_ma = {result['current'][near] * 1e3:.4f}")
+    print(f"dco_isf_rms = {estimate['isf_rms']:.4f}")
+    print(f"dco_isf_dc = {estimate['isf_dc']:.4f}")
+    print(f"dco_white_hz2 = {estimate['white_hz2']:.4g}")
+    print(f"dco_flicker_hz3 = {estimate['flicker_hz3']:.4g}")
+    print(f"dco_pn_1mhz_dbc = {estimate['pn_1mhz_dbc']:.2f}")
+    print(f"noise_cpu_min = {estimate['cpu_min']:.2f}")
     print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
     return 0
 

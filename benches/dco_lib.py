@@ -35,8 +35,8 @@ WINDOW_CYCLES = 10
 # tt, ss and ff, so every dwell there holds at least one whole window. At the
 # crossings of slow and cold or of high R and C the ring runs slower and the
 # bench stops on too few cycles.
-SLOWEST_TOP_HZ = 1.15e9
-SLOWEST_BOTTOM_HZ = 0.71e9
+SLOWEST_TOP_HZ = 1.05e9
+SLOWEST_BOTTOM_HZ = 0.65e9
 MAP_SETTLE_S = 1.5e-9
 BAND_SETTLE_S = 3e-9
 MAP_CYCLES = 2
@@ -329,7 +329,7 @@ def _deck(lines, start, control):
     return lines + start + ".options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n"
 
 
-def _boost_start(boost_s=BOOST_START_S):
+def boost_start(boost_s=BOOST_START_S):
     """boost high for the run's first boost_s, which lets the mirror gates take up the ring's start."""
     if boost_s <= 0:
         return "0"
@@ -423,7 +423,7 @@ def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_
     if schedule[0][0] > 0:
         schedule.insert(0, (0.0, *schedule[0][1:]))
 
-    lines = fixture(instance, codes=schedule, en=en, boost=_boost_start(boost_s), next_stages=next_stages)
+    lines = fixture(instance, codes=schedule, en=en, boost=boost_start(boost_s), next_stages=next_stages)
     saved = ["i(vdd_dco)", f"v({instance}.tail)", f"v({instance}.short)"]
     control = _control(["v(ckv_p)", "v(ckv_n)"] + saved, stop, name)
     ngspice_run.run(name, _deck(lines, kick(instance=instance) if kick_ring else "", control), folder=folder)

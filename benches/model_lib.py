@@ -22,6 +22,7 @@ MODEL_FILES = ["vettra_model_reference.sv", "vettra_model_dco.sv", "vettra_model
                "vettra_model_tdc.sv", "vettra_model.sv"]
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
+FIRST_EDGE_S = 5e-9
 TAPS = 16
 FULL_SCALE = 33
 STATES = {"startup": 0, "search": 1, "acquire": 2, "trim": 3, "track": 4, "failed": 5}
@@ -128,7 +129,7 @@ PRESCALER_PERIODS = [10, 10, 11, 11]
 
 
 def prescaler_periods(table, vdd, frequency):
-    """Input edges in each ckp period after rst release, and the delay of the first ckp edge after its launch edge.
+    """Input cycles in each ckp period after rst release, and the delay of the first ckp edge after its launch edge.
 
     A prescaler that stops early gives fewer periods, which the caller reads as a wrong division."""
     time = table["time"]
@@ -138,8 +139,7 @@ def prescaler_periods(table, vdd, frequency):
     inputs, outputs = inputs[inputs > release], outputs[outputs > release]
     if not len(outputs) or len(inputs) < 3:
         raise ModelError(f"prescaler probe at {frequency / 1e9:.3f} GHz gave no ckp edge after release")
-    periods = [int(np.sum((inputs > a) & (inputs <= b))) for a, b in zip(outputs[:-1], outputs[1:])]
-    return periods, outputs[0] - inputs[2]
+    return loop_measure.periods(outputs, frequency), outputs[0] - inputs[2]
 
 
 def measure_blocks(folder):
@@ -151,7 +151,47 @@ def measure_blocks(folder):
     blocks = measure_tdc(folder / "tdc")
     blocks.update(measure_dco(folder / "dco"))
     blocks.update(measure_prescaler(folder / "prescaler", blocks))
+    blocks.update(measure_noise(folder))
     return blocks
+
+
+DCO_NOISE_KEYS = ("carrier_hz", "white_hz2", "flicker_hz3")
+EDGE_NOISE_KEYS = ("reference_s", "tdc_start_s", "tdc_stop_s", "retime_s", "prescaler_s")
+
+
+def checked_noise(name, estimate, keys):
+    """An estimate's dict, with each key that the model takes a finite number of at least 0."""
+    if not isinstance(estimate, dict):
+        raise ModelError(f"the {name} estimate is not a dict: {estimate!r}")
+    for key in keys:
+        value = estimate.get(key)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise ModelError(f"the {name} estimate has no usable {key}: {value!r}")
+    return estimate
+
+
+def measure_noise(folder):
+    """The DCO's and the edges' noise estimates at the corner.
+
+    An estimate that fails leaves {"noise_failure": reason}, so that the
+    figures without noise still print and the noise rows fail as not measured."""
+    # Import here, so that the loop bench and the tests never need the estimates.
+    import dco_noise
+    import edge_noise
+
+    say("model: noise estimates of the DCO and of the edges")
+    try:
+        with cost("the DCO noise estimate"):
+            dco = checked_noise("DCO noise", dco_noise.estimate(Path(folder) / "dco_noise"), DCO_NOISE_KEYS)
+        with cost("the edge noise estimate"):
+            edges = checked_noise("edge noise", edge_noise.estimate(Path(folder) / "edge_noise"), EDGE_NOISE_KEYS)
+    except (ModelError, ngspice_run.SimulationFailed, loop_measure.MeasurementError, dco_lib.MeasurementFailed,
+            ValueError) as error:
+        say(f"model: a noise estimate failed, so the noise run is left out: {error}")
+        return {"noise_failure": str(error)}
+    say(f"model: DCO h0 {dco['white_hz2']:.4g} Hz^2/Hz, h1 {dco['flicker_hz3']:.4g} Hz^3/Hz; edges "
+        + ", ".join(f"{key} {edges[key] * 1e15:.0f} fs" for key in EDGE_NOISE_KEYS))
+    return {"dco_noise": dco, "edge_noise": edges}
 
 
 def measure_tdc(folder, cycles=TDC_CYCLES, step_tau=TDC_STEP_TAU, name="model_tdc"):
@@ -656,6 +696,28 @@ FIT_KEYS = ("refbuf_delay_s", "tau_s", "flip_s", "pend_rise_s", "pend_delay_s", 
 START_KEYS = ("cold_start", "wake_start")
 
 
+# fit names of the noise figures, by the estimate that gives them
+DCO_NOISE_FIT = (("DcoWhiteHz2", "white_hz2"), ("DcoFlickerHz3", "flicker_hz3"))
+EDGE_NOISE_FIT = (("RefbufJitterS", "reference_s"), ("TdcStartJitterS", "tdc_start_s"),
+                  ("PrescalerJitterS", "prescaler_s"), ("RetimeJitterS", "retime_s"), ("TdcStopJitterS", "tdc_stop_s"))
+
+
+def noise_scalars(blocks):
+    """Noise figures of the fit, all zero for blocks without the two noise estimates.
+
+    A model fitted without them still compiles, and its noise stays off."""
+    found = []
+    for key, names in (("dco_noise", DCO_NOISE_FIT), ("edge_noise", EDGE_NOISE_FIT)):
+        estimate = blocks.get(key)
+        for name, field in names:
+            value = 0.0 if estimate is None else estimate.get(field)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ModelError(f"{key} {field} must be a finite number of at least 0, not {value!r}")
+            found.append((name, float(value)))
+    fitted = 1 if "dco_noise" in blocks and "edge_noise" in blocks else 0
+    return found + [("NoiseFitted", fitted)]
+
+
 def fit_source(blocks):
     """The SystemVerilog package vettra_fit that holds one corner's fitted figures.
 
@@ -681,6 +743,7 @@ def fit_source(blocks):
         ("DcoSlowS", blocks["slow_s"]),
         ("SettleShare", blocks["settle_share"]),
     ]
+    scalars += noise_scalars(blocks)
     for name, value in scalars:
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             raise ModelError(f"fit value {name} is not a finite number: {value!r}")
@@ -839,6 +902,7 @@ class Record:
     values: dict = field(default_factory=dict)
     writes: list = field(default_factory=list)
     phase: tuple = ((), ())
+    edges: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
 def parse_record(text):
@@ -859,7 +923,7 @@ def parse_record(text):
     if missing:
         raise ModelError("header lacks " + ", ".join(missing))
 
-    rows, values, writes, phase_time, phase_cycles = [], {}, [], [], []
+    rows, values, writes, phase_time, phase_cycles, edges = [], {}, [], [], [], []
     end = None
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -884,6 +948,8 @@ def parse_record(text):
             elif tag == "P" and len(words) == 3:
                 phase_time.append(float(words[1]))
                 phase_cycles.append(float(words[2]))
+            elif tag == "T" and len(words) == 2:
+                edges.append(float(words[1]) * 1e-9)
             elif tag == "E" and len(words) == 2:
                 end = int(words[1])
             else:
@@ -901,7 +967,10 @@ def parse_record(text):
     for name in RECORD_FIELDS:
         if name not in ("time", "error_lsb", "phase"):
             table[name] = table[name].astype(int)
-    return Record(header, table, values, writes, (np.array(phase_time), np.array(phase_cycles)))
+    edges = np.array(edges)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ModelError("the output edge times are not finite and rising")
+    return Record(header, table, values, writes, (np.array(phase_time), np.array(phase_cycles)), edges)
 
 
 # measurements
@@ -1019,30 +1088,137 @@ def model_error_pct(transistor_e, model_e, step_lsb=8.0, settle_lsb=2.0, settled
     return 100 * float(difference.max()) / step_lsb
 
 
-def linear_loop(g, kp, ki, old_share=0.5, points=20000):
-    """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees) of the sampled loop.
+def open_loop(frequency, g, kp, ki, old_share=0.5):
+    """Open-loop gain L of the sampled loop at each frequency (Hz).
 
     A new code reaches the divider's phase old_share of a reference cycle
     after its sample, so the phase moves by G (a c[k-1] + (1 - a) c[k]) over
     a cycle, and L(z) = G (a / z + 1 - a) C(z) / (z - 1) with C(z) = KP + KI / (1 - 1/z)."""
     if not (g > 0 and kp > 0 and ki >= 0 and 0 <= old_share <= 1):
         raise ModelError(f"loop gains must be positive: G {g}, KP {kp}, KI {ki}, share {old_share}")
-    frequency = np.logspace(3, math.log10(REF_HZ / 2 * 0.999), points)
-    z = np.exp(2j * math.pi * frequency / REF_HZ)
+    z = np.exp(2j * math.pi * np.asarray(frequency, dtype=float) / REF_HZ)
     control = kp + ki / (1 - 1 / z)
-    open_loop = g * (old_share / z + 1 - old_share) * control / (z - 1)
-    closed = np.abs(open_loop / (1 + open_loop))
+    return g * (old_share / z + 1 - old_share) * control / (z - 1)
+
+
+def linear_loop(g, kp, ki, old_share=0.5, points=20000):
+    """Closed-loop -3 dB bandwidth (Hz) and phase margin (degrees) of the sampled loop."""
+    frequency = np.logspace(3, math.log10(REF_HZ / 2 * 0.999), points)
+    open_loop_gain = open_loop(frequency, g, kp, ki, old_share)
+    closed = np.abs(open_loop_gain / (1 + open_loop_gain))
     below = np.nonzero(closed < 1 / math.sqrt(2))[0]
     if not len(below):
         raise ModelError("the closed loop never falls 3 dB below the Nyquist frequency")
     bandwidth = float(frequency[below[0]])
-    cross = np.nonzero(np.abs(open_loop) < 1)[0]
+    cross = np.nonzero(np.abs(open_loop_gain) < 1)[0]
     if not len(cross):
         raise ModelError("the open loop never falls below unity gain")
-    angle = float(np.angle(open_loop[cross[0]], deg=True))
+    angle = float(np.angle(open_loop_gain[cross[0]], deg=True))
     if angle > 0:
         angle -= 360
     return bandwidth, 180 + angle
+
+
+# noise runs
+
+# Every second rising edge gives 11 samples a reference cycle at N = 22, so
+# the reference's harmonics fold onto multiples of 50 MHz, outside the band.
+EDGE_STRIDE = 2
+THREE_DB = 10 * math.log10(2)
+
+
+def time_errors(edges_s, ratio, stride=EDGE_STRIDE):
+    """Time errors (s) of every stride-th rising output edge against an even grid at ratio times the reference.
+
+    A missing or doubled edge moves the error by a whole period, so it fails."""
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or len(edges) < 16 or not np.all(np.isfinite(edges)):
+        raise ModelError(f"{edges.size} output edges are too few, or one is not finite")
+    period = stride / (ratio * REF_HZ)
+    errors = edges - edges[0] - period * np.arange(len(edges))
+    if np.any(np.abs(np.diff(errors)) > period / 4):
+        raise ModelError("an output edge is missing or doubled")
+    return errors
+
+
+def tone_transfer(times_s, errors_s, tones_hz, amplitude_s, origin_s):
+    """Complex transfer from the reference's phase to the output's at each tone.
+
+    The reference edges move later by amplitude_s sin(2 pi f (t - origin_s))
+    for every tone f. A least-squares fit of an offset, a slope and a sine
+    and a cosine per tone to the output's time errors gives a sin + b cos at
+    each tone, so the transfer is (a + j b) / amplitude_s, and a lag has a
+    negative angle."""
+    times = np.asarray(times_s, dtype=float)
+    errors = np.asarray(errors_s, dtype=float)
+    tones = np.asarray(tones_hz, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or len(times) < 4 * len(tones) + 4:
+        raise ModelError("tone fit: times and errors must be one series of equal length, long enough")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
+        raise ModelError("tone fit: times must rise and every value must be finite")
+    if not len(tones) or np.any(tones <= 0) or len(set(tones)) != len(tones) or not amplitude_s > 0:
+        raise ModelError("tone fit: tones must be distinct and positive, with a positive amplitude")
+    if (times[-1] - times[0]) * tones.min() < 2:
+        raise ModelError("tone fit: the window holds under two periods of the lowest tone")
+    since = times - origin_s
+    columns = [np.ones_like(since), since - since.mean()]
+    for tone in tones:
+        columns += [np.sin(2 * math.pi * tone * since), np.cos(2 * math.pi * tone * since)]
+    coefficients = np.linalg.lstsq(np.array(columns).T, errors, rcond=None)[0]
+    return (coefficients[2::2] + 1j * coefficients[3::2]) / amplitude_s
+
+
+def gain_db(transfer):
+    return 20 * np.log10(np.abs(np.asarray(transfer)))
+
+
+def bandwidth_from_tones(tones_hz, transfer):
+    """-3 dB frequency of a closed loop from its transfer at rising tones.
+
+    The gain in dB is taken as a parabola in log frequency through the first
+    tone below -3 dB, the tone before it and one more neighbour, and the
+    crossing between the first two is returned. The tones must bracket it."""
+    tones = np.asarray(tones_hz, dtype=float)
+    gains = gain_db(transfer)
+    if len(tones) < 3 or len(gains) != len(tones) or np.any(np.diff(tones) <= 0) or not np.all(np.isfinite(gains)):
+        raise ModelError("bandwidth: at least three rising tones with a finite gain each are needed")
+    below = np.nonzero(gains < -THREE_DB)[0]
+    if not len(below) or below[0] == 0:
+        where = "above the highest" if not len(below) else "below the lowest"
+        raise ModelError(f"bandwidth: the -3 dB point lies {where} tone ({tones[0] / 1e6:.2f} to "
+                         f"{tones[-1] / 1e6:.2f} MHz)")
+    index = int(below[0])
+    third = index + 1 if index + 1 < len(tones) else index - 2
+    points = sorted((index - 1, index, third))
+    logs = np.log(tones[points])
+    curve = np.polyfit(logs, gains[points] + THREE_DB, 2)
+    low, high = math.log(tones[index - 1]), math.log(tones[index])
+    roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    if len(roots) != 1:
+        slope = (gains[index] - gains[index - 1]) / (high - low)
+        roots = [low + (-THREE_DB - gains[index - 1]) / slope]
+    return float(math.exp(roots[0]))
+
+
+def effective_gain(tones_hz, transfer, kp, ki, old_share, low=0.01, high=4.0, points=4000):
+    """Loop gain G of the linear loop whose closed-loop transfer best matches the measured one at the tones.
+
+    The open loop is G times a shape that KP, KI and old_share fix, so the
+    closed loop at every G of a fine log grid from low to high is compared
+    with the complex transfer, and the G of least squared difference wins.
+    Returns (G, rms of the difference). A best G at either end of the grid fails."""
+    tones = np.asarray(tones_hz, dtype=float)
+    measured = np.asarray(transfer, dtype=complex)
+    if not len(tones) or measured.shape != tones.shape or not np.all(np.isfinite(measured)):
+        raise ModelError("effective gain: one finite transfer for each tone is needed")
+    shape = open_loop(tones, 1.0, kp, ki, old_share)
+    grid = np.geomspace(low, high, points)
+    loops = grid[:, None] * shape[None, :]
+    misfits = np.mean(np.abs(loops / (1 + loops) - measured[None, :]) ** 2, axis=1)
+    best = int(np.argmin(misfits))
+    if best in (0, points - 1):
+        raise ModelError(f"effective gain: the best G lies at the end of {low} to {high}")
+    return float(grid[best]), float(math.sqrt(misfits[best]))
 
 
 # phase step

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 # Vettra model and loop benches
 import json
+import math
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_lib  # noqa: E402
+import jitter  # noqa: E402
 import loop_measure  # noqa: E402
 import model_lib  # noqa: E402
 import ngspice_run  # noqa: E402
@@ -33,9 +37,31 @@ STATUS = 0x8
 GAIN_LOW = 0xC
 GAIN_HIGH = 0xD
 GAINS = 0xE
+WEIGHT = 0xF
 STANDBY_BIT = 0x4
 GAIN_FRACTION_BITS = 12
+WEIGHT_FRACTION_BITS = 6
 TRACK_KI_SHIFT = 5
+
+# noise run at N = 22, seed 1 and the unscaled map
+NOISE_RATIO = 22
+JITTER_CYCLES = 5500
+JITTER_SEGMENTS = 1
+JITTER_LOW_HZ = 10e3
+JITTER_HIGH_HZ = 25e6
+TONE_SETTLE_CYCLES = 50
+TONE_CYCLES = 20000
+TONES_HZ = (1.2e6, 1.8e6, 2.5e6, 3.3e6, 4.4e6, 6.0e6)
+TONE_TAU = 0.03
+TONE_MISFIT_LIMIT = 0.5
+RESIDUAL_SEGMENTS = 8
+SPREAD_DRAWS = 200
+PSD_TOP_HZ = 100e6
+
+# The logic measures w after lock over a settling, a 756-cycle pilot and up
+# to 1023 blocks of 189 cycles, so the run may last that long before its windows.
+WEIGHT_CYCLES = 20 + 756 + 1023 * 189 + 100
+NOISE_LIMIT_CYCLES = LOCK_CYCLES + WEIGHT_CYCLES + JITTER_CYCLES + 2 * (TONE_SETTLE_CYCLES + TONE_CYCLES) + 1
 
 
 def band_step(blocks, target):
@@ -73,6 +99,15 @@ def plusargs(run):
         settings.update({"cycles": wake + WAKE_CYCLES,
                          "write0_cycle": EVENT_CYCLE, "write0_addr": CONTROL, "write0_data": STANDBY_BIT | 2,
                          "write1_cycle": wake, "write1_addr": CONTROL, "write1_data": 2})
+    if run["kind"] == "noise":
+        settings.update({"scenario": "noise", "cycles": NOISE_LIMIT_CYCLES, "noise": 1,
+                         "jitter_cycles": JITTER_CYCLES, "tone_settle": TONE_SETTLE_CYCLES,
+                         "tone_cycles": TONE_CYCLES, "edge_stride": model_lib.EDGE_STRIDE,
+                         "ref_tone_s": f"{run['tone_s']:.6e}", "reads_after_weight": 1, "lock_by": LOCK_CYCLES})
+        settings.update({f"ref_tone{index}_hz": f"{tone:.6e}" for index, tone in enumerate(TONES_HZ)})
+        for index, address in enumerate((WEIGHT, GAINS, GAIN_LOW, GAIN_HIGH)):
+            settings[f"read{index}_cycle"] = 1
+            settings[f"read{index}_addr"] = address
     if run.get("spur"):
         settings.update({"phase_from": LOCK_CYCLES - SPUR_CYCLES - 16, "phase_to": LOCK_CYCLES - 16})
         for index, address in enumerate((GAIN_LOW, GAIN_HIGH, GAINS, STATUS)):
@@ -91,18 +126,32 @@ def event_time(record, run):
     return record.rows["time"][cycle]
 
 
+def old_share_of(blocks):
+    """Share of a cycle that the old code drives the divider's phase.
+
+    That is half a cycle, plus the DCO's lag and the prescaler's delay."""
+    return 0.5 + (blocks["lag_s"] + blocks["prescaler_delay_s"]) / model_lib.REF_PERIOD
+
+
 def describe(run):
     return f"{run['kind']} N = {run['n']}, map x {run['scale']:.5f}, seed {run['seed']}"
 
 
 def plan_runs(blocks):
-    """Lock runs, then relock from N = 20 and wake-up from standby at two seeds each.
+    """The noise pair, lock runs, then relock from N = 20 and wake-up from standby at two seeds each.
 
     The first N = 22 run at the unscaled map also holds the spur window and
-    reads back the trimmed gains."""
-    runs = lock_plan(blocks)
+    reads back the trimmed gains. The two noise runs are the longest, so they
+    start first, and they are left out when the blocks hold no noise estimates.
+    They differ only in the sign of the tones."""
+    runs = []
+    if "dco_noise" in blocks and "edge_noise" in blocks:
+        for sign in (1, -1):
+            runs.append({"kind": "noise", "n": NOISE_RATIO, "scale": 1.0, "seed": SEEDS[0],
+                         "tone_s": sign * TONE_TAU * blocks["tau_s"]})
+    runs += lock_plan(blocks)
     for run in runs:
-        run["spur"] = run["n"] == 22 and run["scale"] == 1.0 and run["seed"] == SEEDS[0]
+        run["spur"] = run["kind"] == "lock" and run["n"] == 22 and run["scale"] == 1.0 and run["seed"] == SEEDS[0]
     scales = sorted({run["scale"] for run in runs if run["n"] == 20})
     for seed in SEEDS[:2]:
         for scale in (scales[0], scales[len(scales) // 2]):
@@ -129,6 +178,8 @@ def judge(runs, blocks):
     """Figures and failure lines from the runs' records."""
     figures, failures, times, tracks = {}, [], {"lock": [], "relock": [], "standby": []}, []
     for run in runs:
+        if run["kind"] == "noise":
+            continue
         record = run["record"]
         final_ratio = 22 if run["kind"] == "relock" else run["n"]
         try:
@@ -164,13 +215,164 @@ def judge(runs, blocks):
     gains = int(values[f"read_{GAINS}"])
     kp = (gains & 0x1F) * 2.0 ** -(gains >> 5)
     figures["true_g"] = values["fine_gain_hz"] * model_lib.REF_PERIOD / (22 * model_lib.REF_HZ * blocks["tau_s"])
-    # The old code drives the divider's phase for half a cycle plus the lag and the prescaler's delay.
-    old_share = 0.5 + (blocks["lag_s"] + blocks["prescaler_delay_s"]) / model_lib.REF_PERIOD
-    bandwidth, margin = model_lib.linear_loop(figures["true_g"], kp, kp / 2 ** TRACK_KI_SHIFT, old_share)
+    bandwidth, margin = model_lib.linear_loop(figures["true_g"], kp, kp / 2 ** TRACK_KI_SHIFT, old_share_of(blocks))
     figures["linear_bandwidth_mhz"] = bandwidth / 1e6
     figures["linear_margin_deg"] = margin
     figures["spur_dbc"] = model_lib.spur_dbc(*spur_run["record"].phase)
     return figures, failures
+
+
+def register_gains(values):
+    """Trimmed G, KP and w from the read-back registers."""
+    for address in (GAIN_LOW, GAIN_HIGH, GAINS, WEIGHT):
+        if f"read_{address}" not in values:
+            raise ModelError(f"register {address} was not read back")
+    trim_g = (int(values[f"read_{GAIN_HIGH}"]) * 256 + int(values[f"read_{GAIN_LOW}"])) / 2 ** GAIN_FRACTION_BITS
+    gains = int(values[f"read_{GAINS}"])
+    kp = (gains & 0x1F) * 2.0 ** -(gains >> 5)
+    return trim_g, kp, int(values[f"read_{WEIGHT}"]) / 2 ** WEIGHT_FRACTION_BITS
+
+
+def window(record, first, cycles):
+    """Mask of the output edges from reference cycle first over the next cycles."""
+    rows = record.rows["time"]
+    if first < 0 or first + cycles >= len(rows):
+        raise ModelError(f"the record ends before cycles {first} to {first + cycles}")
+    return (record.edges >= rows[first]) & (record.edges < rows[first + cycles])
+
+
+def loop_fit(transfer, kp, ki, old_share):
+    """Effective G, bandwidth (Hz), phase margin and misfit of the linear loop fitted to the tones.
+
+    A misfit above TONE_MISFIT_LIMIT, in units of the transfer, fails."""
+    g, misfit = model_lib.effective_gain(TONES_HZ, transfer, kp, ki, old_share)
+    if misfit > TONE_MISFIT_LIMIT:
+        raise ModelError(f"the linear loop does not fit the tones (rms difference {misfit:.3f})")
+    bandwidth, margin = model_lib.linear_loop(g, kp, ki, old_share)
+    return {"g": g, "bandwidth": bandwidth, "margin": margin, "misfit": misfit}
+
+
+def bandwidth_spread(transfer, psd, duration_s, amplitude_s, gains, draws=SPREAD_DRAWS):
+    """Relative rms spread of the fitted bandwidth that the output's own noise leaves in the tones.
+
+    The fit's sine and cosine each carry noise of variance S(f) / T from a
+    one-sided time-error PSD S over a window T, drawn here from a fixed seed.
+    gains is (KP, KI, old_share)."""
+    frequency, density = psd
+    sigma = np.sqrt(np.interp(TONES_HZ, frequency, density) / duration_s) / amplitude_s
+    random = np.random.default_rng(1)
+    found = []
+    for _ in range(draws):
+        noise = random.standard_normal(len(TONES_HZ)) + 1j * random.standard_normal(len(TONES_HZ))
+        try:
+            found.append(loop_fit(transfer + sigma * noise, *gains)["bandwidth"])
+        except ModelError:
+            continue
+    if len(found) < draws // 2:
+        raise ModelError("the output's noise leaves the loop fit at the end of its range in most draws")
+    return float(np.std(found) / np.mean(found))
+
+
+def tone_residual(times_s, response_s, transfer, amplitude_s, origin_s):
+    """What is left of a tone window's response once the fitted tones are taken out."""
+    since = np.asarray(times_s, dtype=float) - origin_s
+    fitted = np.zeros_like(since)
+    for tone, value in zip(TONES_HZ, transfer):
+        fitted += amplitude_s * (value.real * np.sin(2 * math.pi * tone * since)
+                                 + value.imag * np.cos(2 * math.pi * tone * since))
+    return np.asarray(response_s, dtype=float) - fitted
+
+
+def noise_figures(run, mirror, blocks, old_share):
+    """Jitter, bandwidth, phase margin and the budget's record from the noise pair.
+
+    The two runs share every seed and differ only in the sign of the tones, so
+    half their difference is the response to the tones with the noise that
+    both runs share taken out. The bandwidth and the margin are those of the
+    linear loop whose G makes its closed loop best match the transfer measured
+    at the tones with KP w and KI, so that G is the effective gain in lock,
+    with the TDC's gain there in it. The budget's record takes KP w as its KP."""
+    record, other = run["record"], mirror["record"]
+    values = record.values
+    for each in (record, other):
+        if "weight_cycle" not in each.values:
+            raise LockFailure(f"the logic did not finish measuring w within {NOISE_LIMIT_CYCLES} cycles")
+    keys = ("weight_cycle", "window_from", "tone_edge", "half_edge")
+    if any(int(values[key]) != int(other.values[key]) for key in keys):
+        raise ModelError("the two noise runs part before their tones, so their seeds do not line up")
+    first, tone_edge, half_edge = (int(values[key]) for key in keys[1:])
+    end = half_edge + TONE_SETTLE_CYCLES + TONE_CYCLES
+    for each in (record, other):
+        rows = each.rows
+        if len(rows["cycle"]) <= end or np.any(rows["lock"][first:end] != 1):
+            raise LockFailure("a noise run lost lock, or ended, within its windows")
+    # w scales KP in lock and leaves KI
+    trim_g, kp, weight = register_gains(values)
+    gains = (kp * weight, kp / 2 ** TRACK_KI_SHIFT, old_share)
+    errors = model_lib.time_errors(record.edges, NOISE_RATIO)
+    mirrored = model_lib.time_errors(other.edges, NOISE_RATIO)
+    rate = NOISE_RATIO * model_lib.REF_HZ / model_lib.EDGE_STRIDE
+
+    # jitter over the window without modulation
+    quiet = window(record, first, JITTER_CYCLES)
+    psd = jitter.time_error_psd(errors[quiet], rate, JITTER_SEGMENTS)
+    jitter_s = jitter.rms_jitter_s(*psd, JITTER_LOW_HZ, JITTER_HIGH_HZ)
+
+    # transfer at the tones, at full and at half amplitude, from half the pair's difference
+    origin = model_lib.FIRST_EDGE_S + tone_edge * model_lib.REF_PERIOD
+    amplitude = run["tone_s"]
+    if not (amplitude > 0 and mirror["tone_s"] == -amplitude):
+        raise ModelError("the noise pair needs tones of one amplitude and opposite signs")
+    fits = []
+    for label, start, size in (("full", tone_edge, amplitude), ("half", half_edge, amplitude / 2)):
+        # The last edge before the records end can fall on either side of it.
+        mask = window(record, start + TONE_SETTLE_CYCLES, TONE_CYCLES)
+        common = min(len(errors), len(mirrored))
+        if np.count_nonzero(mask[common:]) > NOISE_RATIO // model_lib.EDGE_STRIDE:
+            raise ModelError("the mirrored noise run ends before its tone windows")
+        mask = mask[:common]
+        times = record.edges[:common][mask]
+        response = (errors[:common][mask] - mirrored[:common][mask]) / 2
+        transfer = model_lib.tone_transfer(times, response, TONES_HZ, size, origin)
+        residual = tone_residual(times, response, transfer, size, origin)
+        fits.append(dict(loop_fit(transfer, *gains), transfer=transfer,
+                         psd=jitter.time_error_psd(residual, rate, RESIDUAL_SEGMENTS)))
+        say(f"model: tones at {label} amplitude, {size * 1e12:.2f} ps: " + ", ".join(
+            f"{tone / 1e6:.1f} MHz {gain:+.2f} dB {math.degrees(math.atan2(value.imag, value.real)):.0f} deg"
+            for tone, gain, value in zip(TONES_HZ, model_lib.gain_db(transfer), transfer)))
+        say(f"model: loop fitted at {label} amplitude: G {fits[-1]['g']:.4f}, "
+            f"{fits[-1]['bandwidth'] / 1e6:.3f} MHz, {fits[-1]['margin']:.1f} deg, misfit {fits[-1]['misfit']:.3f}")
+        try:
+            between = model_lib.bandwidth_from_tones(TONES_HZ, transfer)
+            say(f"model: -3 dB between the tones themselves at {between / 1e6:.3f} MHz")
+        except ModelError as error:
+            say(f"model: {error}")
+    spread = bandwidth_spread(fits[0]["transfer"], fits[0]["psd"], TONE_CYCLES * model_lib.REF_PERIOD,
+                              amplitude, gains)
+    spread_half = bandwidth_spread(fits[1]["transfer"], fits[1]["psd"], TONE_CYCLES * model_lib.REF_PERIOD,
+                                   amplitude / 2, gains)
+    figures = {"jitter_ps": jitter_s * 1e12, "w": weight, "modulation_ps": amplitude * 1e12,
+               "bandwidth_mhz": fits[0]["bandwidth"] / 1e6, "bandwidth_half_mhz": fits[1]["bandwidth"] / 1e6,
+               "bandwidth_change_pct": 100 * (fits[1]["bandwidth"] / fits[0]["bandwidth"] - 1),
+               "bandwidth_spread_pct": 100 * spread, "bandwidth_half_spread_pct": 100 * spread_half,
+               "effective_g": fits[0]["g"], "tone_misfit": fits[0]["misfit"],
+               "phase_margin_deg": fits[0]["margin"]}
+    say(f"model: noise run w {weight:.4f}, measured by cycle {int(values['weight_cycle'])}; trim G {trim_g:.4f}, "
+        f"KP {kp:.5f}; jitter {jitter_s * 1e12:.2f} ps from {JITTER_LOW_HZ / 1e3:g} kHz to "
+        f"{JITTER_HIGH_HZ / 1e6:g} MHz, an estimate, because the noise sources are")
+
+    # record for the budget
+    carrier = NOISE_RATIO * model_lib.REF_HZ
+    shown = psd[0] <= PSD_TOP_HZ
+    budget = {"corner": ngspice_run.corner()["corner"], "carrier_hz": carrier, "ref_hz": model_lib.REF_HZ,
+              "ratio": NOISE_RATIO, "tau_s": blocks["tau_s"], "fine_hz_per_lsb": values["fine_gain_hz"],
+              "true_g": values["fine_gain_hz"] * model_lib.REF_PERIOD / (carrier * blocks["tau_s"]),
+              "trim_g": trim_g, "kp": gains[0], "ki": gains[1], "w": weight, "effective_g": fits[0]["g"],
+              "old_share": old_share, "dco": blocks["dco_noise"], "edges": blocks["edge_noise"],
+              "jitter_ps": jitter_s * 1e12, "sample_rate_hz": rate,
+              "model_psd": {"frequency_hz": psd[0][shown].tolist(),
+                            "phase_rad2_per_hz": jitter.phase_psd(psd[1][shown], carrier).tolist()}}
+    return figures, budget
 
 
 def model_figures(blocks, folder, logic=None):
@@ -181,21 +383,40 @@ def model_figures(blocks, folder, logic=None):
     programs = {n: model_lib.compile_model(folder / "build", fit, f"model_n{n}", {"Ratio": n - 20}, logic)
                 for n in RATIOS}
     runs = plan_runs(blocks)
-    say(f"model: {len(runs)} runs on {WORKERS} cores")
+    say(f"model: {len(runs)} runs on {WORKERS} cores; the noise runs wait for the logic to measure w")
     execute(runs, programs, folder)
-    return judge(runs, blocks)
+    figures, failures = judge(runs, blocks)
+
+    # noise figures at N = 22
+    pair = [run for run in runs if run["kind"] == "noise"]
+    if len(pair) != 2:
+        failures.append(f"noise run: left out, because a noise estimate failed: {blocks.get('noise_failure')}")
+        return figures, failures
+    try:
+        noise, budget = noise_figures(*pair, blocks, old_share_of(blocks))
+    except (ModelError, ValueError) as error:
+        failures.append(f"noise run: {error}")
+        say(f"model: noise run: {error}; jitter, bandwidth and phase margin are not printed")
+        return figures, failures
+    figures.update(noise)
+    (folder / "noise.json").write_text(json.dumps(budget, indent=1))
+    return figures, failures
 
 
 FORMATS = (("lock_us", "{:.3f}"), ("relock_us", "{:.3f}"), ("standby_us", "{:.3f}"), ("track_cycles", "{:d}"),
            ("trim_g", "{:.4f}"), ("true_g", "{:.4f}"), ("linear_bandwidth_mhz", "{:.3f}"),
-           ("linear_margin_deg", "{:.2f}"), ("spur_dbc", "{:.2f}"), ("blocks_cpu_min", "{:.2f}"),
-           ("icarus_cpu_min", "{:.2f}"))
+           ("linear_margin_deg", "{:.2f}"), ("spur_dbc", "{:.2f}"), ("jitter_ps", "{:.3f}"), ("w", "{:.4f}"),
+           ("modulation_ps", "{:.3f}"), ("bandwidth_mhz", "{:.3f}"), ("bandwidth_half_mhz", "{:.3f}"),
+           ("bandwidth_change_pct", "{:.2f}"), ("bandwidth_spread_pct", "{:.2f}"),
+           ("bandwidth_half_spread_pct", "{:.2f}"), ("effective_g", "{:.4f}"), ("tone_misfit", "{:.3f}"),
+           ("phase_margin_deg", "{:.2f}"), ("blocks_cpu_min", "{:.2f}"), ("icarus_cpu_min", "{:.2f}"))
 
 
 def model_bench():
     here = ngspice_run.corner()
     folder = Path(here["dir"])
-    say(f"model: corner {here['corner']}; the model runs with noise off, TDC and fine-code quantization only")
+    say(f"model: corner {here['corner']}; the lock, relock, standby and spur runs have noise off (TDC and "
+        "fine-code quantization only), the noise run at N = 22 has every noise source on")
     before = model_lib.children_cpu_s()
     blocks = model_lib.measure_blocks(folder / "blocks")
     blocks_min = (model_lib.children_cpu_s() - before) / 60

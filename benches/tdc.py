@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edge_noise  # noqa: E402
 import ngspice_run  # noqa: E402
 import tdc_lib  # noqa: E402
 from ngspice_run import say  # noqa: E402
@@ -58,6 +59,11 @@ def main():
     say(f"  reference buffer delay {values['refbuf_delay'] * 1e12:.1f} ps")
     say(f"  supply current: tdc {-values['tdc_current'] * 1e6:.1f} uA, reference buffer {-values['ref_current'] * 1e6:.1f} uA")
     say(f"  zero bins {widths[0] / tau:.2f} tau (lead) and {widths[1] / tau:.2f} tau (lag)")
+
+    # estimate the white jitter of the reference buffer and the TDC's two paths
+    paths, _ = edge_noise.tdc_edges(corner["dir"], retime=False)
+    say("  edge jitter estimates (white, from .noise at each stage's threshold): "
+        + ", ".join(f"{name} {paths[name][0] * 1e15:.0f} fs" for name in ("reference", "tdc_start", "tdc_stop")))
     times = os.times()
     say(f"  ngspice CPU {times.children_user + times.children_system:.0f} s")
 
@@ -66,6 +72,9 @@ def main():
     print(f"zero_bin_tau = {max(widths) / tau:.3f}")
     print(f"code_plus = {code_plus}")
     print(f"code_minus = {code_minus}")
+    print(f"edge_reference_fs = {paths['reference'][0] * 1e15:.1f}")
+    print(f"edge_tdc_start_fs = {paths['tdc_start'][0] * 1e15:.1f}")
+    print(f"edge_tdc_stop_fs = {paths['tdc_stop'][0] * 1e15:.1f}")
     print(f"cpu_min = {ngspice_run.cpu_minutes():.2f}")
 
 

@@ -47,7 +47,19 @@ module vettra_model #(
     .edges_o (reference_edges)
   );
 
-  assign #(RefbufDelayS * 1.0e9) ckr = ref_in;
+  // reference buffer, with its own edge jitter when noise is on
+  bit noise_on;
+  int refbuf_seed;
+
+  always @(ref_in) begin
+    real delay_ns;
+    delay_ns = RefbufDelayS * 1.0e9;
+    if (noise_on && ref_in === 1'b1) begin
+      delay_ns += RefbufJitterS * 1.0e9 * real'($dist_normal(refbuf_seed, 0, 1000000)) * 1.0e-6;
+      if (delay_ns < 0.0) delay_ns = 0.0;
+    end
+    ckr <= #(delay_ns) ref_in;
+  end
 
   vettra_model_dco u_dco (
     .rst_ni (rst_n),
@@ -124,8 +136,25 @@ module vettra_model #(
   int    write_data [Writes];
   int    read_cycle [Reads];
   int    read_addr [Reads];
+  int    read_offset [Reads];
   int    phase_from;
   int    phase_to;
+
+  // Windows after the logic has measured w in lock: the output's edges with
+  // no modulation, then with the reference tones, then with them at half
+  // amplitude, each tone window after its settling.
+  int    start_cycle;
+  int    weight_reads;
+  int    jitter_cycles;
+  int    tone_settle;
+  int    tone_cycles;
+  int    edge_stride;
+  int    window_from;
+  int    stop_cycle;
+  int    output_edges;
+  int    window_at;
+  int    lock_by;
+  bit    locked_once;
 
   // Icarus takes only a plain variable as the target of $value$plusargs.
   function automatic int plusarg_int(input string format, input int fallback);
@@ -147,16 +176,42 @@ module vettra_model #(
       write_addr[k] = plusarg_int($sformatf("write%0d_addr=%%d", k), 0);
       write_data[k] = plusarg_int($sformatf("write%0d_data=%%d", k), 0);
     end
+    weight_reads = plusarg_int("reads_after_weight=%d", 0);
     for (int k = 0; k < Reads; k++) begin
       read_cycle[k] = plusarg_int($sformatf("read%0d_cycle=%%d", k), -1);
       read_addr[k] = plusarg_int($sformatf("read%0d_addr=%%d", k), 0);
+      read_offset[k] = read_cycle[k];
+      if (weight_reads) read_cycle[k] = -1;
     end
+    noise_on = plusarg_int("noise=%d", 0) == 1;
+    refbuf_seed = plusarg_int("refbuf_seed=%d", 305);
+    jitter_cycles = plusarg_int("jitter_cycles=%d", 0);
+    tone_settle = plusarg_int("tone_settle=%d", 0);
+    tone_cycles = plusarg_int("tone_cycles=%d", 0);
+    edge_stride = plusarg_int("edge_stride=%d", 2);
+    window_at = plusarg_int("window_at=%d", -1);
+    lock_by = plusarg_int("lock_by=%d", -1);
+    start_cycle = -1;
+    window_from = -1;
+    stop_cycle = cycles;
+    output_edges = 0;
+    if (noise_on && NoiseFitted == 0.0) $fatal(1, "vettra_model: +noise=1 needs a fit with the noise estimates");
 
     record = $fopen(record_path, "w");
     if (record == 0) $fatal(1, "vettra_model: cannot write %s", record_path);
-    $display("vettra_model: scenario %s, noise off (TDC and fine-code quantization only)", scenario);
-    $fdisplay(record, "H scenario=%s ratio=%0d test_mode=%0d seed=%0d map_scale=%.9f noise=off",
+    if (noise_on) begin
+      $display("vettra_model: scenario %s, noise on (DCO white and flicker, reference and divider edges)", scenario);
+      $fwrite(record, "H scenario=%s ratio=%0d test_mode=%0d seed=%0d map_scale=%.9f noise=on",
               scenario, Ratio, TestMode, seed, map_scale);
+      $fwrite(record, " white_hz2=%.4e flicker_hz3=%.4e reference_s=%.4e tdc_start_s=%.4e",
+              DcoWhiteHz2, DcoFlickerHz3, RefbufJitterS, TdcStartJitterS);
+      $fdisplay(record, " prescaler_s=%.4e retime_s=%.4e tdc_stop_s=%.4e", PrescalerJitterS, RetimeJitterS,
+                TdcStopJitterS);
+    end else begin
+      $display("vettra_model: scenario %s, noise off (TDC and fine-code quantization only)", scenario);
+      $fdisplay(record, "H scenario=%s ratio=%0d test_mode=%0d seed=%0d map_scale=%.9f noise=off",
+                scenario, Ratio, TestMode, seed, map_scale);
+    end
 
     reg_addr = '0;
     reg_wdata = '0;
@@ -193,6 +248,42 @@ module vettra_model #(
     end
   end
 
+  // Start the windows when the first measurement of w ends, or at cycle
+  // window_at in test mode, where w is never measured, and move the reads
+  // that count from it.
+  always @(posedge ckr) begin
+    if ((u_logic.u_sequencer.measure_done || reference_edges - 1 == window_at) && start_cycle < 0
+        && (jitter_cycles > 0 || tone_cycles > 0)) begin
+      start_cycle = reference_edges - 1;
+      window_from = start_cycle + 2;
+      if (u_logic.u_sequencer.measure_done) $fdisplay(record, "V weight_cycle %0d", start_cycle);
+      stop_cycle = window_from + jitter_cycles;
+      if (tone_cycles > 0) begin
+        u_reference.tone_edge = stop_cycle;
+        u_reference.half_edge = stop_cycle + tone_settle + tone_cycles;
+        $fdisplay(record, "V tone_edge %0d", stop_cycle);
+        $fdisplay(record, "V half_edge %0d", stop_cycle + tone_settle + tone_cycles);
+        stop_cycle += 2 * (tone_settle + tone_cycles);
+      end
+
+      // one row more, which closes the last window
+      stop_cycle += 1;
+      if (stop_cycle > cycles) stop_cycle = cycles;
+      $fdisplay(record, "V window_from %0d", window_from);
+      if (weight_reads) begin
+        for (int k = 0; k < Reads; k++) if (read_offset[k] >= 0) read_cycle[k] = read_offset[k] + start_cycle;
+      end
+    end
+  end
+
+  // time of every edge_stride-th rising output edge over the windows
+  always @(posedge ckv) begin
+    if (window_from >= 0 && reference_edges > window_from) begin
+      if (output_edges % edge_stride == 0) $fdisplay(record, "T %.6f", $realtime);
+      output_edges++;
+    end
+  end
+
   // one record line at each rising reference edge
   always @(posedge ckr) begin
     int k;
@@ -200,7 +291,15 @@ module vettra_model #(
     $fdisplay(record, "R %0d %.12e %0d %0d %0d %0d %0d %0d %0d %0d %.4f %.9f",
               k, $realtime * 1.0e-9, state, lock, cal_fail, dco_en, band, fine, aux, e,
               error_lsb, u_dco.phase_cycles());
-    if (k + 1 >= cycles) begin
+
+    // stop a run that was to lock by cycle lock_by and never did
+    if (lock) locked_once = 1'b1;
+    if (lock_by >= 0 && k >= lock_by && !locked_once && start_cycle < 0 && stop_cycle > k + 1) begin
+      $fdisplay(record, "V unlocked_at %0d", k);
+      stop_cycle = k + 1;
+    end
+
+    if (k + 1 >= stop_cycle) begin
       $fdisplay(record, "V fine_gain_hz %.6e", u_dco.fine_gain_hz());
       $fdisplay(record, "V frequency_hz %.6e", u_dco.frequency_now());
       $fdisplay(record, "V misdivisions %0d", u_prescaler.misdivisions);

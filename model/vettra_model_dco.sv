@@ -44,6 +44,31 @@ module vettra_model_dco (
   real edge_jitter_s;
   int  jitter_seed;
 
+  // Device noise from the fit, on with +noise=1. The frequency noise has the
+  // one-sided PSD S_f(df) = DcoWhiteHz2 + DcoFlickerHz3 / df.
+  localparam int  FlickerSources = 10;
+  localparam real FlickerLowestHz = 1.0e3;
+  localparam real FlickerHighestHz = 30.0e6;
+  localparam real NominalHalfS = 0.5e-9;
+  localparam real Pi = 3.141592653589793;
+
+  bit  noise_on;
+  int  white_seed;
+  int  flicker_seed [FlickerSources];
+  real flicker_corner_hz [FlickerSources];
+  real flicker_variance_hz2 [FlickerSources];
+  int  flicker_stride [FlickerSources];
+  real flicker_source_hz [FlickerSources];
+  real flicker_rho [FlickerSources];
+  real flicker_gain_hz [FlickerSources];
+  real flicker_hz;
+  real flicker_edge_s;
+  real white_edge_s;
+  real noise_target_hz;
+  int  noise_count;
+  int  noise_steps;
+  int  noise_seed;
+
   // map position of a fine code, from the measured bit weights
   function automatic real dac_hz(input logic [6:0] fine);
     real sum;
@@ -89,11 +114,99 @@ module vettra_model_dco (
     return $realtime * 1.0e-9;
   endfunction
 
-  // White frequency noise, drawn once for each half cycle, so that a code
-  // change within the half cycle keeps its draw.
-  task automatic draw_jitter();
+  function automatic int plusarg_int(input string format, input int fallback);
+    int value;
+    if (!$value$plusargs(format, value)) value = fallback;
+    return value;
+  endfunction
+
+  // The noise moves the edges once every NoiseEvery half cycles, by all that
+  // it gathered over them, so that each half cycle costs vvp one count.
+  localparam int NoiseEvery = 8;
+
+  // Flicker frequency noise as a sum of first-order sources x_k, each an
+  // Ornstein-Uhlenbeck process with corner f_k and variance s_k^2:
+  //   S_k(df) = (2 s_k^2 / (pi f_k)) / (1 + (df / f_k)^2), one-sided
+  //   f_k = FlickerLowestHz r^k, r = (FlickerHighestHz / FlickerLowestHz)^(1 / (FlickerSources - 1))
+  //   s_k^2 = h1 ln r, and h1 (ln r + 1) at the two ends
+  // With corners spread evenly in log frequency the sum approaches h1 / df,
+  // and the end weights stand in for the corners beyond the ends. From 10 kHz
+  // to 25 MHz the sum lies within 0.4 dB of h1 / df. Each source is held for
+  // stride_k noise steps, a power of two under a twentieth of its correlation
+  // time, or one step for the fastest.
+  task flicker_setup(input real h1);
+    real ratio, share;
+    ratio = $pow(FlickerHighestHz / FlickerLowestHz, 1.0 / real'(FlickerSources - 1));
+    flicker_hz = 0.0;
+    for (int k = 0; k < FlickerSources; k++) begin
+      flicker_corner_hz[k] = FlickerLowestHz * $pow(ratio, real'(k));
+      share = $ln(ratio);
+      if (k == 0 || k == FlickerSources - 1) share += 1.0;
+      flicker_variance_hz2[k] = h1 * share;
+      flicker_stride[k] = 1;
+      while (2.0 * flicker_stride[k] * NoiseEvery * NominalHalfS * 2.0 * Pi * flicker_corner_hz[k] <= 0.05) begin
+        flicker_stride[k] *= 2;
+      end
+      noise_seed = flicker_seed[k];
+      flicker_source_hz[k] = $sqrt(flicker_variance_hz2[k]) * real'($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
+      flicker_seed[k] = noise_seed;
+      flicker_hz += flicker_source_hz[k];
+    end
+  endtask
+
+  // Coefficients of a noise step at a new frequency. Over its hold dt_k a
+  // source moves as x = rho x + sqrt(s^2 (1 - rho^2)) n, rho = exp(-2 pi f_k dt_k).
+  // A step of dt = NoiseEvery / (2 f) gains flicker_hz dt cycles and white
+  // phase of variance h0 dt / 2, which move the edges by minus that phase
+  // over f. The coefficients are kept while f stays within NoiseRetargetShare,
+  // because the code moves f by a fine step nearly every reference cycle.
+  localparam real NoiseRetargetShare = 1.0e-3;
+
+  task noise_retarget();
+    real step_s, rho;
+    noise_target_hz = target_hz;
+    step_s = NoiseEvery * 0.5 / target_hz;
+    white_edge_s = $sqrt(DcoWhiteHz2 * step_s / 2.0) / target_hz * 1.0e-6;
+    flicker_edge_s = step_s / target_hz;
+    for (int k = 0; k < FlickerSources; k++) begin
+      rho = $exp(-2.0 * Pi * flicker_corner_hz[k] * flicker_stride[k] * step_s);
+      flicker_rho[k] = rho;
+      flicker_gain_hz[k] = $sqrt(flicker_variance_hz2[k] * (1.0 - rho * rho)) * 1.0e-6;
+    end
+  endtask
+
+  // One noise step. The strides are powers of two, so the sources fall due
+  // fastest first.
+  task noise_step();
+    real previous;
+    if (target_hz > noise_target_hz * (1.0 + NoiseRetargetShare)
+        || target_hz < noise_target_hz * (1.0 - NoiseRetargetShare)) noise_retarget();
+    noise_steps++;
+    for (int k = FlickerSources - 1; k >= 0; k--) begin
+      if (noise_steps % flicker_stride[k] != 0) break;
+      previous = flicker_source_hz[k];
+      noise_seed = flicker_seed[k];
+      flicker_source_hz[k] = flicker_rho[k] * previous
+                           + flicker_gain_hz[k] * real'($dist_normal(noise_seed, 0, 1000000));
+      flicker_seed[k] = noise_seed;
+      flicker_hz += flicker_source_hz[k] - previous;
+    end
+    edge_jitter_s -= flicker_hz * flicker_edge_s + white_edge_s * real'($dist_normal(white_seed, 0, 1000000));
+  endtask
+
+  // Jitter of the coming half cycle, drawn once for it, so that a code change
+  // within the half cycle keeps its draw.
+  task draw_jitter();
+    edge_jitter_s = 0.0;
     if (half_jitter_s > 0.0) begin
       edge_jitter_s = half_jitter_s * real'($dist_normal(jitter_seed, 0, 1000000)) * 1.0e-6;
+    end
+    if (noise_on) begin
+      noise_count++;
+      if (noise_count == NoiseEvery && target_hz > 0.0) begin
+        noise_count = 0;
+        noise_step();
+      end
     end
   endtask
 
@@ -254,6 +367,18 @@ module vettra_model_dco (
     if (!$value$plusargs("dco_jitter_seed=%d", jitter_seed)) jitter_seed = seed;
     half_jitter_s = period_jitter_s / $sqrt(2.0);
     edge_jitter_s = 0.0;
+
+    // seed each noise source on its own
+    noise_on = plusarg_int("noise=%d", 0) == 1;
+    if (!$value$plusargs("dco_white_seed=%d", white_seed)) white_seed = 201;
+    for (int k = 0; k < FlickerSources; k++) begin
+      flicker_seed[k] = plusarg_int($sformatf("dco_flicker%0d_seed=%%d", k), 211 + k);
+    end
+    noise_count = 0;
+    noise_steps = 0;
+    noise_target_hz = 0.0;
+    flicker_hz = 0.0;
+    if (noise_on) flicker_setup(DcoFlickerHz3);
     warm = $test$plusargs("dco_warm");
     time_constant_s[Lag]  = DcoLagS;
     time_constant_s[Slow] = DcoSlowS;

@@ -23,6 +23,17 @@ module vettra_model_tdc (
   localparam real ReferenceDelayNs = (SkewS > 0.0) ? SkewS * 1.0e9 : 0.0;
   localparam real DividerDelayNs = (SkewS < 0.0) ? -SkewS * 1.0e9 : 0.0;
 
+  // Edge jitter from the fit, on with +noise=1: the start path's on the
+  // reference side, and the prescaler's, the retime flip-flop's and the stop
+  // path's on the divider side. A delay can't be negative, so both sides then
+  // wait a common margin of ten times their joint sigma.
+  bit  noise_on;
+  real margin_ns;
+  int  start_seed;
+  int  prescaler_seed;
+  int  retime_seed;
+  int  stop_seed;
+
   pfd_e        state;
   real         first_s;
   real         ready_s;
@@ -61,7 +72,28 @@ module vettra_model_tdc (
     return $realtime * 1.0e-9;
   endfunction
 
+  function automatic int plusarg_int(input string format, input int fallback);
+    int value;
+    if (!$value$plusargs(format, value)) value = fallback;
+    return value;
+  endfunction
+
+  task automatic add_jitter(inout real delay_ns, input real sigma_s, inout int seed);
+    if (noise_on && sigma_s > 0.0) delay_ns += sigma_s * 1.0e9 * real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
+  endtask
+
+  function automatic real at_least_zero(input real value);
+    return (value > 0.0) ? value : 0.0;
+  endfunction
+
   initial begin
+    noise_on = plusarg_int("noise=%d", 0) == 1;
+    start_seed = plusarg_int("tdc_start_seed=%d", 301);
+    prescaler_seed = plusarg_int("prescaler_seed=%d", 302);
+    retime_seed = plusarg_int("retime_seed=%d", 303);
+    stop_seed = plusarg_int("tdc_stop_seed=%d", 304);
+    margin_ns = noise_on ? 10.0e9 * $sqrt(TdcStartJitterS * TdcStartJitterS + PrescalerJitterS * PrescalerJitterS
+                                          + RetimeJitterS * RetimeJitterS + TdcStopJitterS * TdcStopJitterS) : 0.0;
     state = Idle;
     therm_o = '0;
     lead_o = 1'b0;
@@ -84,13 +116,28 @@ module vettra_model_tdc (
   // before the logic's own update on the same edge, so the edge that
   // releases rst is still held, as in the circuit.
   always @(ckr_i) begin
-    reference_held <= #(ReferenceDelayNs) (rst_i !== 1'b0);
-    reference <= #(ReferenceDelayNs) ckr_i;
+    real delay_ns;
+    delay_ns = ReferenceDelayNs + margin_ns;
+    if (ckr_i === 1'b1) begin
+      add_jitter(delay_ns, TdcStartJitterS, start_seed);
+      delay_ns = at_least_zero(delay_ns);
+    end
+    reference_held <= #(delay_ns) (rst_i !== 1'b0);
+    reference <= #(delay_ns) ckr_i;
   end
 
+  // jitter only the edge that the TDC measures
   always @(posedge ckp_i) begin
-    divider_held <= #(DividerDelayNs) (rst_i !== 1'b0);
-    divider <= #(DividerDelayNs) div_d_i;
+    real delay_ns;
+    delay_ns = DividerDelayNs + margin_ns;
+    if (div_d_i === 1'b1) begin
+      add_jitter(delay_ns, PrescalerJitterS, prescaler_seed);
+      add_jitter(delay_ns, RetimeJitterS, retime_seed);
+      add_jitter(delay_ns, TdcStopJitterS, stop_seed);
+      delay_ns = at_least_zero(delay_ns);
+    end
+    divider_held <= #(delay_ns) (rst_i !== 1'b0);
+    divider <= #(delay_ns) div_d_i;
   end
 
   always @(posedge rst_i) begin

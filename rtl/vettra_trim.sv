@@ -117,7 +117,6 @@ module vettra_trim #(
   logic signed [31:0] numerator_g;
   logic [17:0]        divisor_g;
   logic               in_range, accepted, product_start;
-  logic [8:0]         small_kick;
   logic [5:0]         e_magnitude;
   logic [11:0]        pilot_magnitude;
   logic [14:0]        three_gain;
@@ -230,9 +229,6 @@ module vettra_trim #(
                     (23'(tap) < 23'(amplitude_q) * 23'd384);
   assign accepted = (gain_quotient >= 13'(GainLow)) && (gain_quotient <= 13'(GainHigh));
   assign product_start = (phase_q == PhaseTrimProduct) && in_range;
-
-  // steps of about 1.5 KP, which move the phase about 0.16 LSB
-  assign small_kick = ((9'(kp_mant_q) * 9'd3) + (9'd1 << kp_exp_q)) >> (4'(kp_exp_q) + 4'd1);
 
   // The steps correlate to C = -96 d k G_lock over k blocks, so
   // w x 128 = 3 G_q d k / -C, built by adding 3 G_q in the first d cycles of every block.
@@ -381,11 +377,14 @@ module vettra_trim #(
         sized_q     <= 1'b0;
         size_corr_q <= '0;
       end else if (measure_i) begin
+        // Step by one code, the smallest. The step moves the phase by G, as
+        // much as the phase noise in lock, so the TDC's gain reads below its
+        // small-signal value, and a larger step reads lower still.
         phase_q     <= PhaseSettle;
         cycle_q     <= '0;
         block_q     <= '0;
         lfsr_q      <= StartState;
-        amplitude_q <= (small_kick == '0) ? 6'd1 : 6'(small_kick);
+        amplitude_q <= 6'd1;
         corr_q      <= '0;
         power_q     <= '0;
         square_q    <= '0;

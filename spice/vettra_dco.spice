@@ -95,7 +95,7 @@ XMB2b pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XMB3 dtail pmir vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 125 uA into the tail diode
 XMB4 dtail dtail vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ one tenth of XMT
 XMB5 ddac pmir vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58  $ 86 uA into the DAC diode
-XMB6 ddac ddac vss vss sky130_fd_pr__nfet_01v8 w=168 l=1 ad=48.72 as=48.72 pd=336.6 ps=336.6  $ 100 DAC LSB units, so an LSB is 0.86 uA
+XMB6 ddac ddac vss vss sky130_fd_pr__nfet_01v8 w=168 l=1 ad=48.72 as=48.72 pd=336.6 ps=336.6  $ 100 DAC LSB units, so an LSB is a hundredth of XMB5 (0.72 uA measured at tt)
 XMB7 vmid pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 100 uA keeps vmid stiff against the midpoints' charge at band changes
 XMB8 vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vmid near 0.8 V
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF

@@ -204,6 +204,28 @@ module vettra_unit_tb;
     .fine_o       (filter_fine)
   );
 
+  // the same filter with w at one half
+  logic [6:0] weighted_fine;
+  logic       weighted_shifted;
+
+  vettra_pi_filter u_weighted (
+    .clk_i        (ck),
+    .rst_ni       (rst_n),
+    .run_i        (filter_run),
+    .load_i       (filter_load),
+    .load_code_i  (filter_load_code),
+    .e_i          (filter_e),
+    .weight_i     (7'd32),
+    .kp_mant_i    (filter_mant),
+    .kp_exp_i     (filter_exp),
+    .ki_shift_i   (filter_shift),
+    .kick_i       (7'sd0),
+    .shift_up_i   (1'b0),
+    .shift_down_i (1'b0),
+    .shifted_o    (weighted_shifted),
+    .fine_o       (weighted_fine)
+  );
+
   vettra_aux u_aux (
     .clk_i        (ck),
     .rst_ni       (rst_n),
@@ -641,6 +663,33 @@ module vettra_unit_tb;
     filter_load      = 1'b0;
   endtask
 
+  // Check that w scales the proportional step of every code, and not the
+  // integrator's. With KP = 1 and KI = KP / 8, full scale (16.5 LSB) moves the
+  // code by 18.56 at w = 1 and by 10.31 at w = 1/2.
+  task automatic test_weighted();
+    filter_run   = 1'b1;
+    filter_mant  = 5'd16;
+    filter_exp   = 3'd4;
+    filter_shift = 3'd3;
+    aux_enable   = 1'b0;
+    aux_manual   = 1'b0;
+    filter_load_to(64);
+    filter_edge(33);
+    check("w of 1/2 halves a full-scale step up", filter_fine == 7'd82 && weighted_fine == 7'd74,
+          $sformatf("fine %0d and %0d, expected 82 and 74", filter_fine, weighted_fine));
+    filter_load_to(64);
+    filter_edge(-33);
+    check("w of 1/2 halves a full-scale step down", filter_fine == 7'd45 && weighted_fine == 7'd53,
+          $sformatf("fine %0d and %0d, expected 45 and 53", filter_fine, weighted_fine));
+    filter_load_to(64);
+    filter_edge(3);
+    filter_edge(3);
+    filter_edge(3);
+    check("w of 1/2 halves the proportional step of e = 3", filter_fine == 7'd66 && weighted_fine == 7'd65,
+          $sformatf("fine %0d and %0d, expected 66 and 65", filter_fine, weighted_fine));
+    filter_run = 1'b0;
+  endtask
+
   // check that aux takes over the fine code's excursions, in both directions and at its limits
   task automatic test_recentre();
     int previous;
@@ -777,6 +826,8 @@ module vettra_unit_tb;
     test_weight();
     $display("vettra_unit_tb: aux recentring");
     test_recentre();
+    $display("vettra_unit_tb: w on every code");
+    test_weighted();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -73,11 +73,12 @@ The project needs `signoff`, the sign-off command installed on its machines (`si
 Set up and run it from the project's root:
 
 ```
-make cosim
+make cosim prescaler-gds
+signoff run signoff/prescaler.toml
 signoff run signoff/vettra.toml
 ```
 
-The first command builds the co-simulation library of the logic from source with Verilator. The second runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/vettra.limits.toml`, which is a locked copy and is never edited.
+The first command builds the co-simulation library of the logic from source with Verilator and draws the prescaler's layout with Magic. The second signs off the drawn prescaler alone (DRC, LVS, extraction and its range on the extracted netlist at each corner). The third runs every bench at the typical, slow and fast corners, with the prescaler simulated from its extraction, and holds each figure to the specification's limits. `signoff/vettra.limits.toml` and `signoff/prescaler.limits.toml` are locked copies and are never edited. `make signoff` runs every configuration in `signoff/`.
 
 ## Commands
 
@@ -85,18 +86,20 @@ The first command builds the co-simulation library of the logic from source with
 |---|---|
 | `make loop CORNER=ss N=22` | Runs the whole loop on transistors in ngspice, with the logic co-simulated through d_cosim and Verilator, started near lock with a phase step of 8 TDC LSB, and compares it with a model run from the same start. CORNER is tt, ss or ff and N is 20, 21 or 22. |
 | `make model CORNER=ff` | Measures the blocks at that corner, fits the real-number model to them and runs it in Icarus around the RTL. Prints lock, relock and standby times, the trim's G against the model's true G, the spur and the linear loop's figures. |
-| `make test` | Runs the unit tests of the measurement code, the logic's Icarus testbench, then `signoff run signoff/vettra.toml`. |
+| `make test` | Runs the unit tests of the measurement code, the logic's Icarus testbench, then `signoff run` on each configuration in `signoff/`. |
+| `make prescaler-gds` | Draws the prescaler from `layout/vettra_prescaler.tcl` with Magic and writes `build/gds/vettra_prescaler.gds`. |
+| `make budget` | Runs the model bench at tt, carries each noise source of that run through the loop's transfer functions, prints the jitter by source and draws `doc/phase_noise.png`. It installs matplotlib into `build/python` the first time. |
 | `make cosim` | Builds `build/cosim/vettra_cosim.so`. |
 | `python3 tests/logic/run.py` | The self-checking logic bench around the model's plant, with typed plants. |
-| `make budget`, `make prescaler-gds`, `make sweeps` | Not built yet. Each stops with a message. |
+| `make sweeps` | Not built yet. It stops with a message. |
 
 An unknown corner or ratio stops `make loop` and `make model` with a message that lists the allowed values.
 
-You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs what the packages can give and runs `make test`.
+You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with numpy and pytest, and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs what the packages can give and runs `make test`.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `spice/`, on the PDK's devices, with junction areas and estimated wire loads. `spice/vettra_top.spice` connects them with the co-simulated logic and is not a listed cell.
+Each block is one hand-written SPICE subcircuit in `spice/`, on the PDK's devices, with junction areas and estimated wire loads. The prescaler is drawn, so its schematic carries no wire loads and every bench simulates its extraction. `spice/vettra_top.spice` connects them with the co-simulated logic and is not a listed cell.
 
 | Block | Ports after vdd vss | Function |
 |---|---|---|
@@ -122,7 +125,7 @@ After reset release the sequencer steps through these states, shown in state[2:0
 | Band search | 1 | Holds the prescaler at /10 and counts ckp over 80 cycles against 8N after 2 cycles of settling, five binary steps, and takes the nearer of the two bands that bracket 8N. After a ratio change it searches 8 bands around the band predicted from the old band and N_old / N_new in three steps | about 426 (about 256 after a ratio change) |
 | Acquire | 2 | Restarts the divider and TDC on a ckr edge, takes KP from the band table with KI = KP / 8, recentres aux, and ends after 8 cycles with abs(e) <= 3 | at most 152 |
 | Trim | 3 | Holds the phase 8 LSB off zero, adds kicks of plus or minus d from a 63-cycle m-sequence to the fine code, correlates each kick with e one and two cycles later over three periods, and sets KP = M 2^-E for KP G = 0.215, KI = KP / 32 | 227 |
-| Track | 4 | Recentres aux, and locks after 32 cycles with abs(e) <= 3, which enables the corrector. w, the weight of the e = +1 and -1 codes, is then measured in lock by small kicks | about 33 to lock |
+| Track | 4 | Recentres aux, and locks after 32 cycles with abs(e) <= 3, which enables the corrector. w, which scales the proportional step of every code while the integrator keeps its gain, is then measured in lock by kicks of one code | about 33 to lock |
 | Failed | 5 | cal_fail is raised, the nearest codes are held and lock is never reported | |
 
 The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The phase is held 8 LSB off zero while the kicks run, because the TDC's bins next to zero are narrower than tau.
@@ -173,11 +176,33 @@ The register bus is 8 bits wide, synchronous to ckr and written on its rising ed
 
 ## Model and loop benches
 
-Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, offset and bin edges from 8 offsets, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, and the prescaler's delay and top frequency. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. Until the noise estimate is built, the model runs with TDC and fine-code quantization alone. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, and prints the worst of each. The linear loop's bandwidth and phase margin are printed for information only, from the trimmed KP and the model's true G.
+Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, offset and bin edges from 8 offsets, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
+
+Last comes a pair of runs at N = 22 with noise on, which share every seed and differ only in the sign of the tones. Each locks from reset, waits until the logic has measured w, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones of 0.03 tau (1.2 to 6.0 MHz) on the reference edges for 20,000 cycles, then the same tones at half that size. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the pair's difference), with KP w and KI as the logic set them, and `bandwidth_half_mhz` the same at half the modulation. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
+
+### Noise estimate
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. Every figure of it is labelled so.
+
+| Source | How it is found | Where the model adds it |
+|---|---|---|
+| DCO devices, thermal and flicker | 20 kicks of 1.5 fC into a ring node in one transient give the impulse sensitivity function. `.noise` with the ring held at 12 points of its cycle gives each device's noise current, weighted by the function's value there (white) or its mean (flicker). The tail, DAC and bias mirrors move the frequency through the DAC's measured Hz per amp. A fit of h0 + h1 / f to the frequency noise from 10 kHz to 25 MHz | White and flicker frequency noise of the DCO, each from its own seed (flicker as ten first-order sources from 1 kHz to 30 MHz) |
+| Reference buffer, TDC start and stop paths, retime flip-flop, prescaler output | `.noise` of each stage held at its switching threshold, integrated to ten times its pole, over the slew of a transient with its real load. The Schmitt stage is held with its feedback cut, so that figure is an estimate of an estimate | White jitter on the reference edge (buffer and start path) and on the divider edge (prescaler, retime and stop path) |
+| TDC and fine-code quantization | Inherent in the model | |
+
+`benches/dco_noise.py` and `benches/edge_noise.py` hold these measurements, and the dco and tdc benches print their parts at each corner. `make budget` (`scripts/noise_budget.py`) starts a model bench run at tt, carries each source through the loop's transfer functions with the gains that the run chose, prints the jitter by source and draws `doc/phase_noise.png`.
 
 The loop bench (`pll.py loop`, N from `VETTRA_N`, default 22) picks the band and fine code nearest N times 50 MHz from two short runs that wake the DCO from standby, measures the local fine gain, tau and the TDC's bins, and builds the logic in test mode with those presets, aux 8 and KP for KP G = 0.215 with KI = KP / 32. The whole transistor deck starts from standby with reset held for 8 reference cycles, and the reference edge is then placed 8 TDC LSB before the first divided edge. It runs for 1.38 us, 21 cycles past the lock flag. A model run starts from the same codes, gains and first phase error, with the model's map scaled to the ring frequency measured in the deck. The bench prints `locked` (the lock flag set and abs(e) <= 3 at each of the last 20 reference cycles), `power_mw` (supply power over the last 0.5 us) and `model_error_pct`, the largest difference between the two runs' e, cycle by cycle from the step until both stay within 2 LSB, as a share of the 8 LSB step. One code of e is half an LSB, so 6.25 %.
 
 The loop deck runs with KLU and no device bypass at a 20 ps step, the same as the block runs, because bypass moved the ring by about 600 ppm. It loads ck_tx with the measured capacitance of the 16 serializer clock pins and 100 fF of wire. The flip-flops themselves would cost a third of every time step, and the duty bench keeps them.
+
+## Prescaler layout
+
+![Prescaler layout](doc/prescaler_layout.png)
+
+The prescaler is drawn by `layout/vettra_prescaler.tcl`, a Magic script that places the PDK's devices with Magic's generators and draws every wire itself. The six current-mode latches stand in two facing rows (s1, m1, s3 above and m2, s2, m3 below, mirrored) around a shared gate channel that carries the clock pair in its middle between two vss shields, so ckv_p and ckv_n have the same length and neighbours. Each latch is drawn by one procedure and is symmetric about its tail. The bias mirror follows m3, the CML-to-CMOS converter follows s3, and the modulus select, divide-by-two and output stages are facing nfet and pfet rows above the latches. Source and drain straps rise to metal3 tracks over their own row, gate straps fall to the channel, and metal4 links join the tracks of a net. The script stops before it writes the GDS if two nets share a track, two straps come too close, or a net's tracks are not all linked.
+
+The block is 75.78 by 51.78 um (3,924 um2 by the LVS check). Its extraction (capacitance only) puts 7 to 12 fF of wire on each latch output and 16.5 fF on each clock input. `scripts/plot_layout.py` draws the plot above from the GDS with KLayout's Python module (`$PYTHON_EXE scripts/plot_layout.py`).
 
 ## Documents
 

@@ -37,6 +37,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The output delay was 1.1 ns. Cause: minimum-size CMOS stages each drove 10 fF of wire. Fix: a 2:1 converter mirror, larger gates and one output inverter, giving 0.77 ns.
 - Reset drew 1.7 mA. Cause: each latch's true output was pulled to vss against its load. Fix: the reset device steers the latch's own tail current, and with en = 0 the block draws 1.5 uA.
 
+### Prescaler layout
+
+- Abutted pfets of different heights left notches in the n-well 1.05 um wide, under the 1.27 um rule (nwell.2a). Fix: the script fills the well over each group of pfets.
+- Tap rings of different heights that shared a side had their contact rows out of line (licon.2, 466 errors). Fix: the rings are drawn without contacts on their right side.
+- Devices landed 0.21 um low, because Magic's bounding box of a generated device is larger than its GDS. Fix: each device is placed by its cell's origin.
+- The first floorplan put every device in one row, 193 by 33 um, and every net ran along the row to its farthest pin, so each latch output carried 20 to 37 fF of wire. The extracted block's top was 2.08 GHz at tt, and the lowest mismatch sample read 1.41 GHz. Fix: two facing rows of latches around a shared gate channel with the clock pair in its middle, and the divide-by-two and select logic in facing rows beside them, 76 by 52 um. The latch outputs now carry 7 to 12 fF.
+- The divide-by-two's nets were split in LVS, because their gate and drain tracks had no link. Fix: the links, and the script refuses a net whose tracks are not all linked.
+- Gate straps from the two facing rows met in the shared channel. Fix: the lower row is offset by half a device, and the script checks every pair of straps before it writes the GDS.
+- The prescaler bench read the new layout's top as 2.24 GHz at tt. Cause: it counted input edges between ckp edges, and the first ckp edge after reset comes about 15 ps later than the steady ones, so at 2.29 GHz it fell 3 ps on the far side of an input edge and a right period of 10 read 9. Fix: each period is its length in input cycles, rounded, in the prescaler bench and in the model's prescaler probe alike. The top then reads 3.82 GHz.
+
 ## TDC and reference buffer
 
 - Tap capture points moved by 10 to 35 ps and codes were not monotonic. Cause: ngspice's default charge tolerance. Fix: `.options chgtol=1e-15` in the TDC bench.
@@ -85,6 +95,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Times printed with 6 digits lost 10 ps at 20 us. Fix: 12 digits.
 - Fine bit weights from 2-cycle windows gave bit 0 a negative weight, and fine 0 read 0.17 MHz high just after a large step. Fix: a run with longer windows, stepping down to fine 0 in small steps.
 - A two-exponential fit of the DCO's cold start went negative near the first edge, because the ring is still for about 120 ns and then rises in an S-curve. Fix: the model replays the measured windows after the dead time.
+- Icarus crashed when an array element with an automatic index was passed to a task as inout. Fix: it is copied through a plain variable.
+- The first noise code drew every half cycle in automatic tasks and doubled the model's time. Fix: static tasks, noise applied every 8 half cycles, and coefficients worked out once.
+- The logic measures w for 36,000 to 96,000 reference cycles after lock, which the noise runs must wait for. Fix: the runs wait for it within a cycle limit, and a run that has not locked by cycle 1,100 stops, so a design that never locks costs no more than one that does.
+- Pairing noise runs with and without tones did not cancel the noise, because the trajectories part. Fix: the pair differs only in the sign of the tones, and the transfer is fitted to half their difference.
+- The pair code failed when the two records differed by one final edge. Fix: both are cut to their common length.
+- An edge-noise estimate that failed at ss stopped the whole model bench and left every ss row unmeasured. Fix: a failed estimate leaves out only the noise runs, whose rows then fail as not measured.
 
 ## Closing the loop
 
@@ -105,3 +121,30 @@ The loop was first closed with behavioural DCO, prescaler, TDC and reference buf
 - A DCO fault that stopped the N = 22 run holding the spur window made the model bench exit instead of printing its missed lock times. Fix: the lock figures print and the trim and spur figures are left out, so their rows fail as not measured.
 - At ff the ring runs at 0.61 GHz in the whole loop deck, where the same code gives 1.10 GHz alone, and no divider edge comes, so the loop bench fails there. Not diagnosed yet. The tt and ss loops lock.
 - The first CI script failed a `SIGNOFF OPEN` run. Cause: it compared the whole verdict line with the bare verdict. Fix: it matches the verdict word and what follows.
+
+## Noise estimate
+
+- The first kicks of the ISF run all landed near 0.7 of a cycle, because they were placed from a guessed period (1.07 ns against 1.005 ns). Fix: the period is measured first, kicks go at (k + 0.5) / 20 of it, and the run fails on fewer than 20 kicks or a gap over 0.1 cycle.
+- From a cold start the ring's period drifts 3 % over its first 10 cycles, more than a polynomial can follow. Fix: the kick run starts from the end state of a short run with boost held high.
+- The extracted prescaler moves the ring's edges in a 10-cycle pattern as large as a kick's phase shift. Fix: the edge fit takes out the pattern slot by slot.
+- At ss ckv_p crosses only 0.014 cycle after the output edge, and the search for each node's delay failed. Fix: the search also looks in the cycle before and wraps the phase.
+- The check that the devices' noise adds up to the node's noise passed anything, because numpy's default absolute tolerance (1e-8) dwarfs noise near 1e-20 A^2/Hz. A test caught it. Fix: no absolute tolerance.
+- With the extracted prescaler as its load, the DCO bench stopped at ss on too few cycles in a slow band's window. Cause: the dwell times come from guesses of the slowest map, which the added load made too fast. Fix: the guesses are 1.05 and 0.65 GHz (were 1.15 and 0.71).
+- The edge-noise runs first took 8 minutes, because a stiff loop that holds each stage at its threshold pushed every operating point into gmin stepping. Fix: a loop gain of 10, held at zero while a stage is not run, and 1 ohm ties.
+- Some stages read about 4 times low at ss. Cause: a 1 F capacitor meant to short each stage's input never charged when ngspice fell back on its transient operating point, so the stage sat at a rail. Fix: the input is held at the value that the loop found.
+- The reference buffer's Schmitt stage latched or did not converge when held at its threshold. Fix: its two stack nodes are held too, which cuts its feedback, so its figure is labelled an estimate.
+- Slews read 20 to 50 % low from 20 to 50 ps time steps. Fix: the slope is taken over 30 to 70 % of the swing with a 10 ps maximum step.
+- The retime flip-flop started with Q high, so ckd never rose. Fix: a clearing ckp edge at 0.5 ns while div_d is low.
+- Stages held at their thresholds together read 20 to 55 % off, because a neighbour at its threshold leaves transmission gates half on. Fix: one stage at a time.
+- The budget refused its own band, because a logarithmic grid missed 25 MHz by a rounding. Fix: the grid's end points are set exactly.
+
+## Bandwidth in lock
+
+The bandwidth row is measured on the model with noise on, in lock, after the logic has measured w, from six tones of reference phase modulation (1.2 to 6.0 MHz) fitted to the linear loop. Every figure below is from the model, with blocks measured at that corner (`signoff sim signoff/vettra.toml model --corner C`).
+
+- As planned, w weighted only the e = +1 and -1 codes. With 0.15 tau tones the bandwidth read 4.85, 3.26 and 8.35 MHz at tt, ss and ff, and 5.95, 2.53 and 9.50 at half that modulation. The effective G was 1.16 to 2.33 times the trimmed G, and forcing w to 0.17, 0.34 or 0.75 at tt moved the bandwidth only from 4.76 to 4.28 MHz. Cause: with the divider phase's noise at 0.15 to 0.4 tau, the mid-rise TDC acts as a bang-bang detector near zero, and when w weakens the central codes the phase error spreads until the thresholds at plus and minus one tau take over (at ff the lag side's zero bin is only 0.11 tau wide), so the gain in lock regulates itself. The tones of 0.15 tau also compress the detector.
+- Attempt 1: w scales the proportional step of every code, and the integrator too, and the tones are cut to 0.03 tau in a pair of runs that share every seed and differ in the tones' sign. 2.94, 6.65 and 5.01 MHz, and the jitter at ff rose to 15.72 ps, because the weakened integrator let the DCO's flicker through.
+- Attempt 2: as 1, with the in-lock measurement's kick cut to one code (it was two at ss). ss read 5.72 MHz. tt and ff were unchanged, since their kick was already one code.
+- Attempt 3 (built): as 2, with the integrator unweighted. 3.36, 5.75 and 4.95 MHz at tt, ss and ff, jitter 12.31, 8.28 and 13.73 ps, phase margin 61.7, 56.4 and 57.9 degrees. At half the modulation the figures move by 6, 42 and 23 %, so the plan's rule of under 3 % is not met at any corner. At ss the in-lock measurement still reads the detector's gain at about half its small-signal value, because a one-code kick moves the phase by 0.19 to 0.35 tau, as much as the noise in lock.
+
+The loop in lock behaves as a bang-bang loop whose gain follows the size of the signal, so a small-signal bandwidth is not well defined there, and a pair of runs cancels the shared noise only below about 1 MHz, because their TDC decisions part within cycles. The row stays open with the best figures of attempt 3. What would address it is a detector that stays linear in lock: the plan's dither unit on the fine code, or a finer TDC step near zero.
