@@ -20,13 +20,13 @@ build/cosim/vettra_cosim.so: $(wildcard rtl/*.sv) scripts/build_cosim.sh
 	bash scripts/build_cosim.sh build/cosim
 
 # whole loop on transistors at one corner and ratio
-loop:
+loop: prescaler-gds
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make loop: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 	@case " $(RATIOS) " in *" $(N) "*) ;; *) echo "make loop: N = $(N) is outside the ratios $(RATIOS)" >&2; exit 2;; esac
 	VETTRA_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # real-number model at one corner, fitted from that corner's block runs
-model:
+model: prescaler-gds
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make model: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
@@ -51,7 +51,7 @@ build/gds/vettra_prescaler.gds: layout/vettra_prescaler.tcl
 	test -s $@
 
 # noise budget at tt from a model bench run that it starts; plots need matplotlib
-budget: build/python/matplotlib
+budget: build/python/matplotlib prescaler-gds
 	PYTHONPATH=build/python $(PYTHON) scripts/noise_budget.py
 
 build/python/matplotlib:
