@@ -21,50 +21,78 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from a `signoff sim signoff/vettra.toml BENCH --corner C` run of the bench named on this version's sources. tt is 1.80 V and 27 C, ss is 1.71 V and 125 C with high R and C, ff is 1.89 V and -40 C with low R and C. Mismatch figures are 10 fixed-seed samples at tt. Model figures come from the real-number model fitted at that corner, with noise off.
+Every figure below comes from the `.ci/run` of this version's sources on a clean clone, which runs `signoff run` on `signoff/prescaler.toml` and `signoff/vettra.toml`. The prescaler is simulated from its extracted layout (capacitance only) in every bench, and every other block from its schematic. tt is 1.80 V and 27 C, ss is 1.71 V and 125 C with high R and C, ff is 1.89 V and -40 C with low R and C. Mismatch figures are 10 fixed-seed samples at tt. Model figures come from the real-number model fitted at that corner: lock, relock, standby, spur and trim with noise off, jitter, bandwidth and phase margin with the noise estimate on. Every noise figure is an estimate.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest DCO frequency (GHz) | at most 0.95 | 0.797 | 0.742 | 0.869 | dco |
-| Highest DCO frequency (GHz) | at least 1.16 | 1.332 | 1.267 | 1.409 | dco |
-| Least band overlap (% of step) | at least 20 | 66.0 | 69.0 | 61.8 | dco |
-| Fine gain at band 16 (MHz per LSB) | | 0.428 | 0.380 | 0.478 | dco |
-| Settling error one cycle after a fine step (LSB) | at most 0.1 | 0.034 | 0.026 | 0.027 | dco |
-| Lag of the frequency after a fine step (ns) | at most 0.4 | 0.241 | 0.339 | 0.227 | dco |
-| Wake-up to 0.1 % (us) | at most 0.5 | 0.030 | 0.042 | 0.019 | dco |
-| Cold start to 0.5 % (us) | at most 1.0 | 0.118 | 0.150 | 0.106 | dco |
-| Auxiliary unit (fine LSB) | 14.5 to 17.5 | 15.90 | 15.81 | 15.95 | dco |
+| Lowest DCO frequency (GHz) | at most 0.95 | 0.782 | 0.730 | 0.852 | dco |
+| Highest DCO frequency (GHz) | at least 1.16 | 1.296 | 1.236 | 1.368 | dco |
+| Least band overlap (% of step) | at least 20 | 69.6 | 78.1 | 67.4 | dco |
+| Fine gain at band 16 (MHz per LSB) | | 0.420 | 0.374 | 0.466 | dco |
+| Settling error one cycle after a fine step (LSB) | at most 0.1 | 0.022 | 0.019 | 0.070 | dco |
+| Lag of the frequency after a fine step (ns) | at most 0.4 | 0.241 | 0.330 | 0.211 | dco |
+| Wake-up to 0.1 % (us) | at most 0.5 | 0.020 | 0.043 | 0.019 | dco |
+| Cold start to 0.5 % (us) | at most 1.0 | 0.119 | 0.152 | 0.097 | dco |
+| Auxiliary unit (fine LSB) | 14.5 to 17.5 | 15.89 | 15.83 | 15.91 | dco |
 | Tail current noise at 1 MHz (pA/rtHz) | | 87.4 | 66.4 | 113.3 | dco |
-| Prescaler range, both /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 4.11 | 0.30 to 3.38 | 0.30 to 4.32 | prescaler |
-| Prescaler range in mismatch (GHz) | 0.7 to 1.4 | 0.30 to at least 3.07 | | | prescaler |
+| DCO phase noise at 1 MHz, free-running at band 16 and fine 64 (dBc/Hz, estimate) | | -87.6 | -89.9 | -85.4 | dco |
+| DCO white and flicker frequency noise h0 (Hz^2/Hz), h1 (Hz^3/Hz) | | 152, 3.37e9 | 156, 1.90e9 | 135, 5.63e9 | dco |
+| Prescaler range, both /10 and /11, extracted (GHz) | 0.7 to 1.4 | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | prescaler |
+| Prescaler range in mismatch, extracted (GHz) | 0.7 to 1.4 | 0.30 to at least 3.38 | | | prescaler |
 | Input cycles over two ckp cycles, mc toggled every cycle | 21 | 21 | 21 | 21 | prescaler |
 | TDC stage delay tau (ps) | | 32.95 | 43.08 | 25.54 | tdc |
 | Widest TDC bin at zero (tau) | at most 1.2 | 0.73 | 1.09 | 0.54 | tdc |
 | Codes at +0.3 and -0.3 tau | opposite, non-zero | +1, -1 | +1, -1 | +1, -1 | tdc |
+| Edge jitter of the reference buffer, TDC start and stop paths (fs rms, estimate) | | 114, 493, 523 | 220, 816, 862 | 66, 307, 327 | tdc |
 | Duty cycle after correction (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | duty |
 | Duty cycle after correction in mismatch (%) | 48 to 52 | 49.81 to 50.49 | | | duty |
 | Duty cycle with the corrector off (%) | reported | 54.12 | 61.54 | 47.81 | duty |
-| Lock from reset, worst case (us) | at most 20 | 15.66 | 15.60 | 15.52 | model |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.88 | 10.92 | 10.94 | model |
-| Relock from standby (us) | at most 2 (stretch) | 1.46 | 1.48 | 1.50 | model |
-| Reference spur (dBc) | at most -35 (stretch) | -105.2 | -69.0 | -75.2 | model |
-| G read by the trim, against the model's true G | | 0.2585, 0.2579 | 0.1833, 0.1862 | 0.3489, 0.3451 | model |
-| Linear loop bandwidth (MHz), information only | | 2.65 | 2.72 | 2.61 | model |
-| Linear loop phase margin (degrees), information only | | 68.8 | 68.5 | 68.9 | model |
+| Lock from reset, worst case (us) | at most 20 | 15.56 | 15.60 | 15.68 | model |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.90 | 10.92 | 10.94 | model |
+| Relock from standby (us) | at most 2 (stretch) | 1.44 | 1.50 | 1.80 | model |
+| Reference spur (dBc) | at most -35 (stretch) | -93.4 | -83.1 | -108.8 | model |
+| G read by the trim, against the model's true G | | 0.2583, 0.2610 | 0.1929, 0.1891 | 0.3477, 0.3488 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 12.19 | 8.28 | 13.73 | model |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 3.87 (missed) | 5.75 (missed) | 4.95 (missed) | model |
+| Bandwidth at half the modulation (MHz), and the change | under 3 % | 4.04, 4.3 % | 8.16, 41.9 % | 6.09, 22.9 % | model |
+| w measured in lock | | 0.516 | 0.422 | 0.422 | model |
+| Phase margin in lock (degrees) | at least 50 | 61.2 | 56.4 | 57.9 | model |
 | Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | loop |
-| Model against transistors after an 8 LSB step (% of step) | at most 20 | 12.5 | 12.5 | 12.5 | loop |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 7.00 | 6.48 | 7.56 | loop |
+| Model against transistors after an 8 LSB step (% of step) | at most 20 | 12.5 | 12.5 | 0.0 | loop |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.02 | 6.49 | 7.57 | loop |
 | Logic bench failures | 0 | 0 of 58 | | | logic |
 
-The duty figures are the worse of 1.00 and 1.10 GHz at each corner, in the samples too. The prescaler's low end is where its bench stops searching, not where it fails. Lock from reset is the worst over N = 20, 21 and 22, targets moved across a band step and two seeds of starting phase, and every lock case ends in Track after 32 cycles. In the transistor loop the lock flag rose 0.74 us after the step at each corner, and the model's within 0.02 us of it. The disagreement of 12.5 % is one code of e (half an LSB).
+The duty figures are the worse of 1.00 and 1.10 GHz at each corner, in the samples too. The prescaler's low end is where its bench stops searching, not where it fails. Its drawn block alone (`signoff/prescaler.toml`, with the bias reference's 20 uA fed by the testbench) gives the same tops and passes DRC and LVS. Lock from reset is the worst over N = 20, 21 and 22, targets moved across a band step and two seeds of starting phase, and every lock case ends in Track after 32 cycles. In the transistor loop the lock flag rose 0.74 us after the step at each corner, as in the model. The disagreement of 12.5 % is one code of e (half an LSB). Against the previous version the spur moved from -105, -69 and -75 dBc to -93, -83 and -109 dBc at tt, ss and ff, and the standby relock at ff from 1.50 to 1.80 us. The prescaler's delay (now 0.70 to 1.03 ns at 1.05 GHz, extracted) and the weighting by w both changed in between, and their shares were not separated.
 
-The jitter, and the bandwidth and phase margin measured in lock with noise, are not measured yet, because the noise estimate is not built. The flow's slack and routing rows are not built either. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass. At the crossings of the specification's ranges, run outside CI, the DCO can't reach 1.00 GHz with low R and C, nor 1.10 GHz at ss and -40 C or with high R and C, because its bias current follows the resistor and the temperature (`doc/corners.md`).
+### Jitter by source
+
+The noise budget (`make budget`, `scripts/noise_budget.py`) carries each source of the model bench's run through the loop's linear transfer functions with the gains that the run measured. The figures below are ps rms from 10 kHz to 25 MHz, from the `noise.json` of the CI run at each corner, and every one is an estimate. The two quantization rows take each quantizer as white noise.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| DCO flicker frequency noise | 6.09 | 3.65 | 6.76 |
+| DCO white frequency noise | 1.75 | 1.63 | 1.56 |
+| Fine-code quantization | 3.80 | 3.29 | 3.71 |
+| TDC quantization | 4.36 | 6.78 | 3.78 |
+| Reference buffer | 0.05 | 0.12 | 0.03 |
+| TDC start path | 0.23 | 0.44 | 0.16 |
+| Prescaler output | 0.30 | 0.48 | 0.35 |
+| Retime flip-flop | 0.24 | 0.44 | 0.17 |
+| TDC stop path | 0.24 | 0.47 | 0.17 |
+| Budget total (root sum of squares) | 8.60 | 8.58 | 8.74 |
+| Model's jitter_ps | 12.19 | 8.28 | 13.73 |
+
+At ss the two agree within 4 %. At tt and ff the model holds 30 to 36 % more, most of it from 100 kHz to 1 MHz. In lock the loop acts as a bang-bang loop, because the divider phase's noise is only 0.15 to 0.4 tau, and its quantization then is not the white noise that the budget assumes. The same cause keeps the bandwidth in lock above its limit at every corner. Fine-code quantization stays under the plan's 4 ps, so the dither unit is not added.
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
+The bandwidth row is missed at every corner after three recorded attempts (`doc/failures.md`, Bandwidth in lock), and the flow's slack and routing rows are not built yet. Each such item stands in `signoff/pending` with its reason, so the sign-off verdict is `SIGNOFF OPEN`, not a pass. At the crossings of the specification's ranges, run outside CI, the DCO can't reach 1.00 GHz with low R and C, nor 1.10 GHz at ss and -40 C or with high R and C, because its bias current follows the resistor and the temperature (`doc/corners.md`).
 
 ![DCO band map at tt](doc/dco_tuning.png)
 
 ![Lock from an 8 LSB step at tt](doc/lock_transient.png)
 
-The two plots are drawn by `scripts/plot_results.py` from a dco bench run and a loop bench run at tt.
+The two plots are drawn by `scripts/plot_results.py` from a dco bench run and a loop bench run at tt on the schematic prescaler, before it was drawn. `doc/phase_noise.png` is drawn by `make budget`.
 
 ## Sign-off
 

@@ -121,6 +121,7 @@ The loop was first closed with behavioural DCO, prescaler, TDC and reference buf
 - A DCO fault that stopped the N = 22 run holding the spur window made the model bench exit instead of printing its missed lock times. Fix: the lock figures print and the trim and spur figures are left out, so their rows fail as not measured.
 - At ff the ring runs at 0.61 GHz in the whole loop deck, where the same code gives 1.10 GHz alone, and no divider edge comes, so the loop bench fails there. Not diagnosed yet. The tt and ss loops lock.
 - The first CI script failed a `SIGNOFF OPEN` run. Cause: it compared the whole verdict line with the bare verdict. Fix: it matches the verdict word and what follows.
+- With two configurations, the CI script found no verdict for the prescaler, because a passing verdict puts a colon after the name (`SIGNOFF PASS prescaler: 5 passed`). Fix: the name may be followed by a colon or a space.
 
 ## Noise estimate
 
@@ -140,11 +141,11 @@ The loop was first closed with behavioural DCO, prescaler, TDC and reference buf
 
 ## Bandwidth in lock
 
-The bandwidth row is measured on the model with noise on, in lock, after the logic has measured w, from six tones of reference phase modulation (1.2 to 6.0 MHz) fitted to the linear loop. Every figure below is from the model, with blocks measured at that corner (`signoff sim signoff/vettra.toml model --corner C`).
+The bandwidth row is measured on the model with noise on, in lock, after the logic has measured w, from six tones of reference phase modulation (1.2 to 6.0 MHz) fitted to the linear loop. Every figure below is from the model, with blocks measured at that corner. Attempts 1 and 2 were run on copies of the tree with `signoff sim signoff/vettra.toml model --corner C`, and attempt 3's figures come from the `.ci/run` of the design as built.
 
 - As planned, w weighted only the e = +1 and -1 codes. With 0.15 tau tones the bandwidth read 4.85, 3.26 and 8.35 MHz at tt, ss and ff, and 5.95, 2.53 and 9.50 at half that modulation. The effective G was 1.16 to 2.33 times the trimmed G, and forcing w to 0.17, 0.34 or 0.75 at tt moved the bandwidth only from 4.76 to 4.28 MHz. Cause: with the divider phase's noise at 0.15 to 0.4 tau, the mid-rise TDC acts as a bang-bang detector near zero, and when w weakens the central codes the phase error spreads until the thresholds at plus and minus one tau take over (at ff the lag side's zero bin is only 0.11 tau wide), so the gain in lock regulates itself. The tones of 0.15 tau also compress the detector.
 - Attempt 1: w scales the proportional step of every code, and the integrator too, and the tones are cut to 0.03 tau in a pair of runs that share every seed and differ in the tones' sign. 2.94, 6.65 and 5.01 MHz, and the jitter at ff rose to 15.72 ps, because the weakened integrator let the DCO's flicker through.
 - Attempt 2: as 1, with the in-lock measurement's kick cut to one code (it was two at ss). ss read 5.72 MHz. tt and ff were unchanged, since their kick was already one code.
-- Attempt 3 (built): as 2, with the integrator unweighted. 3.36, 5.75 and 4.95 MHz at tt, ss and ff, jitter 12.31, 8.28 and 13.73 ps, phase margin 61.7, 56.4 and 57.9 degrees. At half the modulation the figures move by 6, 42 and 23 %, so the plan's rule of under 3 % is not met at any corner. At ss the in-lock measurement still reads the detector's gain at about half its small-signal value, because a one-code kick moves the phase by 0.19 to 0.35 tau, as much as the noise in lock.
+- Attempt 3 (built): as 2, with the integrator unweighted. 3.87, 5.75 and 4.95 MHz at tt, ss and ff, jitter 12.19, 8.28 and 13.73 ps, phase margin 61.2, 56.4 and 57.9 degrees. At half the modulation the figures move by 4, 42 and 23 %, so the plan's rule of under 3 % is not met at any corner. At ss the in-lock measurement still reads the detector's gain at about half its small-signal value, because a one-code kick moves the phase by 0.19 to 0.35 tau, as much as the noise in lock.
 
 The loop in lock behaves as a bang-bang loop whose gain follows the size of the signal, so a small-signal bandwidth is not well defined there, and a pair of runs cancels the shared noise only below about 1 MHz, because their TDC decisions part within cycles. The row stays open with the best figures of attempt 3. What would address it is a detector that stays linear in lock: the plan's dither unit on the fine code, or a finer TDC step near zero.
