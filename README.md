@@ -230,7 +230,7 @@ The loop deck runs with KLU and no device bypass at a 20 ps step, the same as th
 
 The prescaler is drawn by `layout/vettra_prescaler.tcl`, a Magic script that places the PDK's devices with Magic's generators and draws every wire itself. The six current-mode latches stand in two facing rows (s1, m1, s3 above and m2, s2, m3 below, mirrored) around a shared gate channel that carries the clock pair in its middle between two vss shields, so ckv_p and ckv_n have the same length and neighbours. Each latch is drawn by one procedure and is symmetric about its tail. The bias mirror follows m3, the CML-to-CMOS converter follows s3, and the modulus select, divide-by-two and output stages are facing nfet and pfet rows above the latches. Source and drain straps rise to metal3 tracks over their own row, gate straps fall to the channel, and metal4 links join the tracks of a net. The script stops before it writes the GDS if two nets share a track, two straps come too close, or a net's tracks are not all linked.
 
-The block is 75.78 by 51.78 um (3,924 um2 by the LVS check). Its extraction (capacitance only) puts 7 to 12 fF of wire on each latch output and 16.5 fF on each clock input. `scripts/plot_layout.py` draws the plot above from the GDS with KLayout's Python module (`$PYTHON_EXE scripts/plot_layout.py`).
+The block is 75.78 by 51.78 um (3,924 um2 by the LVS check). Its extraction (capacitance only) puts 7 to 12 fF of wire on each latch output and 16.5 fF on each clock input. On the extraction the prescaler divides rightly by 10 and 11 from 0.30 GHz (where the bench stops searching) up to 3.82, 3.22 and 4.43 GHz at tt, ss and ff. The schematic with 10 fF estimated on each node reached 4.11, 3.38 and 4.32 GHz. `scripts/plot_layout.py` draws the plot above from the GDS with KLayout's Python module (`$PYTHON_EXE scripts/plot_layout.py`).
 
 ## Documents
 
