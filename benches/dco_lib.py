@@ -325,8 +325,9 @@ def _control(saved, stop, table):
             f"wrdata {table}.txt vd {' '.join(saved)}"]
 
 
-def _deck(lines, start, control):
-    return lines + start + ".options method=trap\n.control\n" + "\n".join(control) + "\n.endc\n"
+def deck(lines, start, control, solver=None):
+    options = f".options method=trap {solver}\n" if solver else ".options method=trap\n"
+    return lines + start + options + ".control\n" + "\n".join(control) + "\n.endc\n"
 
 
 def boost_start(boost_s=BOOST_START_S):
@@ -426,7 +427,7 @@ def sweep(points, steps=(), step_band=GAIN_BAND, step_aux=AUX_CENTRE, name="dco_
     lines = fixture(instance, codes=schedule, en=en, boost=boost_start(boost_s), next_stages=next_stages)
     saved = ["i(vdd_dco)", f"v({instance}.tail)", f"v({instance}.short)"]
     control = _control(["v(ckv_p)", "v(ckv_n)"] + saved, stop, name)
-    ngspice_run.run(name, _deck(lines, kick(instance=instance) if kick_ring else "", control), folder=folder)
+    ngspice_run.run(name, deck(lines, kick(instance=instance) if kick_ring else "", control), folder=folder)
     table = _read(folder, name, ["vd"] + saved)
     time_axis = table["time"]
     edges = rising_edges(time_axis, table["vd"])
@@ -501,7 +502,7 @@ def _settling_run(name, folder, lines, start, stop, event, tolerance, final_hz, 
     frequency, which needs a record that ends settled (settling_time checks).
     details, a dict, receives the run's own end frequency ("end_hz")."""
     control = _control(["v(ckv_p)", "v(ckv_n)"], stop, name)
-    ngspice_run.run(name, _deck(lines, start, control), folder=folder)
+    ngspice_run.run(name, deck(lines, start, control), folder=folder)
     table = _read(folder, name, ["vd"])
     seconds, end_hz = edge_settling(rising_edges(table["time"], table["vd"]), event, tolerance, final_hz)
     if details is not None:

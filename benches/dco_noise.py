@@ -138,11 +138,6 @@ def read_raw(path):
 
 # runs
 
-def _deck(lines, start, control, solver="klu"):
-    options = f".options method=trap {solver}\n" if solver else ".options method=trap\n"
-    return lines + start + options + ".control\n" + "\n".join(control) + "\n.endc\n"
-
-
 def _voltage(table, node):
     for name in (f"v({node})", node):
         if name in table:
@@ -167,7 +162,7 @@ def frequency_run(folder, band, fine, aux, name="dco_noise_frequency"):
     lines = dco_lib.fixture(codes=[(0.0, band, other, aux), (change, band, fine, aux)],
                             boost=dco_lib.boost_start(BOOST_S))
     control = ["set num_threads=1", f"tran {COARSE_STEP_S:.3g} {stop:.6e} 0 {COARSE_STEP_S:.3g}", f"write {name}.raw"]
-    ngspice_run.run(name, _deck(lines, dco_lib.kick(), control), folder=folder)
+    ngspice_run.run(name, dco_lib.deck(lines, dco_lib.kick(), control, solver="klu"), folder=folder)
     table = read_raw(folder / f"{name}.raw")
     edges = dco_lib.rising_edges(table["time"], _voltage(table, "ckv_p") - _voltage(table, "ckv_n"))
     other_hz = dco_lib.window_frequency(edges, change - WINDOW_S, change, cycles=WINDOW_CYCLES)
@@ -225,7 +220,7 @@ def kick_run(folder, band, fine, aux, lead, name="dco_noise_kicks"):
     saved = " ".join(f"v({_node(node)})" for node in HELD_NODES)
     step = period / STEPS_PER_CYCLE
     control = ["set num_threads=1", f"save {saved}", f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", f"write {name}.raw"]
-    ngspice_run.run(name, _deck(lines, start, control), folder=folder)
+    ngspice_run.run(name, dco_lib.deck(lines, start, control, solver="klu"), folder=folder)
     table = read_raw(folder / f"{name}.raw")
     result = {"time": table["time"], "kicks": times, "charge": KICK_AMPS * (KICK_RISE_S + KICK_FLAT_S), "stop": stop}
     for node in HELD_NODES:
@@ -381,7 +376,7 @@ def noise_run(folder, band, fine, aux, states, name="dco_noise_frozen"):
     # clear stale spectra, then run
     for stale in folder.glob(f"{name}_*.raw"):
         stale.unlink()
-    values = ngspice_run.run(name, _deck(lines, "", control, solver=None), folder=folder)
+    values = ngspice_run.run(name, dco_lib.deck(lines, "", control), folder=folder)
 
     result = {"spectra": [], "capacitance": []}
     for index in range(len(states)):

@@ -208,13 +208,8 @@ def judge(runs, blocks):
             "so trim_g, true_g, the linear loop and spur_dbc are not printed")
         return figures, failures
     values = spur_run["record"].values
-    for address in (GAIN_LOW, GAIN_HIGH, GAINS):
-        if f"read_{address}" not in values:
-            raise ModelError(f"register {address} was not read back")
-    figures["trim_g"] = (int(values[f"read_{GAIN_HIGH}"]) * 256 + int(values[f"read_{GAIN_LOW}"])) / 2 ** GAIN_FRACTION_BITS
-    gains = int(values[f"read_{GAINS}"])
-    kp = (gains & 0x1F) * 2.0 ** -(gains >> 5)
-    figures["true_g"] = values["fine_gain_hz"] * model_lib.REF_PERIOD / (22 * model_lib.REF_HZ * blocks["tau_s"])
+    figures["trim_g"], kp = trimmed_gains(values)
+    figures["true_g"] = true_gain(values, blocks, 22 * model_lib.REF_HZ)
     bandwidth, margin = model_lib.linear_loop(figures["true_g"], kp, kp / 2 ** TRACK_KI_SHIFT, old_share_of(blocks))
     figures["linear_bandwidth_mhz"] = bandwidth / 1e6
     figures["linear_margin_deg"] = margin
@@ -222,15 +217,27 @@ def judge(runs, blocks):
     return figures, failures
 
 
+def read_back(values, address):
+    if f"read_{address}" not in values:
+        raise ModelError(f"register {address} was not read back")
+    return int(values[f"read_{address}"])
+
+
+def trimmed_gains(values):
+    """Trimmed G and KP from the read-back registers."""
+    trim_g = (read_back(values, GAIN_HIGH) * 256 + read_back(values, GAIN_LOW)) / 2 ** GAIN_FRACTION_BITS
+    gains = read_back(values, GAINS)
+    return trim_g, (gains & 0x1F) * 2.0 ** -(gains >> 5)
+
+
 def register_gains(values):
     """Trimmed G, KP and w from the read-back registers."""
-    for address in (GAIN_LOW, GAIN_HIGH, GAINS, WEIGHT):
-        if f"read_{address}" not in values:
-            raise ModelError(f"register {address} was not read back")
-    trim_g = (int(values[f"read_{GAIN_HIGH}"]) * 256 + int(values[f"read_{GAIN_LOW}"])) / 2 ** GAIN_FRACTION_BITS
-    gains = int(values[f"read_{GAINS}"])
-    kp = (gains & 0x1F) * 2.0 ** -(gains >> 5)
-    return trim_g, kp, int(values[f"read_{WEIGHT}"]) / 2 ** WEIGHT_FRACTION_BITS
+    return (*trimmed_gains(values), read_back(values, WEIGHT) / 2 ** WEIGHT_FRACTION_BITS)
+
+
+def true_gain(values, blocks, carrier_hz):
+    """The model's own G at the run's end, from its fine gain and the TDC's tau."""
+    return values["fine_gain_hz"] * model_lib.REF_PERIOD / (carrier_hz * blocks["tau_s"])
 
 
 def window(record, first, cycles):
@@ -366,7 +373,7 @@ def noise_figures(run, mirror, blocks, old_share):
     shown = psd[0] <= PSD_TOP_HZ
     budget = {"corner": ngspice_run.corner()["corner"], "carrier_hz": carrier, "ref_hz": model_lib.REF_HZ,
               "ratio": NOISE_RATIO, "tau_s": blocks["tau_s"], "fine_hz_per_lsb": values["fine_gain_hz"],
-              "true_g": values["fine_gain_hz"] * model_lib.REF_PERIOD / (carrier * blocks["tau_s"]),
+              "true_g": true_gain(values, blocks, carrier),
               "trim_g": trim_g, "kp": gains[0], "ki": gains[1], "w": weight, "effective_g": fits[0]["g"],
               "old_share": old_share, "dco": blocks["dco_noise"], "edges": blocks["edge_noise"],
               "jitter_ps": jitter_s * 1e12, "sample_rate_hz": rate,
@@ -444,7 +451,7 @@ LOOP_KI_SHIFT = 5
 LOAD_FLOPS = 16
 LOAD_WIRE_F = 100e-15
 LOOP_STEP_S = dco_lib.STEP_S
-FIRST_EDGE_S = 5e-9
+FIRST_EDGE_S = model_lib.FIRST_EDGE_S
 REFERENCE_EDGE_S = 200e-12
 RESET_LEAD_S = 3e-9
 LEAD_IN_CYCLES = 8
