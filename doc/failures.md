@@ -43,6 +43,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Tap rings of different heights that shared a side had their contact rows out of line (licon.2, 466 errors). Fix: the rings are drawn without contacts on their right side.
 - Devices landed 0.21 um low, because Magic's bounding box of a generated device is larger than its GDS. Fix: each device is placed by its cell's origin.
 - The first floorplan put every device in one row, 193 by 33 um, and every net ran along the row to its farthest pin, so each latch output carried 20 to 37 fF of wire. The extracted block's top was 2.08 GHz at tt, and the lowest mismatch sample read 1.41 GHz. Fix: two facing rows of latches around a shared gate channel with the clock pair in its middle, and the divide-by-two and select logic in facing rows beside them, 76 by 52 um. The latch outputs now carry 7 to 12 fF.
+- In the one-row floorplan the converter's and divider's nfets and pfets stood far apart and the select logic at the far end, so c2 carried 60 fF and fa, fb and fc 34 fF, and the output delay was 1.69 ns at tt and 2.05 ns at ss. Fix: each function's nfets and pfets in adjacent groups, and the select logic beside the divider (1.36 and 1.64 ns).
+- In the compact floorplan a single row of divider logic left c2, fc and fq at about 22 fF, and the modulus switch failed at 3.15 GHz at tt. Fix: the logic in facing nfet and pfet rows, ordered along the divider's loop, with 7 to 14 fF on those nets.
 - The divide-by-two's nets were split in LVS, because their gate and drain tracks had no link. Fix: the links, and the script refuses a net whose tracks are not all linked.
 - Gate straps from the two facing rows met in the shared channel. Fix: the lower row is offset by half a device, and the script checks every pair of straps before it writes the GDS.
 - The prescaler bench read the new layout's top as 2.24 GHz at tt. Cause: it counted input edges between ckp edges, and the first ckp edge after reset comes about 15 ps later than the steady ones, so at 2.29 GHz it fell 3 ps on the far side of an input edge and a right period of 10 read 9. Fix: each period is its length in input cycles, rounded, in the prescaler bench and in the model's prescaler probe alike. The top then reads 3.82 GHz.
