@@ -55,9 +55,11 @@ REFERENCE = [
     stage("ckr", "xref.schmitt", "ckr", "rise"),
 ]
 
-# reference side of the TDC, up to the D pin of the first tap
-START = flip_flop("pfd_ref", "xtdc.xpfdr", "ckr", "a_543_47#", "a_1108_47#", "a_1283_21#", "xtdc.up",
-                  {"xtdc.rstb_pfd": 1}) + [
+# reference side of the TDC, from its fixed and dither delay up to the D pin of the first tap
+REFERENCE_DELAY = [stage(f"reference_delay{k}", f"xtdc.refd{k - 1}" if k > 1 else "ckr", f"xtdc.refd{k}",
+                         "fall" if k % 2 else "rise") for k in range(1, 9)]
+START = REFERENCE_DELAY + flip_flop("pfd_ref", "xtdc.xpfdr", "xtdc.refd8", "a_543_47#", "a_1108_47#", "a_1283_21#",
+                                    "xtdc.up", {"xtdc.rstb_pfd": 1}) + [
     stage("arbiter", "xtdc.up", "xtdc.mx1", "fall", {"xtdc.mx2": 1}),
     stage("start_gate", "xtdc.mx1", "xtdc.first", "rise", {"xtdc.mx2": 1}),
     stage("start3", "xtdc.first", "xtdc.start3", "fall"),

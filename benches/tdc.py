@@ -9,20 +9,22 @@ import ngspice_run  # noqa: E402
 import tdc_lib  # noqa: E402
 from ngspice_run import say  # noqa: E402
 
-CYCLES = 16
-STEP_TAU = 0.18
-
-# The transfer is swept in steps of 0.18 tau where the zero bins lie and of
-# 0.27 tau out to 3.24 tau. One cycle 22 tau to either side, beyond the
-# line's 16 stages, shows the full-scale code.
-OUTER_STEP_TAU = 0.27
-OUTER_CYCLES = 7
-FULL_SCALE_TAU = 22.0
+# The first run sweeps the line in steps of 0.3 tau over 3.6 tau either side
+# of where the lock point is expected, LOCK_TAU stages on the divider-first
+# side, and takes two cycles about the arbiter's flip and one 26 tau beyond
+# the lock point on either side, past the line's 16 stages. The second run
+# splits the steps that hold the zero crossing and the far edges of its two
+# bins into quarters.
+LINE_STEP_TAU = 0.3
+LINE_CYCLES = 12
+FLIP_TAU = (-0.2, 0.2)
+FULL_SCALE_TAU = 26.0
+REFINED = 3
 
 
 def error_code(row):
-    """The logic's decode, e = s (2m + 1) in half LSBs."""
-    return (1 if row[2] else -1) * (2 * row[1] + 1)
+    """The logic's decode with no dither, in half LSBs."""
+    return tdc_lib.decode(row[1], row[2], row[3]) // 2
 
 
 def bin_edge(rows, first, direction):
@@ -37,63 +39,90 @@ def bin_edge(rows, first, direction):
 
 
 def sweep_offsets():
-    """Offsets of the sweep in tau from where up and dn coincide, and how many lie on the line."""
-    inner = [(k - (CYCLES - 1) / 2) * STEP_TAU for k in range(CYCLES)]
-    outer = [inner[-1] + k * OUTER_STEP_TAU for k in range(1, OUTER_CYCLES + 1)]
-    line = [-offset for offset in reversed(outer)] + inner + outer
-    return [-FULL_SCALE_TAU] + line + [FULL_SCALE_TAU], len(line)
+    """Offsets of the first run in tau from where up and dn coincide, and the span of the line in it."""
+    line = [-tdc_lib.LOCK_TAU + k * LINE_STEP_TAU for k in range(-LINE_CYCLES, LINE_CYCLES + 1)]
+    offsets = [-tdc_lib.LOCK_TAU - FULL_SCALE_TAU] + line + list(FLIP_TAU) + [-tdc_lib.LOCK_TAU + FULL_SCALE_TAU]
+    return offsets, (line[0], line[-1])
+
+
+def zero_crossing(rows):
+    """Index of the first row at or above zero, where the code steps from -1 to +1."""
+    codes = [error_code(row) for row in rows]
+    steps = [k for k in range(1, len(rows)) if codes[k - 1] < 0 < codes[k]]
+    if len(steps) != 1 or (codes[steps[0] - 1], codes[steps[0]]) != (-1, 1):
+        raise ngspice_run.SimulationFailed("the code does not cross zero once from -1 to +1: "
+                                           + " ".join(f"{code:+d}" for code in codes))
+    return steps[0]
 
 
 def main():
     corner = ngspice_run.corner()
-    offsets, on_line = sweep_offsets()
-    say(f"tdc {corner['corner']}: calibration cycle, then {CYCLES} offsets {STEP_TAU} tau apart, "
-        f"{OUTER_CYCLES} a side {OUTER_STEP_TAU} tau apart out to {offsets[-2]:.2f} tau, and +/-{FULL_SCALE_TAU:g} tau")
+    offsets, span = sweep_offsets()
+    say(f"tdc {corner['corner']}: calibration cycle, then {2 * LINE_CYCLES + 1} offsets {LINE_STEP_TAU} tau apart "
+        f"about {-tdc_lib.LOCK_TAU:g} tau, {len(FLIP_TAU)} about the flip and +/-{FULL_SCALE_TAU:g} tau beyond")
     # the edges set their own time steps, so a long step between them only saves time
     values, rows = tdc_lib.sweep_at("tdc_sweep", offsets, max_step="500p")
-    for offset, stages, lead, pend, bubbles, line in rows:
-        say(f"  offset {offset * 1e12:8.2f} ps  m {stages:2d}  lead {int(lead)}  pend {int(pend)}  bubbles {bubbles}")
+
+    # split the brackets of the zero crossing and of its bins' far edges
+    line = [k for k, offset in enumerate(offsets) if span[0] <= offset <= span[1]]
+    codes = [error_code(rows[k]) for k in line]
+    extra = tdc_lib.refine_offsets([offsets[k] for k in line], codes, ((-3, -1), (-1, 1), (1, 3)), REFINED)
+    say(f"tdc {corner['corner']}: {len(extra)} offsets that split the steps about the zero crossing")
+    _, more = tdc_lib.sweep_at("tdc_refine", extra, max_step="500p",
+                               known=(values["center_source"], values["tau_line"]))
+    both, requested = rows + more, offsets + extra
+    order = sorted(range(len(both)), key=lambda k: both[k][0])
+    merged = [both[k] for k in order]
+    on_line = [span[0] <= requested[k] <= span[1] for k in order]
+    for (offset, stages, lead, pend, bubbles, _, _), inside in zip(merged, on_line):
+        say(f"  offset {offset * 1e12:8.2f} ps  m {stages:2d}  lead {int(lead)}  pend {int(pend)}  "
+            f"bubbles {bubbles}{'' if inside else '  (off the line)'}")
 
     # check that every pair completed and every code is a thermometer
-    if any(row[3] for row in rows):
+    if any(row[3] for row in merged):
         raise ngspice_run.SimulationFailed("pend still set at the sampling edge")
-    if any(row[4] for row in rows):
-        say(f"  warning: {sum(row[4] for row in rows)} bubbles in the thermometer codes")
+    if any(row[4] for row in merged):
+        say(f"  warning: {sum(row[4] for row in merged)} bubbles in the thermometer codes")
 
-    # average the stage delay of the line over the fine cycles
-    first_fine = 1 + OUTER_CYCLES
-    lines = [row[5] for row in rows[first_fine:first_fine + CYCLES]]
+    # average the stage delay of the line over the cycles on it
+    lines = [row[5] for row, inside in zip(merged, on_line) if inside]
     if any(line != line for line in lines):
         raise ngspice_run.SimulationFailed("line delay missing in a cycle")
     tau = sum(lines) / len(lines)
 
-    # find the zero crossing and the bins that touch it
-    flip, after = tdc_lib.lead_flip(rows)
-    widths = (bin_edge(rows, after, 1) - flip, flip - bin_edge(rows, after - 1, -1))
-    near = lambda target: min(rows, key=lambda row: abs(row[0] - target))  # noqa: E731
-    code_plus = error_code(near(flip + 0.3 * tau))
-    code_minus = error_code(near(flip - 0.3 * tau))
+    # find the zero crossing, the bins that touch it and the arbiter's flip
+    after = zero_crossing(merged)
+    zero = (merged[after - 1][0] + merged[after][0]) / 2
+    widths = (bin_edge(merged, after, 1) - zero, zero - bin_edge(merged, after - 1, -1))
+    near = lambda target: min(merged, key=lambda row: abs(row[0] - target))  # noqa: E731
+    code_plus = error_code(near(zero + 0.3 * tau))
+    code_minus = error_code(near(zero - 0.3 * tau))
+    flip, _ = tdc_lib.lead_flip(merged)
 
     say(f"  reference buffer delay {values['refbuf_delay'] * 1e12:.1f} ps")
     say(f"  supply current: tdc {-values['tdc_current'] * 1e6:.1f} uA, reference buffer {-values['ref_current'] * 1e6:.1f} uA")
-    say(f"  zero bins {widths[0] / tau:.2f} tau (lead) and {widths[1] / tau:.2f} tau (lag)")
+    say(f"  zero crossing at {zero * 1e12:.2f} ps, {(flip - zero) / tau:.2f} tau below the arbiter's flip "
+        f"at {flip * 1e12:.2f} ps")
+    say(f"  zero bins {widths[0] / tau:.2f} tau (above) and {widths[1] / tau:.2f} tau (below)")
 
     # judge the transfer over the line and beyond it
-    measured = [row[0] for row in rows]
-    codes = [error_code(row) for row in rows]
+    measured = [row[0] for row in merged]
+    codes = [error_code(row) for row in merged]
     monotonic = tdc_lib.monotonic(measured, codes)
-    swept = slice(1, 1 + on_line)
+    swept = [k for k, inside in enumerate(on_line) if inside]
+    line_offsets = [measured[k] for k in swept]
+    line_codes = [codes[k] for k in swept]
     extremes = None
     if monotonic:
-        extremes = tdc_lib.bin_extremes(measured[swept], codes[swept], tau)
-        for code, width in tdc_lib.bins(measured[swept], codes[swept]):
+        extremes = tdc_lib.bin_extremes(line_offsets, line_codes, tau)
+        for code, width in tdc_lib.bins(line_offsets, line_codes):
             say(f"  bin {code:+3d}  {width / tau:.2f} tau")
     else:
         say("  the code steps backwards, so no bin widths: " + " ".join(f"{code:+d}" for code in codes))
-    reach = tdc_lib.reach(measured[swept], flip, tau)
-    say(f"  line swept from {(measured[1] - flip) / tau:+.2f} to {(measured[on_line] - flip) / tau:+.2f} tau, "
-        f"full scale {codes[0]:+d} at {(measured[0] - flip) / tau:+.1f} tau and {codes[-1]:+d} at "
-        f"{(measured[-1] - flip) / tau:+.1f} tau")
+    reach = tdc_lib.reach(line_offsets, zero, tau)
+    say(f"  line swept from {(line_offsets[0] - zero) / tau:+.2f} to {(line_offsets[-1] - zero) / tau:+.2f} tau, "
+        f"full scale {codes[0]:+d} at {(measured[0] - zero) / tau:+.1f} tau and {codes[-1]:+d} at "
+        f"{(measured[-1] - zero) / tau:+.1f} tau")
 
     # estimate the white jitter of the reference buffer and the TDC's two paths
     paths, _ = edge_noise.tdc_edges(corner["dir"], retime=False)
@@ -105,7 +134,8 @@ def main():
     print(f"tau_ps = {tau * 1e12:.3f}")
     print(f"tdc_ma = {-values['tdc_current'] * 1e3:.4f}")
     print(f"refbuf_ma = {-values['ref_current'] * 1e3:.4f}")
-    print(f"offset_ps = {flip * 1e12:.3f}")
+    print(f"offset_ps = {zero * 1e12:.3f}")
+    print(f"flip_ps = {flip * 1e12:.3f}")
     print(f"zero_bin_tau = {max(widths) / tau:.3f}")
     print(f"code_plus = {code_plus}")
     print(f"code_minus = {code_minus}")

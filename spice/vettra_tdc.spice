@@ -1,11 +1,72 @@
 * Vettra TDC
-.subckt vettra_tdc vdd vss rst ckr ckp div_d ckd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 lead pend
+.subckt vettra_tdc vdd vss rst ckr ckp div_d dith0 dith1 ckd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 lead pend
 
 * retime flip-flop
 XRETIME ckp div_d vss vss vdd vdd ckd sky130_fd_sc_hd__dfxtp_1
 
+* reference delay
+XMND1 refd1 ckr vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ a line stage with a line stage's load, so the delay follows tau
+XMPD1 refd1 ckr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL1 vss refd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate load of a tap's D pin
+XMPDL1 vdd refd1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND2 refd2 refd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ every stage as the first
+XMPD2 refd2 refd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL2 vss refd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as on refd1
+XMPDL2 vdd refd2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND3 refd3 refd2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD3 refd3 refd2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL3 vss refd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDL3 vdd refd3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND4 refd4 refd3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD4 refd4 refd3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL4 vss refd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDL4 vdd refd4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND5 refd5 refd4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD5 refd5 refd4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND6 refd6 refd5 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD6 refd6 refd5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL6 vss refd6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDL6 vdd refd6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND7 refd7 refd6 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD7 refd7 refd6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL7 vss refd7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDL7 vdd refd7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND8 refd8 refd7 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD8 refd8 refd7 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDL8 vss refd8 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gate load of a next stage, so the dither load on refd7 sees what the one on refd5 sees
+XMPDL8 vdd refd8 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dither loads
+* The edge that the TDC measures falls on refd3, refd5 and refd7, where an nfet
+* whose source and drain sit at vss stays inverted and adds its channel's
+* capacitance. With them at vdd it adds only its overlap, so no series switch
+* sets the step.
+XMNDT0 dith0b refd3 dith0b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ a quarter stage
+XMNDI0 dith0b dith0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stiff enough that the channel's charge does not lift dith0b during the edge
+XMPDI0 dith0b dith0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds the unit off
+XMNDT1A dith1ab refd5 dith1ab vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ two units as dith0's, each with its own driver, so that dith1 is twice dith0
+XMNDI1A dith1ab dith1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDI1A dith1ab dith1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNDT1B dith1bb refd7 dith1bb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNDI1B dith1bb dith1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDI1B dith1bb dith1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clearing pulse
+* A kit flip-flop's threshold moves by about 0.3 tau with the state that its
+* slave holds from the cycle before. This pulse clocks every tap from the
+* rising ckr edge until refd5 falls, before any second edge can reach the
+* PFD, so every sample starts from the state of an idle line.
+XMNCLA pulse_n refd5 pulse_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NAND input in place of refd5's D-pin load
+XMPCLA pulse_n refd5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCLB pulse_s ckr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, as the pulse's width is set by refd5
+XMPCLB pulse_n ckr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCL1 pulse pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ buffers the NAND, which must stay as small as a D pin
+XMPCL1 pulse pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMNCL2 pulse_b pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives both sampling drivers
+XMPCL2 pulse_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+
 * phase-frequency detector
-XPFDR ckr vdd rstb_pfd vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
+XPFDR refd8 vdd rstb_pfd vss vss vdd vdd up sky130_fd_sc_hd__dfrtp_1
 XPFDD ckd vdd rstb_pfd vss vss vdd vdd dn sky130_fd_sc_hd__dfrtp_1
 
 * reset delay
@@ -63,14 +124,18 @@ XMNS1 stop1 stopb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMPS1 stop1 stopb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XMNS2 stop2 stop1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPS2 stop2 stop1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMNDRVR sample_rise stop2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ eight clock pins and 10 fF
+XMNDRVR sample_rise stop2 drv_rs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ eight clock pins and 10 fF
+XMNDRVRC drv_rs pulse_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ opens the pull-down during the clearing pulse
 XMPDRVR sample_rise stop2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMNS3 stop3 stopb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ slower pair delays the clock of falling taps, whose setup is longer by about one stage
-XMPS3 stop3 stopb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMPDRVRC sample_rise pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ raises the clock within the pulse at every corner
+XMNS3 stop3 stopb vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56  $ slower pair delays the clock of falling taps, whose setup is longer by about one stage, sized for even bins about the lock point
+XMPS3 stop3 stopb vdd vdd sky130_fd_pr__pfet_01v8 w=1.07 l=0.15 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 XMNS4 stop4 stop3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPS4 stop4 stop3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMNDRVF sample_fall stop4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDRVF sample_fall stop4 drv_fs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDRVFC drv_fs pulse_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as on the rising taps' driver
 XMPDRVF sample_fall stop4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMPDRVFC sample_fall pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ as on the rising taps' driver
 
 * delay line
 XMNL1 line1 line0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ one stage delay into the next stage, a D pin and wire
@@ -186,6 +251,25 @@ Cwire_lead lead vss 5f
 Cwire_pend pend vss 5f
 Cwire_rst rst vss 2f
 Cwire_div_d div_d vss 2f
+Cwire_dith0 dith0 vss 2f
+Cwire_dith1 dith1 vss 2f
+Cwire_refd1 refd1 vss 2f
+Cwire_refd2 refd2 vss 2f
+Cwire_refd3 refd3 vss 2f
+Cwire_refd4 refd4 vss 2f
+Cwire_refd5 refd5 vss 2f
+Cwire_refd6 refd6 vss 2f
+Cwire_refd7 refd7 vss 2f
+Cwire_refd8 refd8 vss 2f
+Cwire_dith0b dith0b vss 2f
+Cwire_dith1ab dith1ab vss 2f
+Cwire_dith1bb dith1bb vss 2f
+Cwire_pulse_n pulse_n vss 2f
+Cwire_pulse_s pulse_s vss 2f
+Cwire_pulse pulse vss 2f
+Cwire_pulse_b pulse_b vss 2f
+Cwire_drv_rs drv_rs vss 2f
+Cwire_drv_fs drv_fs vss 2f
 Cwire_up up vss 2f
 Cwire_dn dn vss 2f
 Cwire_upb upb vss 2f

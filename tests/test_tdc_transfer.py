@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import ngspice_run  # noqa: E402
 import tdc  # noqa: E402
 import tdc_lib  # noqa: E402
 
@@ -121,15 +122,55 @@ def test_garbled_transfers_fail():
         tdc_lib.reach(offsets, float("nan"), TAU)
 
 
-def test_sweep_offsets_cover_three_tau():
-    print("tdc: the sweep's offsets rise, keep the fine centre and reach past 3 tau")
-    offsets, on_line = tdc.sweep_offsets()
+def test_sweep_offsets_cover_the_lock_point():
+    print("tdc: the first run rises, spans 3.6 tau about the lock point, passes the flip and the line's ends")
+    offsets, span = tdc.sweep_offsets()
     assert all(b > a for a, b in zip(offsets, offsets[1:]))
-    line = offsets[1:1 + on_line]
-    assert len(line) == on_line and min(line) <= -3.2 and max(line) >= 3.2
-    fine = [offset for offset in line if abs(offset) < 1.4]
-    assert fine == pytest.approx([(k - 7.5) * tdc.STEP_TAU for k in range(tdc.CYCLES)])
+    lock = -tdc_lib.LOCK_TAU
+    assert span[0] <= lock - 3.5 and span[1] >= lock + 3.5
+    line = [offset for offset in offsets if span[0] <= offset <= span[1]]
+    assert np.diff(line) == pytest.approx([tdc.LINE_STEP_TAU] * (len(line) - 1))
+    assert [offset for offset in offsets if abs(offset) < 1] == list(tdc.FLIP_TAU)
+    assert offsets[0] - lock <= -22 and offsets[-1] - lock >= 22
     assert offsets[0] <= -(tdc_lib.TAPS + 2) and offsets[-1] >= tdc_lib.TAPS + 2
+
+
+def test_decode_puts_zero_mid_line():
+    print("tdc: the logic's decode crosses zero between 7 and 8 stages with the divider first")
+    assert tdc_lib.decode(7, False, False) == 2 and tdc_lib.decode(8, False, False) == -2
+    assert tdc_lib.decode(0, True, False) == 2 * 1 + 32 and tdc_lib.decode(0, False, False) == -2 + 32
+    assert tdc_lib.decode(8, False, False, 3) == 1
+    assert tdc_lib.decode(15, True, False) == 66 and tdc_lib.decode(15, False, False) == -30
+    assert tdc_lib.decode(16, False, False) == -66 and tdc_lib.decode(3, True, True) == 66
+    assert tdc_lib.decode(2, False, True) == -66
+    rows = [(0.0, stages, False, False, 0, 0.0, 0.0) for stages in (9, 8, 7, 6)]
+    assert [tdc.error_code(row) for row in rows] == [-3, -1, 1, 3]
+
+
+def test_zero_crossing_is_found_once():
+    print("tdc: the crossing from -1 to +1, and sweeps that miss it or cross twice")
+    row = lambda stages, lead=False: (0.0, stages, lead, False, 0, 0.0, 0.0)  # noqa: E731
+    assert tdc.zero_crossing([row(10), row(9), row(8), row(7), row(6)]) == 3
+    with pytest.raises(ngspice_run.SimulationFailed):
+        tdc.zero_crossing([row(10), row(9), row(8)])
+    with pytest.raises(ngspice_run.SimulationFailed):
+        tdc.zero_crossing([row(9), row(7), row(6)])
+    with pytest.raises(ngspice_run.SimulationFailed):
+        tdc.zero_crossing([row(9), row(8), row(7), row(8), row(7)])
+
+
+def test_refine_splits_the_chosen_steps():
+    print("tdc: quarters of the brackets about the zero crossing")
+    offsets = [-1.2, -0.9, -0.6, -0.3, 0.0, 0.3]
+    codes = [-5, -3, -3, -1, 1, 3]
+    found = tdc_lib.refine_offsets(offsets, codes, ((-3, -1), (-1, 1)), 3)
+    assert found == pytest.approx([-0.525, -0.45, -0.375, -0.225, -0.15, -0.075])
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.refine_offsets(offsets, codes, ((1, 5),), 3)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.refine_offsets(offsets, [-5, -3, -1, -3, -1, 3], ((-3, -1),), 3)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.refine_offsets(offsets[::-1], codes, ((-3, -1),), 3)
 
 
 def test_offset_sources_place_each_edge(tmp_path):
@@ -154,3 +195,73 @@ def test_offset_sources_place_each_edge(tmp_path):
     assert np.all(np.diff(div[0::2]) > 0)
     assert any(line.startswith("alter @vckp[pwl]") for line in lines)
     assert any(line.startswith("alter @vdiv[pwl]") for line in lines)
+
+
+def test_dither_sources_change_on_the_falling_edge():
+    print("tdc: dith0 and dith1 hold each cycle's state from the falling reference edge before it")
+    states = [0, 1, 2, 3, 2]
+    vectors = {}
+    for line in tdc_lib.dither_sources(1.8, states, len(states)).splitlines():
+        if line.startswith("compose "):
+            vectors[line.split()[1]] = np.array([float(number) for number in line.split()[3:]])
+    for bit in (0, 1):
+        times, levels = vectors[f"dith{bit}_pwl"][0::2], vectors[f"dith{bit}_pwl"][1::2]
+        assert np.all(np.diff(times) > 0)
+        for cycle, state in enumerate(states, start=1):
+            edge = tdc_lib.FIRST_EDGE + cycle * tdc_lib.REFERENCE_PERIOD
+            level = np.interp(edge, times, levels)
+            assert level == pytest.approx(1.8 if (state >> bit) & 1 else 0.0)
+            before = np.interp(edge - tdc_lib.REFERENCE_PERIOD / 2 + 0.2e-9, times, levels)
+            previous = states[cycle - 2] if cycle > 1 else states[0]
+            assert before == pytest.approx(1.8 if (previous >> bit) & 1 else 0.0)
+    with pytest.raises(ngspice_run.SimulationFailed):
+        tdc_lib.dither_sources(1.8, [0, 4], 2)
+    with pytest.raises(ngspice_run.SimulationFailed):
+        tdc_lib.dither_sources(1.8, [0, 1], 3)
+
+
+def test_state_delays_against_state_zero():
+    print("tdc: each state's mean delay less state 0's, in both orders, and bad input")
+    tau = 30e-12
+    states = [3, 2, 1, 0, 0, 1, 2, 3]
+    delays = [300e-12 + [0.0, 7e-12, 16e-12, 23e-12][state] for state in states]
+    assert tdc_lib.state_delays(delays, states, tau) == pytest.approx([0.0, 7e-12, 16e-12, 23e-12])
+    flipped = [300e-12 - [0.0, 7e-12, 16e-12, 23e-12][state] for state in states]
+    assert tdc_lib.state_delays(flipped, states, tau) == pytest.approx([0.0, -7e-12, -16e-12, -23e-12])
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.state_delays(delays[:-1] + [float("nan")], states, tau)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.state_delays(delays[:3], states[:3], tau)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.state_delays(delays[:-1] + [delays[-1] + 5e-12], states, tau)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.state_delays(delays, states, 0.0)
+
+
+def test_dither_delays_from_one_run(monkeypatch):
+    print("tdc: dither_delays gives the line's tau and each state's delay from state 0")
+    tau = 30e-12
+    added = [0.0, 7.5e-12, 15.2e-12, 22.9e-12]
+    asked = {}
+
+    def run(name, offsets, folder=None, max_step="100p", states=None, known=None):
+        asked.update(offsets=offsets, states=states)
+        rows = [(-2e-10, 8, False, False, 0, tau * (1 + 0.01 * k), 3e-10 + added[state])
+                for k, state in enumerate(states)]
+        return {"tau_line": tau, "center_source": 0.0}, rows
+
+    monkeypatch.setattr(tdc_lib, "sweep_at", run)
+    found = tdc_lib.dither_delays()
+    assert sorted(asked["states"]) == [0, 1, 2, 3]
+    assert all(offset == -tdc_lib.LOCK_TAU for offset in asked["offsets"])
+    assert found["delays_s"][0] == 0.0
+    assert found["delays_s"] == pytest.approx(added)
+    assert found["tau_s"] == pytest.approx(tau * 1.015)
+
+    def broken(name, offsets, folder=None, max_step="100p", states=None, known=None):
+        return run(name, offsets, folder, max_step, states, known)[0], [
+            (-2e-10, 8, False, False, 0, float("nan"), 3e-10) for _ in states]
+
+    monkeypatch.setattr(tdc_lib, "sweep_at", broken)
+    with pytest.raises(tdc_lib.MeasurementFailed):
+        tdc_lib.dither_delays()
