@@ -12,7 +12,7 @@ module vettra_cosim #(
 ) (
   input  logic [20:0] in_i,
   output logic [15:0] codes_o,
-  output logic [17:0] status_o
+  output logic [20:0] status_o
 );
 
   logic [4:0]        band;
@@ -20,7 +20,8 @@ module vettra_cosim #(
   logic [3:0]        aux;
   logic              mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail;
   logic [2:0]        state;
-  logic signed [6:0] e;
+  logic [1:0]        dith;
+  logic signed [7:0] e;
   logic [7:0]        unused_rdata;
 
   // check the overrides
@@ -67,6 +68,7 @@ module vettra_cosim #(
     .dco_en_o    (dco_en),
     .dco_boost_o (dco_boost),
     .dcc_en_o    (dcc_en),
+    .dith_o      (dith),
     .lock_o      (lock),
     .cal_fail_o  (cal_fail),
     .state_o     (state),
@@ -74,8 +76,8 @@ module vettra_cosim #(
   );
 
   // The outputs are two ports because ngspice's Verilator shim reads bit 31 and
-  // above of a port wrongly. In this order they make one 34-bit vector.
+  // above of a port wrongly. In this order they make one 37-bit vector.
   assign codes_o  = {band, fine, aux};
-  assign status_o = {mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state, e};
+  assign status_o = {mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state, dith, e};
 
 endmodule

@@ -1,20 +1,20 @@
 // Vettra lock detector on the falling reference edge
 module vettra_lock #(
   parameter int unsigned Cycles = 32,
-  parameter int unsigned Window = 3
+  parameter int unsigned Window = 7
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic              clear_i,
   input  logic              valid_i,
-  input  logic signed [6:0] e_i,
+  input  logic signed [7:0] e_i,
   output logic              lock_o
 );
 
   localparam int unsigned CountWidth = $clog2(Cycles + 1);
   localparam logic [CountWidth-1:0] CountMax = CountWidth'(Cycles);
-  localparam logic signed [6:0] Upper = 7'(Window);
-  localparam logic signed [6:0] Lower = -7'(Window);
+  localparam logic signed [7:0] Upper = 8'(Window);
+  localparam logic signed [7:0] Lower = -8'(Window);
 
   logic [CountWidth-1:0] count_q, count_d;
   logic                  lock_q, lock_d;

@@ -35,18 +35,22 @@ module vettra_logic #(
   output logic              dco_en_o,
   output logic              dco_boost_o,
   output logic              dcc_en_o,
+  output logic [1:0]        dith_o,
 
   // status
   output logic              lock_o,
   output logic              cal_fail_o,
   output logic [2:0]        state_o,
-  output logic signed [6:0] e_o
+  output logic signed [7:0] e_o
 );
 
   // The m-sequence start state and polarity that leave phase and integrator
   // nearest their settled values when the trim ends (scripts/trim_study.py).
   localparam logic [5:0] TrimStart  = 6'd10;
   localparam logic       TrimInvert = 1'b0;
+
+  // x^15 + x^14 + 1, stepped twice a cycle, so both dither bits are fresh
+  localparam logic [14:0] DitherSeed = 15'h2b4d;
 
   logic              rst_ckr_n;
   logic [1:0]        ratio, divide_ratio, divide_ratio_ckp;
@@ -58,14 +62,14 @@ module vettra_logic #(
   logic [4:0]        manual_kp_mant, kp_mant;
   logic [2:0]        manual_kp_exp, manual_ki_shift, kp_exp;
   logic              hold, div_rst_q, div_rst_n, run_q;
-  logic signed [6:0] e_raw, e_q;
+  logic signed [7:0] e_raw, e_q;
+  logic [14:0]       dither_q;
   logic              window, count_active, count_active_ckr;
   logic [8:0]        count_ckp, count;
   logic [2:0]        state;
   logic              lock, cal_fail, cal_valid;
   logic [1:0]        cause;
   logic [12:0]       gain;
-  logic [6:0]        weight;
 
   // reset release in the reference domain
   vettra_sync #(
@@ -118,7 +122,7 @@ module vettra_logic #(
     .gain_i          (gain),
     .kp_mant_i       (kp_mant),
     .kp_exp_i        (kp_exp),
-    .weight_i        (weight)
+    .error_i         (e_q)
   );
 
   // Release the divider on a rising reference edge, and let the loop sample one
@@ -133,12 +137,21 @@ module vettra_logic #(
     end
   end
 
+  // Dither the reference edge inside the TDC by 0 to 3/4 of a stage, fresh every
+  // cycle. The bits change on the falling edge, after the decode has taken back
+  // the dither of the edge just measured and before the next reference edge.
+  always_ff @(negedge ckr_i or negedge rst_ckr_n) begin
+    if (!rst_ckr_n) dither_q <= DitherSeed;
+    else            dither_q <= {dither_q[12:0], dither_q[14] ^ dither_q[13], dither_q[13] ^ dither_q[12]};
+  end
+
   // sample the phase error
   vettra_tdc_decode u_decode (
-    .therm_i (therm_i),
-    .lead_i  (lead_i),
-    .pend_i  (pend_i),
-    .e_o     (e_raw)
+    .therm_i  (therm_i),
+    .lead_i   (lead_i),
+    .pend_i   (pend_i),
+    .dither_i (dither_q[1:0]),
+    .e_o      (e_raw)
   );
 
   always_ff @(negedge ckr_i or negedge rst_ckr_n) begin
@@ -192,8 +205,7 @@ module vettra_logic #(
     .count_o           (count),
     .gain_o            (gain),
     .kp_mant_o         (kp_mant),
-    .kp_exp_o          (kp_exp),
-    .weight_o          (weight)
+    .kp_exp_o          (kp_exp)
   );
 
   // search count in the prescaler domain, read back once it holds
@@ -243,6 +255,7 @@ module vettra_logic #(
   assign div_rst_o  = div_rst_q;
   assign dco_en_o   = !standby;
   assign dcc_en_o   = !standby && (lock || dcc_force);
+  assign dith_o     = dither_q[1:0];
   assign lock_o     = lock;
   assign cal_fail_o = cal_fail;
   assign state_o    = state;

@@ -9,8 +9,7 @@ module vettra_pi_filter #(
   input  logic              run_i,
   input  logic              load_i,
   input  logic [6:0]        load_code_i,
-  input  logic signed [6:0] e_i,
-  input  logic [6:0]        weight_i,
+  input  logic signed [7:0] e_i,
   input  logic [4:0]        kp_mant_i,
   input  logic [2:0]        kp_exp_i,
   input  logic [2:0]        ki_shift_i,
@@ -22,34 +21,23 @@ module vettra_pi_filter #(
   output logic [6:0]        fine_o
 );
 
-  // Width holds M e (18 bits signed with w's 6 fractional bits) scaled to FracBits
+  // Width holds M e, with e in quarter LSBs, scaled to FracBits
   localparam int unsigned Width    = FracBits + 12;
   localparam int unsigned IntWidth = FracBits + 7;
   localparam logic signed [Width-1:0] IntMax = Width'((1 << IntWidth) - 1);
   localparam logic signed [Width-1:0] Shift  = Width'(16 << FracBits);
 
-  logic signed [13:0]      e_weighted;
-  logic signed [17:0]      product, unweighted;
+  logic signed [13:0]      product;
   logic signed [Width-1:0] prop, step, integ_step, integ_next, sum;
   logic [IntWidth-1:0]     integ_q, integ_d, integ_kept;
   logic [6:0]              code, sum_code;
   logic signed [8:0]       kicked;
   logic [6:0]              kicked_code, fine_q, fine_d, loop_q;
 
-  // Weight every code by w. Near lock the TDC works as a bang-bang detector
-  // whose gain follows the phase noise, and weighting the two central codes
-  // alone lets the error spread onto the next thresholds, which undoes w.
-  assign e_weighted = 14'(e_i) * signed'({7'b0, weight_i});
-
   // gain terms with e counted in whole LSBs
-  assign product = signed'({13'b0, kp_mant_i}) * 18'(e_weighted);
-  assign prop    = (Width'(product) <<< (FracBits - 7)) >>> kp_exp_i;
-
-  // Leave the integrator's path unweighted. A weighted integrator follows the
-  // DCO's flicker too slowly in lock, and the jitter from 0.3 to 1 MHz more
-  // than doubles.
-  assign unweighted = signed'({13'b0, kp_mant_i}) * (18'(e_i) <<< 6);
-  assign step       = ((Width'(unweighted) <<< (FracBits - 7)) >>> kp_exp_i) >>> ki_shift_i;
+  assign product = signed'({9'b0, kp_mant_i}) * 14'(e_i);
+  assign prop    = (Width'(product) <<< (FracBits - 2)) >>> kp_exp_i;
+  assign step    = prop >>> ki_shift_i;
 
   // integrate and clamp to the code range
   always_comb begin

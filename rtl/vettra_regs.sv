@@ -45,7 +45,7 @@ module vettra_regs #(
   input  logic [12:0] gain_i,
   input  logic [4:0]  kp_mant_i,
   input  logic [2:0]  kp_exp_i,
-  input  logic [6:0]  weight_i
+  input  logic [7:0]  error_i
 );
 
   typedef enum logic [3:0] {
@@ -64,7 +64,7 @@ module vettra_regs #(
     AddrGainLo  = 4'hC,
     AddrGainHi  = 4'hD,
     AddrKpIn    = 4'hE,
-    AddrWeight  = 4'hF
+    AddrError   = 4'hF
   } addr_e;
 
   logic [1:0] ratio_q, ratio_written;
@@ -148,7 +148,7 @@ module vettra_regs #(
       AddrGainLo:  rdata_o = gain_low;
       AddrGainHi:  rdata_o = gain_high;
       AddrKpIn:    rdata_o = {kp_exp_i, kp_mant_i};
-      default:     rdata_o = {1'b0, weight_i};
+      default:     rdata_o = error_i;
     endcase
   end
 

@@ -25,9 +25,9 @@ module vettra_sequencer #(
   input  logic [2:0]        manual_kp_exp_i,
   input  logic [2:0]        manual_ki_shift_i,
 
-  // phase error, valid while the divider runs
+  // phase error in quarter LSBs, valid while the divider runs
   input  logic              run_i,
-  input  logic signed [6:0] e_i,
+  input  logic signed [7:0] e_i,
   input  logic              pend_i,
 
   // search counter in the prescaler domain
@@ -52,8 +52,7 @@ module vettra_sequencer #(
   output logic [8:0]        count_o,
   output logic [12:0]       gain_o,
   output logic [4:0]        kp_mant_o,
-  output logic [2:0]        kp_exp_o,
-  output logic [6:0]        weight_o
+  output logic [2:0]        kp_exp_o
 );
 
   localparam int unsigned ColdCycles    = 50;
@@ -70,10 +69,6 @@ module vettra_sequencer #(
   // after four.
   localparam logic [2:0]        SwingReversals = 3'd6;
   localparam logic signed [6:0] SwingError     = 7'sd9;
-
-  // The trim holds the phase 8 LSB from zero, where the TDC's bins are one tau
-  // wide. Its bins next to zero are narrower, which would read G high.
-  localparam logic signed [6:0] TrimHold = 7'sd16;
 
   // The DCO is within 0.1 % of its frequency 0.12 to 0.16 us after en rises, so
   // the wake-up holds the divider for 12 cycles (0.24 us) and Acquire takes the rest.
@@ -108,7 +103,6 @@ module vettra_sequencer #(
   logic       pushed_q, started_q;
   logic [6:0] rail_q;
   logic [3:0] full_q;
-  logic       lock_seen_q;
   logic [1:0] divide_ratio_q;
   logic [4:0] loop_mant_q;
   logic [2:0] loop_exp_q;
@@ -119,7 +113,7 @@ module vettra_sequencer #(
   // decisions of this cycle
   logic       wake, test_enter, test_leave, frozen;
   logic       search_start, search_short;
-  logic       trim_start, measure_start, trim_clear;
+  logic       trim_start, trim_clear;
   logic       load;
   logic [6:0] load_code;
   logic       filter_run;
@@ -128,8 +122,8 @@ module vettra_sequencer #(
   logic       at_rail, full_scale, loss, acquire_fail;
   logic       track_valid, acquire_valid;
   logic       recentre, aux_raise, aux_lower, shifted;
-  logic       trim_hold;
-  logic signed [6:0] e_loop;
+  logic signed [7:0] e_loop;
+  logic signed [6:0] e_half;
   logic       swinging, reversal, back_off;
   logic       realign, pushing, acquire_time;
 
@@ -137,7 +131,7 @@ module vettra_sequencer #(
   logic       search_done, search_fail_fast, search_fail_slow, search_counting;
   logic [4:0] search_band;
   logic [8:0] target;
-  logic       trim_done, trim_fail, measure_done;
+  logic       trim_done, trim_fail;
   logic       resize;
   logic [5:0] resize_kick;
   logic [4:0] resize_kp_mant;
@@ -147,7 +141,6 @@ module vettra_sequencer #(
   logic [4:0] trim_kp_mant, table_kp_mant, kp_mant;
   logic [2:0] trim_kp_exp, table_kp_exp, kp_exp, ki_shift;
   logic [5:0] kick_size, band_offset;
-  logic [6:0] trim_weight, weight;
 
   assign frozen     = standby_i;
   assign wake       = standby_seen_q && !standby_i;
@@ -156,11 +149,32 @@ module vettra_sequencer #(
 
   assign target = 9'd160 + {4'b0, ratio_i, 3'b0};
 
-  // loop conditions
-  // The w measurement's kicks move the fine code off a rail one cycle in a few,
-  // so the rails are judged on the loop's own code.
+  // The decode saturates the divider-first side at the line's end, eight LSB
+  // from the lock point. The trim takes that step as it is, so a kick too large
+  // clips and reads G low, to be resized, never high. Every other state takes it
+  // as full scale, so that the loop pulls in from either side as hard as from a
+  // whole line.
+  localparam logic signed [7:0] FullScale = 8'sd66;
+  localparam logic signed [7:0] LagScale  = -8'sd34;
+
+  // The trim holds the phase 1 LSB toward the reference-first side, 9 LSB from
+  // the line's end. Centred on the lock point its kicks clip at the line's end
+  // often enough to read G about 2 % low.
+  localparam logic signed [7:0] TrimHold  = 8'sd4;
+
+  always_comb begin
+    if (state_q == StateTrim)    e_loop = e_i - TrimHold;
+    else if (e_i == LagScale)    e_loop = -FullScale;
+    else                         e_loop = e_i;
+  end
+
+  // The swing, rail and trim logic judge e in half LSBs. The quarter-LSB step
+  // is the dither's, which the filter and the lock detectors use.
+  assign e_half = 7'(e_loop >>> 1);
+
+  // loop conditions, with the rails judged on the loop's own code without the trim's kick
   assign at_rail       = (loop_code == 7'd0) || (loop_code == 7'd127);
-  assign full_scale    = (e_i == 7'sd33) || (e_i == -7'sd33);
+  assign full_scale    = (e_loop == FullScale) || (e_loop == -FullScale) || (e_loop == LagScale);
   assign acquire_valid = run_i && !frozen && (state_q == StateAcquire);
   assign track_valid   = run_i && !frozen && (state_q == StateTrack);
   assign loss          = track_valid &&
@@ -174,8 +188,8 @@ module vettra_sequencer #(
 
   // Halve Acquire's gain and the trim's first kick when the error keeps swinging
   // across zero, as it does where the DCO's G is far above the band table's.
-  assign swinging = acquire_valid && (e_i >= SwingError || e_i <= -SwingError);
-  assign reversal = swinging && swing_seen_q && (e_i[6] != swing_sign_q);
+  assign swinging = acquire_valid && (e_half >= SwingError || e_half <= -SwingError);
+  assign reversal = swinging && swing_seen_q && (e_half[6] != swing_sign_q);
   assign back_off = reversal && (swing_q == SwingReversals - 3'd1) && (loop_exp_q != 3'd7);
 
   // Restart the divider in Acquire when the phase error has grown beyond what
@@ -186,7 +200,7 @@ module vettra_sequencer #(
   // range again beyond the new frequency. The restart clears the phase and keeps
   // the codes, and the rail count runs on, so a drift beyond the range still fails.
   assign pushing = acquire_valid &&
-                   ((fine_o == 7'd127 && e_i == 7'sd33) || (fine_o == 7'd0 && e_i == -7'sd33));
+                   ((fine_o == 7'd127 && e_half == 7'sd33) || (fine_o == 7'd0 && e_half == -7'sd33));
   assign realign = !restart_q &&
                    ((acquire_valid && pend_i && late_q) || (pushing && push_q == 2'd3 && !pushed_q));
 
@@ -195,7 +209,6 @@ module vettra_sequencer #(
     search_start  = 1'b0;
     search_short  = counted_q;
     trim_start    = 1'b0;
-    measure_start = 1'b0;
     trim_clear    = frozen || test_i;
     load          = 1'b0;
     load_code     = 7'd64;
@@ -228,8 +241,6 @@ module vettra_sequencer #(
             if (loss) begin
               trim_clear   = 1'b1;
               search_start = (reruns_q != 2'd2);
-            end else if (lock && !lock_seen_q) begin
-              measure_start = 1'b1;
             end
           end
           default: ;
@@ -263,7 +274,6 @@ module vettra_sequencer #(
       started_q      <= 1'b0;
       rail_q         <= '0;
       full_q         <= '0;
-      lock_seen_q    <= 1'b0;
       divide_ratio_q <= TestMode ? Ratio : 2'd0;
       loop_mant_q    <= 5'd24;
       loop_exp_q     <= 3'd4;
@@ -276,7 +286,6 @@ module vettra_sequencer #(
       test_seen_q    <= test_i;
       restart_q      <= 1'b0;
       entry_q        <= 1'b0;
-      lock_seen_q    <= lock;
       // Divide by 10 while a band settles and counts. Between counts the ratio is
       // back at S, so it has crossed into the prescaler domain before Acquire
       // restarts the divider, which stops ckp and the synchroniser with it.
@@ -303,7 +312,7 @@ module vettra_sequencer #(
         pushed_q <= at_rail && (pushed_q || realign);
       end
       if (swinging) begin
-        swing_sign_q <= e_i[6];
+        swing_sign_q <= e_half[6];
         swing_seen_q <= 1'b1;
       end
       if (back_off)      swing_q <= '0;
@@ -477,24 +486,20 @@ module vettra_sequencer #(
     .rst_ni           (rst_ni),
     .clear_i          (trim_clear),
     .trim_i           (trim_start),
-    .measure_i        (measure_start),
-    .e_i              (e_loop),
+    .e_i              (e_half),
     .kick_size_i      (loop_kick_q),
     .loop_kp_mant_i   (loop_mant_q),
     .loop_kp_exp_i    (loop_exp_q),
     .kick_o           (kick),
-    .hold_o           (trim_hold),
     .resize_o         (resize),
     .resize_kick_o    (resize_kick),
     .resize_kp_mant_o (resize_kp_mant),
     .resize_kp_exp_o  (resize_kp_exp),
     .trim_done_o      (trim_done),
     .trim_fail_o      (trim_fail),
-    .measure_done_o   (measure_done),
     .kp_mant_o        (trim_kp_mant),
     .kp_exp_o         (trim_kp_exp),
-    .gain_o           (gain_o),
-    .weight_o         (trim_weight)
+    .gain_o           (gain_o)
   );
 
   // gains: manual in test mode, trimmed in Track, from the table before
@@ -503,21 +508,17 @@ module vettra_sequencer #(
       kp_mant  = manual_kp_mant_i;
       kp_exp   = manual_kp_exp_i;
       ki_shift = manual_ki_shift_i;
-      weight   = 7'd64;
     end else if (state_q == StateTrack) begin
       kp_mant  = trim_kp_mant;
       kp_exp   = trim_kp_exp;
       ki_shift = TrackShift;
-      weight   = trim_weight;
     end else begin
       kp_mant  = loop_mant_q;
       kp_exp   = loop_exp_q;
       ki_shift = AcquireShift;
-      weight   = 7'd64;
     end
   end
 
-  assign e_loop     = trim_hold ? e_i - TrimHold : e_i;
   assign filter_run = run_i && !frozen && !search_start &&
                       (state_q == StateAcquire || state_q == StateTrim || state_q == StateTrack);
 
@@ -552,7 +553,6 @@ module vettra_sequencer #(
     .load_i       (load),
     .load_code_i  (load_code),
     .e_i          (e_loop),
-    .weight_i     (weight),
     .kp_mant_i    (kp_mant),
     .kp_exp_i     (kp_exp),
     .ki_shift_i   (ki_shift),
@@ -575,7 +575,7 @@ module vettra_sequencer #(
     .rst_ni  (rst_ni),
     .clear_i (acquire_clear),
     .valid_i (acquire_valid),
-    .e_i     (e_i),
+    .e_i     (e_loop),
     .lock_o  (near_acquire)
   );
 
@@ -586,7 +586,7 @@ module vettra_sequencer #(
     .rst_ni  (rst_ni),
     .clear_i (lock_clear),
     .valid_i (track_valid),
-    .e_i     (e_i),
+    .e_i     (e_loop),
     .lock_o  (lock)
   );
 
@@ -601,10 +601,5 @@ module vettra_sequencer #(
   assign cal_valid_o    = valid_q;
   assign kp_mant_o      = kp_mant;
   assign kp_exp_o       = kp_exp;
-  assign weight_o       = weight;
-
-  // The lock-gain result is read from w itself.
-  logic unused_measure_done;
-  assign unused_measure_done = measure_done;
 
 endmodule

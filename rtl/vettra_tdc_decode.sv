@@ -3,13 +3,20 @@ module vettra_tdc_decode (
   input  logic              [15:0] therm_i,
   input  logic                     lead_i,
   input  logic                     pend_i,
-  output logic signed       [6:0]  e_o
+  input  logic              [1:0]  dither_i,
+  output logic signed       [7:0]  e_o
 );
 
-  localparam logic [6:0] FullScale = 7'd33;
+  // The TDC delays the reference by about eight stages before its PFD, so the
+  // loop locks with the divider edge eight stages ahead, among the line's own
+  // stages. Eight LSB (32 quarter LSBs) come back off the code for it.
+  localparam logic signed [8:0] LockOffset = 9'sd32;
+  localparam logic signed [8:0] FullScale  = 9'sd66;
+  localparam logic signed [8:0] LagScale   = -9'sd34;
 
-  logic [4:0] stages;
-  logic [6:0] magnitude;
+  logic [4:0]        stages;
+  logic [6:0]        magnitude;
+  logic signed [8:0] signed_code, code;
 
   // count stages passed
   always_comb begin
@@ -19,8 +26,18 @@ module vettra_tdc_decode (
     end
   end
 
-  // mid-rise code in half LSBs, full scale while an edge is awaited
-  assign magnitude = pend_i ? FullScale : {1'b0, stages, 1'b1};
-  assign e_o = lead_i ? signed'(magnitude) : -signed'(magnitude);
+  // mid-rise code in quarter LSBs, with the lock offset and the dither taken back
+  assign magnitude   = {stages, 2'b10};
+  assign signed_code = lead_i ? signed'({2'b0, magnitude}) : -signed'({2'b0, magnitude});
+  assign code        = signed_code + LockOffset + signed'({7'b0, dither_i});
+
+  // Saturate beyond the line with the sign of lead. The divider-first side ends
+  // eight stages past the lock point, and stays at the line's last step there,
+  // so that a large excursion in lock clips instead of jumping.
+  always_comb begin
+    if (pend_i || stages == 5'd16) e_o = lead_i ? 8'(FullScale) : 8'(LagScale);
+    else if (code > FullScale)     e_o = 8'(FullScale);
+    else                           e_o = 8'(code);
+  end
 
 endmodule

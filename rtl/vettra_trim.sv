@@ -1,15 +1,13 @@
-// Vettra gain trim and lock-gain measurement
+// Vettra gain trim
 module vettra_trim #(
   parameter logic [5:0]  StartState = 6'd10,
   parameter logic        Invert     = 1'b0,
-  parameter int unsigned LoopShift  = 3,
-  parameter int unsigned MaxBlocks  = 1023
+  parameter int unsigned LoopShift  = 3
 ) (
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic              clear_i,
   input  logic              trim_i,
-  input  logic              measure_i,
   input  logic signed [6:0] e_i,
   input  logic [5:0]        kick_size_i,
 
@@ -18,7 +16,6 @@ module vettra_trim #(
   input  logic [2:0]        loop_kp_exp_i,
 
   output logic signed [6:0] kick_o,
-  output logic              hold_o,
 
   // a new kick and loop gain, sized from the first period
   output logic              resize_o,
@@ -28,17 +25,14 @@ module vettra_trim #(
 
   output logic              trim_done_o,
   output logic              trim_fail_o,
-  output logic              measure_done_o,
   output logic [4:0]        kp_mant_o,
   output logic [2:0]        kp_exp_o,
-  output logic [12:0]       gain_o,
-  output logic [6:0]        weight_o
+  output logic [12:0]       gain_o
 );
 
   localparam int unsigned SettleCycles = 20;
   localparam int unsigned BlockCycles  = 189;
   localparam int unsigned TrimCycles   = SettleCycles + BlockCycles + 1;
-  localparam int unsigned PilotCycles  = 4 * BlockCycles;
 
   // A lag-1 correlation over the first period, from the third cycle, is about
   // -128 h0. Where it lies outside half to twice 128 (h0 = 1 LSB), the band
@@ -65,39 +59,27 @@ module vettra_trim #(
     PhaseTrimRun,
     PhaseTrimSize,
     PhaseTrimProduct,
-    PhaseTrimDivide,
-    PhaseSettle,
-    PhasePilot,
-    PhaseMain,
-    PhaseWeightDivide
+    PhaseTrimDivide
   } phase_e;
 
   phase_e             phase_q;
   logic [9:0]         cycle_q;
-  logic [9:0]         block_q;
   logic [5:0]         lfsr_q;
   logic               up_prev_q, up_before_q;
   logic [5:0]         amplitude_q;
   logic signed [23:0] corr_q;
   logic signed [14:0] later_q;
-  logic signed [15:0] pilot_q;
-  logic [19:0]        power_q;
-  logic [23:0]        square_q;
-  logic [34:0]        evidence_q;
-  logic [28:0]        numerator_q;
   logic [4:0]         kp_mant_q;
   logic [2:0]         kp_exp_q;
-  logic [12:0]        gain_q, gain_lag_q;
-  logic [6:0]         weight_q;
-  logic               trim_done_q, trim_fail_q, measure_done_q;
+  logic [12:0]        gain_q;
+  logic               trim_done_q, trim_fail_q;
   logic               sized_q, resize_q, capped_q;
   logic signed [12:0] size_corr_q;
   logic [5:0]         resize_kick_q;
 
-  logic               up, kicking, stepping, sampling, sampling_later;
+  logic               up, kicking, sampling, sampling_later;
   logic signed [23:0] corr_next;
   logic signed [14:0] later_next;
-  logic [22:0]        magnitude;
   logic               trim_end, tap_ok;
   logic               period_end, resize_start, size_done;
   logic [11:0]        period_magnitude;
@@ -117,43 +99,27 @@ module vettra_trim #(
   logic signed [31:0] numerator_g;
   logic [17:0]        divisor_g;
   logic               in_range, accepted, product_start;
-  logic [5:0]         e_magnitude;
-  logic [11:0]        pilot_magnitude;
-  logic [14:0]        three_gain;
-  logic               numerator_step;
-  logic [28:0]        weight_numerator;
-  logic [33:0]        threshold;
-  logic               block_end, weight_end, weight_overflow;
-  logic               kp_done, gain_done, lag_done;
-  logic [12:0]        kp_quotient, gain_quotient, lag_quotient;
-  logic [35:0]        divide_dividend;
-  logic [30:0]        divide_divisor;
+  logic               kp_done, gain_done;
+  logic [12:0]        kp_quotient, gain_quotient;
   logic [13:0]        rounded;
   logic               found;
   logic [4:0]         kp_mant;
   logic [2:0]         kp_exp;
-  logic [12:0]        weight_rounded;
 
-  // Kick from the m-sequence. The trim holds +d or -d for whole cycles. In lock
-  // the kick is the sequence's step, d (s[n] - s[n-1]) / 2, so that the phase
-  // rather than the frequency follows the sequence and stays within G d / 2 of
-  // its place, inside the two central bins.
-  assign up       = lfsr_q[5] ^ Invert;
-  assign kicking  = (phase_q == PhaseTrimRun) && (cycle_q < 10'(TrimCycles));
-  assign stepping = (phase_q == PhaseSettle) || (phase_q == PhasePilot) || (phase_q == PhaseMain);
-  assign kick_o   = (!kicking && !(stepping && up != up_prev_q)) ? 7'sd0 :
-                    up ? signed'({1'b0, amplitude_q}) : -signed'({1'b0, amplitude_q});
+  // kick from the m-sequence, +d or -d held for whole cycles
+  assign up      = lfsr_q[5] ^ Invert;
+  assign kicking = (phase_q == PhaseTrimRun) && (cycle_q < 10'(TrimCycles));
+  assign kick_o  = !kicking ? 7'sd0 :
+                   up ? signed'({1'b0, amplitude_q}) : -signed'({1'b0, amplitude_q});
 
-  // Correlate the sign of the last cycle's kick with this cycle's error, and in the
-  // trim also the kick before it. The trim kicks one cycle past the last lag-1
-  // sample, so the lag-2 correlation also spans whole periods.
-  assign sampling       = (phase_q == PhaseTrimRun && cycle_q > 10'(SettleCycles) &&
-                           cycle_q < 10'(TrimCycles)) ||
-                          (phase_q == PhasePilot) || (phase_q == PhaseMain);
+  // Correlate the sign of the last cycle's kick, and of the kick before it, with
+  // this cycle's error. The trim kicks one cycle past the last lag-1 sample, so
+  // the lag-2 correlation also spans whole periods.
+  assign sampling       = (phase_q == PhaseTrimRun) && (cycle_q > 10'(SettleCycles)) &&
+                          (cycle_q < 10'(TrimCycles));
   assign sampling_later = (phase_q == PhaseTrimRun) && (cycle_q > 10'(SettleCycles + 1));
   assign corr_next      = up_prev_q ? corr_q + 24'(e_i) : corr_q - 24'(e_i);
   assign later_next     = up_before_q ? later_q + 15'(e_i) : later_q - 15'(e_i);
-  assign magnitude      = 23'(-corr_next);
   assign trim_end       = (phase_q == PhaseTrimRun) && (cycle_q == 10'(TrimCycles));
 
   // size the kick once, from the first period
@@ -220,48 +186,18 @@ module vettra_trim #(
   assign numerator_g = 32'(slope) + signed'({1'b0, curvature});
   assign divisor_g   = 18'(amplitude_q) * 18'(amplitude_q) * 18'd36;
 
-  // Divide only a G below 2, whose quotient fits, and a lag-1 G below 2, which
-  // is kept for w. The divided G must then lie within 0.05 to 1.5 widened by the
-  // 4 % that its measurement is allowed, so from 0.048 to 1.56, because a DCO
-  // at either end of the range must still lock.
+  // Divide only a G below 2, whose quotient fits, with a lag-1 G below 2, since
+  // a larger one would need the divided edge ahead of the code change. The
+  // divided G must then lie within 0.05 to 1.5 widened by the 4 % that its
+  // measurement is allowed, so from 0.048 to 1.56, because a DCO at either end
+  // of the range must still lock.
   assign in_range = tap_ok && (numerator_g > 0) &&
                     (32'(numerator_g) < {1'b0, divisor_g, 13'b0}) &&
                     (23'(tap) < 23'(amplitude_q) * 23'd384);
   assign accepted = (gain_quotient >= 13'(GainLow)) && (gain_quotient <= 13'(GainHigh));
   assign product_start = (phase_q == PhaseTrimProduct) && in_range;
 
-  // The steps correlate to C = -96 d k G_lock over k blocks, so
-  // w x 128 = 3 G_q d k / -C, built by adding 3 G_q in the first d cycles of every block.
-  // G_q is the trim's lag-1 G, which misses the same share of the cycle as this
-  // lag-1 correlation does, so the two agree on t_d and w corrects only the TDC.
-  assign three_gain       = {1'b0, gain_lag_q, 1'b0} + {2'b0, gain_lag_q};
-  assign numerator_step   = (phase_q == PhaseMain) && (cycle_q < 10'(amplitude_q));
-  assign weight_numerator = numerator_step ? numerator_q + 29'(three_gain) : numerator_q;
-
-  // Stop the main run once k C_p^2 >= 10240 P, with C_p and P the correlation and
-  // the power of e over the 756-cycle pilot. That holds the rms error of the main
-  // run's estimate within 2 %.
-  assign threshold   = {power_q, 13'b0} + {2'b0, power_q, 11'b0};
-  assign e_magnitude = (e_i < 0) ? 6'(-e_i) : 6'(e_i);
-
-  // a pilot correlation above 4095 is taken as 4095, which only lengthens the run
-  always_comb begin
-    if (pilot_q > 16'sd4095 || pilot_q < -16'sd4095) pilot_magnitude = 12'd4095;
-    else if (pilot_q < 0)                            pilot_magnitude = 12'(-pilot_q);
-    else                                             pilot_magnitude = 12'(pilot_q);
-  end
-
-  assign block_end       = (phase_q == PhaseMain) && (cycle_q == 10'(BlockCycles - 1));
-  assign weight_end      = block_end &&
-                           ((block_q != '0 && evidence_q + 35'(square_q) >= 35'(threshold)) ||
-                            block_q == 10'(MaxBlocks - 1));
-  assign weight_overflow = (weight_numerator >> 13) >= 29'(magnitude);
-
-  assign divide_dividend = (phase_q == PhaseTrimProduct) ?
-                           36'(amplitude_q) * 36'(amplitude_q) * 36'(KpScale) : 36'(weight_numerator);
-  assign divide_divisor  = (phase_q == PhaseTrimProduct) ? numerator_g[30:0] : 31'(magnitude);
-
-  // KP with 8 fractional bits, G and the lag-1 G with 12, side by side
+  // KP with 8 fractional bits and G with 12, side by side
   vettra_divide #(
     .DividendWidth (36),
     .DivisorWidth  (31),
@@ -269,9 +205,9 @@ module vettra_trim #(
   ) u_kp_divide (
     .clk_i      (clk_i),
     .rst_ni     (rst_ni),
-    .start_i    (product_start || (weight_end && corr_next < 0 && !weight_overflow)),
-    .dividend_i (divide_dividend),
-    .divisor_i  (divide_divisor),
+    .start_i    (product_start),
+    .dividend_i (36'(amplitude_q) * 36'(amplitude_q) * 36'(KpScale)),
+    .divisor_i  (numerator_g[30:0]),
     .done_o     (kp_done),
     .quotient_o (kp_quotient)
   );
@@ -290,20 +226,6 @@ module vettra_trim #(
     .quotient_o (gain_quotient)
   );
 
-  vettra_divide #(
-    .DividendWidth (19),
-    .DivisorWidth  (8),
-    .QuotientWidth (13)
-  ) u_lag_divide (
-    .clk_i      (clk_i),
-    .rst_ni     (rst_ni),
-    .start_i    (product_start),
-    .dividend_i ({tap, 6'b0}),
-    .divisor_i  (8'(amplitude_q) * 8'd3),
-    .done_o     (lag_done),
-    .quotient_o (lag_quotient)
-  );
-
   // Round KP to M 2^-E. The first E from the top whose rounded M is at most 31
   // has M of at least 16, so that M is the nearest.
   always_comb begin
@@ -320,32 +242,21 @@ module vettra_trim #(
     end
   end
 
-  assign weight_rounded = (kp_quotient + 13'd1) >> 1;
-
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       phase_q        <= PhaseIdle;
       cycle_q        <= '0;
-      block_q        <= '0;
       lfsr_q         <= StartState;
       up_prev_q      <= 1'b0;
       up_before_q    <= 1'b0;
       amplitude_q    <= '0;
       corr_q         <= '0;
       later_q        <= '0;
-      pilot_q        <= '0;
-      power_q        <= '0;
-      square_q       <= '0;
-      evidence_q     <= '0;
-      numerator_q    <= '0;
       kp_mant_q      <= 5'd16;
       kp_exp_q       <= 3'd4;
       gain_q         <= '0;
-      gain_lag_q     <= '0;
-      weight_q       <= 7'd64;
       trim_done_q    <= 1'b0;
       trim_fail_q    <= 1'b0;
-      measure_done_q <= 1'b0;
       sized_q        <= 1'b0;
       resize_q       <= 1'b0;
       resize_kick_q  <= '0;
@@ -354,12 +265,11 @@ module vettra_trim #(
     end else begin
       trim_done_q    <= 1'b0;
       trim_fail_q    <= 1'b0;
-      measure_done_q <= 1'b0;
       resize_q       <= 1'b0;
       cycle_q        <= cycle_q + 1'b1;
       up_prev_q      <= up;
       up_before_q    <= up_prev_q;
-      if (kicking || stepping) lfsr_q <= {lfsr_q[4:0], lfsr_q[5] ^ lfsr_q[4]};
+      if (kicking)             lfsr_q <= {lfsr_q[4:0], lfsr_q[5] ^ lfsr_q[4]};
       if (sampling)            corr_q <= corr_next;
       if (sampling_later)      later_q <= later_next;
       if (size_sampling)       size_corr_q <= size_corr_next;
@@ -373,23 +283,8 @@ module vettra_trim #(
         amplitude_q <= kick_size_i;
         corr_q      <= '0;
         later_q     <= '0;
-        weight_q    <= 7'd64;
         sized_q     <= 1'b0;
         size_corr_q <= '0;
-      end else if (measure_i) begin
-        // Step by one code, the smallest. The step moves the phase by G, as
-        // much as the phase noise in lock, so the TDC's gain reads below its
-        // small-signal value, and a larger step reads lower still.
-        phase_q     <= PhaseSettle;
-        cycle_q     <= '0;
-        block_q     <= '0;
-        lfsr_q      <= StartState;
-        amplitude_q <= 6'd1;
-        corr_q      <= '0;
-        power_q     <= '0;
-        square_q    <= '0;
-        evidence_q  <= '0;
-        numerator_q <= '0;
       end else begin
         case (phase_q)
           // kicks, settling, then three periods correlated
@@ -427,69 +322,15 @@ module vettra_trim #(
           end
 
           PhaseTrimDivide: begin
-            if (kp_done && gain_done && lag_done && !accepted) begin
+            if (kp_done && gain_done && !accepted) begin
               phase_q     <= PhaseIdle;
               trim_fail_q <= 1'b1;
-            end else if (kp_done && gain_done && lag_done) begin
+            end else if (kp_done && gain_done) begin
               kp_mant_q   <= kp_mant;
               kp_exp_q    <= kp_exp;
               gain_q      <= gain_quotient;
-              gain_lag_q  <= lag_quotient;
               phase_q     <= PhaseIdle;
               trim_done_q <= 1'b1;
-            end
-          end
-
-          // settle, then the pilot that sizes the main run
-          PhaseSettle: begin
-            if (cycle_q == 10'(SettleCycles)) begin
-              phase_q <= PhasePilot;
-              cycle_q <= '0;
-            end
-          end
-
-          PhasePilot: begin
-            power_q <= power_q + 20'(11'(e_magnitude) * 11'(e_magnitude));
-            if (cycle_q == 10'(PilotCycles - 1)) begin
-              phase_q <= PhaseMain;
-              cycle_q <= '0;
-              pilot_q <= 16'(corr_next);
-              corr_q  <= '0;
-            end
-          end
-
-          // main blocks, of which a positive correlation leaves w as it was
-          PhaseMain: begin
-            numerator_q <= weight_numerator;
-            if (block_q == '0 && cycle_q < 10'd12 && pilot_magnitude[cycle_q[3:0]]) begin
-              square_q <= square_q + (24'(pilot_magnitude) << cycle_q[3:0]);
-            end
-            if (block_end) begin
-              cycle_q    <= '0;
-              block_q    <= block_q + 1'b1;
-              evidence_q <= evidence_q + 35'(square_q);
-            end
-            if (weight_end) begin
-              if (corr_next >= 0) begin
-                phase_q        <= PhaseIdle;
-                measure_done_q <= 1'b1;
-              end else if (weight_overflow) begin
-                phase_q        <= PhaseIdle;
-                measure_done_q <= 1'b1;
-                weight_q       <= 7'd127;
-              end else begin
-                phase_q <= PhaseWeightDivide;
-              end
-            end
-          end
-
-          PhaseWeightDivide: begin
-            if (kp_done) begin
-              phase_q        <= PhaseIdle;
-              measure_done_q <= 1'b1;
-              if (weight_rounded > 13'd127)  weight_q <= 7'd127;
-              else if (weight_rounded == '0) weight_q <= 7'd1;
-              else                           weight_q <= weight_rounded[6:0];
             end
           end
 
@@ -499,17 +340,14 @@ module vettra_trim #(
     end
   end
 
-  assign hold_o           = (phase_q == PhaseTrimRun) || (phase_q == PhaseTrimSize);
   assign resize_o         = resize_q;
   assign resize_kick_o    = resize_kick_q;
   assign resize_kp_mant_o = size_mant;
   assign resize_kp_exp_o  = size_exp;
   assign trim_done_o      = trim_done_q;
   assign trim_fail_o      = trim_fail_q;
-  assign measure_done_o   = measure_done_q;
   assign kp_mant_o        = kp_mant_q;
   assign kp_exp_o         = kp_exp_q;
   assign gain_o           = gain_q;
-  assign weight_o         = weight_q;
 
 endmodule

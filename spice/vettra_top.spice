@@ -1,5 +1,5 @@
 * Vettra top level
-.subckt vettra_top vdd vss ref_in rst_n ck_tx lock err6 err5 err4 err3 err2 err1 err0
+.subckt vettra_top vdd vss ref_in rst_n ck_tx lock err7 err6 err5 err4 err3 err2 err1 err0
 
 * analog blocks
 Xbias vdd vss vss nbias pbias vettra_bias
@@ -7,7 +7,7 @@ Xrefbuf vdd vss ref_in ckr vettra_refbuf
 Xdco vdd vss dco_en dco_boost nbias band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + aux0 aux1 aux2 aux3 ckv_p ckv_n vettra_dco
 Xprescaler vdd vss dco_en div_rst nbias ckv_p ckv_n mc ckp vettra_prescaler
-Xtdc vdd vss div_rst ckr ckp div_d ckd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
+Xtdc vdd vss div_rst ckr ckp div_d dith0 dith1 ckd therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 lead pend vettra_tdc
 Xdcc vdd vss dcc_en nbias ckv_p ckv_n ck_tx ckc vettra_dcc
 Xoutbuf vdd vss ckc ck_tx vettra_outbuf
@@ -27,15 +27,15 @@ Alogic [d_rst_n d_ckr d_ckp d_lead d_pend d_therm15 d_therm14 d_therm13 d_therm1
 + [d_band4 d_band3 d_band2 d_band1 d_band0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_aux3 d_aux2 d_aux1 d_aux0
 + d_mc d_div_d d_div_rst d_dco_en d_dco_boost d_dcc_en d_lock d_cal_fail d_state2 d_state1 d_state0
-+ d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0] vettra_cosim
++ d_dith1 d_dith0 d_err7 d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0] vettra_cosim
 
 * logic outputs
 Aout [d_band4 d_band3 d_band2 d_band1 d_band0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_aux3 d_aux2 d_aux1 d_aux0 d_mc d_div_d d_div_rst d_dco_en d_dco_boost d_dcc_en d_lock
-+ d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0]
++ d_dith1 d_dith0 d_err7 d_err6 d_err5 d_err4 d_err3 d_err2 d_err1 d_err0]
 + [band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + aux3 aux2 aux1 aux0 mc div_d div_rst dco_en dco_boost dcc_en lock
-+ err6 err5 err4 err3 err2 err1 err0] vettra_dac
++ dith1 dith0 err7 err6 err5 err4 err3 err2 err1 err0] vettra_dac
 
 * estimated wire loads
 * Every block carries the wire of its own ports, so the top adds a load only

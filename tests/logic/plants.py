@@ -14,6 +14,7 @@ MIDDLE = 64
 REF_PERIOD = model_lib.REF_PERIOD
 AUX_UNIT_CODES = 16
 FINE_BAND_HZ = 1.05e9
+LOCK_STAGES = 8
 REQUIRED = ("top_ghz", "bottom_ghz", "gain_per_lsb", "g", "prescaler_spare", "lag_ns", "slow_ns", "settle_share",
             "refbuf_delay_ns", "pend_rise_ns", "pend_delay_ns", "lead_delay_ns", "prescaler_delay_ns",
             "cold_start", "wake_start")
@@ -75,8 +76,9 @@ def blocks(plant):
 
     The fine DAC is binary and the map is linear in the fine code, so K / f
     at fine 64 is the plant's gain_per_lsb in every band. The aux unit is 16
-    fine LSBs. The TDC's bins are tau wide on both sides and its flip sits at
-    the reference buffer's delay, so the edges level at zero offset."""
+    fine LSBs. The TDC's bins are tau wide on both sides, its flip sits eight
+    stages behind the reference buffer's delay, as the fixed delay of its
+    reference path puts it, and its dither steps are a quarter stage each."""
     bands = middles(plant)
     gain = plant["gain_per_lsb"]
     fine_band = min(range(BANDS), key=lambda band: abs(bands[band] - FINE_BAND_HZ))
@@ -88,9 +90,10 @@ def blocks(plant):
         "fine_bits_hz": [unit * 2 ** bit for bit in range(7)],
         "aux_unit_hz": AUX_UNIT_CODES * unit,
         "tau_s": tau,
-        "flip_s": plant["refbuf_delay_ns"] * 1e-9,
+        "flip_s": plant["refbuf_delay_ns"] * 1e-9 + LOCK_STAGES * tau,
         "lead_edges_s": [tau * k for k in range(1, model_lib.TAPS + 1)],
         "lag_edges_s": [tau * k for k in range(1, model_lib.TAPS + 1)],
+        "dither_delays_s": [tau * state / 4 for state in range(4)],
         "refbuf_delay_s": plant["refbuf_delay_ns"] * 1e-9,
         "pend_rise_s": plant["pend_rise_ns"] * 1e-9,
         "pend_delay_s": plant["pend_delay_ns"] * 1e-9,
@@ -102,6 +105,8 @@ def blocks(plant):
         "cold_start": start(plant["cold_start"]),
         "wake_start": start(plant["wake_start"]),
     }
+
+    found["lock_offset_s"] = model_lib.lock_offset(found)
 
     # a typed top stands; otherwise the map's fastest code with the spare
     if "prescaler_top_ghz" in plant:

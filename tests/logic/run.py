@@ -138,6 +138,7 @@ def plan(plant_set):
 
     # loss of lock, Acquire's exit, drift in Track and a prescaler that misdivides
     runs.append(Run("loss", "tt_g038", 22))
+    runs.append(Run("dither", "tt_g038", 22, plusargs=noise(plant_set["tt_g038"], 22, 11)))
     runs.append(Run("wake_drifted", "tt_g038", 22, plusargs={"factor": "0.85"}))
     runs.append(Run("wake_followed", "tt_g038", 22, plusargs={"factor": "0.94"}))
     runs.append(Run("drift", "ss_g012", 22, plusargs={"factor": "0.95", "into": 1000}))

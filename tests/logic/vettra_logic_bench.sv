@@ -65,7 +65,8 @@ module vettra_logic_bench #(
   logic              dco_en, dco_boost, dcc_en;
   logic              lock, cal_fail;
   logic [2:0]        state;
-  logic signed [6:0] e;
+  logic [1:0]        dith;
+  logic signed [7:0] e;
 
   // plant
   vettra_model_reference #(
@@ -107,6 +108,7 @@ module vettra_logic_bench #(
     .ckr_i       (ckr),
     .ckp_i       (ckp),
     .div_d_i     (div_d),
+    .dith_i      (u_logic.dith_o),
     .therm_o     (therm),
     .lead_o      (lead),
     .pend_o      (pend),
@@ -138,6 +140,7 @@ module vettra_logic_bench #(
     .dco_en_o    (dco_en),
     .dco_boost_o (dco_boost),
     .dcc_en_o    (dcc_en),
+    .dith_o      (dith),
     .lock_o      (lock),
     .cal_fail_o  (cal_fail),
     .state_o     (state),
@@ -179,7 +182,7 @@ module vettra_logic_bench #(
   bit  previous_lock;
 
   function automatic bit outputs_known();
-    return (^{reg_rdata, band, fine, aux, mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail,
+    return (^{reg_rdata, band, fine, aux, mc, div_d, div_rst, dco_en, dco_boost, dcc_en, dith, lock, cal_fail,
               state, e}) !== 1'bx;
   endfunction
 
@@ -478,6 +481,58 @@ module vettra_logic_bench #(
     end_case($sformatf("N %0d, lock %.2f us, %.1f ppm, band %0d fine %0d aux %0d, %s, Track %0d cycles, %s, misdivisions %0d",
                        ratio_n(), lock_us, ppm, band, fine, aux, gain_figures(measured, kp, truth), track_to_lock,
                        near, u_prescaler.misdivisions));
+  endtask
+
+  // The decode must take back the dither that delayed each reference edge. In
+  // lock the mean error then does not depend on the dither state, while a
+  // dither added instead of taken back moves it by two quarter LSBs a state.
+  localparam int DitherCycles = 4000;
+
+  task automatic case_dither();
+    bit    locked;
+    real   lock_us, ppm, slope, mean_state, mean_error, covariance, spread;
+    int    counts[4];
+    real   sums[4];
+    int    state_seen;
+    begin_case(case_name);
+    power_up();
+    await_lock(ReleaseNs, LockCycles + Slack, locked, lock_us, ppm);
+    expect_that(locked, "no lock held");
+    foreach (counts[k]) begin
+      counts[k] = 0;
+      sums[k] = 0.0;
+    end
+    for (int k = 0; k < DitherCycles && locked; k++) begin
+      @(posedge ckr);
+      state_seen = int'(dith);
+      @(negedge ckr);
+      #0.01;
+      counts[state_seen]++;
+      sums[state_seen] += real'(e);
+    end
+
+    // least-squares slope of the error against the dither state
+    mean_state = 0.0;
+    mean_error = 0.0;
+    foreach (counts[k]) begin
+      expect_that(!locked || counts[k] > DitherCycles / 8, $sformatf("dither state %0d seen %0d times", k, counts[k]));
+      mean_state += real'(k * counts[k]) / DitherCycles;
+      mean_error += sums[k] / DitherCycles;
+    end
+    covariance = 0.0;
+    spread = 0.0;
+    foreach (counts[k]) begin
+      if (counts[k] > 0) begin
+        covariance += real'(counts[k]) * (real'(k) - mean_state) * (sums[k] / counts[k] - mean_error);
+        spread += real'(counts[k]) * (real'(k) - mean_state) * (real'(k) - mean_state);
+      end
+    end
+    slope = (spread > 0.0) ? covariance / spread : 0.0;
+    expect_that(locked && slope < 0.5 && slope > -0.5, "the mean error follows the dither state");
+    expect_that(locked && mean_error < 2.0 && mean_error > -2.0, "the mean error in lock is off zero");
+    expect_that(lock, "lock lost");
+    end_case($sformatf("lock %.2f us, error %.3f quarter LSB on average, %.3f a dither state, states %0d %0d %0d %0d",
+                       lock_us, mean_error, slope, counts[0], counts[1], counts[2], counts[3]));
   endtask
 
   // calibration that can't succeed: cal_fail with a cause, no lock, codes held
@@ -1050,10 +1105,9 @@ module vettra_logic_bench #(
   endtask
 
   // Drift the ring past the span of fine code and aux, and watch loss of
-  // lock fire. The rail count follows the loop's own code, without the
-  // lock-gain measurement's kicks, that the logic saw on each edge, which is
-  // the one sampled a cycle earlier. The cycles with the integrator at its
-  // clamp are counted too.
+  // lock fire. The rail count follows the loop's own code that the logic saw
+  // on each edge, which is the one sampled a cycle earlier. The cycles with
+  // the integrator at its clamp are counted too.
   task automatic drift_to_loss(input real to_scale, input int cycles, output int lost, output int lost_full,
                                output int lost_rail, output int lost_clamped, output int late, output real lost_ns);
     real from_scale;
@@ -1073,7 +1127,7 @@ module vettra_logic_bench #(
       tick();
       if (k <= cycles) u_dco.set_scale(from_scale * $pow(to_scale / from_scale, real'(k) / real'(cycles)));
       rail_run = (seen_fine == 0 || seen_fine == 127) ? rail_run + 1 : 0;
-      full_run = (e == 7'sd33 || e == -7'sd33) ? full_run + 1 : 0;
+      full_run = (e == 8'sd66 || e == -8'sd34) ? full_run + 1 : 0;
       seen_fine = int'(u_logic.u_sequencer.u_filter.loop_code_o);
       if (!lock) begin
         lost = k;
@@ -1306,11 +1360,11 @@ module vettra_logic_bench #(
   localparam int FullSearchCycles = 410;
 
   logic [7:0]  reset_registers [16];
-  logic [33:0] reset_outputs;
+  logic [36:0] reset_outputs;
   logic [22:0] reset_integrator;
 
-  function automatic logic [33:0] output_word();
-    return {band, fine, aux, mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state, e};
+  function automatic logic [36:0] output_word();
+    return {band, fine, aux, mc, div_d, div_rst, dco_en, dco_boost, dcc_en, dith, lock, cal_fail, state, e};
   endfunction
 
   task automatic power_up_recorded();
@@ -1595,6 +1649,7 @@ module vettra_logic_bench #(
     else if (name.substr(0, 10) == "ratio_track") case_ratio(Track, into, new_field);
     else if (name == "ratio_standby")              case_ratio(-1, into, new_field);
     else if (name == "loss")                       case_loss();
+    else if (name == "dither")                     case_dither();
     else if (name == "prescaler_low")              case_prescaler_low();
     else if (name == "wake_drifted")               case_wake_drifted(factor);
     else if (name == "wake_followed")              case_wake_followed(factor);

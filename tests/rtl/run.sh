@@ -39,9 +39,15 @@ for bench in vettra_unit_tb vettra_logic_tb; do
     failed=$((failed + 1))
     continue
   fi
+  grep -E '^MISS ' "$work/$bench.log" >> "$work/misses.txt" || true
   passed=$((passed + $(echo "$summary" | awk '{ print $1 }')))
   failed=$((failed + $(echo "$summary" | awk '{ print $3 }')))
 done
 
+# listed misses fail no build; each stands in signoff/pending
+if [[ -s $work/misses.txt ]]; then
+  echo "rtl: listed misses:" >&2
+  cat "$work/misses.txt" >&2
+fi
 echo "$passed passed, $failed failed"
 [[ $failed -eq 0 ]]

@@ -23,13 +23,15 @@ module vettra_unit_tb;
   // decode under test
   logic [15:0]       therm;
   logic              lead, pend;
-  logic signed [6:0] e_decoded;
+  logic [1:0]        dither;
+  logic signed [7:0] e_decoded;
 
   vettra_tdc_decode u_decode (
-    .therm_i (therm),
-    .lead_i  (lead),
-    .pend_i  (pend),
-    .e_o     (e_decoded)
+    .therm_i  (therm),
+    .lead_i   (lead),
+    .pend_i   (pend),
+    .dither_i (dither),
+    .e_o      (e_decoded)
   );
 
   // swallow counter under test
@@ -103,13 +105,13 @@ module vettra_unit_tb;
     end
   end
 
-  logic              trim_clear, trim_start, measure_start;
+  logic              trim_clear, trim_start;
   logic signed [6:0] trim_e;
   logic [5:0]        kick_size;
   logic [4:0]        loop_mant;
   logic [2:0]        loop_exp;
   logic signed [6:0] kick;
-  logic              trim_hold, trim_done, trim_fail, measure_done;
+  logic              trim_done, trim_fail;
   logic              resize;
   logic [5:0]        resize_kick;
   logic [4:0]        resize_mant;
@@ -117,31 +119,26 @@ module vettra_unit_tb;
   logic [4:0]        kp_mant;
   logic [2:0]        kp_exp;
   logic [12:0]       gain;
-  logic [6:0]        weight;
 
   vettra_trim u_trim (
     .clk_i          (ck),
     .rst_ni         (rst_n),
     .clear_i        (trim_clear),
     .trim_i         (trim_start),
-    .measure_i      (measure_start),
     .e_i            (trim_e),
     .kick_size_i    (kick_size),
     .loop_kp_mant_i (loop_mant),
     .loop_kp_exp_i  (loop_exp),
     .kick_o           (kick),
-    .hold_o           (trim_hold),
     .resize_o         (resize),
     .resize_kick_o    (resize_kick),
     .resize_kp_mant_o (resize_mant),
     .resize_kp_exp_o  (resize_exp),
     .trim_done_o    (trim_done),
     .trim_fail_o    (trim_fail),
-    .measure_done_o (measure_done),
     .kp_mant_o      (kp_mant),
     .kp_exp_o       (kp_exp),
-    .gain_o         (gain),
-    .weight_o       (weight)
+    .gain_o         (gain)
   );
 
   // The sequencer takes a resized kick and loop gain from the trim.
@@ -180,7 +177,7 @@ module vettra_unit_tb;
   // PI filter and aux recentring under test
   logic              filter_run, filter_load, shift_up, shift_down, shifted;
   logic [6:0]        filter_load_code, filter_fine;
-  logic signed [6:0] filter_e;
+  logic signed [7:0] filter_e;
   logic [4:0]        filter_mant;
   logic [2:0]        filter_exp, filter_shift;
   logic              aux_enable, aux_centre, aux_manual;
@@ -193,7 +190,6 @@ module vettra_unit_tb;
     .load_i       (filter_load),
     .load_code_i  (filter_load_code),
     .e_i          (filter_e),
-    .weight_i     (7'd64),
     .kp_mant_i    (filter_mant),
     .kp_exp_i     (filter_exp),
     .ki_shift_i   (filter_shift),
@@ -203,29 +199,6 @@ module vettra_unit_tb;
     .shifted_o    (shifted),
     .loop_code_o  (),
     .fine_o       (filter_fine)
-  );
-
-  // the same filter with w at one half
-  logic [6:0] weighted_fine;
-  logic       weighted_shifted;
-
-  vettra_pi_filter u_weighted (
-    .clk_i        (ck),
-    .rst_ni       (rst_n),
-    .run_i        (filter_run),
-    .load_i       (filter_load),
-    .load_code_i  (filter_load_code),
-    .e_i          (filter_e),
-    .weight_i     (7'd32),
-    .kp_mant_i    (filter_mant),
-    .kp_exp_i     (filter_exp),
-    .ki_shift_i   (filter_shift),
-    .kick_i       (7'sd0),
-    .shift_up_i   (1'b0),
-    .shift_down_i (1'b0),
-    .shifted_o    (weighted_shifted),
-    .loop_code_o  (),
-    .fine_o       (weighted_fine)
   );
 
   vettra_aux u_aux (
@@ -242,35 +215,35 @@ module vettra_unit_tb;
     .aux_o        (aux_code)
   );
 
-  // check the decode
-  task automatic test_decode();
-    int stages[3] = '{0, 5, 15};
-    int expected;
-    pend = 1'b0;
-    foreach (stages[i]) begin
-      for (int sign = 0; sign < 2; sign++) begin
-        therm = thermometer(stages[i]);
-        lead  = sign[0];
-        expected = (sign == 1) ? 2 * stages[i] + 1 : -(2 * stages[i] + 1);
-        #1;
-        check($sformatf("decode m=%0d lead=%0d", stages[i], sign), int'(e_decoded) == expected,
-              $sformatf("e = %0d, expected %0d", e_decoded, expected));
-      end
-    end
-    therm = thermometer(3);
-    pend  = 1'b1;
-    for (int sign = 0; sign < 2; sign++) begin
-      lead = sign[0];
-      expected = (sign == 1) ? 33 : -33;
-      #1;
-      check($sformatf("decode pend lead=%0d", sign), int'(e_decoded) == expected,
-            $sformatf("e = %0d, expected %0d", e_decoded, expected));
-    end
-    therm = 16'hffff;
-    pend  = 1'b0;
-    lead  = 1'b1;
+  // check the decode, in quarter LSBs with the lock offset and the dither taken back
+  task automatic check_code(input int stages, input bit leading, input bit waiting, input int dither_code,
+                            input int expected);
+    therm  = (stages == 16) ? 16'hffff : thermometer(stages);
+    lead   = leading;
+    pend   = waiting;
+    dither = 2'(dither_code);
     #1;
-    check("decode m=16 lead=1", int'(e_decoded) == 33, $sformatf("e = %0d", e_decoded));
+    check($sformatf("decode m=%0d lead=%0d pend=%0d dither=%0d", stages, leading, waiting, dither_code),
+          int'(e_decoded) == expected, $sformatf("e = %0d, expected %0d", e_decoded, expected));
+  endtask
+
+  task automatic test_decode();
+    check_code(0, 1'b1, 1'b0, 0, 34);
+    check_code(0, 1'b0, 1'b0, 0, 30);
+    check_code(7, 1'b0, 1'b0, 0, 2);
+    check_code(8, 1'b0, 1'b0, 0, -2);
+    check_code(8, 1'b0, 1'b0, 1, -1);
+    check_code(8, 1'b0, 1'b0, 3, 1);
+    check_code(15, 1'b0, 1'b0, 2, -28);
+    check_code(7, 1'b1, 1'b0, 3, 65);
+    check_code(8, 1'b1, 1'b0, 0, 66);
+    check_code(9, 1'b1, 1'b0, 2, 66);
+    check_code(16, 1'b0, 1'b0, 1, -34);
+    check_code(16, 1'b1, 1'b0, 0, 66);
+    check_code(3, 1'b1, 1'b1, 2, 66);
+    check_code(3, 1'b0, 1'b1, 3, -34);
+    pend   = 1'b0;
+    dither = 2'd0;
   endtask
 
   // Count ckp cycles between divider pulses and the prescaler input cycles they
@@ -541,7 +514,7 @@ module vettra_unit_tb;
           $sformatf("KP = %0d/2^%0d", kp_mant, kp_exp));
   endtask
 
-  // Start the trim and count the cycles in which it holds the phase
+  // Start the trim and count the cycles in which it kicks
   task automatic run_held_trim(output int held, output int cycles);
     @(posedge ck);
     trim_start = 1'b1;
@@ -550,7 +523,7 @@ module vettra_unit_tb;
     held = 0;
     cycles = 0;
     while (!trim_done && !trim_fail && cycles < 400) begin
-      if (trim_hold) held++;
+      if (kick != 0) held++;
       @(negedge ck);
       #2;
       cycles++;
@@ -564,7 +537,7 @@ module vettra_unit_tb;
     check($sformatf("trim fails %s", name), outcome == 2, $sformatf("outcome %0d", outcome));
   endtask
 
-  // check the trim arithmetic, the choice of KP and the phase hold
+  // check the trim arithmetic, the choice of KP and the kicks
   task automatic test_trim();
     int outcome, cycles, held;
 
@@ -578,13 +551,13 @@ module vettra_unit_tb;
     check_trim("G 0.0498, in range with the measurement's allowance", 1, 2, 21, 28, 3);
     check_trim("G 1.53, in range with the measurement's allowance", 3, 5, 2, 28, 6);
 
-    // the phase hold covers exactly the kicks and the last lag-2 sample
+    // 20 cycles of settling and three periods, then one kick for the last lag-2 sample
     first_tap  = 3;
     second_tap = 7;
     kick_size  = 6'd8;
     run_held_trim(held, cycles);
-    check("trim holds the phase offset over 211 cycles and ends within 230",
-          held == 211 && trim_done && cycles <= 230,
+    check("trim kicks for 210 cycles and ends within 230",
+          held == 210 && trim_done && cycles <= 230,
           $sformatf("held %0d, done %b after %0d", held, trim_done, cycles));
 
     check_trim_fails("on a negative lag-1 correlation", -4, 8, 8, 29, 5);
@@ -617,8 +590,8 @@ module vettra_unit_tb;
     expected = int'(numerator / (36 * 9));
     check($sformatf("resized trim reads G = %0d/4096 with the new kick and gain", expected),
           trim_done && int'(gain) == expected, $sformatf("done %b G %0d", trim_done, gain));
-    check("resized trim holds the phase through both runs and ends within 300 cycles",
-          held >= 65 + 211 && held <= 65 + 10 + 211 && cycles <= 300,
+    check("resized trim kicks through the first period and the whole second run, and ends within 300 cycles",
+          held == 66 + 210 && cycles <= 300,
           $sformatf("held %0d, %0d cycles", held, cycles));
 
     // a first period within half to twice the target keeps the kick
@@ -628,32 +601,9 @@ module vettra_unit_tb;
           $sformatf("%0d resizes, outcome %0d", resizes, outcome));
   endtask
 
-  // check the lock-gain measurement: lag-1 G = 0.5 trimmed, 1.0 seen in lock, so w = 0.5
-  task automatic test_weight();
-    int outcome, cycles;
-    run_trim(4, 8, 8, 29, 5, outcome, cycles);
-    first_tap  = 1;
-    second_tap = -1;
-    @(posedge ck);
-    measure_start = 1'b1;
-    @(posedge ck);
-    measure_start = 1'b0;
-    cycles = 0;
-    while (!measure_done && cycles < 30000) begin
-      @(negedge ck);
-      #2;
-      cycles++;
-    end
-    $display("lock-gain measurement: w %0d/64 after %0d cycles", weight, cycles);
-    check("w measured as 0.5 for a lag-1 gain twice the trimmed one", measure_done && weight == 7'd32,
-          $sformatf("done %b w %0d/64 after %0d cycles", measure_done, weight, cycles));
-    check("w measurement stops by its own criterion", cycles < 100 * 189,
-          $sformatf("%0d cycles", cycles));
-  endtask
-
   // step the filter by one falling edge with error e
   task automatic filter_edge(input int e);
-    filter_e = 7'(e);
+    filter_e = 8'(e);
     @(negedge ck);
     #2;
   endtask
@@ -665,10 +615,12 @@ module vettra_unit_tb;
     filter_load      = 1'b0;
   endtask
 
-  // Check that w scales the proportional step of every code, and not the
-  // integrator's. With KP = 1 and KI = KP / 8, full scale (16.5 LSB) moves the
-  // code by 18.56 at w = 1 and by 10.31 at w = 1/2.
-  task automatic test_weighted();
+  // With KP = 1 and KI = KP / 8, full scale (66 quarter LSBs, 16.5 LSB) moves
+  // the code by 18.56. With KP = 1/8 and KI = KP / 128, a standing error of one
+  // quarter LSB adds 2^-12 of a code a cycle, so the code steps after 3968
+  // cycles, which needs twelve fraction bits in the integrator.
+  task automatic test_quarter_steps();
+    int edges;
     filter_run   = 1'b1;
     filter_mant  = 5'd16;
     filter_exp   = 3'd4;
@@ -676,19 +628,23 @@ module vettra_unit_tb;
     aux_enable   = 1'b0;
     aux_manual   = 1'b0;
     filter_load_to(64);
-    filter_edge(33);
-    check("w of 1/2 halves a full-scale step up", filter_fine == 7'd82 && weighted_fine == 7'd74,
-          $sformatf("fine %0d and %0d, expected 82 and 74", filter_fine, weighted_fine));
+    filter_edge(66);
+    check("full scale up moves the code by 18", filter_fine == 7'd82,
+          $sformatf("fine %0d, expected 82", filter_fine));
     filter_load_to(64);
-    filter_edge(-33);
-    check("w of 1/2 halves a full-scale step down", filter_fine == 7'd45 && weighted_fine == 7'd53,
-          $sformatf("fine %0d and %0d, expected 45 and 53", filter_fine, weighted_fine));
+    filter_edge(-66);
+    check("full scale down moves the code by 19", filter_fine == 7'd45,
+          $sformatf("fine %0d, expected 45", filter_fine));
+    filter_exp   = 3'd7;
+    filter_shift = 3'd7;
     filter_load_to(64);
-    filter_edge(3);
-    filter_edge(3);
-    filter_edge(3);
-    check("w of 1/2 halves the proportional step of e = 3", filter_fine == 7'd66 && weighted_fine == 7'd65,
-          $sformatf("fine %0d and %0d, expected 66 and 65", filter_fine, weighted_fine));
+    filter_edge(0);
+    for (edges = 1; edges < 3968; edges++) filter_edge(1);
+    check("a quarter-LSB error holds the code for 3967 cycles", filter_fine == 7'd64,
+          $sformatf("fine %0d, expected 64", filter_fine));
+    filter_edge(1);
+    check("a quarter-LSB error steps the code on cycle 3968", filter_fine == 7'd65,
+          $sformatf("fine %0d, expected 65", filter_fine));
     filter_run = 1'b0;
   endtask
 
@@ -786,6 +742,7 @@ module vettra_unit_tb;
     therm = '0;
     lead = 1'b0;
     pend = 1'b0;
+    dither = 2'd0;
     search_clear = 1'b0;
     search_start = 1'b0;
     search_short = 1'b0;
@@ -795,7 +752,6 @@ module vettra_unit_tb;
     count_held = '0;
     trim_clear = 1'b0;
     trim_start = 1'b0;
-    measure_start = 1'b0;
     trim_e = '0;
     kick_size = 6'd8;
     loop_mant = 5'd29;
@@ -824,12 +780,10 @@ module vettra_unit_tb;
     test_trim();
     $display("vettra_unit_tb: kick sizing");
     test_resize();
-    $display("vettra_unit_tb: lock-gain measurement");
-    test_weight();
     $display("vettra_unit_tb: aux recentring");
     test_recentre();
-    $display("vettra_unit_tb: w on every code");
-    test_weighted();
+    $display("vettra_unit_tb: quarter-LSB steps in the filter");
+    test_quarter_steps();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
