@@ -122,24 +122,6 @@ def mean_power_mw(time, volts, current, window):
     return result
 
 
-def first_pair(time, divider, reference, after, vdd, period=20e-9):
-    """Times of the first rising divider edge after `after` and of the reference edge nearest it, at vdd/2.
-
-    The reference edge must lie within half a reference period of the divider edge."""
-    divider_edges = crossings(time, divider, vdd / 2, rising=True)
-    divider_edges = divider_edges[divider_edges >= after]
-    if not len(divider_edges):
-        raise MeasurementError(f"no divider edge after {after:.4g} s")
-    edge = divider_edges[0]
-    reference_edges = crossings(time, reference, vdd / 2, rising=True)
-    if not len(reference_edges):
-        raise MeasurementError("no reference edge")
-    nearest = reference_edges[np.argmin(np.abs(reference_edges - edge))]
-    if abs(nearest - edge) > period / 2:
-        raise MeasurementError(f"no reference edge within half a period of the divider edge at {edge:.4g} s")
-    return edge, nearest
-
-
 def last_rise(flag):
     """Index of the flag's last rise when it holds to the end, else None."""
     flag = np.asarray(flag)
@@ -164,3 +146,60 @@ def periods(outputs, frequency):
     if np.any(np.diff(outputs) <= 0):
         raise MeasurementError("output edges must rise in time")
     return [int(round(cycles)) for cycles in np.diff(outputs) * frequency]
+
+
+def pair_offsets(references, dividers, period=20e-9):
+    """Each reference edge's nearest divider edge minus it (s).
+
+    A reference edge with no divider edge within a quarter period fails,
+    because the pair that the TDC measured is then not among the edges."""
+    references = np.asarray(references, dtype=float)
+    dividers = np.asarray(dividers, dtype=float)
+    for name, edges in (("reference", references), ("divider", dividers)):
+        if edges.ndim != 1 or not len(edges) or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"the {name} edges must be a row of rising finite times")
+    index = np.searchsorted(dividers, references)
+    before = dividers[np.clip(index - 1, 0, len(dividers) - 1)] - references
+    after = dividers[np.clip(index, 0, len(dividers) - 1)] - references
+    nearest = np.where(np.abs(before) <= np.abs(after), before, after)
+    far = np.nonzero(np.abs(nearest) > period / 4)[0]
+    if len(far):
+        raise MeasurementError(f"no divider edge within a quarter period of reference edge {far[0]} "
+                               f"at {references[far[0]]:.6g} s")
+    return nearest
+
+
+def settle_index(errors, limit):
+    """First index from which every value stays within limit."""
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    return 0 if not len(outside) else int(outside[-1]) + 1
+
+
+def phase_error_pct(first, second, lock, step, settle, settled_cycles=10):
+    """Largest difference of two runs' pair offsets over the transient, in % of the step.
+
+    first and second are pair offsets (s) from the first measured pair on,
+    lock is the offset at the lock point and step the first pair's distance
+    from it. The transient ends where the later run comes within settle of
+    the lock point for good, and each run must then stay there for
+    settled_cycles."""
+    runs = []
+    for name, offsets in (("first", first), ("second", second)):
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.ndim != 1 or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+            raise MeasurementError(f"the {name} run holds too few pair offsets, or one that is not finite")
+        runs.append(offsets - lock)
+    if not (math.isfinite(step) and step != 0 and math.isfinite(settle) and 0 < settle < abs(step)):
+        raise MeasurementError(f"the step ({step:.4g} s) must exceed the settling band ({settle:.4g} s)")
+    ends = []
+    for name, offsets in zip(("first", "second"), runs):
+        end = settle_index(offsets, settle)
+        if len(offsets) - end < settled_cycles:
+            raise MeasurementError(f"the {name} run does not stay within {settle:.4g} s of the lock point "
+                                   f"for {settled_cycles} cycles")
+        ends.append(end)
+    end = max(ends)
+    if end >= min(len(offsets) for offsets in runs):
+        raise MeasurementError("the shorter run ends before both have settled")
+    difference = np.abs(runs[0][:end + 1] - runs[1][:end + 1])
+    return 100 * float(difference.max()) / abs(step)

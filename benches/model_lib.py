@@ -24,7 +24,9 @@ REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 FIRST_EDGE_S = 5e-9
 TAPS = 16
-FULL_SCALE = 33
+FULL_SCALE = 66
+LOCK_SHIFT = 32
+DITHER_STATES = 4
 STATES = {"startup": 0, "search": 1, "acquire": 2, "trim": 3, "track": 4, "failed": 5}
 RECORD_FIELDS = ("cycle", "time", "state", "lock", "cal_fail", "dco_en", "band", "fine", "aux", "e",
                  "error_lsb", "phase")
@@ -59,8 +61,16 @@ def cost(label):
 
 # block runs
 
-TDC_CYCLES = 8
+# Offsets of the TDC sweep in tau from the flip: both sides of the flip, and
+# the lock region on the divider-first side, where the loop sits with the
+# reference's fixed delay. Each edge is placed within half a step, because a
+# line of inverters alternates a fast and a slow stage, so no fit across
+# stages holds. A step that divides two stages evenly would see every other
+# edge at one phase and miss that alternation.
 TDC_STEP_TAU = 0.45
+NEAR_FLIP_TAU = tuple(TDC_STEP_TAU * (k - 2.5) for k in range(6))
+LOCK_REGION_TAU = tuple(-3.6 - TDC_STEP_TAU * k for k in range(18))[::-1]
+TDC_OFFSETS_TAU = LOCK_REGION_TAU + NEAR_FLIP_TAU
 MAP_CODES = (0, 64, 127)
 FULL_BAND_STEPS = 4
 FINE_STEPS = ((0, 127), (127, 0))
@@ -194,12 +204,12 @@ def measure_noise(folder):
     return {"dco_noise": dco, "edge_noise": edges}
 
 
-def measure_tdc(folder, cycles=TDC_CYCLES, step_tau=TDC_STEP_TAU, name="model_tdc"):
-    """tau, lead flip, bin edges and output delays of the TDC, and the reference buffer's delay."""
+def measure_tdc(folder, offsets_tau=TDC_OFFSETS_TAU, name="model_tdc"):
+    """tau, lead flip, bin edges, dither delays and output delays of the TDC, and the reference buffer's delay."""
     vdd = ngspice_run.corner()["vdd"]
-    say(f"model: TDC sweep of {cycles} offsets {step_tau} tau apart")
+    say(f"model: TDC sweep of {len(offsets_tau)} offsets from {min(offsets_tau):.2f} to {max(offsets_tau):.2f} tau")
     with cost("the TDC sweep"):
-        values, rows = tdc_lib.sweep(name, cycles, step_tau, folder=folder, max_step="500p")
+        values, rows = tdc_lib.sweep_at(name, offsets_tau, folder=folder, max_step="500p")
     lines = [row[5] for row in rows]
     if not all(math.isfinite(line) for line in lines):
         raise ModelError("TDC line delay missing in a cycle")
@@ -210,7 +220,30 @@ def measure_tdc(folder, cycles=TDC_CYCLES, step_tau=TDC_STEP_TAU, name="model_td
     tau = found["tau_s"]
     say(f"model: tau {tau * 1e12:.2f} ps, lead flips at {found['flip_s'] * 1e12:.1f} ps, "
         f"zero bins {found['lead_edges_s'][0] / tau:.2f} tau (lead) and {found['lag_edges_s'][0] / tau:.2f} tau (lag)")
+    say("model: lag edges " + " ".join(f"{edge / tau:.3f}" for edge in found["lag_edges_s"]) + " tau")
+
+    # dither delays, from their own short run
+    with cost("the TDC dither run"):
+        dither = tdc_lib.dither_delays(folder=Path(folder) / "dither")
+    found["dither_delays_s"] = checked_dither(dither, tau)
+    found["lock_offset_s"] = lock_offset(found)
+    say("model: dither delays " + " ".join(f"{delay / tau:.3f}" for delay in found["dither_delays_s"])
+        + f" tau (the dither run's tau {dither['tau_s'] * 1e12:.2f} ps), lock point "
+        f"{found['lock_offset_s'] / tau:.3f} tau from the flip")
     return found
+
+
+def checked_dither(dither, tau):
+    """The four dither delays of a dither run, checked: the first 0, each finite, at least 0 and under 2 tau."""
+    try:
+        delays = [float(delay) for delay in dither["delays_s"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the dither run gave no delays: {error}") from None
+    if len(delays) != DITHER_STATES or delays[0] != 0.0:
+        raise ModelError(f"the dither run must give {DITHER_STATES} delays from 0: {delays}")
+    if not all(math.isfinite(delay) and 0 <= delay < 2 * tau for delay in delays):
+        raise ModelError(f"a dither delay is not between 0 and 2 tau: {delays}")
+    return delays
 
 
 def code_schedule(points, guess, steps=(), step_code=None, start_s=0.0, start_code=None):
@@ -576,7 +609,9 @@ def tdc_bins(rows, tau):
     rows are (pin offset, stages, lead, pend, bubbles, line delay) with the
     offset (ckp minus ref_in) rising row by row. Returns the flip offset and
     the edges of bins 1 to 16 on the lead and lag sides, each measured from
-    the flip. Edges beyond the sweep are placed one tau apart."""
+    the flip. An edge lies between the two offsets that bracket it, and
+    several edges in one bracket share it evenly. Edges beyond the sweep are
+    placed one tau apart."""
     if len(rows) < 4:
         raise ModelError(f"TDC sweep has {len(rows)} rows, too few for bin edges")
     offsets = [float(row[0]) for row in rows]
@@ -614,6 +649,47 @@ def tdc_bins(rows, tau):
     return flip, edges["lead"], edges["lag"]
 
 
+def tdc_code(blocks, offset_s, dither):
+    """The logic's e (quarter LSBs) for a pair offset_s from the flip (positive when the reference leads).
+
+    The reference reaches the PFD later by the dither delay of state dither,
+    and the logic adds the state back. It mirrors the TDC model's bins and
+    the logic's decode."""
+    offset = offset_s - blocks["dither_delays_s"][dither]
+    sign, edges = (1, blocks["lead_edges_s"]) if offset >= 0 else (-1, blocks["lag_edges_s"])
+    stages = sum(1 for edge in edges if abs(offset) >= edge)
+    if stages >= TAPS:
+        return sign * FULL_SCALE
+    return int(min(max(2 * sign * (2 * stages + 1) + LOCK_SHIFT + dither, -FULL_SCALE), FULL_SCALE))
+
+
+def mean_code(blocks, offset_s):
+    """e averaged over the dither's states."""
+    return sum(tdc_code(blocks, offset_s, dither) for dither in range(DITHER_STATES)) / DITHER_STATES
+
+
+def lock_offset(blocks):
+    """Pair offset from the flip (s) at which e averaged over the dither's states is zero, where the loop settles.
+
+    The mean is constant between the bin edges shifted by each dither delay,
+    and falls as the offset falls. The crossing is the middle of the span
+    where the mean is zero, or the shifted edge where it changes sign."""
+    shifts = blocks["dither_delays_s"]
+    edges = list(shifts)
+    edges += [shift + edge for shift in shifts for edge in blocks["lead_edges_s"]]
+    edges += [shift - edge for shift in shifts for edge in blocks["lag_edges_s"]]
+    edges = np.unique(edges)[::-1]
+    spare = blocks["tau_s"]
+    middles = np.concatenate([[edges[0] + spare], (edges[:-1] + edges[1:]) / 2, [edges[-1] - spare]])
+    means = np.array([mean_code(blocks, offset) for offset in middles])
+    if not (means[0] > 0 and means[-1] < 0):
+        raise ModelError("e averaged over the dither does not change sign across the TDC's range")
+    zero = np.nonzero(means == 0)[0]
+    if len(zero):
+        return float((edges[zero[0] - 1] + edges[zero[-1]]) / 2)
+    return float(edges[int(np.nonzero(means < 0)[0][0]) - 1])
+
+
 def transition_times(time, wave, level, rising):
     above = wave > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
@@ -626,15 +702,16 @@ def tdc_timing(table, vdd):
 
     table holds time, v(ref_in), v(ckp), v(pend) and v(lead). Returns pend's
     rise after the first pin edge, its fall after the second, and lead's
-    change after the first pin edge of the pair where it flips."""
+    rise after the first pin edge of the pair where it flips."""
     half = vdd / 2
     time = table["time"]
     references = transition_times(time, table["v(ref_in)"], half, True)
     dividers = transition_times(time, table["v(ckp)"], half, True)
     rises = transition_times(time, table["v(pend)"], half, True)
     falls = transition_times(time, table["v(pend)"], half, False)
-    leads = np.concatenate([transition_times(time, table["v(lead)"], half, True),
-                            transition_times(time, table["v(lead)"], half, False)])
+    # The sweep's offsets rise, so lead flips by rising. A fall while the
+    # fixture settles from its operating point is no pair's.
+    leads = transition_times(time, table["v(lead)"], half, True)
     pairs = []
     for rise in rises:
         fall = falls[falls > rise]
@@ -650,7 +727,7 @@ def tdc_timing(table, vdd):
     pend_fall = float(np.median([fall - second for _, second, _, fall in pairs]))
     lead_delays = [change - first for change in leads for first, _, _, fall in pairs if first < change < fall + 5e-9]
     if len(lead_delays) != 1:
-        raise ModelError(f"lead changed {len(lead_delays)} times within a pair, 1 expected")
+        raise ModelError(f"lead rose {len(lead_delays)} times within a pair, 1 expected")
     for name, value in (("pend rise", pend_rise), ("pend fall", pend_fall), ("lead", lead_delays[0])):
         if not 0 < value < 5e-9:
             raise ModelError(f"TDC {name} delay {value * 1e12:.0f} ps is out of range")
@@ -716,7 +793,7 @@ def start_profile(edges, event, final):
 
 FIT_KEYS = ("refbuf_delay_s", "tau_s", "flip_s", "pend_rise_s", "pend_delay_s", "lead_delay_s", "prescaler_top_hz",
             "prescaler_delay_s", "aux_unit_hz", "lag_s", "slow_s", "settle_share", "fine_band", "fine_bits_hz",
-            "lead_edges_s", "lag_edges_s", "map")
+            "lead_edges_s", "lag_edges_s", "dither_delays_s", "map")
 START_KEYS = ("cold_start", "wake_start")
 
 
@@ -831,7 +908,17 @@ def fit_source(blocks):
             raise ModelError(f"{key} must be {TAPS} rising positive edges")
         lines += [f"      {side * 32 + index}: return {value:.9e};" for index, value in enumerate(edges, start=1)]
     lines += ["      default: $fatal(1, \"vettra_fit: no TDC edge %0d on side %0d\", index, side);",
-              "    endcase", "    return 0.0;", "  endfunction", "", "endpackage", ""]
+              "    endcase", "    return 0.0;", "  endfunction"]
+
+    # reference delay of each dither state
+    delays = blocks["dither_delays_s"]
+    if (len(delays) != DITHER_STATES or delays[0] != 0
+            or not all(isinstance(delay, (int, float)) and math.isfinite(delay) and delay >= 0 for delay in delays)):
+        raise ModelError(f"dither_delays_s must be {DITHER_STATES} finite delays from 0: {delays}")
+    lines += ["", "  function automatic real tdc_dither_s(input int state);", "    case (state)"]
+    lines += [f"      {state}: return {delay:.9e};" for state, delay in enumerate(delays)]
+    lines += ["      default: $fatal(1, \"vettra_fit: no dither state %0d\", state);", "    endcase",
+              "    return 0.0;", "  endfunction", "", "endpackage", ""]
     return "\n".join(lines)
 
 
@@ -927,6 +1014,7 @@ class Record:
     writes: list = field(default_factory=list)
     phase: tuple = ((), ())
     edges: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    dividers: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
 
 def parse_record(text):
@@ -947,7 +1035,7 @@ def parse_record(text):
     if missing:
         raise ModelError("header lacks " + ", ".join(missing))
 
-    rows, values, writes, phase_time, phase_cycles, edges = [], {}, [], [], [], []
+    rows, values, writes, phase_time, phase_cycles, edges, dividers = [], {}, [], [], [], [], []
     end = None
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -974,6 +1062,8 @@ def parse_record(text):
                 phase_cycles.append(float(words[2]))
             elif tag == "T" and len(words) == 2:
                 edges.append(float(words[1]) * 1e-9)
+            elif tag == "D" and len(words) == 2:
+                dividers.append(float(words[1]) * 1e-9)
             elif tag == "E" and len(words) == 2:
                 end = int(words[1])
             else:
@@ -991,10 +1081,12 @@ def parse_record(text):
     for name in RECORD_FIELDS:
         if name not in ("time", "error_lsb", "phase"):
             table[name] = table[name].astype(int)
-    edges = np.array(edges)
+    edges, dividers = np.array(edges), np.array(dividers)
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise ModelError("the output edge times are not finite and rising")
-    return Record(header, table, values, writes, (np.array(phase_time), np.array(phase_cycles)), edges)
+    if not np.all(np.isfinite(dividers)) or np.any(np.diff(dividers) <= 0):
+        raise ModelError("the divider edge times are not finite and rising")
+    return Record(header, table, values, writes, (np.array(phase_time), np.array(phase_cycles)), edges, dividers)
 
 
 # measurements
@@ -1131,47 +1223,6 @@ def spur_dbc(times, cycles, ref_hz=REF_HZ):
     if beta <= 1e-10:
         return -200.0
     return 20 * math.log10(beta / 2)
-
-
-def settle_index(errors, limit):
-    """First index from which every value stays within limit."""
-    outside = np.nonzero(np.abs(errors) > limit)[0]
-    return 0 if not len(outside) else int(outside[-1]) + 1
-
-
-def check_codes(name, codes):
-    codes = np.asarray(codes)
-    if codes.ndim != 1 or len(codes) < 2:
-        raise ModelError(f"{name}: too few phase errors")
-    if not np.all(np.isfinite(codes.astype(float))) or np.any(codes != np.round(codes)):
-        raise ModelError(f"{name}: phase errors must be whole codes")
-    codes = codes.astype(int)
-    if np.any(np.abs(codes) > FULL_SCALE) or np.any(codes % 2 == 0):
-        raise ModelError(f"{name}: a code is even or beyond full scale")
-    return codes
-
-
-def model_error_pct(transistor_e, model_e, step_lsb=8.0, settle_lsb=2.0, settled_cycles=10):
-    """Largest difference of two phase-error trajectories over the transient, as a share of the step.
-
-    Both hold the logic's codes e (half LSBs, odd) from the first measured
-    pair on. The transient ends where the later of the two runs comes within
-    settle_lsb for good, and each run must stay there for settled_cycles."""
-    transistor = check_codes("transistor", transistor_e)
-    model = check_codes("model", model_e)
-    limit = 2 * settle_lsb
-    ends = []
-    for name, codes in (("transistor", transistor), ("model", model)):
-        end = settle_index(codes, limit)
-        if len(codes) - end < settled_cycles:
-            raise ModelError(f"the {name} run does not stay within {settle_lsb} LSB for {settled_cycles} cycles")
-        ends.append(end)
-    end = max(ends)
-    length = min(len(transistor), len(model))
-    if end >= length:
-        raise ModelError("the shorter run ends before both have settled")
-    difference = np.abs(transistor[:end + 1] - model[:end + 1]) / 2
-    return 100 * float(difference.max()) / step_lsb
 
 
 def open_loop(frequency, g, kp, ki, old_share=0.5):
@@ -1312,29 +1363,41 @@ def effective_gain(tones_hz, transfer, kp, ki, old_share, low=0.01, high=4.0, po
 MEASURED_EDGE = 4
 
 
-def phase_step(program, folder, tau_s, step_lsb=8.0, seed=1, cycles=80, extra=None):
-    """Record of a start in test mode with the first measured pair step_lsb TDC LSBs apart.
+def record_offsets(record, first):
+    """Divider edge minus reference edge (s) of each pair from reference cycle first on, from the ckr and ckp pins.
+
+    The record ends at a reference edge, so a last pair whose divider edge
+    was still to come is left out."""
+    if not len(record.dividers):
+        raise ModelError("the record holds no divider edges")
+    references = record.rows["time"][first:]
+    references = references[references <= record.dividers[-1] + REF_PERIOD / 4]
+    try:
+        return loop_measure.pair_offsets(references, record.dividers)
+    except loop_measure.MeasurementError as error:
+        raise ModelError(f"model record: {error}") from None
+
+
+def phase_step(program, folder, offset_s, seed=1, cycles=80, extra=None):
+    """Record of a start in test mode whose first measured pair has the divider offset_s after ckr.
 
     A short probe finds the first pair, and the reference edges from the
-    measured one on are then moved so that the pair is step_lsb apart, with
-    the reference leading for a positive step."""
+    measured one on are then moved by the difference."""
     folder = Path(folder)
-    settings = dict(extra or {}, scenario="step", seed=seed, dco_warm=1)
+    first = MEASURED_EDGE - 1
+    settings = dict(extra or {}, scenario="step", seed=seed, dco_warm=1, divider_edges=1)
     probe = run_model(program, folder / f"step_probe_{seed}.txt", dict(settings, cycles=MEASURED_EDGE + 2))
-    first = probe.rows["error_lsb"][MEASURED_EDGE]
-    if first == 0.0:
-        raise ModelError("the probe measured no pair at the first measured edge")
-    shift = (first - step_lsb) * tau_s
+    shift = record_offsets(probe, first)[0] - offset_s
     record = run_model(program, folder / f"step_{seed}.txt",
-                       dict(settings, cycles=cycles, ref_step_s=f"{shift:.6e}", ref_step_edge=MEASURED_EDGE - 1))
-    start = record.rows["error_lsb"][MEASURED_EDGE]
-    if abs(start - step_lsb) > 0.01:
-        raise ModelError(f"the first measured pair is {start:.3f} LSB apart, not {step_lsb}")
+                       dict(settings, cycles=cycles, ref_step_s=f"{shift:.9e}", ref_step_edge=first))
+    start = record_offsets(record, first)[0]
+    if abs(start - offset_s) > 1e-14:
+        raise ModelError(f"the first measured pair is {start * 1e12:.3f} ps apart, not {offset_s * 1e12:.3f}")
     return record
 
 
-def step_record(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
-    """The model's record of a start in test mode, with the first measured pair step_lsb apart.
+def step_record(blocks, folder, fit_path, presets, ring_hz, offset_s, seed=1, cycles=80):
+    """The model's record of a start in test mode, with the first measured pair offset_s apart (see phase_step).
 
     presets are the logic's parameters (Ratio, BandPreset, FinePreset,
     AuxPreset, KpMant, KpExp, KiShift). The map is scaled so that the preset
@@ -1342,10 +1405,9 @@ def step_record(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1
     at its start."""
     program = compile_model(folder, fit_path, f"step_{seed}", dict(presets, TestMode=1))
     scale = ring_hz / code_hz(blocks, presets["BandPreset"], presets["FinePreset"], presets.get("AuxPreset", 8))
-    return phase_step(program, folder, blocks["tau_s"], step_lsb, seed, cycles, {"map_scale": f"{scale:.9f}"})
+    return phase_step(program, folder, offset_s, seed, cycles, {"map_scale": f"{scale:.9f}"})
 
 
-def step_errors(blocks, folder, fit_path, presets, ring_hz, step_lsb=8.0, seed=1, cycles=80):
-    """The model's phase errors e from the first measured pair on, for a start in test mode (see step_record)."""
-    record = step_record(blocks, folder, fit_path, presets, ring_hz, step_lsb, seed, cycles)
-    return record.rows["e"][MEASURED_EDGE:]
+def lock_pair_s(blocks):
+    """ckp minus ckr (s) of a pair at the lock point."""
+    return blocks["flip_s"] - blocks["refbuf_delay_s"] + blocks["lock_offset_s"]

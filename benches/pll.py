@@ -37,10 +37,8 @@ STATUS = 0x8
 GAIN_LOW = 0xC
 GAIN_HIGH = 0xD
 GAINS = 0xE
-WEIGHT = 0xF
 STANDBY_BIT = 0x4
 GAIN_FRACTION_BITS = 12
-WEIGHT_FRACTION_BITS = 6
 TRACK_KI_SHIFT = 5
 
 # Drift at tt, N = 22: lock with the map scaled to the DCO at -40 C, then ramp it
@@ -53,25 +51,23 @@ DRIFT_CYCLES = 30000
 DRIFT_TAIL_CYCLES = 200
 DRIFT_CUT = 0.03
 
-# noise run at N = 22, seed 1 and the unscaled map
+# noise run at N = 22, seed 1 and the unscaled map, its windows from
+# LOCK_SETTLE_CYCLES after the first lock
 NOISE_RATIO = 22
+LOCK_SETTLE_CYCLES = 20
 JITTER_CYCLES = 5500
 JITTER_SEGMENTS = 1
 JITTER_LOW_HZ = 10e3
 JITTER_HIGH_HZ = 25e6
 TONE_SETTLE_CYCLES = 50
-TONE_CYCLES = 20000
+TONE_CYCLES = 12000
 TONES_HZ = (1.2e6, 1.8e6, 2.5e6, 3.3e6, 4.4e6, 6.0e6)
-TONE_TAU = 0.03
+TONE_TAU = 0.25
 TONE_MISFIT_LIMIT = 0.5
 RESIDUAL_SEGMENTS = 8
 SPREAD_DRAWS = 200
 PSD_TOP_HZ = 100e6
-
-# The logic measures w after lock over a settling, a 756-cycle pilot and up
-# to 1023 blocks of 189 cycles, so the run may last that long before its windows.
-WEIGHT_CYCLES = 20 + 756 + 1023 * 189 + 100
-NOISE_LIMIT_CYCLES = LOCK_CYCLES + WEIGHT_CYCLES + JITTER_CYCLES + 2 * (TONE_SETTLE_CYCLES + TONE_CYCLES) + 1
+NOISE_LIMIT_CYCLES = LOCK_CYCLES + LOCK_SETTLE_CYCLES + JITTER_CYCLES + 2 * (TONE_SETTLE_CYCLES + TONE_CYCLES) + 3
 
 
 def band_step(blocks, target):
@@ -116,12 +112,13 @@ def plusargs(run):
                          "dco_drift_to_ns": f"{ramp['to_s'] * 1e9:.3f}"})
     if run["kind"] == "noise":
         settings.update({"scenario": "noise", "cycles": NOISE_LIMIT_CYCLES, "noise": 1,
-                         "jitter_cycles": JITTER_CYCLES, "tone_settle": TONE_SETTLE_CYCLES,
-                         "tone_cycles": TONE_CYCLES, "edge_stride": model_lib.EDGE_STRIDE,
-                         "ref_tone_s": f"{run['tone_s']:.6e}", "reads_after_weight": 1, "lock_by": LOCK_CYCLES})
+                         "lock_settle": LOCK_SETTLE_CYCLES, "jitter_cycles": JITTER_CYCLES,
+                         "tone_settle": TONE_SETTLE_CYCLES, "tone_cycles": TONE_CYCLES,
+                         "edge_stride": model_lib.EDGE_STRIDE, "ref_tone_s": f"{run['tone_s']:.6e}",
+                         "lock_by": LOCK_CYCLES})
         settings.update({f"ref_tone{index}_hz": f"{tone:.6e}" for index, tone in enumerate(TONES_HZ)})
-        for index, address in enumerate((WEIGHT, GAINS, GAIN_LOW, GAIN_HIGH)):
-            settings[f"read{index}_cycle"] = 1
+        for index, address in enumerate((GAINS, GAIN_LOW, GAIN_HIGH)):
+            settings[f"read{index}_cycle"] = LOCK_CYCLES
             settings[f"read{index}_addr"] = address
     if run.get("spur"):
         settings.update({"phase_from": LOCK_CYCLES - SPUR_CYCLES - 16, "phase_to": LOCK_CYCLES - 16})
@@ -349,11 +346,6 @@ def trimmed_gains(values):
     return trim_g, (gains & 0x1F) * 2.0 ** -(gains >> 5)
 
 
-def register_gains(values):
-    """Trimmed G, KP and w from the read-back registers."""
-    return (*trimmed_gains(values), read_back(values, WEIGHT) / 2 ** WEIGHT_FRACTION_BITS)
-
-
 def true_gain(values, blocks, carrier_hz):
     """The model's own G at the run's end, from its fine gain and the TDC's tau."""
     return values["fine_gain_hz"] * model_lib.REF_PERIOD / (carrier_hz * blocks["tau_s"])
@@ -416,14 +408,15 @@ def noise_figures(run, mirror, blocks, old_share):
     half their difference is the response to the tones with the noise that
     both runs share taken out. The bandwidth and the margin are those of the
     linear loop whose G makes its closed loop best match the transfer measured
-    at the tones with KP w and KI, so that G is the effective gain in lock,
-    with the TDC's gain there in it. The budget's record takes KP w as its KP."""
+    at the tones with the trimmed KP and KI, so that G is the effective gain
+    in lock, with the TDC's gain there in it. The halving check is the
+    bandwidth's change, in %, when the tones' amplitude is halved."""
     record, other = run["record"], mirror["record"]
     values = record.values
     for each in (record, other):
-        if "weight_cycle" not in each.values:
-            raise LockFailure(f"the logic did not finish measuring w within {NOISE_LIMIT_CYCLES} cycles")
-    keys = ("weight_cycle", "window_from", "tone_edge", "half_edge")
+        if "lock_cycle" not in each.values:
+            raise LockFailure(f"a noise run did not lock within {LOCK_CYCLES} cycles")
+    keys = ("lock_cycle", "window_from", "tone_edge", "half_edge")
     if any(int(values[key]) != int(other.values[key]) for key in keys):
         raise ModelError("the two noise runs part before their tones, so their seeds do not line up")
     first, tone_edge, half_edge = (int(values[key]) for key in keys[1:])
@@ -432,9 +425,8 @@ def noise_figures(run, mirror, blocks, old_share):
         rows = each.rows
         if len(rows["cycle"]) <= end or np.any(rows["lock"][first:end] != 1):
             raise LockFailure("a noise run lost lock, or ended, within its windows")
-    # w scales KP in lock and leaves KI
-    trim_g, kp, weight = register_gains(values)
-    gains = (kp * weight, kp / 2 ** TRACK_KI_SHIFT, old_share)
+    trim_g, kp = trimmed_gains(values)
+    gains = (kp, kp / 2 ** TRACK_KI_SHIFT, old_share)
     errors = model_lib.time_errors(record.edges, NOISE_RATIO)
     mirrored = model_lib.time_errors(other.edges, NOISE_RATIO)
     rate = NOISE_RATIO * model_lib.REF_HZ / model_lib.EDGE_STRIDE
@@ -477,15 +469,16 @@ def noise_figures(run, mirror, blocks, old_share):
                               amplitude, gains)
     spread_half = bandwidth_spread(fits[1]["transfer"], fits[1]["psd"], TONE_CYCLES * model_lib.REF_PERIOD,
                                    amplitude / 2, gains)
-    figures = {"jitter_ps": jitter_s * 1e12, "w": weight, "modulation_ps": amplitude * 1e12,
+    change = 100 * (fits[1]["bandwidth"] / fits[0]["bandwidth"] - 1)
+    figures = {"jitter_ps": jitter_s * 1e12, "modulation_ps": amplitude * 1e12,
                "bandwidth_mhz": fits[0]["bandwidth"] / 1e6, "bandwidth_half_mhz": fits[1]["bandwidth"] / 1e6,
-               "bandwidth_change_pct": 100 * (fits[1]["bandwidth"] / fits[0]["bandwidth"] - 1),
+               "bandwidth_change_pct": change, "bandwidth_halving_pct": abs(change),
                "bandwidth_spread_pct": 100 * spread, "bandwidth_half_spread_pct": 100 * spread_half,
                "effective_g": fits[0]["g"], "tone_misfit": fits[0]["misfit"],
                "phase_margin_deg": fits[0]["margin"]}
-    say(f"model: noise run w {weight:.4f}, measured by cycle {int(values['weight_cycle'])}; trim G {trim_g:.4f}, "
-        f"KP {kp:.5f}; jitter {jitter_s * 1e12:.2f} ps from {JITTER_LOW_HZ / 1e3:g} kHz to "
-        f"{JITTER_HIGH_HZ / 1e6:g} MHz, an estimate, because the noise sources are")
+    say(f"model: noise run locked at cycle {int(values['lock_cycle'])}; trim G {trim_g:.4f}, KP {kp:.5f}; "
+        f"bandwidth {change:+.2f} % at half the tones; jitter {jitter_s * 1e12:.2f} ps from "
+        f"{JITTER_LOW_HZ / 1e3:g} kHz to {JITTER_HIGH_HZ / 1e6:g} MHz, an estimate, because the noise sources are")
 
     # record for the budget
     carrier = NOISE_RATIO * model_lib.REF_HZ
@@ -493,7 +486,7 @@ def noise_figures(run, mirror, blocks, old_share):
     budget = {"corner": ngspice_run.corner()["corner"], "carrier_hz": carrier, "ref_hz": model_lib.REF_HZ,
               "ratio": NOISE_RATIO, "tau_s": blocks["tau_s"], "fine_hz_per_lsb": values["fine_gain_hz"],
               "true_g": true_gain(values, blocks, carrier),
-              "trim_g": trim_g, "kp": gains[0], "ki": gains[1], "w": weight, "effective_g": fits[0]["g"],
+              "trim_g": trim_g, "kp": gains[0], "ki": gains[1], "effective_g": fits[0]["g"],
               "old_share": old_share, "dco": blocks["dco_noise"], "edges": blocks["edge_noise"],
               "jitter_ps": jitter_s * 1e12, "sample_rate_hz": rate,
               "model_psd": {"frequency_hz": psd[0][shown].tolist(),
@@ -509,7 +502,7 @@ def model_figures(blocks, folder, logic=None):
     programs = {n: model_lib.compile_model(folder / "build", fit, f"model_n{n}", {"Ratio": n - 20}, logic)
                 for n in RATIOS}
     runs = plan_runs(blocks) + drift_plan(blocks)
-    say(f"model: {len(runs)} runs on {WORKERS} cores; the noise runs wait for the logic to measure w")
+    say(f"model: {len(runs)} runs on {WORKERS} cores")
     execute(runs, programs, folder)
     figures, failures = judge(runs, blocks)
     if "drift" in blocks:
@@ -533,9 +526,9 @@ def model_figures(blocks, folder, logic=None):
 
 FORMATS = (("lock_us", "{:.3f}"), ("relock_us", "{:.3f}"), ("standby_us", "{:.3f}"), ("track_cycles", "{:d}"),
            ("trim_g", "{:.4f}"), ("true_g", "{:.4f}"), ("linear_bandwidth_mhz", "{:.3f}"),
-           ("linear_margin_deg", "{:.2f}"), ("spur_dbc", "{:.2f}"), ("jitter_ps", "{:.3f}"), ("w", "{:.4f}"),
+           ("linear_margin_deg", "{:.2f}"), ("spur_dbc", "{:.2f}"), ("jitter_ps", "{:.3f}"),
            ("modulation_ps", "{:.3f}"), ("bandwidth_mhz", "{:.3f}"), ("bandwidth_half_mhz", "{:.3f}"),
-           ("bandwidth_change_pct", "{:.2f}"), ("bandwidth_spread_pct", "{:.2f}"),
+           ("bandwidth_change_pct", "{:.2f}"), ("bandwidth_halving_pct", "{:.2f}"), ("bandwidth_spread_pct", "{:.2f}"),
            ("bandwidth_half_spread_pct", "{:.2f}"), ("effective_g", "{:.4f}"), ("tone_misfit", "{:.3f}"),
            ("phase_margin_deg", "{:.2f}"), ("drift_locked", "{:d}"), ("drift_ratio", "{:.4f}"),
            ("drift_cold_scale", "{:.4f}"), ("drift_hot_scale", "{:.4f}"), ("drift_held_pct", "{:.2f}"),
@@ -546,7 +539,7 @@ FORMATS = (("lock_us", "{:.3f}"), ("relock_us", "{:.3f}"), ("standby_us", "{:.3f
            ("drift_cut_aux_end", "{:d}"), ("drift_cut_aux_low", "{:d}"), ("drift_cut_aux_high", "{:d}"),
            ("drift_cut_aux_rail_pct", "{:.2f}"), ("drift_cut_fine_rail_pct", "{:.2f}"), ("drift_cut_searches", "{:d}"),
            ("drift_cut_relocks", "{:d}"), ("drift_cut_cal_fail", "{:d}"), ("drift_dco_cpu_min", "{:.2f}"),
-           ("blocks_cpu_min", "{:.2f}"), ("icarus_cpu_min", "{:.2f}"))
+           ("lock_offset_lsb", "{:.3f}"), ("blocks_cpu_min", "{:.2f}"), ("icarus_cpu_min", "{:.2f}"))
 
 
 def model_bench():
@@ -569,6 +562,7 @@ def model_bench():
     before = model_lib.children_cpu_s()
     figures, failures = model_figures(blocks, folder)
     figures["blocks_cpu_min"] = blocks_min
+    figures["lock_offset_lsb"] = blocks["lock_offset_s"] / blocks["tau_s"]
     if drift_min is not None:
         figures["drift_dco_cpu_min"] = drift_min
     figures["icarus_cpu_min"] = (model_lib.children_cpu_s() - before) / 60
@@ -584,7 +578,8 @@ def model_bench():
 # loop bench
 LOOP_RATIO = 22
 STEP_LSB = 8
-STEP_BIN = 8
+SETTLE_LSB = 2
+SETTLED_CYCLES = 10
 KPG_TARGET = 0.215
 LOOP_KI_SHIFT = 5
 LOAD_FLOPS = 16
@@ -601,8 +596,14 @@ TAIL_CYCLES = 21
 RING_SETTLE_S = 5e-9
 POWER_WINDOW_S = 0.5e-6
 MODEL_STEP_CYCLES = 80
-ERROR_BITS = [f"err{bit}" for bit in range(6, -1, -1)]
-FINE_NODES = [f"xtop.fine{bit}" for bit in range(6, -1, -1)]
+ERROR_BITS = [f"err{bit}" for bit in range(7, -1, -1)]
+LOCK_LIMIT = 3
+
+# The first divider cycle after reset divides by 10 in each prescaler cycle,
+# so the measured divider edge comes 10 ring periods after the one before it.
+FIRST_CYCLE_PERIODS = 10
+RING_SPAN_PERIODS = 6
+PLACED_WITHIN_LSB = 0.5
 
 
 def loop_ratio():
@@ -626,11 +627,9 @@ def gains(g):
     return mant, exp
 
 
-def bin_centre(edges, stage):
-    """Middle of the TDC bin that reads `stage` stages, from one side's bin edges (stages 1 to 16)."""
-    if not 1 <= stage < len(edges):
-        raise ModelError(f"no measured bin {stage} between the TDC's {len(edges)} edges")
-    return (edges[stage - 1] + edges[stage]) / 2
+def step_offset(blocks, step_lsb=STEP_LSB):
+    """Pair offset from the flip (s) of a first pair step_lsb LSBs from the lock point, toward the flip."""
+    return blocks["lock_offset_s"] + step_lsb * blocks["tau_s"]
 
 
 def build_logic(folder, settings):
@@ -685,23 +684,24 @@ def reference_head(vdd):
     return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
-# The run's stop conditions read ckp, div_d and lock, so they must be among the saved vectors.
-LOOP_SAVED = ["v(xtop.ckr)", "v(ref_in)", "v(xtop.ckp)", "v(xtop.div_d)", "v(xtop.ckd)", "v(xtop.ckv_p)",
-              "v(xtop.ckv_n)", "v(lock)",
-              *[f"v({bit})" for bit in ERROR_BITS], *[f"v({node})" for node in FINE_NODES], "v(xtop.dcc_en)",
-              "v(xtop.nbias)", "v(xtop.pbias)", "v(xtop.xdco.gtail)", "v(xtop.xdco.gdac)", "i(vdd)", "v(vdd)"]
+# The run's stop conditions and measures read ckp, div_d, ckv, ref_in and
+# lock, so they must be among the saved vectors.
+LOOP_SAVED = ["v(xtop.ckr)", "v(ref_in)", "v(xtop.ckp)", "v(xtop.div_d)", "v(xtop.ckv_p)", "v(xtop.ckv_n)",
+              "v(lock)", *[f"v({bit})" for bit in ERROR_BITS], "i(vdd)"]
 
 
-def loop_deck(library, load, flip, step_s):
+def loop_deck(library, load, flip, offset_s):
     """The whole transistor deck and the control script that steers its run.
 
     The logic's outputs read 0 until its first evaluation, so the operating
     point is standby and the DCO wakes when the logic's reset state reaches
     it. Reset is held for LEAD_IN_CYCLES while the ring settles. The run then
-    stops at the first divider edge that the TDC measures and places the
-    next reference edge step_s after it, as the TDC counts from its flip.
-    It stops again when the lock flag rises, and ends TAIL_CYCLES later, or
-    LOCK_WITHIN_CYCLES after the measured edge when the flag never rises."""
+    stops once the divider edge before the measured one has passed, predicts
+    the measured edge from it and the ring's period, and places the next
+    reference edge so that the pair lies offset_s from the flip (positive
+    when the reference leads). It stops again when the lock flag rises, and
+    ends TAIL_CYCLES later, or LOCK_WITHIN_CYCLES after the measured edge
+    when the flag never rises."""
     here = ngspice_run.corner()
     vdd = here["vdd"]
     half = vdd / 2
@@ -750,36 +750,42 @@ tran {LOOP_STEP_S:.3g} {give_up + TAIL_CYCLES * period:.6e} 0 {LOOP_STEP_S:.3g}
 {now}
 let divider_due = now
 {record("divider_due")}
-delete all
-stop when v(xtop.ckp) > {half:g}
-resume
-{now}
-meas tran divider_edge when v(xtop.ckp)={half:g} rise=last
+meas tran previous_edge when v(xtop.ckp)={half:g} rise=last
+let span_from = previous_edge - {(RING_SPAN_PERIODS + 1.5) / (LOOP_RATIO * model_lib.REF_HZ):.4e}
+let ring = v(xtop.ckv_p) - v(xtop.ckv_n)
+let ring_span = 0
+meas tran ring_span trig ring val=0 td=$&span_from rise=1 targ ring val=0 td=$&span_from rise={RING_SPAN_PERIODS + 1}
+unlet ring
+let divider_edge = previous_edge + {FIRST_CYCLE_PERIODS / RING_SPAN_PERIODS:.6f} * ring_span
 meas tran release_pin when v(ref_in)={half:g} rise=last
 let source_delay = release_pin - {release + REFERENCE_EDGE_S / 2:.6e}
-let reference_start = divider_edge - ({flip:.6e}) + {step_s:.6e} - source_delay - {REFERENCE_EDGE_S / 2:.3e}
-let divider_seen = now
-{record("divider_seen")}
+let reference_start = divider_edge - ({flip:.6e}) - ({offset_s:.6e}) - source_delay - {REFERENCE_EDGE_S / 2:.3e}
+{record("previous_edge")}
+{record("ring_span")}
 {record("divider_edge")}
 {record("source_delay")}
 {record("reference_start")}
-if reference_start < now
-  echo "reference_late = 1" >> values.txt
+if ring_span <= 0
+  echo "ring_unmeasured = 1" >> values.txt
 else
-  alter @vref_tail[pulse] = [ 0 {vdd:g} $&reference_start {REFERENCE_EDGE_S:.3g} {REFERENCE_EDGE_S:.3g} {width:.6e} {period:.6e} ]
-  delete all
-  stop when v(lock) > {half:g}
-  stop when time > {give_up:.6e}
-  resume
-  {now}
-  let flag = v(lock)[length(time) - 1]
-  if flag > {half:g}
-    let lock_seen = now
-    {record("lock_seen")}
-    let finish = now + {TAIL_CYCLES * period:.6e}
+  if reference_start < now
+    echo "reference_late = 1" >> values.txt
+  else
+    alter @vref_tail[pulse] = [ 0 {vdd:g} $&reference_start {REFERENCE_EDGE_S:.3g} {REFERENCE_EDGE_S:.3g} {width:.6e} {period:.6e} ]
     delete all
-    stop when time > $&finish
+    stop when v(lock) > {half:g}
+    stop when time > {give_up:.6e}
     resume
+    {now}
+    let flag = v(lock)[length(time) - 1]
+    if flag > {half:g}
+      let lock_seen = now
+      {record("lock_seen")}
+      let finish = now + {TAIL_CYCLES * period:.6e}
+      delete all
+      stop when time > $&finish
+      resume
+    end
   end
 end
 {now}
@@ -796,6 +802,17 @@ def read_values(path):
         return ngspice_run.parse(Path(path).read_text())
     except OSError as error:
         raise ngspice_run.SimulationFailed(f"the loop run wrote no values: {error}") from None
+
+
+def transistor_offsets(table, edges, vdd):
+    """Pair offsets (s, ckp minus ckr) of the transistor run from the measured pair on.
+
+    A reference edge too near the run's end to have its divider edge after
+    it is left out."""
+    dividers = loop_measure.crossings(table["time"], table["v(xtop.ckp)"], vdd / 2, rising=True)
+    references = edges[MEASURED_EDGE:]
+    references = references[references < table["time"][-1] - model_lib.REF_PERIOD / 4]
+    return loop_measure.pair_offsets(references, dividers)
 
 
 def loop_bench():
@@ -815,10 +832,11 @@ def loop_bench():
     settings = {"Ratio": n - 20, "TestMode": 1, "BandPreset": preset["band"], "FinePreset": preset["fine"],
                 "IntPreset": preset["fine"], "AuxPreset": 8, "KpMant": mant, "KpExp": exp,
                 "KiShift": LOOP_KI_SHIFT}
-    step_s = bin_centre(blocks["lag_edges_s"], STEP_BIN)
+    offset = step_offset(blocks)
+    lock = model_lib.lock_pair_s(blocks)
     say(f"loop: band {preset['band']}, fine {preset['fine']}, {preset['hz'] / 1e9:.5f} GHz alone, "
         f"K {preset['gain_hz'] / 1e6:.3f} MHz, tau {tau * 1e12:.2f} ps, G {g:.4f}, KP {mant}/2^{exp}, "
-        f"step {step_s / tau:.2f} LSB")
+        f"lock point {blocks['lock_offset_s'] / tau:.3f} tau from the flip, first pair {offset / tau:.3f} tau")
     library = build_logic(folder / "cosim", settings)
     load = serializer_load(folder)
     say(f"loop: serializer clock pins {load * 1e15:.1f} fF")
@@ -827,56 +845,76 @@ def loop_bench():
     values_path = folder / "values.txt"
     if values_path.exists():
         values_path.unlink()
-    say(f"loop: whole deck from standby, reset held for {LEAD_IN_CYCLES} cycles, then a {step_s / tau:.2f} LSB step")
+    say(f"loop: whole deck from standby, reset held for {LEAD_IN_CYCLES} cycles, then a {STEP_LSB} LSB step "
+        "with the dither on")
     before = model_lib.children_cpu_s()
-    ngspice_run.run("loop", loop_deck(library, load, blocks["flip_s"], step_s), folder=folder, timeout=3 * 3600)
+    ngspice_run.run("loop", loop_deck(library, load, blocks["flip_s"], offset), folder=folder, timeout=3 * 3600)
     transient_min = (model_lib.children_cpu_s() - before) / 60
     values = read_values(values_path)
+    if values.get("ring_unmeasured"):
+        raise ModelError("the ring's period before the step was not measured, so the step was not placed")
     if values.get("reference_late"):
-        raise ModelError(f"the first divider edge came too late to place the reference {step_s / tau:.2f} LSB after it")
-    for name in ("divider_due", "divider_seen", "divider_edge", "reference_start", "run_end"):
+        raise ModelError("the divider edge before the measured one came too late to place the reference")
+    for name in ("divider_due", "previous_edge", "ring_span", "divider_edge", "reference_start", "run_end"):
         if name not in values:
             raise ModelError(f"the loop run did not reach its {name.replace('_', ' ')}")
     if not values["divider_due"] < edge_time(MEASURED_EDGE) + model_lib.REF_PERIOD:
         raise ModelError(f"no divider edge came due near the measured reference edge "
                          f"(the first stop came at {values['divider_due'] * 1e6:.3f} us)")
+    ring_period = values["ring_span"] / RING_SPAN_PERIODS
+    if not abs(ring_period * target - 1) < 0.2:
+        raise ModelError(f"the ring ran at {1 / ring_period / 1e9:.4f} GHz before the step, not near the target")
     table = loop_measure.read_table(folder / "loop.txt", LOOP_SAVED)
 
-    # first pair, as the TDC counts it from its flip
+    # phase error in time, as the TDC's pins see it
     time = table["time"]
     edges, flag, error = loop_measure.lock_record(table, vdd, "v(xtop.ckr)", "v(lock)",
                                                   [f"v({bit})" for bit in ERROR_BITS])
-    if len(edges) <= MEASURED_EDGE + 1:
+    if len(edges) <= MEASURED_EDGE + SETTLED_CYCLES:
         raise ModelError(f"the run holds {len(edges)} reference edges, too few to pass the measured one")
-    divider, reference = loop_measure.first_pair(time, table["v(xtop.ckp)"], table["v(ref_in)"],
-                                                 values["divider_due"], vdd)
-    first_lsb = (divider - reference - blocks["flip_s"]) / tau
+    transistor = transistor_offsets(table, edges, vdd)
+    first = transistor[0] + blocks["refbuf_delay_s"] - blocks["flip_s"]
+    say(f"loop: the first pair lies {first / tau:.3f} tau from the flip, {(first - offset) / tau:+.3f} tau "
+        "from where it was placed")
+    if abs(first - offset) > PLACED_WITHIN_LSB * tau:
+        raise ModelError(f"the measured divider edge came {(first - offset) * 1e12:.1f} ps from its prediction, "
+                         "so the step was not placed")
+    divider = values["divider_edge"] + (first - offset)
     ring = loop_measure.frequency(time, table["v(xtop.ckv_p)"] - table["v(xtop.ckv_n)"],
                                   edge_time(RELEASE_EDGE) + RING_SETTLE_S, divider)
     transistor_e = error[MEASURED_EDGE + 1:]
     say("loop: e by reference cycle from the step: " + " ".join(str(value) for value in transistor_e))
-    locked = loop_measure.locked(flag, error)
+    say("loop: phase error by reference cycle, LSB: " + " ".join(f"{(value - lock) / tau:.2f}" for value in transistor))
+    # The lock detector reads e in half LSBs.
+    locked = loop_measure.locked(flag, error // 2, limit=LOCK_LIMIT)
     rise = loop_measure.last_rise(flag)
-    power = loop_measure.mean_power_mw(time, table["v(vdd)"], table["i(vdd)"], POWER_WINDOW_S)
+    power = loop_measure.mean_power_mw(time, np.full_like(time, vdd), table["i(vdd)"], POWER_WINDOW_S)
 
     # the model from the same codes, gains and first pair
-    say(f"loop: model from the first pair at {first_lsb:.3f} LSB, map scaled to the deck's ring")
+    say(f"loop: model from the first pair at {transistor[0] * 1e12:.2f} ps, map scaled to the deck's ring")
     fit = folder / "model" / "vettra_fit.sv"
     fit.parent.mkdir(parents=True, exist_ok=True)
     fit.write_text(model_lib.fit_source(blocks))
     presets = {key: value for key, value in settings.items() if key not in ("IntPreset", "TestMode")}
-    record = model_lib.step_record(blocks, folder / "model", fit, presets, ring, first_lsb, cycles=MODEL_STEP_CYCLES)
+    record = model_lib.step_record(blocks, folder / "model", fit, presets, ring, transistor[0],
+                                   cycles=MODEL_STEP_CYCLES)
+    model = model_lib.record_offsets(record, model_lib.MEASURED_EDGE - 1)
     model_e = record.rows["e"][model_lib.MEASURED_EDGE:]
     say("loop: model e by reference cycle from the step: " + " ".join(str(value) for value in model_e))
-    error_pct = model_lib.model_error_pct(transistor_e, model_e, step_lsb=STEP_LSB)
+    say("loop: model phase error by reference cycle, LSB: "
+        + " ".join(f"{(value - lock) / tau:.2f}" for value in model))
+    error_pct = loop_measure.phase_error_pct(transistor, model, lock, transistor[0] - lock, SETTLE_LSB * tau,
+                                             SETTLED_CYCLES)
     model_rise = loop_measure.last_rise(record.rows["lock"])
 
     print(f"locked = {locked}")
     print(f"power_mw = {power:.4f}")
     print(f"model_error_pct = {error_pct:.2f}")
+    print(f"step_lsb = {(transistor[0] - lock) / tau:.3f}")
     print(f"first_e = {transistor_e[0]}")
     print(f"model_first_e = {model_e[0]}")
-    print(f"first_error_lsb = {first_lsb:.3f}")
+    print(f"first_error_lsb = {first / tau:.3f}")
+    print(f"placement_ps = {(first - offset) * 1e12:.3f}")
     if rise is not None:
         print(f"lock_flag_us = {(edges[rise] - edges[MEASURED_EDGE]) * 1e6:.4f}")
     if model_rise is not None:
@@ -889,6 +927,7 @@ def loop_bench():
     print(f"preset_fine = {preset['fine']}")
     print(f"fine_gain_mhz = {preset['gain_hz'] / 1e6:.4f}")
     print(f"tau_ps = {tau * 1e12:.3f}")
+    print(f"lock_offset_lsb = {blocks['lock_offset_s'] / tau:.3f}")
     print(f"loop_gain_g = {g:.4f}")
     print(f"kp_mant = {mant}")
     print(f"kp_exp = {exp}")

@@ -34,9 +34,10 @@ module vettra_model #(
   logic [3:0]        aux;
   logic              mc, div_d, div_rst;
   logic              dco_en, dco_boost, dcc_en;
+  logic [1:0]        dith;
   logic              lock, cal_fail;
   logic [2:0]        state;
-  logic signed [6:0] e;
+  logic signed [7:0] e;
 
   // blocks
   vettra_model_reference #(
@@ -83,6 +84,7 @@ module vettra_model #(
     .ckr_i       (ckr),
     .ckp_i       (ckp),
     .div_d_i     (div_d),
+    .dith_i      (dith),
     .therm_o     (therm),
     .lead_o      (lead),
     .pend_o      (pend),
@@ -118,6 +120,7 @@ module vettra_model #(
     .dco_en_o    (dco_en),
     .dco_boost_o (dco_boost),
     .dcc_en_o    (dcc_en),
+    .dith_o      (dith),
     .lock_o      (lock),
     .cal_fail_o  (cal_fail),
     .state_o     (state),
@@ -136,15 +139,15 @@ module vettra_model #(
   int    write_data [Writes];
   int    read_cycle [Reads];
   int    read_addr [Reads];
-  int    read_offset [Reads];
   int    phase_from;
   int    phase_to;
+  bit    divider_edges;
 
-  // Windows after the logic has measured w in lock: the output's edges with
-  // no modulation, then with the reference tones, then with them at half
-  // amplitude, each tone window after its settling.
+  // Windows in lock: the output's edges with no modulation, then with the
+  // reference tones, then with them at half amplitude, each tone window
+  // after its settling.
   int    start_cycle;
-  int    weight_reads;
+  int    lock_settle;
   int    jitter_cycles;
   int    tone_settle;
   int    tone_cycles;
@@ -154,6 +157,7 @@ module vettra_model #(
   int    output_edges;
   int    window_at;
   int    lock_by;
+  int    lock_seen;
   bit    locked_once;
 
   // Icarus takes only a plain variable as the target of $value$plusargs.
@@ -176,15 +180,14 @@ module vettra_model #(
       write_addr[k] = plusarg_int($sformatf("write%0d_addr=%%d", k), 0);
       write_data[k] = plusarg_int($sformatf("write%0d_data=%%d", k), 0);
     end
-    weight_reads = plusarg_int("reads_after_weight=%d", 0);
     for (int k = 0; k < Reads; k++) begin
       read_cycle[k] = plusarg_int($sformatf("read%0d_cycle=%%d", k), -1);
       read_addr[k] = plusarg_int($sformatf("read%0d_addr=%%d", k), 0);
-      read_offset[k] = read_cycle[k];
-      if (weight_reads) read_cycle[k] = -1;
     end
+    divider_edges = plusarg_int("divider_edges=%d", 0) == 1;
     noise_on = plusarg_int("noise=%d", 0) == 1;
     refbuf_seed = plusarg_int("refbuf_seed=%d", 305);
+    lock_settle = plusarg_int("lock_settle=%d", 0);
     jitter_cycles = plusarg_int("jitter_cycles=%d", 0);
     tone_settle = plusarg_int("tone_settle=%d", 0);
     tone_cycles = plusarg_int("tone_cycles=%d", 0);
@@ -192,6 +195,7 @@ module vettra_model #(
     window_at = plusarg_int("window_at=%d", -1);
     lock_by = plusarg_int("lock_by=%d", -1);
     start_cycle = -1;
+    lock_seen = -1;
     window_from = -1;
     stop_cycle = cycles;
     output_edges = 0;
@@ -248,15 +252,15 @@ module vettra_model #(
     end
   end
 
-  // Start the windows when the first measurement of w ends, or at cycle
-  // window_at in test mode, where w is never measured, and move the reads
-  // that count from it.
+  // Start the windows lock_settle cycles after the lock flag first rises, or
+  // at cycle window_at in test mode.
   always @(posedge ckr) begin
-    if ((u_logic.u_sequencer.measure_done || reference_edges - 1 == window_at) && start_cycle < 0
-        && (jitter_cycles > 0 || tone_cycles > 0)) begin
+    if (lock && lock_seen < 0) lock_seen = reference_edges - 1;
+    if (((lock_seen >= 0 && reference_edges - 1 == lock_seen + lock_settle) || reference_edges - 1 == window_at)
+        && start_cycle < 0 && (jitter_cycles > 0 || tone_cycles > 0)) begin
       start_cycle = reference_edges - 1;
       window_from = start_cycle + 2;
-      if (u_logic.u_sequencer.measure_done) $fdisplay(record, "V weight_cycle %0d", start_cycle);
+      if (lock_seen >= 0) $fdisplay(record, "V lock_cycle %0d", lock_seen);
       stop_cycle = window_from + jitter_cycles;
       if (tone_cycles > 0) begin
         u_reference.tone_edge = stop_cycle;
@@ -270,10 +274,12 @@ module vettra_model #(
       stop_cycle += 1;
       if (stop_cycle > cycles) stop_cycle = cycles;
       $fdisplay(record, "V window_from %0d", window_from);
-      if (weight_reads) begin
-        for (int k = 0; k < Reads; k++) if (read_offset[k] >= 0) read_cycle[k] = read_offset[k] + start_cycle;
-      end
     end
+  end
+
+  // time of each divider edge that the TDC measures
+  always @(posedge ckp) begin
+    if (divider_edges && div_d === 1'b1) $fdisplay(record, "D %.6f", $realtime);
   end
 
   // time of every edge_stride-th rising output edge over the windows

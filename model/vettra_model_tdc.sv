@@ -6,6 +6,7 @@ module vettra_model_tdc (
   input  logic        ckr_i,
   input  logic        ckp_i,
   input  logic        div_d_i,
+  input  logic [1:0]  dith_i,
   output logic [15:0] therm_o,
   output logic        lead_o,
   output logic        pend_o,
@@ -82,6 +83,16 @@ module vettra_model_tdc (
     if (noise_on && sigma_s > 0.0) delay_ns += sigma_s * 1.0e9 * real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
   endtask
 
+  // The dither delay that the logic sets for this edge. dith changes on the
+  // falling ckr edge, so it is settled at the rising edge that it delays.
+  task automatic add_dither(inout real delay_ns);
+    if ($isunknown(dith_i)) begin
+      if (rst_i === 1'b0) $fatal(1, "vettra_model_tdc: dith unknown at a reference edge");
+    end else begin
+      delay_ns += tdc_dither_s(int'(dith_i)) * 1.0e9;
+    end
+  endtask
+
   function automatic real at_least_zero(input real value);
     return (value > 0.0) ? value : 0.0;
   endfunction
@@ -119,6 +130,7 @@ module vettra_model_tdc (
     real delay_ns;
     delay_ns = ReferenceDelayNs + margin_ns;
     if (ckr_i === 1'b1) begin
+      add_dither(delay_ns);
       add_jitter(delay_ns, TdcStartJitterS, start_seed);
       delay_ns = at_least_zero(delay_ns);
     end

@@ -31,8 +31,8 @@ NUMBERS = ("carrier_hz", "ref_hz", "ratio", "tau_s", "fine_hz_per_lsb", "effecti
 DECADES = ((10e3, 100e3), (100e3, 1e6), (1e6, 10e6), (10e6, 25e6))
 
 CAUSES = {
-    "dco_white": "the model's white frequency noise differs from h0, or its loop gain from the trimmed G with w",
-    "dco_flicker": "the model's flicker generator departs from h1 / df, or its loop gain from the trimmed G with w",
+    "dco_white": "the model's white frequency noise differs from h0, or its loop gain from the trimmed G",
+    "dco_flicker": "the model's flicker generator departs from h1 / df, or its loop gain from the trimmed G",
     "fine_quantization": "the fine code's rounding in lock repeats with the limit cycle instead of being white",
     "tdc_quantization": "the TDC error in lock sits in a limit cycle over few codes instead of being white "
                         "tau^2 / 12",

@@ -238,27 +238,98 @@ def pulses(time, rises, width=5e-9):
     return wave
 
 
-@pytest.mark.parametrize("lag", [0.39e-9, -0.39e-9])
-def test_first_pair_takes_the_nearest_reference_edge(lag):
-    print(f"pair: the divider edge at 100 ns and the reference {lag * 1e9:+.2f} ns from it")
-    time = np.arange(0, 200e-9, 5e-12)
-    divider = pulses(time, [60e-9, 100e-9, 120e-9])
-    reference = pulses(time, [40e-9, 80e-9, 100e-9 + lag, 120e-9 + lag])
-    edge, nearest = measure.first_pair(time, divider, reference, 90e-9, VDD)
-    assert edge == pytest.approx(100e-9, abs=3e-12)
-    assert nearest - edge == pytest.approx(lag, abs=6e-12)
+# pair offsets and the model's agreement in time
+
+TAU = 25e-12
 
 
-def test_first_pair_needs_both_edges():
-    print("pair: no divider edge after the time, or no reference edge near it")
-    time = np.arange(0, 200e-9, 5e-12)
-    divider = pulses(time, [100e-9])
+@pytest.mark.parametrize("offset", [0.39e-9, -0.39e-9])
+def test_pair_offsets_take_the_nearest_divider_edge(offset):
+    print(f"pairs: divider edges {offset * 1e9:+.2f} ns from each reference edge, and others 10 ns away")
+    references = 5e-9 + 20e-9 * np.arange(6)
+    dividers = np.sort(np.concatenate([references + offset, references + 10e-9]))
+    assert measure.pair_offsets(references, dividers) == pytest.approx([offset] * 6, abs=1e-18)
+
+
+def test_pair_offsets_of_waveform_edges():
+    print("pairs: offsets read from ckp and ckr pulses at vdd/2")
+    time = np.arange(0, 130e-9, 2e-12)
+    references = 5e-9 + 20e-9 * np.arange(6)
+    shifts = np.array([-300, -150, -60, -20, 10, 0]) * 1e-12
+    reference = pulses(time, references)
+    divider = pulses(time, np.sort(np.concatenate([references + shifts, references + 10e-9])), width=4e-9)
+    found = measure.pair_offsets(measure.crossings(time, reference, VDD / 2),
+                                 measure.crossings(time, divider, VDD / 2))
+    assert found == pytest.approx(shifts, abs=2.5e-12)
+
+
+@pytest.mark.parametrize("references, dividers", [
+    ([5e-9, 25e-9], [5.1e-9]),                     # the second edge has no divider edge near it
+    ([5e-9, 25e-9], [10.1e-9, 30.1e-9]),           # a quarter period away
+    ([25e-9, 5e-9], [5.1e-9, 25.1e-9]),            # falling times
+    ([5e-9, float("nan")], [5.1e-9, 25.1e-9]),
+    ([5e-9, 25e-9], []),
+])
+def test_pair_offsets_reject_missing_or_garbled_edges(references, dividers):
+    print("pairs: missing or garbled edges fail")
     with pytest.raises(measure.MeasurementError):
-        measure.first_pair(time, divider, pulses(time, [100.3e-9]), 150e-9, VDD)
+        measure.pair_offsets(references, dividers)
+
+
+LOCK = -180e-12
+
+
+def course(lsb, settled=20):
+    """Pair offsets (s) of a run whose phase error in LSB is lsb, then settled around the lock point."""
+    return LOCK + TAU * np.array(list(lsb) + [0.5, -0.5] * (settled // 2))
+
+
+def test_phase_error_of_equal_runs_is_zero():
+    print("agreement: the same course twice")
+    run = course([8, 6, 4, 2.5, 1])
+    assert measure.phase_error_pct(run, run, LOCK, 8 * TAU, 2 * TAU) == 0.0
+
+
+def test_phase_error_known_difference_both_orders():
+    print("agreement: 2 LSB apart at one cycle of an 8 LSB step is 25 %, in either order")
+    first, second = course([8, 6, 4, 2.5, 1]), course([8, 6, 2, 2.5, 1])
+    assert measure.phase_error_pct(first, second, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(25.0)
+    assert measure.phase_error_pct(second, first, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(25.0)
+
+
+def test_phase_error_swapped_sign():
+    print("agreement: a run that leaves the lock point the other way differs by twice the step")
+    first = course([8, 6, 4, 3, 1])
+    second = LOCK - (first - LOCK)
+    assert measure.phase_error_pct(first, second, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(200.0)
+
+
+def test_phase_error_stops_where_both_settle():
+    print("agreement: differences once both runs stay within 2 LSB don't count")
+    first = course([8, 4, 1.5, 1.9, -1.9, 1.0])
+    second = course([8, 4, 1.5, -1.9, 1.9, -1.0])
+    assert measure.phase_error_pct(first, second, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(0.0)
+
+
+def test_phase_error_window_follows_the_slower_run():
+    print("agreement: the window lasts until the later run settles, in either order")
+    fast, slow = course([8, 4, 1, 0.5, 0.2, 0.1]), course([8, 7, 6, 5, 4, 3])
+    assert measure.phase_error_pct(fast, slow, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(100 * 5 / 8)
+    assert measure.phase_error_pct(slow, fast, LOCK, 8 * TAU, 2 * TAU) == pytest.approx(100 * 5 / 8)
+
+
+@pytest.mark.parametrize("first, second, step, settle", [
+    (course([8, 4]), LOCK + TAU * np.array([8, 4, 6, 6, 6]), 8 * TAU, 2 * TAU),      # never settles
+    (course([8, 4]), course([8])[:1], 8 * TAU, 2 * TAU),                              # too short
+    (LOCK + TAU * np.array([8.0] * 25 + [0.0] * 10), course([8])[:12], 8 * TAU, 2 * TAU),  # shorter run ends first
+    (course([8, 4]), course([8, 4]) + np.where(np.arange(22) == 3, np.nan, 0), 8 * TAU, 2 * TAU),
+    (course([8, 4]), course([8, 4]), 0.0, 2 * TAU),                                   # no step
+    (course([8, 4]), course([8, 4]), 8 * TAU, 9 * TAU),                               # band wider than the step
+])
+def test_phase_error_rejects_bad_input(first, second, step, settle):
+    print("agreement: bad courses must fail")
     with pytest.raises(measure.MeasurementError):
-        measure.first_pair(time, divider, pulses(time, [130e-9]), 90e-9, VDD)
-    with pytest.raises(measure.MeasurementError):
-        measure.first_pair(time, divider, np.zeros_like(time), 90e-9, VDD)
+        measure.phase_error_pct(first, second, LOCK, step, settle)
 
 
 @pytest.mark.parametrize("flag, index", [([0, 0, 1, 1], 2), ([0, 1, 0, 1, 1], 3), ([1, 1, 1], None),

@@ -109,6 +109,25 @@ def test_tdc_timing_of_known_delays():
     assert lead_delay == pytest.approx(1.6e-9, abs=5e-12)
 
 
+def test_tdc_timing_ignores_a_lead_that_settles_before_the_pairs():
+    print("TDC timing: lead falls from its operating point before the first pair, then rises once at the flip")
+    time = np.arange(0, 200e-9, 5e-12)
+    references = 23e-9 + 20e-9 * np.arange(8)
+    dividers = references + np.linspace(-60e-12, 60e-12, 8)
+    firsts = np.minimum(references, dividers)
+    seconds = np.maximum(references, dividers)
+    pend = np.zeros_like(time)
+    for first, second in zip(firsts, seconds):
+        pend += edges_wave(time, [first + 0.7e-9], second + 2.1e-9 - first - 0.7e-9) / 1.8
+    table = {"time": time, "v(ref_in)": edges_wave(time, references, 10e-9),
+             "v(ckp)": edges_wave(time, dividers, 5e-9), "v(pend)": 1.8 * pend}
+    table["v(lead)"] = edges_wave(time, [-1e-9], 24e-9) + edges_wave(time, [firsts[4] + 1.6e-9], 1.0)
+    assert model_lib.tdc_timing(table, 1.8)[2] == pytest.approx(1.6e-9, abs=5e-12)
+    table["v(lead)"] = table["v(lead)"] + edges_wave(time, [firsts[4] + 0.5e-9], 0.3e-9)
+    with pytest.raises(model_lib.ModelError):
+        model_lib.tdc_timing(table, 1.8)
+
+
 def test_tdc_timing_without_pairs_fails():
     print("TDC timing: pend never moves")
     time = np.arange(0, 100e-9, 5e-12)
@@ -175,7 +194,8 @@ def blocks():
                   "wake_start": {"dead_s": 1e-9, "times_s": [5e-9, 15e-9, 25e-9], "ratios": [1.05, 0.99, 0.995],
                                  "tail_s": 100e-9},
                   "lead_edges_s": [(0.75 + k) * TAU for k in range(16)],
-                  "lag_edges_s": [(0.5 + k) * TAU for k in range(16)]})
+                  "lag_edges_s": [(0.5 + k) * TAU for k in range(16)],
+                  "dither_delays_s": [0.0, 0.22 * TAU, 0.5 * TAU, 0.81 * TAU]})
     return found
 
 
@@ -223,9 +243,14 @@ def test_fit_source_holds_every_figure():
     assert "localparam int FineBand = 9;" in text
     assert f"{9 * 4 + 1}: return 1.098000000e+09;" in text
     assert "was not measured" in text
+    dither = text[text.index("function automatic real tdc_dither_s"):]
+    assert "      0: return 0.000000000e+00;" in dither and f"      3: return {0.81 * TAU:.9e};" in dither
 
 
 @pytest.mark.parametrize("key, value", [("tau_s", math.nan), ("lag_s", 0.0), ("fine_bits_hz", [1.0] * 6),
+                                        ("dither_delays_s", [0.0, 1e-12, 2e-12]),
+                                        ("dither_delays_s", [1e-12, 2e-12, 3e-12, 4e-12]),
+                                        ("dither_delays_s", [0.0, 1e-12, math.nan, 3e-12]),
                                         ("lead_edges_s", [TAU] * 16), ("prescaler_top_hz", -1.0),
                                         ("cold_start", {"dead_s": 0.0, "times_s": [1e-9, 1e-9], "ratios": [0.5, 0.9],
                                                         "tail_s": 1e-8}),
@@ -239,7 +264,7 @@ def test_fit_source_rejects_bad_figures(key, value):
         model_lib.fit_source(found)
 
 
-@pytest.mark.parametrize("key", ["lag_s", "lead_edges_s", "map"])
+@pytest.mark.parametrize("key", ["lag_s", "lead_edges_s", "dither_delays_s", "map"])
 def test_fit_source_needs_every_figure(key):
     print(f"fit: {key} missing")
     found = blocks()
@@ -376,3 +401,72 @@ def test_cold_state_leaves_the_bias_without_current():
     state = dco_lib.cold_state(1.8)
     assert state["nbias"] == 0.0 and state["pbias"] == 1.8 and state["xdco.pmir"] == 1.8
     assert all(state[f"xdco.{node}"] == 0.0 for node in ("dtail", "gtail", "ddac", "gdac", "vcas", "vmid"))
+
+
+@pytest.mark.parametrize("slow", [0.3, -0.3])
+def test_tdc_bins_keep_the_alternating_stages_of_the_lock_region(slow):
+    print(f"TDC bins: lag stages that alternate {1 + slow:.1f} and {1 - slow:.1f} tau, each edge within 0.23 tau")
+    edges = [0.45 + sum(1 + (slow if k % 2 else -slow) for k in range(1, stage)) for stage in range(1, 17)]
+    rows = []
+    for x in model_lib.TDC_OFFSETS_TAU:
+        count = sum(1 for edge in edges if -x >= edge) if x < 0 else sum(1 for k in range(16) if x >= 0.6 + k)
+        rows.append((FLIP + x * TAU, count, x > 0, False, 0, TAU))
+    _, _, lag = model_lib.tdc_bins(rows, TAU)
+    for stage in range(4, 13):
+        assert lag[stage - 1] == pytest.approx(edges[stage - 1] * TAU, abs=0.23 * TAU)
+    odd = np.mean([lag[stage] - lag[stage - 1] for stage in range(5, 12, 2)])
+    even = np.mean([lag[stage] - lag[stage - 1] for stage in range(4, 12, 2)])
+    assert (odd - even) * np.sign(slow) > 0.3 * TAU
+
+
+def uniform(dither=(0.0, 0.25, 0.5, 0.75), lag_first=0.2):
+    return {"tau_s": TAU, "lead_edges_s": [(0.5 + k) * TAU for k in range(16)],
+            "lag_edges_s": [(lag_first + k) * TAU for k in range(16)],
+            "dither_delays_s": [delay * TAU for delay in dither]}
+
+
+@pytest.mark.parametrize("offset, dither, code", [
+    (-7.0, 0, 2),        # seven stages, divider first: -30 + 32
+    (-7.0, 1, -1),       # the dither pushes it past the eighth edge: -34 + 32 + 1
+    (-7.3, 3, 1),        # nine stages: -38 + 32 + 3 is clamped nowhere
+    (0.3, 0, 34),        # reference first, no stage: 2 + 32
+    (-0.1, 2, 28),       # divider first by 0.6 tau, one stage: -6 + 32 + 2
+    (-16.0, 0, -66),     # the line ran out
+    (16.0, 0, 66),
+])
+def test_tdc_code_of_known_offsets(offset, dither, code):
+    print(f"code: {offset} tau from the flip with dither state {dither} reads {code}")
+    assert model_lib.tdc_code(uniform(), offset * TAU, dither) == code
+
+
+def test_lock_point_of_a_uniform_line_with_ideal_dither():
+    print("lock point: eighth lag edge at 7.2 tau, so e averages zero there")
+    assert model_lib.lock_offset(uniform()) == pytest.approx(-7.2 * TAU, abs=1e-3 * TAU)
+
+
+def test_lock_point_follows_the_eighth_lag_edge():
+    print("lock point: the eighth lag edge, where the undelayed state changes sign last, whatever the dither step")
+    assert model_lib.lock_offset(uniform(lag_first=0.5)) == pytest.approx(-7.5 * TAU, abs=1e-3 * TAU)
+    assert model_lib.lock_offset(uniform((0.0, 0.3, 0.6, 0.9), lag_first=0.5)) == \
+        pytest.approx(-7.5 * TAU, abs=1e-3 * TAU)
+
+
+def test_lock_point_needs_a_sign_change(monkeypatch):
+    print("lock point: a mean code that never turns negative fails")
+    monkeypatch.setattr(model_lib, "mean_code", lambda blocks, offset: 1.0)
+    with pytest.raises(model_lib.ModelError):
+        model_lib.lock_offset(uniform())
+
+
+@pytest.mark.parametrize("dither", [{"delays_s": [0.0, 1e-12, 2e-12]}, {"delays_s": [0.0, 1e-12, -2e-12, 3e-12]},
+                                    {"delays_s": [0.0, 1e-12, 2e-12, 3 * TAU]}, {}, {"delays_s": "x"}])
+def test_garbled_dither_runs_fail(dither):
+    print(f"dither: {dither} fails")
+    with pytest.raises(model_lib.ModelError):
+        model_lib.checked_dither(dither, TAU)
+
+
+def test_dither_run_keeps_its_delays():
+    print("dither: four delays from 0 pass as they are")
+    assert model_lib.checked_dither({"tau_s": TAU, "delays_s": [0, 7e-12, 15e-12, 22e-12]}, TAU) == \
+        [0.0, 7e-12, 15e-12, 22e-12]

@@ -125,60 +125,6 @@ def test_spur_rejects_bad_records(change):
         model_lib.spur_dbc(*change(*phase_record(0.02)))
 
 
-def trajectory(values, settled=20):
-    return list(values) + [1, -1] * (settled // 2)
-
-
-def test_model_error_of_equal_runs_is_zero():
-    print("model error: the same trajectory twice")
-    run = trajectory([17, 13, 9, 7, 5, 3])
-    assert model_lib.model_error_pct(run, run) == 0.0
-
-
-def test_model_error_known_difference_both_orders():
-    print("model error: 2 LSB apart at one cycle of an 8 LSB step is 25 %")
-    first = trajectory([17, 13, 9, 7, 5, 3])
-    second = trajectory([17, 13, 5, 7, 5, 3])
-    assert model_lib.model_error_pct(first, second) == pytest.approx(25.0)
-    assert model_lib.model_error_pct(second, first) == pytest.approx(25.0)
-
-
-def test_model_error_swapped_sign():
-    print("model error: a run of the wrong sign differs by twice the step")
-    first = trajectory([17, 13, 9, 7, 5, 3])
-    second = [-value for value in first]
-    assert model_lib.model_error_pct(first, second) == pytest.approx(212.5)
-
-
-def test_model_error_stops_where_both_settle():
-    print("model error: differences after both runs stay within 2 LSB don't count")
-    first = [17, 9, 5, 3, 1, 3, 1, -1, 1, 3, -1, 1] + [1] * 10
-    second = [17, 9, 5, 3, -3, -1, 3, 1, -3, -1, 1, 3] + [-1] * 10
-    assert model_lib.model_error_pct(first, second) == 0.0
-
-
-def test_model_error_window_follows_the_slower_run():
-    print("model error: the window lasts until the later run settles, in either order")
-    fast = trajectory([17, 9, 5, 3, 1, 3])
-    slow = trajectory([17, 13, 11, 9, 7, 5])
-    assert model_lib.model_error_pct(fast, slow) == pytest.approx(37.5)
-    assert model_lib.model_error_pct(slow, fast) == pytest.approx(37.5)
-
-
-@pytest.mark.parametrize("first, second", [
-    (trajectory([17, 13, 9]), trajectory([17, 12, 9])),            # even code
-    (trajectory([17, 13, 9]), trajectory([17, 35, 9])),            # beyond full scale
-    (trajectory([17, 13, 9]), trajectory([17, 13.5, 9])),          # not a whole code
-    ([17, 13, 9, 33, 33, 33], trajectory([17, 13, 9])),            # never settles
-    (trajectory([17, 13, 9]), [17]),                               # too short
-    ([17] * 25 + [1] * 10, trajectory([17])[:12]),                 # shorter run ends first
-])
-def test_model_error_rejects_bad_input(first, second):
-    print("model error: bad trajectories must fail")
-    with pytest.raises(model_lib.ModelError):
-        model_lib.model_error_pct(first, second)
-
-
 @pytest.mark.parametrize("kpg, bandwidth", [(0.173, 2.0e6), (0.215, 2.6e6), (0.275, 3.5e6)])
 def test_linear_loop_bandwidth(kpg, bandwidth):
     print(f"linear loop: KP G = {kpg} gives about {bandwidth / 1e6} MHz")

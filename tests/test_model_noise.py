@@ -183,11 +183,11 @@ HEADER = ("H scenario=noise ratio=2 test_mode=0 seed=1 map_scale=1.000000000 noi
           "tdc_stop_s=4.0e-13")
 
 
-def noise_record(edges_ns, weight=True):
+def noise_record(edges_ns, locked=True):
     lines = [HEADER]
     lines += [f"R {k} {5.2e-9 + k * 20e-9:.6e} 4 1 0 1 9 61 8 1 0.2000 {k * 22.0:.6f}" for k in range(3)]
-    if weight:
-        lines.append("V weight_cycle 1")
+    if locked:
+        lines.append("V lock_cycle 1")
     lines += [f"T {value}" for value in edges_ns] + ["E 3"]
     return "\n".join(lines) + "\n"
 
@@ -206,9 +206,9 @@ def test_garbled_noise_records_fail(edges):
         model_lib.parse_record(noise_record(edges))
 
 
-def test_noise_run_without_w_fails():
-    print("noise run: a record in which the logic never measured w fails")
-    record = model_lib.parse_record(noise_record(["25.1", "26.9"], weight=False))
+def test_noise_run_that_never_locked_fails():
+    print("noise run: a record whose windows never began, because it never locked, fails")
+    record = model_lib.parse_record(noise_record(["25.1", "26.9"], locked=False))
     with pytest.raises(model_lib.LockFailure):
         pll.noise_figures({"record": record, "tone_s": AMPLITUDE_S}, {"record": record, "tone_s": -AMPLITUDE_S},
                           load_blocks(), 0.54)
@@ -227,8 +227,10 @@ def test_tone_residual_leaves_the_noise():
 LOOP_G, LOOP_KP, LOOP_SHARE = 0.3, 0.6875, 0.54
 
 
-def pair_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12):
-    """Two noise records of a linear loop, with shared noise and tones of the given signs."""
+def pair_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12, half_gain=1.0):
+    """Two noise records of a linear loop, with shared noise and tones of the given signs.
+
+    The loop's G is half_gain times larger while the tones are at half amplitude."""
     ki = LOOP_KP / 2 ** pll.TRACK_KI_SHIFT
     first = 10
     tone_edge = first + pll.JITTER_CYCLES
@@ -244,17 +246,18 @@ def pair_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12):
     for sign in (1, sign_of_mirror):
         response = np.zeros_like(times)
         for tone in TONES:
-            open_loop = model_lib.open_loop(tone, LOOP_G, LOOP_KP, ki, LOOP_SHARE)
-            value = open_loop / (1 + open_loop)
-            size = np.where(times >= half_s, 0.5, 1.0) * sign * AMPLITUDE_S * (times >= origin)
-            response += size * abs(value) * np.sin(2 * math.pi * tone * (times - origin) + np.angle(value))
+            for gain, part in ((LOOP_G, times < half_s), (LOOP_G * half_gain, times >= half_s)):
+                open_loop = model_lib.open_loop(tone, gain, LOOP_KP, ki, LOOP_SHARE)
+                value = open_loop / (1 + open_loop)
+                size = np.where(times >= half_s, 0.5, 1.0) * sign * AMPLITUDE_S * (times >= origin) * part
+                response += size * abs(value) * np.sin(2 * math.pi * tone * (times - origin) + np.angle(value))
         rows = {name: np.zeros(cycles) for name in model_lib.RECORD_FIELDS}
         rows["cycle"] = np.arange(cycles)
         rows["time"] = model_lib.FIRST_EDGE_S + np.arange(cycles) * model_lib.REF_PERIOD
         rows["lock"] = np.ones(cycles)
-        values = {"weight_cycle": first - 2, "window_from": first, "half_edge": half_edge,
+        values = {"lock_cycle": first - 2 - pll.LOCK_SETTLE_CYCLES, "window_from": first, "half_edge": half_edge,
                   "tone_edge": tone_edge + (mirror_tone_edge if sign != 1 or records else 0),
-                  f"read_{pll.WEIGHT}": 64, f"read_{pll.GAINS}": (5 << 5) | 22, f"read_{pll.GAIN_LOW}": 0,
+                  f"read_{pll.GAINS}": (5 << 5) | 22, f"read_{pll.GAIN_LOW}": 0,
                   f"read_{pll.GAIN_HIGH}": 4, "fine_gain_hz": 0.5e6}
         records.append(model_lib.Record(header={}, rows=rows, values=values, edges=times + shared + response))
     return records
@@ -271,6 +274,23 @@ def test_noise_pair_takes_the_shared_noise_out(monkeypatch):
     assert figures["bandwidth_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
     assert figures["bandwidth_half_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
     assert abs(figures["bandwidth_change_pct"]) < 1 and figures["bandwidth_spread_pct"] < 0.5
+    assert figures["bandwidth_halving_pct"] == pytest.approx(abs(figures["bandwidth_change_pct"]))
+
+
+@pytest.mark.parametrize("half_gain", [1.25, 0.8])
+def test_halving_check_reads_the_change_as_a_size(monkeypatch, half_gain):
+    print(f"pair: a loop whose G is {half_gain} times larger at half the tones reads its bandwidth's change as a size")
+    monkeypatch.setattr(pll.ngspice_run, "corner", lambda: {"corner": "tt"})
+    blocks = dict(load_blocks(), dco_noise={}, edge_noise={})
+    run, mirror = pair_records(half_gain=half_gain)
+    figures, _ = pll.noise_figures({"record": run, "tone_s": AMPLITUDE_S}, {"record": mirror, "tone_s": -AMPLITUDE_S},
+                                   blocks, LOOP_SHARE)
+    ki = LOOP_KP / 2 ** pll.TRACK_KI_SHIFT
+    full, _ = model_lib.linear_loop(LOOP_G, LOOP_KP, ki, LOOP_SHARE)
+    half, _ = model_lib.linear_loop(LOOP_G * half_gain, LOOP_KP, ki, LOOP_SHARE)
+    assert figures["bandwidth_halving_pct"] == pytest.approx(100 * abs(half / full - 1), rel=0.05)
+    assert (figures["bandwidth_change_pct"] > 0) == (half_gain > 1)
+    assert figures["bandwidth_halving_pct"] > 10
 
 
 @pytest.mark.parametrize("sign, shift", [(1, 0), (-1, 1)])
@@ -340,14 +360,17 @@ def test_noise_run_plan_and_plusargs():
     assert sum(1 for run in runs if run.get("spur")) == 1
     settings = pll.plusargs(noise[0])
     mirrored = pll.plusargs(noise[1])
-    assert settings["noise"] == 1 and settings["reads_after_weight"] == 1 and settings["scenario"] == "noise"
+    assert settings["noise"] == 1 and settings["scenario"] == "noise"
+    assert settings["lock_settle"] == pll.LOCK_SETTLE_CYCLES and settings["lock_by"] == pll.LOCK_CYCLES
     assert float(settings["ref_tone_s"]) == pytest.approx(pll.TONE_TAU * blocks["tau_s"], rel=1e-5)
     assert float(mirrored["ref_tone_s"]) == pytest.approx(-pll.TONE_TAU * blocks["tau_s"], rel=1e-5)
     assert {key: value for key, value in mirrored.items() if key != "ref_tone_s"} == \
         {key: value for key, value in settings.items() if key != "ref_tone_s"}
     assert [float(settings[f"ref_tone{index}_hz"]) for index in range(len(pll.TONES_HZ))] == list(pll.TONES_HZ)
-    assert {settings[f"read{index}_addr"] for index in range(4)} == {pll.WEIGHT, pll.GAINS, pll.GAIN_LOW, pll.GAIN_HIGH}
-    assert settings["cycles"] > pll.WEIGHT_CYCLES + pll.JITTER_CYCLES + 2 * pll.TONE_CYCLES
+    assert {settings[f"read{index}_addr"] for index in range(3)} == {pll.GAINS, pll.GAIN_LOW, pll.GAIN_HIGH}
+    assert {settings[f"read{index}_cycle"] for index in range(3)} == {pll.LOCK_CYCLES}
+    assert "read3_cycle" not in settings and not any("weight" in key for key in settings)
+    assert settings["cycles"] > pll.LOCK_CYCLES + pll.JITTER_CYCLES + 2 * pll.TONE_CYCLES
     assert "noise" not in pll.plusargs(runs[2])
 
 

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import loop_measure  # noqa: E402
 import model_lib  # noqa: E402
 
 CASE = ROOT / "tests/cases/model_blocks_tt.json"
@@ -15,6 +16,10 @@ TARGET_HZ = 22 * 50e6
 
 
 def load_blocks():
+    """The case's block figures, with dither delays of a fifth, a half and four fifths of a stage.
+
+    The case came from a TDC without dither, so the delays stand in, unequal
+    so that a dither state taken for another shows."""
     case = json.loads(CASE.read_text())
     blocks = {key: value for key, value in case.items() if key not in ("note", "band_map_hz")}
     blocks["map"] = {}
@@ -22,6 +27,8 @@ def load_blocks():
         for fine, value in zip(model_lib.MAP_CODES, codes):
             if value is not None:
                 blocks["map"][(int(band), fine, 8)] = float(value)
+    blocks["dither_delays_s"] = [share * blocks["tau_s"] for share in (0.0, 0.2, 0.5, 0.8)]
+    blocks["lock_offset_s"] = model_lib.lock_offset(blocks)
     return blocks
 
 
@@ -55,31 +62,53 @@ def step(tmp_path_factory):
     return build(folder, blocks), folder, blocks
 
 
+def lock_pair(blocks, lsb=0.0):
+    """ckp minus ckr (s) of a pair lsb LSBs from the lock point, toward the flip."""
+    return model_lib.lock_pair_s(blocks) + lsb * blocks["tau_s"]
+
+
+def phase_offsets(run):
+    return model_lib.record_offsets(run, model_lib.MEASURED_EDGE - 1)
+
+
 def test_two_seeds_score_below_five_percent(step):
-    print("model: 8 LSB phase step at two seeds of starting phase")
+    print("model: 8 LSB phase step at two seeds of starting phase, compared in time")
     program, folder, blocks = step
-    runs = [model_lib.phase_step(program, folder, blocks["tau_s"], seed=seed) for seed in (1, 5)]
-    errors = [run.rows["e"][model_lib.MEASURED_EDGE:] for run in runs]
-    score = model_lib.model_error_pct(errors[0], errors[1])
+    runs = [model_lib.phase_step(program, folder, lock_pair(blocks, 8.0), seed=seed) for seed in (1, 5)]
+    lock = lock_pair(blocks)
+    score = loop_measure.phase_error_pct(phase_offsets(runs[0]), phase_offsets(runs[1]), lock, 8 * blocks["tau_s"],
+                                         2 * blocks["tau_s"])
     print(f"model: seeds differ by {score:.1f} % of the step")
     assert score < 5.0
 
 
-def test_first_pair_reads_the_step(step):
-    print("model: an 8 LSB lead reads e = 17, a 5 LSB lag reads e = -11")
+def dither_state(blocks, run, offset):
+    """The dither state of the first measured pair, from the offset that the TDC model saw."""
+    seen = run.rows["error_lsb"][model_lib.MEASURED_EDGE] * blocks["tau_s"]
+    delays = np.array(blocks["dither_delays_s"])
+    state = int(np.argmin(np.abs(offset - seen - delays)))
+    assert offset - seen == pytest.approx(delays[state], abs=1e-15)
+    return state
+
+
+@pytest.mark.parametrize("lsb", [7.7, 8.4, 3.0, -4.5])
+def test_first_pair_reads_the_code_of_its_offset(step, lsb):
+    print(f"model: a pair {lsb} LSB from the lock point reads the code that its offset and dither state give")
     program, folder, blocks = step
-    lead = model_lib.phase_step(program, folder, blocks["tau_s"], step_lsb=8.0, cycles=12)
-    assert lead.rows["e"][model_lib.MEASURED_EDGE] == 17
-    lag = model_lib.phase_step(program, folder, blocks["tau_s"], step_lsb=-5.0, cycles=12)
-    assert lag.rows["e"][model_lib.MEASURED_EDGE] == -11
+    run = model_lib.phase_step(program, folder, lock_pair(blocks, lsb), cycles=12)
+    offset = blocks["lock_offset_s"] + lsb * blocks["tau_s"]
+    code = model_lib.tdc_code(blocks, offset, dither_state(blocks, run, offset))
+    assert run.rows["e"][model_lib.MEASURED_EDGE] == code
+    assert np.sign(code) == np.sign(lsb)
 
 
 def test_loop_pulls_the_step_in(step):
     print("model: the loop settles within 2 LSB and the fine code first rises")
     program, folder, blocks = step
-    run = model_lib.phase_step(program, folder, blocks["tau_s"], cycles=60)
-    errors = run.rows["e"][model_lib.MEASURED_EDGE:]
-    assert model_lib.settle_index(errors, 4) < 30
+    run = model_lib.phase_step(program, folder, lock_pair(blocks, 8.0), cycles=60)
+    errors = phase_offsets(run) - lock_pair(blocks)
+    assert loop_measure.settle_index(errors, 2 * blocks["tau_s"]) < 30
+    assert errors[0] == pytest.approx(8 * blocks["tau_s"])
     assert run.rows["fine"][model_lib.MEASURED_EDGE + 2] > PRESETS["FinePreset"]
 
 
@@ -142,7 +171,7 @@ def test_prescaler_misdivides_above_its_top(tmp_path):
     program = build(tmp_path, blocks, "slow_prescaler")
     run = model_lib.run_model(program, tmp_path / "slow.txt", {"cycles": 8, "dco_warm": 1})
     assert run.values["misdivisions"] > 100
-    assert run.rows["e"][model_lib.MEASURED_EDGE] == 33
+    assert run.rows["e"][model_lib.MEASURED_EDGE] == model_lib.FULL_SCALE
 
 
 @pytest.mark.parametrize("removed", [(0, 127), (0, 64, 127)])
@@ -162,19 +191,20 @@ def band_codes(blocks):
     return [(band, low is not None) for band, (low, _, _) in sorted(model_lib.band_table(blocks).items())]
 
 
-def test_step_errors_at_the_ring_frequency(tmp_path):
-    print("model: step_errors at the preset's own frequency matches phase_step, and a faster ring pulls e down")
+def test_step_record_at_the_ring_frequency(tmp_path):
+    print("model: step_record at the preset's own frequency matches phase_step, and a faster ring pulls the phase in")
     blocks = load_blocks()
     fit = tmp_path / "fit.sv"
     fit.write_text(model_lib.fit_source(blocks))
     presets = {key: value for key, value in PRESETS.items() if key != "TestMode"}
     own = model_lib.code_hz(blocks, BAND, FINE, 8)
-    same = model_lib.step_errors(blocks, tmp_path, fit, presets, own, cycles=30)
+    start = lock_pair(blocks, 8.0)
+    same = phase_offsets(model_lib.step_record(blocks, tmp_path, fit, presets, own, start, cycles=30))
     program = build(tmp_path, blocks, "direct")
-    direct = model_lib.phase_step(program, tmp_path, blocks["tau_s"], cycles=30).rows["e"][model_lib.MEASURED_EDGE:]
+    direct = phase_offsets(model_lib.phase_step(program, tmp_path, start, cycles=30))
     assert list(same) == list(direct)
-    faster = model_lib.step_errors(blocks, tmp_path, fit, presets, own * 1.0005, cycles=30)
-    assert faster[0] == same[0] and faster[2] < same[2]
+    faster = phase_offsets(model_lib.step_record(blocks, tmp_path, fit, presets, own * 1.0005, start, cycles=30))
+    assert faster[0] == pytest.approx(same[0], abs=1e-15) and faster[2] < same[2]
 
 
 def test_warm_start_needs_no_start_profile(tmp_path):
@@ -185,8 +215,8 @@ def test_warm_start_needs_no_start_profile(tmp_path):
     fit.write_text(model_lib.fit_source(blocks))
     presets = {key: value for key, value in PRESETS.items() if key != "TestMode"}
     record = model_lib.step_record(blocks, tmp_path, fit, presets, model_lib.code_hz(blocks, BAND, FINE, 8),
-                                   step_lsb=-8.0, cycles=12)
-    assert record.rows["error_lsb"][model_lib.MEASURED_EDGE] == pytest.approx(-8.0, abs=0.01)
+                                   lock_pair(blocks, -6.0), cycles=12)
+    assert phase_offsets(record)[0] == pytest.approx(lock_pair(blocks, -6.0), abs=1e-15)
     assert record.rows["e"][model_lib.MEASURED_EDGE] < 0
     program = build(tmp_path, blocks, "no_profiles")
     with pytest.raises(model_lib.ModelError):

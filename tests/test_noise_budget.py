@@ -30,7 +30,7 @@ EDGES = {"reference_s": 0.4e-12, "tdc_start_s": 0.3e-12, "tdc_stop_s": 0.3e-12, 
 def noise_file(**changes):
     frequency = np.logspace(3, math.log10(25e6), 200)
     noise = {"corner": "tt", "carrier_hz": CARRIER, "ref_hz": REF, "ratio": RATIO, "tau_s": TAU,
-             "fine_hz_per_lsb": 0.43e6, "true_g": G, "trim_g": G, "kp": KP, "ki": KI, "w": 64, "effective_g": G,
+             "fine_hz_per_lsb": 0.43e6, "true_g": G, "trim_g": G, "kp": KP, "ki": KI, "effective_g": G,
              "old_share": SHARE, "dco": {"white_hz2": 600.0, "flicker_hz3": 6e8},
              "edges": dict(EDGES, method={key: "estimate" for key in EDGES}), "jitter_ps": 7.0,
              "model_psd": {"frequency_hz": frequency.tolist(), "phase_rad2_per_hz": (1e-9 * np.ones(200)).tolist()}}
