@@ -462,3 +462,56 @@ Review of the first transistor loop
      - The dco bench prints the tail current's noise at 1 MHz at every
        corner (row 5), held by no row. Row jitter of the model bench with the noise
        estimate, at every corner, and ``make budget``.
+
+Review of the change to the loop in lock
+----------------------------------------
+
+The bandwidth missed its row at every corner with the TDC locking at its
+arbiter, so the plan was changed to a dithered detector locking mid-line and
+read again by a reviewer who had no part in it. Rows 25 and 26 are the faults
+shown against the changed plan. Its findings on the DCO's reference, the
+logic's size and a ratio change after drift come with the parts that fix them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 27 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With a sigma-delta on ckp fed across a synchronised toggle, at tt and
+       N = 20 a ckp edge falls within about 1 ns of the falling ckr edge
+       where the word changes. The fraction then lags the integer by 1 to
+       1.5 cycles, each carry kicks the phase by 0.26 to 0.39 tau, and a
+       linear model of the loop gives 3.65 to 4.19 MHz and 57 to 50 degrees.
+     - high
+     - No sigma-delta crosses a clock domain. The fine code stays integer,
+       and a one-LSB unit driven from the falling ckr edge beside the filter
+       is added only if the model shows fine-code quantization above 4 ps or
+       the halving check fails.
+     - Rows bandwidth and bandwidth_modulation (the change when the
+       modulation is halved, at most 3 %) and jitter of the model bench at
+       every corner, and ``make budget`` for the fine-code quantization's
+       share.
+   * - 26
+     - At ff the bins beside the arbiter are 0.54 and 0.11 tau, so a dither
+       of one stage at the arbiter gives a slope of 2.0 to 2.7 at lock
+       against 1.34 over the trim's excursions. KP G in lock becomes 0.32 to
+       0.44, and a discrete-time study of the loop gave over 7 MHz.
+     - high
+     - A fixed delay of about eight line stages in the TDC's reference path
+       puts the lock point mid-line, and the decode takes eight LSB back.
+       A dither of 0, 1/4, 1/2 or 3/4 of a stage from stages of the line's
+       own kind follows tau, and the decode takes it back too. The trim's
+       G is then the gain in lock, and w is removed.
+     - Rows tdc_dither_step_low, tdc_dither_step_high and tdc_dither_slope
+       of the dither bench at every corner, and the same rows in 10
+       mismatch samples. Rows bandwidth and bandwidth_modulation of the
+       model bench. Logic bench case ``dither`` (the mean error in lock must
+       not follow the dither state), which catches
+       ``tests/faults/logic_dither_added.patch``. RTL tests ``decode m=8
+       lead=0 pend=0 dither=3`` and the other decode checks, and ``a
+       quarter-LSB error steps the code on cycle 3968``.

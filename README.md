@@ -21,26 +21,29 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. Figures come from the `.ci/run` of commit 4ffef95 on a clean clone, except the flow's, which come from `make flow` outside CI as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. The model, loop and dither rows come from `signoff sim signoff/vettra.toml` of those benches at each corner on the design with the dithered TDC, before its commit. The block rows come from the `.ci/run` of commit 4ffef95 on a clean clone, whose DCO, prescaler, corrector and output buffer are unchanged, and the flow's from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | DCO range (GHz) | 0.95 to 1.16 at least | 0.782 to 1.296 | 0.730 to 1.236 | 0.852 to 1.368 | dco |
 | Band overlap (% of step) | at least 20 | 69.6 | 78.1 | 67.4 | dco |
 | Prescaler range, /10 and /11, extracted (GHz) | 0.7 to 1.4 at least | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | prescaler |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 3.87 (missed) | 5.75 (missed) | 4.95 (missed) | model |
-| Phase margin (degrees) | at least 50 | 61.2 | 56.4 | 57.9 | model |
-| Lock from reset (us) | at most 20 | 15.56 | 15.60 | 15.68 | model |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.90 | 10.92 | 10.94 | model |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 12.19 | 8.28 | 13.73 | model |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.975 | 3.122 | 4.127 (missed) | model |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 3.77 (missed) | 14.71 (missed) | 11.61 (missed) | model |
+| Phase margin (degrees) | at least 50 | 68.2 | 67.7 | 65.9 | model |
+| Lock from reset (us) | at most 20 | 15.58 | 15.66 | 15.70 | model |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.48 | 8.06 | 9.10 | model |
 | Lock held from -40 to 125 C (project row) | 1 | 0 (missed) | | | model |
 | Duty cycle after correction, 1.00 and 1.10 GHz (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | duty |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 7.02 | | | loop |
-| Reference spur (dBc, stretch) | at most -35 | -93.4 | -83.1 | -108.8 | model |
-| Relock from standby (us, stretch) | at most 2 | 1.44 | 1.50 | 1.80 | model |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | | | loop |
+| Reference spur (dBc, stretch) | at most -35 | -87.9 | -99.0 | -89.6 | model |
+| Relock from standby (us, stretch) | at most 2 | 1.50 | 1.52 | 1.52 | model |
 | Transistor loop locked | 1 | 1 | 1 | 1 | loop |
-| Model against transistors (% of step) | at most 20 | 12.5 | 12.5 | 0.0 | loop |
-| Logic bench failures | 0 | 0 of 75 | | | logic |
+| Model against transistors, phase error in time (% of step) | at most 20 | 2.27 | 3.91 | 4.86 | loop |
+| TDC dither step (tau, project row; 10 mismatch samples at tt 0.238 to 0.265) | 0.2 to 0.3 | 0.252 to 0.257 | 0.250 to 0.254 | 0.257 to 0.264 | dither |
+| Slope of the dithered TDC at lock (project row; 10 mismatch samples at tt 0.748 to 1.364, missed) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | dither |
+| Logic bench failures | 0 | 0 of 77 | | | logic |
 | Setup slack, slow corner (ns) | at least 0 | -27.8 (missed; global route, `make flow`, outside CI) | | | flow |
 | Hold slack, fast corner (ns) | at least 0 | 0.131 (global route, outside CI) | | | flow |
 
@@ -90,7 +93,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, on the PDK's device
 | vettra_refbuf | ref_in ckr | Schmitt input and inverter |
 | vettra_dco | en boost nbias band0..band4 fine0..fine6 aux0..aux3 ckv_p ckv_n | Three-stage differential ring, 5-bit band bank, 7-bit fine and 4-bit auxiliary steering DACs (one aux unit is 16 fine LSBs), filtered mirror gates shorted while boost is high |
 | vettra_prescaler | en rst nbias ckv_p ckv_n mc ckp | Divide-by-5/6 core of current-mode latches, then divide-by-2 (mc = 1 selects 11) |
-| vettra_tdc | rst ckr ckp div_d ckd therm0..therm15 lead pend | Retime flip-flop, PFD, 16-stage line sampled by kit flip-flops |
+| vettra_tdc | rst ckr ckp div_d dith0 dith1 ckd therm0..therm15 lead pend | Retime flip-flop, reference delay of about eight stages and a dither delay of 0 to 3/4 stage, PFD, 16-stage line sampled by kit flip-flops |
 | vettra_dcc | en nbias ckv_p ckv_n ck_sense ckc | Differential-to-CMOS input, current-starved pair, RC duty detector and error amplifier |
 | vettra_outbuf | ckc ck_tx | Tapered inverters into 16 dfxtp_1 clock pins and 100 fF |
 
@@ -98,21 +101,23 @@ The prescaler samples mc on the input edge that raises ckp, so a value set after
 
 ## Logic
 
-The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The TDC decode forms e = s (2m + 1) in half LSBs, with s = +1 when the reference came first, and full scale (33) with the sign of lead while an edge is still awaited. The sequencer, the PI filter and the lock detectors act on the falling edge of ckr, the registers and div_rst on the rising edge, and the search counter on ckp. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S.
+The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The sequencer, the PI filter and the lock detectors act on the falling edge of ckr, the registers and div_rst on the rising edge, and the search counter on ckp. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S.
+
+The TDC delays the reference by about eight line stages before its PFD, and by a further 0, 1/4, 1/2 or 3/4 of a stage set by dith0 and dith1. In lock the divided edge therefore falls among the line's own stages, eight from the arbiter. The logic drives the dither from a 15-bit LFSR stepped twice a reference cycle, so both bits are fresh every cycle, and changes it on the falling edge. The decode forms e in quarter LSBs from the stages passed m and the sign s (+1 when the reference came first), e = 2 s (2m + 1) + 32 + dither, which takes the eight-stage offset and the dither of that edge back. On the reference-first side e saturates at +66 (16.5 LSB), and on the other side, where the line ends eight stages past the lock point, at -34, its last step. Averaged over the dither the code is a staircase of quarter steps, which the noise in lock smooths into a line whose slope is the trimmed one.
 
 After reset release the sequencer steps through start-up, band search, Acquire, trim and Track, as the datasheet's Start-up and calibration section describes.
 
-The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The phase is held 8 LSB off zero while the kicks run, because the TDC's bins next to zero are narrower than tau.
+The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The trim takes e as the decode gives it, so a kick that reaches the line's end clips and reads G low, and it holds the phase 1 LSB toward the reference-first side, which keeps that clipping rare. Every other state takes the saturated -34 as full scale (-66), so that the loop pulls in from either side as hard as from a whole line. The trimmed KP (KP G = 0.215, KI = KP / 32) is the gain in lock, and the integrator keeps 16 fraction bits, so a quarter-LSB error still integrates.
 
 When the fine code leaves 24 to 103 in Acquire or Track, aux moves one unit toward the centre and the integrator 16 codes the other way on the same edge. aux is set to 8 at the start of each search, stays within 0 to 15, and is kept in standby. The first divider cycle after a restart divides by 10 in both prescaler cycles, which brings the first divided edge about one DCO cycle nearer the reference at N = 21 and two at N = 22.
 
 Where the DCO's G is far above the band table's, Acquire's error keeps swinging across zero at large values: at the sixth reversal of sign between errors of 9 or more, Acquire halves its gain and the trim its first kick. The trim's first period also gives a lag-1 correlation; where it lies outside half to twice what the table's G predicts, the kick and KP are rescaled from it and the trim runs again. Acquire restarts the divider, keeping the codes, when the phase error outgrows what the codes can pull back: the divided edge more than half a cycle late twice in a row, or a full-scale error that holds the fine code at a rail for four cycles. A short search after a wake or a ratio change moves its window of eight bands once when its first count shows the window to be wrong.
 
-The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
+The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e (+66, or -34 on the side where the line ends) or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
 
 In standby the DCO and the corrector are off, the prescaler and TDC are held in div_rst, the sequencer is frozen, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. On wake-up the logic waits 12 reference cycles for the DCO, then releases div_rst on a ckr edge. With the flag set the loop goes through Acquire to Track, and with the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
 
-In test mode the sequencer is held in Track with the manual band, fine code, aux and gains and w = 1, and the divider is released on the third rising reference edge after reset. The loop bench uses it to start the transistor loop near lock.
+In test mode the sequencer is held in Track with the manual band, fine code, aux and gains, the dither runs as in normal operation, and the divider is released on the third rising reference edge after reset. The loop bench uses it to start the transistor loop near lock.
 
 `rtl/vettra_band_table.sv`, the Acquire gains by band, is written by `scripts/band_table.py`. `scripts/trim_study.py` is the difference-equation study that chose the trim sequence's start state.
 
@@ -128,13 +133,13 @@ The register map is in the datasheet.
 |---|---|
 | in_i[20:0] | rst_n, ckr, ckp, lead, pend, therm[15:0] |
 | codes_o[15:0] | band[4:0], fine[6:0], aux[3:0] |
-| status_o[17:0] | mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state[2:0], e[6:0] |
+| status_o[20:0] | mc, div_d, div_rst, dco_en, dco_boost, dcc_en, lock, cal_fail, state[2:0], dith[1:0], e[7:0] |
 
 ## Model and loop benches
 
-Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, offset and bin edges from 8 offsets, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
+Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, its bin edges near the arbiter and over the lock region from 24 offsets, its four dither delays, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
 
-Last comes a pair of runs at N = 22 with noise on, which share every seed and differ only in the sign of the tones. Each locks from reset, waits until the logic has measured w, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones of 0.03 tau (1.2 to 6.0 MHz) on the reference edges for 20,000 cycles, then the same tones at half that size. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the pair's difference), with KP w and KI as the logic set them, and `bandwidth_half_mhz` the same at half the modulation. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
+Last comes a pair of runs at N = 22 with noise on, which share every seed and differ only in the sign of the tones. Each locks from reset, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones of 0.25 tau each (1.2 to 6.0 MHz) on the reference edges for 12,000 cycles, then the same tones at half that size. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the pair's difference), with KP and KI as the logic set them, `bandwidth_half_mhz` the same at half the modulation, and `bandwidth_halving_pct` the change between them. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
 
 ### Noise estimate
 
@@ -148,7 +153,7 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 
 `benches/dco_noise.py` and `benches/edge_noise.py` hold these measurements, and the dco and tdc benches print their parts at each corner. `make budget` (`scripts/noise_budget.py`) starts a model bench run at tt, carries each source through the loop's transfer functions with the gains that the run chose, prints the jitter by source and draws `doc/phase_noise.png`.
 
-The loop bench (`pll.py loop`, N from `VETTRA_N`, default 22) picks the band and fine code nearest N times 50 MHz from two short runs that wake the DCO from standby, measures the local fine gain, tau and the TDC's bins, and builds the logic in test mode with those presets, aux 8 and KP for KP G = 0.215 with KI = KP / 32. The whole transistor deck starts from standby with reset held for 8 reference cycles, and the reference edge is then placed 8 TDC LSB before the first divided edge. It runs for 1.38 us, 21 cycles past the lock flag. A model run starts from the same codes, gains and first phase error, with the model's map scaled to the ring frequency measured in the deck. The bench prints `locked` (the lock flag set and abs(e) <= 3 at each of the last 20 reference cycles), `power_mw` (supply power over the last 0.5 us) and `model_error_pct`, the largest difference between the two runs' e, cycle by cycle from the step until both stay within 2 LSB, as a share of the 8 LSB step. One code of e is half an LSB, so 6.25 %.
+The loop bench (`pll.py loop`, N from `VETTRA_N`, default 22) picks the band and fine code nearest N times 50 MHz from two short runs that wake the DCO from standby, measures the local fine gain, tau and the TDC's bins, and builds the logic in test mode with those presets, aux 8 and KP for KP G = 0.215 with KI = KP / 32. The whole transistor deck starts from standby with reset held for 8 reference cycles, and the reference edge is then placed so that the first divided edge comes 8 TDC LSB after the lock point, on the reference-first side, where the line is linear for 16 LSB. It runs for 1.38 us, 21 cycles past the lock flag. A model run starts from the same codes, gains and first phase error, with the model's map scaled to the ring frequency measured in the deck. The bench prints `locked` (the lock flag set and abs(e) <= 3 half LSBs at each of the last 20 reference cycles), `power_mw` (supply power over the last 0.5 us) and `model_error_pct`, the largest difference between the two runs' phase error in time, as a share of the step. The transistor run's phase error is each reference edge's nearest rising ckp edge in the waveform, and the model's comes from its own edge times, both taken from the lock point, cycle by cycle from the step until the later run stays near the lock point. The codes e of both runs are printed too.
 
 The loop deck runs with KLU and no device bypass at a 20 ps step, the same as the block runs, because bypass moved the ring by about 600 ppm. It loads ck_tx with the measured capacitance of the 16 serializer clock pins and 100 fF of wire. The flip-flops themselves would cost a third of every time step, and the duty bench keeps them.
 

@@ -27,7 +27,7 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 | vettra_refbuf | spice/vettra_refbuf.spice | Schmitt input and inverter, ckr |
 | vettra_dco | spice/vettra_dco.spice | Three-stage differential ring on nfet_01v8_lvt at twice minimum length. 5-bit MIM band bank, 7-bit fine DAC and 4-bit auxiliary DAC (one unit is 16 fine LSBs), both steering their units between the ring's tail and a dump |
 | vettra_prescaler | layout/vettra_prescaler.tcl, spice/vettra_prescaler.spice | Divide-by-5/6 core of current-mode latches and a divide-by-2, so divide-by-11 alternates five and six. Drawn, 75.78 by 51.78 um |
-| vettra_tdc | spice/vettra_tdc.spice | Retime flip-flop, PFD of kit flip-flops with a reset delay, 16 inverters sampled by kit flip-flops |
+| vettra_tdc | spice/vettra_tdc.spice | Retime flip-flop, a reference delay of about eight line stages and a dither delay of 0, 1/4, 1/2 or 3/4 stage set by dith0 and dith1, PFD of kit flip-flops with a reset delay, 16 inverters sampled by kit flip-flops |
 | vettra_dcc | spice/vettra_dcc.spice | Differential-to-CMOS input, current-starved inverter pair, RC duty detector on ck_tx and an error amplifier |
 | vettra_outbuf | spice/vettra_outbuf.spice | Tapered inverters into the serializer's load |
 | vettra_logic | rtl/*.sv | Sequencer, band search, gain trim, PI filter, lock detection, aux recentring, swallow counter and register block |
@@ -45,7 +45,7 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 | reg_addr[3:0], reg_wdata[7:0], reg_we | input | Register bus, sampled on the rising edge of ckr (the buffered ref_in) |
 | reg_rdata[7:0] | output | Register read data, combinational from reg_addr |
 
-The transistor top level used by the benches, `spice/vettra_top.spice`, brings out ref_in, rst_n, ck_tx, lock and the error code e[6:0] for observation. It ties the register bus off, and the reset values of the registers come from parameters of the co-simulated logic.
+The transistor top level used by the benches, `spice/vettra_top.spice`, brings out ref_in, rst_n, ck_tx, lock and the error code e[7:0] (quarter LSBs, two's complement) for observation. It ties the register bus off, and the reset values of the registers come from parameters of the co-simulated logic.
 
 ## Operating conditions
 
@@ -69,9 +69,9 @@ After rst_n is released, the logic goes through the states below without any reg
 |---|---|---|---|
 | Start-up | 0 | Fine code 64, aux 8, dco_boost high for 40 cycles so that the DCO's mirror filters charge fast | 51 (12 on a wake from standby) |
 | Band search | 1 | Holds the prescaler at /10, counts ckp over 80 cycles against 8N after 2 cycles of settling, five binary steps, and takes the nearer of the two bands that bracket 8N | about 426 (about 256 after a ratio change) |
-| Acquire | 2 | Restarts the divider and TDC on a ckr edge, runs with gains from a table indexed by band, and ends after 8 cycles with abs(e) <= 3 | at most 152 |
+| Acquire | 2 | Restarts the divider and TDC on a ckr edge, runs with gains from a table indexed by band, and ends after 8 cycles with the phase error under 2 LSB (abs(e) <= 7 quarter LSBs) | at most 152 |
 | Trim | 3 | Adds kicks of plus or minus d from a 63-cycle m-sequence to the fine code, correlates each kick with e over three periods, measures G and sets KP = M 2^-E for KP G = 0.215 and KI = KP / 32 | 227 |
-| Track | 4 | Runs with the trimmed gains, recentres aux, and raises lock after 32 cycles with abs(e) <= 3. The corrector is enabled at lock. The logic then measures w in lock | about 33 to lock |
+| Track | 4 | Runs with the trimmed gains, recentres aux, and raises lock after 32 cycles with the phase error under 2 LSB. The corrector is enabled at lock | about 33 to lock |
 | Failed | 5 | cal_fail is raised, the nearest codes are held and lock is never reported | |
 
 Lock from reset release takes at most 15.68 us over the three corners, all three ratios, targets across a band step and two seeds of starting phase (model, CI run of 4ffef95). With the targets moved across two band steps in 1 MHz steps and over 50 seeds, `make sweeps` found at most 15.84 us (model, `doc/sweeps.md`). Wait for lock before you start the serializer. ck_tx toggles from start-up on, at a frequency that moves during calibration, and its duty cycle is corrected from lock on.
@@ -114,7 +114,7 @@ The bus is 8 bits wide, synchronous to ckr and written on its rising edge.
 |---|---|---|---|---|
 | 0x0 | S | [1:0] | 2 | N = 20 + S. 3 is stored as 2. A change reruns the search and clears the calibration-valid flag |
 | 0x0 | standby | [2] | 0 | DCO, corrector and output buffer off, divider and TDC held, sequencer frozen |
-| 0x0 | test | [3] | 0 | Track with the manual codes and gains and w = 1 |
+| 0x0 | test | [3] | 0 | Track with the manual codes and gains |
 | 0x0 | DCC force | [4] | 0 | Corrector on without lock, except in standby |
 | 0x1 | band | [4:0] | 16 | Manual band (test mode) |
 | 0x2 | fine | [6:0] | 64 | Manual fine code. A write in test mode loads the code and the integrator |
@@ -126,7 +126,7 @@ The bus is 8 bits wide, synchronous to ckr and written on its rising edge.
 | 0x9, 0xA, 0xB | band, fine, aux | [4:0], [6:0], [3:0] | | Codes in use (read only) |
 | 0xC, 0xD | G | [7:0], [4:0] | 0 | G measured by the trim, 13 bits with 12 fractional (read only) |
 | 0xE | KP | [4:0] M, [7:5] E | | KP in use (read only) |
-| 0xF | w | [6:0] | 64 | Weight of the proportional step in lock, 6 fractional bits (read only) |
+| 0xF | e | [7:0] | 0 | Last phase error taken by the loop, in quarter LSBs, two's complement (read only) |
 
 ## Performance
 
@@ -140,18 +140,21 @@ Each figure names its run and whether it comes from the model, the schematic or 
 | DCO highest frequency (GHz) | at least 1.16 | 1.296 | 1.236 | 1.368 | | schematic | CI of 4ffef95 |
 | Band overlap (% of step) | at least 20 | 69.6 | 78.1 | 67.4 | | schematic | CI of 4ffef95 |
 | Prescaler range, /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | top 3.38 to 3.73 | extracted | CI of 4ffef95 |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 3.87 (missed) | 5.75 (missed) | 4.95 (missed) | | model | CI of 4ffef95 |
-| Phase margin (degrees) | at least 50 | 61.2 | 56.4 | 57.9 | | model | CI of 4ffef95 |
-| Lock from reset (us) | at most 20 | 15.56 | 15.60 | 15.68 | | model | CI of 4ffef95 |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.90 | 10.92 | 10.94 | | model | CI of 4ffef95 |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 12.19 | 8.28 | 13.73 | | model with simulated device noise | CI of 4ffef95 |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.975 | 3.122 | 4.127 (missed) | | model | `signoff sim` of this change |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 3.77 (missed) | 14.71 (missed) | 11.61 (missed) | | model | `signoff sim` of this change |
+| Phase margin (degrees) | at least 50 | 68.2 | 67.7 | 65.9 | | model | `signoff sim` of this change |
+| Lock from reset (us) | at most 20 | 15.58 | 15.66 | 15.70 | | model | `signoff sim` of this change |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | | model | `signoff sim` of this change |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.48 | 8.06 | 9.10 | | model with simulated device noise | `signoff sim` of this change |
 | Duty cycle after correction, worse of 1.00 and 1.10 GHz (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | 49.81 to 50.50 | schematic | CI of 4ffef95 |
 | Duty cycle with the corrector off, worse of the two (%) | reported | 54.12 | 61.54 | 47.81 | 50.31 to 57.39 | schematic | CI of 4ffef95 |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 7.02 | 6.49 | 7.57 | | schematic, extracted prescaler | CI of 4ffef95 |
-| Reference spur (dBc, stretch) | at most -35 | -93.4 | -83.1 | -108.8 | | model | CI of 4ffef95 |
-| Relock from standby (us, stretch) | at most 2 | 1.44 | 1.50 | 1.80 | | model | CI of 4ffef95 |
-| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | CI of 4ffef95 |
-| Model against transistors after an 8 LSB step (% of step) | at most 20 | 12.5 | 12.5 | 0.0 | | model and schematic | CI of 4ffef95 |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | 6.57 | 7.66 | | schematic, extracted prescaler | `signoff sim` of this change |
+| Reference spur (dBc, stretch) | at most -35 | -87.9 | -99.0 | -89.6 | | model | `signoff sim` of this change |
+| Relock from standby (us, stretch) | at most 2 | 1.50 | 1.52 | 1.52 | | model | `signoff sim` of this change |
+| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | `signoff sim` of this change |
+| Model against transistors after an 8 LSB step, phase error in time (% of step) | at most 20 | 2.27 | 3.91 | 4.86 | | model and schematic | `signoff sim` of this change |
+| TDC dither step, smallest and largest (tau, project rows) | 0.2 to 0.3 | 0.252, 0.257 | 0.250, 0.254 | 0.257, 0.264 | 0.238 to 0.265 | schematic | `signoff sim` of this change |
+| Slope of the dithered TDC at lock (project row) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | 0.748 to 1.364 (missed) | schematic | `signoff sim` of this change |
 
 ### Logic timing and size
 
@@ -235,12 +238,13 @@ Each of these stands in `signoff/pending` with its reason, and the sign-off verd
 
 | Row or item | Limit | Best figure | Why, and what was tried |
 |---|---|---|---|
-| Bandwidth in lock | 2 to 3.5 MHz | 3.87 MHz at tt, 5.75 at ss, 4.95 at ff (model) | In lock the divided edge's noise is 0.15 to 0.4 of a TDC step, so the TDC acts as a bang-bang detector whose gain follows the signal. Three attempts to weight the gain in lock are recorded in the design failures (Bandwidth in lock). A detector that stays linear in lock (dither on the fine code, or a finer TDC step near zero) was not tried. The plan's checks on the modulation (halving it moves the figure by 4, 42 and 23 %) and on w's residual fail for the same reason |
+| Bandwidth in lock | 2 to 3.5 MHz | 2.975 MHz at tt, 3.122 at ss, 4.127 at ff (model) | The TDC is dithered and locks mid-line, and the trim reads G within 4 % at every corner, but the loop in lock behaves as if G were 1.09 to 1.39 times the trimmed one, so ff misses. Halving the modulation moves the figure by 3.77, 14.71 and 11.61 % (project row, at most 3 %). The integer fine code moves the phase by 0.19 to 0.35 tau a code, as coarse as the dither. The plan's fine-code dither unit is not built. Four attempts are recorded in the design failures (Bandwidth in lock) |
+| Slope of the dithered TDC in mismatch | 0.93 to 1.07 | 0.748 to 1.364 in 10 samples at tt, 7 outside | Threshold mismatch of the kit flip-flops leaves the bins next to the lock point with about 0.23 tau sigma. A dither of two stages would give 0.94 to 1.18 on the same samples (computed from their edges). Not built |
 | Lock held from -40 to 125 C | 1 | 0. A ramp of plus and minus 3 % holds | See Temperature and supply drift. A band step in Track with a fixed aux compensation lost lock at its first mismatched step. A switched-capacitor reference for the DCO, simulated on transistors as a study, cuts the drift at a fixed code to 1.092 and closes the crossings below, but is not built into the design (Corners and crossings) |
 | DCO range at the crossings | 0.95 to 1.16 GHz | Lowest 1.077 GHz at ff, 125 C, 1.71 V and 1.013 GHz at tt with low R and C; highest 0.881 GHz at ss, -40 C and 1.130 GHz at tt with high R and C (the lowest from `make sweeps`, the highest from the scratch runs in Corners and crossings, because the dco bench stops at those two; schematic) | The constant-gm bias current runs from 13 to 28 uA across them. The switched-capacitor reference above covers every crossing in its study |
 | Setup slack of the logic | at least 0 ns | -27.8 ns at the slow corner (global route) | The PI filter's half-cycle path. Precomputing the gain products and a faster thermometer decode were identified and not built |
 | Hold slack and routing violations | at least 0 ns, none | +0.131 ns and 0 DRC violations before the antenna repair (global and detailed route, not finished) | The flow takes over 90 CPU-minutes, mostly because the trim's correlators and dividers are about 70 % of the logic |
-| CPU time of the benches | plan: loop 20, model 5, dco 4, flow 8 CPU-minutes | loop 15.7 to 23, model 9 to 13, dco 5.3 to 5.7 | The whole CI stays within its 180 CPU-minutes |
+| CPU time of the benches | plan: loop 20, model 5, dco 4, flow 8 CPU-minutes | loop 14.9 to 23, model 7.1 to 8.7, dco 5.3 to 5.7, dither 2.5 a run | The whole CI must stay within its 180 CPU-minutes |
 | Lock over two band steps of targets at ff | | 43 of 57 runs at N = 20 locked, within 15.74 us (`make sweeps`) | From a map moved by 4.4 % the model leaves the bands whose fine columns it measured and stops, so those targets are not covered |
 | Band search count read | | | The search reads its count on a time-out even while the synchronised count-active flag is high. Found by reading the RTL, not tested |
 

@@ -164,7 +164,24 @@ The bandwidth row is measured on the model with noise on, in lock, after the log
 - Attempt 3 (built): as 2, with the integrator unweighted. 3.87, 5.75 and 4.95 MHz at tt, ss and ff, jitter 12.19, 8.28 and 13.73 ps, phase margin 61.2, 56.4 and 57.9 degrees. At half the modulation the figures move by 4, 42 and 23 %, so the plan's rule of under 3 % is not met at any corner. At ss the in-lock measurement still reads the detector's gain at about half its small-signal value, because a one-code kick moves the phase by 0.19 to 0.35 tau, as much as the noise in lock.
 
 The loop in lock behaves as a bang-bang loop whose gain follows the size of the signal, so a small-signal bandwidth is not well defined there, and a pair of runs cancels the shared noise only below about 1 MHz, because their TDC decisions part within cycles. The row stays open with the best figures of attempt 3. What would address it is a detector that stays linear in lock: the plan's dither unit on the fine code, or a finer TDC step near zero.
+- Attempt 4 (built): the dithered TDC locking mid-line, w removed (Linear detector in lock, below). `signoff sim` of the model bench at each corner gave 2.975, 3.122 and 4.127 MHz at tt, ss and ff, phase margin 68.2, 67.7 and 65.9 degrees and jitter 9.48, 8.06 and 9.10 ps. At half the modulation the bandwidth rises by 3.77, 14.71 and 11.61 %. The trim reads G within 4 % of the model's true G at every corner (0.3516 against 0.3503 at ff), but the loop in lock behaves as if G were 1.09, 1.19 and 1.39 times the trimmed one, so ff still misses. The fine code is integer and one code moves the phase by 0.19 to 0.35 tau a cycle, as coarse as the dither's quarter stage. The plan's next step, a one-LSB dither unit on the fine code from a sigma-delta on the falling ckr edge, is not built.
+
 - In `make sweeps` at ff, 14 of the 57 lock runs at N = 20 whose map was moved by 4.4 % or more stopped the model (`band 23 column 0 was not measured`). Cause: the model measures fine 0 and 127 only at the bands where the unscaled map can settle, and stops when the loop leaves the measured codes. This is a limit of the model's measurement, not a failure of the loop, but those targets are not covered. Not mended.
+
+## Linear detector in lock
+
+The TDC now delays the reference by about eight line stages and a dither of 0 to 3/4 of a stage, and the decode takes both back, so the loop locks mid-line with e in quarter LSBs (README, Logic). The failures below were met on the logic bench and the RTL tests, whose plants have uniform bins of one tau on both sides of the arbiter, the eight-stage offset and quarter-stage dither steps.
+
+- The kit's sampling flip-flops hold about 0.3 tau of hysteresis, so a threshold moved with the state a tap held from the cycle before, and the same offsets swept in another order gave other bins. Fix: a pulse clocks every tap from each rising ckr edge until the reference delay's fifth stage falls, so every sample starts from an idle line. The leftover history effect is at most 0.025 tau, and the TDC's supply current rose from 76 to 116 uA at tt.
+- With ngspice's default time-step tolerance the thresholds moved by up to 0.15 tau from run to run. Fix: every TDC run sets trtol=1, which about doubles its CPU time.
+- The bins on either side of the lock point came out uneven, because the falling taps' delayed clock is tuned near the arbiter. Fix: its slower inverter pair was resized (0.47/1.03 to 0.49/1.07 um), which gives bins of 1.05 and 0.90 tau at tt and 1.05 and 0.97 at ff next to the lock point (tdc bench).
+- In the 10 mismatch samples at tt the slope of the dithered transfer reads 0.748 to 1.364, 7 outside 0.93 to 1.07, while the corners read 0.966 to 1.006 (dither bench). Cause: threshold mismatch of the kit flip-flops, about 0.23 tau sigma on the bins next to the lock point, and the slope over plus and minus one stage follows the bin below it. Recomputing the samples' measured edges for a dither of two stages in half-stage steps gives 0.94 to 1.18 with one sample outside. Not built, so `tdc_dither_slope_mismatch` stays in `signoff/pending`.
+- A 2-bit LFSR, as first planned for the dither, never gives the state 00, so the averaged code would have had steps of 1/4, 1/4 and 1/2 LSB. Fix: two bits of a 15-bit LFSR stepped twice a cycle, which take all four states and are fresh every cycle.
+- With the lock point eight stages down the line, the divider-first side ends eight LSB from lock, and the first decode jumped there from -7.5 to the full scale of -16.5 LSB. The trim's kicks reach that end, so the trim read G 8 % high at 2.5 times the band table's G in the RTL test, and on the logic bench the first lock's trim resized its kick, after which a wake with the ring 7.9 % fast in standby reran the search (``aux_low_wake``). Fix: the decode stays at the line's last step (-34, -8.5 LSB) beyond that end.
+- With that saturation in every state, Acquire pulled half as hard from the divider-first side, and the wake from standby with the first pair 5 ns off took 64 to 73 Acquire cycles, 2.18 to 2.37 us (``standby_offsets``, limit 2 us), and test mode from a slow preset did not lock (``reset_test_mode``). Fix: every state but the trim takes -34 as full scale (-66). The wake then takes 39 to 40 Acquire cycles, 1.69 to 1.70 us.
+- Centred on the lock point, the trim read G up to 3.2 % low in the noisy logic bench cases, and at tt two of six gave KP G of 0.2262 and 0.2267, outside 0.204 to 0.226. Cause: with kick excursions of about 4.7 LSB rms (one run at tt), 7 % of its samples clipped at the line's end. Fix: the trim holds the phase 1 LSB toward the reference-first side. Holds of 0, 1, 2 and 3 LSB were run on all 18 trim cases, and 0, 1 and 2 LSB on the lock cases at G = 0.93, 1.0 and 1.5: 1 LSB kept every trim case within 2.9 % and KP G within 0.211 to 0.223, and 2 LSB made the trim's range check raise cal_fail at G = 1.5, where that range ends.
+- The lock windows of abs(e) <= 3 half LSBs covered a phase error under 2 LSB with the mid-rise code. Kept on half LSBs of the quarter-LSB code they cover only -1.5 to 1.75 LSB, and the wake from standby with its first pair 1.2 ns off took 1.98 us against 1.80 us. Fix: the lock detectors take the quarter-LSB code with a window of 7, under 2 LSB as before.
+- The RTL test ``G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles`` fails: Acquire now backs off its gain once at that G, which halves the trim's first kick, so the trim reads within its window and does not resize. G is then measured within 0.2 % and lock comes after 779 cycles. The check stays in as a listed miss (``tests/rtl/vettra_logic_tb.sv``) and in `signoff/pending`.
 
 ## Tracking over temperature
 
