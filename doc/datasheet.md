@@ -187,23 +187,23 @@ The bias reference is not measured alone. It is the main part of the 0.11 mW bet
 
 ### Jitter by source
 
-The noise budget (`make budget`) carries each source of the model bench's noise run through the loop's linear transfer functions with the gains that the run measured. The figures are ps rms from 10 kHz to 25 MHz, from the noise.json of each corner in the CI run of defc448 (the run of 4ffef95 gave the same model figures, and the budget was not recomputed from it), and every one is an estimate. The two quantization rows take each quantizer as white noise.
+The noise budget (`make budget`) carries each source of the model bench's noise run through the loop's linear transfer functions with the gains that the run measured. The figures are ps rms from 10 kHz to 25 MHz at tt, from `make budget` on this design (model bench at tt, schematic blocks), and every one is an estimate. The two quantization rows take each quantizer as white noise. The model's integrated jitter is 8.06 ps at ss and 9.10 ps at ff (`signoff sim` of the model bench), for which the budget was not recomputed.
 
-| Source | tt | ss | ff |
-|---|---|---|---|
-| DCO flicker frequency noise | 6.09 | 3.65 | 6.76 |
-| DCO white frequency noise | 1.75 | 1.63 | 1.56 |
-| Fine-code quantization | 3.80 | 3.29 | 3.71 |
-| TDC quantization | 4.36 | 6.78 | 3.78 |
-| Reference buffer | 0.05 | 0.12 | 0.03 |
-| TDC start path | 0.23 | 0.44 | 0.16 |
-| Prescaler output | 0.30 | 0.48 | 0.35 |
-| Retime flip-flop | 0.24 | 0.44 | 0.17 |
-| TDC stop path | 0.24 | 0.47 | 0.17 |
-| Budget total (root sum of squares) | 8.60 | 8.58 | 8.74 |
-| Model's integrated jitter | 12.19 | 8.28 | 13.73 |
+| Source | tt |
+|---|---|
+| DCO flicker frequency noise | 7.38 |
+| DCO white frequency noise | 1.82 |
+| Fine-code quantization | 3.97 |
+| TDC quantization, dithered | 3.76 |
+| Reference buffer | 0.05 |
+| TDC start path | 0.21 |
+| Prescaler output | 0.26 |
+| Retime flip-flop | 0.21 |
+| TDC stop path | 0.21 |
+| Budget total (root sum of squares) | 9.38 |
+| Model's integrated jitter | 9.48 |
 
-The budget and the model agree within 4 % at ss, and the model holds 30 % more at tt and 36 % more at ff, most of it from 100 kHz to 1 MHz. The budget treats the TDC as a linear detector with white quantization noise. In lock, the noise of the divided edge is only 0.15 to 0.4 of a TDC step, so the mid-rise TDC acts as a bang-bang detector near zero: its quantization error is correlated with the phase error and its gain follows the signal's size. The model simulates that detector and the budget can't, so the model's figure is the one held to the limit. The same cause keeps the bandwidth in lock above its limit (see Unmet rows). Flicker of the edge paths is left out of both, and was bounded at 0.8 to 1.6 ps in the loop band by the edge-noise estimate.
+The budget and the model now agree within 1.1 % at tt, because the dithered TDC is linear in lock and its quantization is close to white. With the TDC locked at its arbiter they differed by 30 % at tt and 36 % at ff. Fine-code quantization, at 3.97 ps, is just under the 4 ps at which the plan adds a dither unit on the fine code. Flicker of the edge paths is left out of both, and was bounded at 0.8 to 1.6 ps in the loop band by the edge-noise estimate.
 
 ![Phase noise by source at tt (estimate)](phase_noise.png)
 
