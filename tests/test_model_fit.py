@@ -89,8 +89,9 @@ def edges_wave(time, edges, width, vdd=1.8, rise=40e-12):
     return vdd * wave
 
 
-def test_tdc_timing_of_known_delays():
-    print("TDC timing: pend 0.7 ns after the first edge, 2.1 ns after the second, lead 1.6 ns after the first")
+def timing_table(lead_edges):
+    """A TDC sweep's waveforms, and each pair's first edge: eight pairs with pend 0.7 ns after the first
+    edge and 2.1 ns after the second, and lead high over (start(firsts), width) for each of lead_edges."""
     time = np.arange(0, 200e-9, 5e-12)
     references = 23e-9 + 20e-9 * np.arange(8)
     dividers = references + np.linspace(-60e-12, 60e-12, 8)
@@ -99,10 +100,15 @@ def test_tdc_timing_of_known_delays():
     pend = np.zeros_like(time)
     for first, second in zip(firsts, seconds):
         pend += edges_wave(time, [first + 0.7e-9], second + 2.1e-9 - first - 0.7e-9) / 1.8
-    flip = 4
-    lead = edges_wave(time, [firsts[flip] + 1.6e-9], 1.0)
+    lead = sum(edges_wave(time, [start(firsts)], width) for start, width in lead_edges)
     table = {"time": time, "v(ref_in)": edges_wave(time, references, 10e-9),
              "v(ckp)": edges_wave(time, dividers, 5e-9), "v(pend)": 1.8 * pend, "v(lead)": lead}
+    return table, firsts
+
+
+def test_tdc_timing_of_known_delays():
+    print("TDC timing: pend 0.7 ns after the first edge, 2.1 ns after the second, lead 1.6 ns after the first")
+    table, _ = timing_table([(lambda firsts: firsts[4] + 1.6e-9, 1.0)])
     rise, fall, lead_delay = model_lib.tdc_timing(table, 1.8)
     assert rise == pytest.approx(0.7e-9, abs=5e-12)
     assert fall == pytest.approx(2.1e-9, abs=5e-12)
@@ -111,19 +117,9 @@ def test_tdc_timing_of_known_delays():
 
 def test_tdc_timing_ignores_a_lead_that_settles_before_the_pairs():
     print("TDC timing: lead falls from its operating point before the first pair, then rises once at the flip")
-    time = np.arange(0, 200e-9, 5e-12)
-    references = 23e-9 + 20e-9 * np.arange(8)
-    dividers = references + np.linspace(-60e-12, 60e-12, 8)
-    firsts = np.minimum(references, dividers)
-    seconds = np.maximum(references, dividers)
-    pend = np.zeros_like(time)
-    for first, second in zip(firsts, seconds):
-        pend += edges_wave(time, [first + 0.7e-9], second + 2.1e-9 - first - 0.7e-9) / 1.8
-    table = {"time": time, "v(ref_in)": edges_wave(time, references, 10e-9),
-             "v(ckp)": edges_wave(time, dividers, 5e-9), "v(pend)": 1.8 * pend}
-    table["v(lead)"] = edges_wave(time, [-1e-9], 24e-9) + edges_wave(time, [firsts[4] + 1.6e-9], 1.0)
+    table, firsts = timing_table([(lambda firsts: -1e-9, 24e-9), (lambda firsts: firsts[4] + 1.6e-9, 1.0)])
     assert model_lib.tdc_timing(table, 1.8)[2] == pytest.approx(1.6e-9, abs=5e-12)
-    table["v(lead)"] = table["v(lead)"] + edges_wave(time, [firsts[4] + 0.5e-9], 0.3e-9)
+    table["v(lead)"] = table["v(lead)"] + edges_wave(table["time"], [firsts[4] + 0.5e-9], 0.3e-9)
     with pytest.raises(model_lib.ModelError):
         model_lib.tdc_timing(table, 1.8)
 
