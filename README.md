@@ -21,7 +21,7 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. The model, loop and dither rows come from `signoff sim signoff/vettra.toml` of those benches at each corner on the design with the dithered TDC, before its commit. The block rows come from the `.ci/run` of commit 4ffef95 on a clean clone, whose DCO, prescaler, corrector and output buffer are unchanged, and the flow's from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. The model, loop and dither rows come from the `.ci/run` of commit 338664d on a clean clone with an empty HOME (177.6 CPU-minutes and 39 minutes of wall time, `SIGNOFF OPEN`), which gave the same figures as `signoff sim` of each bench. The block rows come from the `.ci/run` of commit 4ffef95 on a clean clone, whose DCO, prescaler, corrector and output buffer are unchanged, and the flow's from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|

@@ -140,21 +140,21 @@ Each figure names its run and whether it comes from the model, the schematic or 
 | DCO highest frequency (GHz) | at least 1.16 | 1.296 | 1.236 | 1.368 | | schematic | CI of 4ffef95 |
 | Band overlap (% of step) | at least 20 | 69.6 | 78.1 | 67.4 | | schematic | CI of 4ffef95 |
 | Prescaler range, /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | top 3.38 to 3.73 | extracted | CI of 4ffef95 |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 2.975 | 3.122 | 4.127 (missed) | | model | `signoff sim` of this change |
-| Bandwidth change at half the modulation (%, project row) | at most 3 | 3.77 (missed) | 14.71 (missed) | 11.61 (missed) | | model | `signoff sim` of this change |
-| Phase margin (degrees) | at least 50 | 68.2 | 67.7 | 65.9 | | model | `signoff sim` of this change |
-| Lock from reset (us) | at most 20 | 15.58 | 15.66 | 15.70 | | model | `signoff sim` of this change |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | | model | `signoff sim` of this change |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.48 | 8.06 | 9.10 | | model with simulated device noise | `signoff sim` of this change |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.975 | 3.122 | 4.127 (missed) | | model | CI of 338664d |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 3.77 (missed) | 14.71 (missed) | 11.61 (missed) | | model | CI of 338664d |
+| Phase margin (degrees) | at least 50 | 68.2 | 67.7 | 65.9 | | model | CI of 338664d |
+| Lock from reset (us) | at most 20 | 15.58 | 15.66 | 15.70 | | model | CI of 338664d |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | | model | CI of 338664d |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.48 | 8.06 | 9.10 | | model with simulated device noise | CI of 338664d |
 | Duty cycle after correction, worse of 1.00 and 1.10 GHz (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | 49.81 to 50.50 | schematic | CI of 4ffef95 |
 | Duty cycle with the corrector off, worse of the two (%) | reported | 54.12 | 61.54 | 47.81 | 50.31 to 57.39 | schematic | CI of 4ffef95 |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | 6.57 | 7.66 | | schematic, extracted prescaler | `signoff sim` of this change |
-| Reference spur (dBc, stretch) | at most -35 | -87.9 | -99.0 | -89.6 | | model | `signoff sim` of this change |
-| Relock from standby (us, stretch) | at most 2 | 1.50 | 1.52 | 1.52 | | model | `signoff sim` of this change |
-| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | `signoff sim` of this change |
-| Model against transistors after an 8 LSB step, phase error in time (% of step) | at most 20 | 2.27 | 3.91 | 4.86 | | model and schematic | `signoff sim` of this change |
-| TDC dither step, smallest and largest (tau, project rows) | 0.2 to 0.3 | 0.252, 0.257 | 0.250, 0.254 | 0.257, 0.264 | 0.238 to 0.265 | schematic | `signoff sim` of this change |
-| Slope of the dithered TDC at lock (project row) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | 0.748 to 1.364 (missed) | schematic | `signoff sim` of this change |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | 6.57 | 7.66 | | schematic, extracted prescaler | CI of 338664d |
+| Reference spur (dBc, stretch) | at most -35 | -87.9 | -99.0 | -89.6 | | model | CI of 338664d |
+| Relock from standby (us, stretch) | at most 2 | 1.50 | 1.52 | 1.52 | | model | CI of 338664d |
+| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | CI of 338664d |
+| Model against transistors after an 8 LSB step, phase error in time (% of step) | at most 20 | 2.27 | 3.91 | 4.86 | | model and schematic | CI of 338664d |
+| TDC dither step, smallest and largest (tau, project rows) | 0.2 to 0.3 | 0.252, 0.257 | 0.250, 0.254 | 0.257, 0.264 | 0.238 to 0.265 | schematic | CI of 338664d |
+| Slope of the dithered TDC at lock (project row) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | 0.748 to 1.364 (missed) | schematic | CI of 338664d |
 
 ### Logic timing and size
 
@@ -244,7 +244,7 @@ Each of these stands in `signoff/pending` with its reason, and the sign-off verd
 | DCO range at the crossings | 0.95 to 1.16 GHz | Lowest 1.077 GHz at ff, 125 C, 1.71 V and 1.013 GHz at tt with low R and C; highest 0.881 GHz at ss, -40 C and 1.130 GHz at tt with high R and C (the lowest from `make sweeps`, the highest from the scratch runs in Corners and crossings, because the dco bench stops at those two; schematic) | The constant-gm bias current runs from 13 to 28 uA across them. The switched-capacitor reference above covers every crossing in its study |
 | Setup slack of the logic | at least 0 ns | -27.8 ns at the slow corner (global route) | The PI filter's half-cycle path. Precomputing the gain products and a faster thermometer decode were identified and not built |
 | Hold slack and routing violations | at least 0 ns, none | +0.131 ns and 0 DRC violations before the antenna repair (global and detailed route, not finished) | The flow takes over 90 CPU-minutes, mostly because the trim's correlators and dividers are about 70 % of the logic |
-| CPU time of the benches | plan: loop 20, model 5, dco 4, flow 8 CPU-minutes | loop 14.9 to 23, model 7.1 to 8.7, dco 5.3 to 5.7, dither 2.5 a run | The whole CI must stay within its 180 CPU-minutes |
+| CPU time of the benches | plan: model 5 and flow 8 CPU-minutes, dither 1 aimed at | model 7.3 to 9.0, dither 2.3 to 3.0 a run (CI of 338664d, which used 177.6 CPU-minutes in all) | The TDC runs hold trtol=1 and the model measures the lock region's bins and the dither delays |
 | Lock over two band steps of targets at ff | | 43 of 57 runs at N = 20 locked, within 15.74 us (`make sweeps`) | From a map moved by 4.4 % the model leaves the bands whose fine columns it measured and stops, so those targets are not covered |
 | Band search count read | | | The search reads its count on a time-out even while the synchronised count-active flag is high. Found by reading the RTL, not tested |
 
