@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_lib  # noqa: E402
 import dco_noise  # noqa: E402
+import model_lib  # noqa: E402
 import ngspice_run  # noqa: E402
 from ngspice_run import say  # noqa: E402
 
@@ -40,6 +41,13 @@ START_RUN_S = 215e-9
 PUSH_CODE = WAKE_CODE
 PUSH_STEP_V = 0.05
 
+# In lock the fine code's sigma-delta moves the frequency along the DAC's own
+# steps, so the loop's gain is the local gain over a few codes. It is taken
+# across each major carry, from one code below it to two above, against the
+# mean over the operating part of the fine range, 24 to 103.
+CARRIES = (31, 63, 95)
+OPERATING_FINES = (24, 103)
+
 
 def map_points():
     """One aux unit up from the wake-up's code, every band at fine 127, every band at fine 0 back down,
@@ -61,6 +69,18 @@ def consistency(name, final, found):
     """Report how far a settling run's own final frequency lies from the map's at the same code."""
     sweep = found[WAKE_CODE]
     say(f"dco: {name} ends at {final / 1e9:.5f} GHz, {(final / sweep - 1) * 1e6:+.0f} ppm from the map")
+
+
+def carry_gains(band):
+    """Local gain across each major carry, over the mean gain from fine 24 to 103."""
+    codes = [OPERATING_FINES[0]] + [code for carry in CARRIES for code in (carry - 1, carry + 2)]
+    codes.append(OPERATING_FINES[1])
+    points = [((band, code, CENTRE), model_lib.BIT_CYCLES) for code in codes]
+    held = model_lib.dco_run("dco_carries", Path(ngspice_run.corner()["dir"]) / "carries", points,
+                             model_lib.slowest_guess, start="wake", start_code=points[0][0])["map"]
+    frequency = {code: held[(band, code, CENTRE)] for code in codes}
+    mean = (frequency[OPERATING_FINES[1]] - frequency[OPERATING_FINES[0]]) / (OPERATING_FINES[1] - OPERATING_FINES[0])
+    return {carry: (frequency[carry + 2] - frequency[carry - 1]) / 3 / mean for carry in CARRIES}, mean
 
 
 def centre(found, band):
@@ -122,6 +142,12 @@ def main():
                 + (f", lag {hold['lag_s'] * 1e9:.3f} ns" if "lag_s" in hold else ""))
     say(f"dco: one code's final frequency differs by up to {memory:.3f} LSB with the code it came from")
 
+    # local gain across the major carries
+    gains, mean = carry_gains(GAIN_BAND)
+    say(f"dco: at band {GAIN_BAND}, {mean / 1e3:.1f} kHz a code from fine 24 to 103; across the carries "
+        + ", ".join(f"{carry} to {carry + 1}: {ratio:.3f}" for carry, ratio in gains.items())
+        + f" of it, {ngspice_run.cpu_minutes():.2f} CPU minutes so far")
+
     # report the supply current nearest 1.1 GHz
     near = min(found, key=lambda code: abs(found[code] - 1.1e9))
     say(f"dco: {result['current'][near] * 1e3:.3f} mA from the DCO supply at band {near[0]}, fine {near[1]} "
@@ -164,6 +190,8 @@ def main():
     print(f"wake_us = {wake_s * 1e6:.4f}")
     print(f"start_us = {start_s * 1e6:.4f}")
     print(f"aux_step_lsb = {aux_step:.3f}")
+    print(f"carry_gain_min = {min(gains.values()):.4f}")
+    print(f"carry_gain_max = {max(gains.values()):.4f}")
     print(f"tail_noise_pa = {noise * 1e12:.2f}")
     print(f"push_mhz_per_v = {push / 1e6:.2f}")
     print(f"push_dco_only_mhz_per_v = {push_dco / 1e6:.2f}")

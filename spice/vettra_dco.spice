@@ -94,14 +94,14 @@ XMB2 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 XMB2b pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB3 dtail pmir vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 125 uA into the tail diode
 XMB4 dtail dtail vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ one tenth of XMT
-XMB5 ddac pmir vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58  $ 86 uA into the DAC diode
-XMB6 ddac ddac vss vss sky130_fd_pr__nfet_01v8 w=168 l=1 ad=48.72 as=48.72 pd=336.6 ps=336.6  $ 100 DAC LSB units, so an LSB is a hundredth of XMB5 (0.72 uA measured at tt)
+XMB5 ddac pmir vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 ad=9.57 as=9.57 pd=66.58 ps=66.58  $ 78 uA into the DAC diode at tt
+XMB6 ddac ddac vss vss sky130_fd_pr__nfet_01v8 w=175 l=1 nf=25 ad=50.75 as=50.75 pd=350.6 ps=350.6  $ 25 unit fingers are 100 LSB, so an LSB is a hundredth of XMB5 (0.74 uA at tt)
 XMB7 vmid pmir vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 100 uA keeps vmid stiff against the midpoints' charge at band changes
 XMB8 vmid vmid vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vmid near 0.8 V
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF
-XMB9 vcas pmir vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 84 uA into the cascode bias
+XMB9 vcas pmir vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 76 uA into the cascode bias at tt
 XMB10 vcas vcas vcas_r vss sky130_fd_pr__nfet_01v8 w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ at the density of the DAC cascodes
-XRC vcas_r vss vss sky130_fd_pr__res_high_po_0p69 l=4  $ 2.3 kohm leaves 0.2 V across each DAC unit
+XRC vcas_r vss vss sky130_fd_pr__res_high_po_0p69 l=5  $ 2.9 kohm leaves 0.2 to 0.26 V across each DAC unit, where the stacked bits track the single ones
 XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * mirror gate filters
@@ -145,68 +145,92 @@ XMDR vfollow vfollow tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=
 * fine and auxiliary DACs
 * Each unit is a cascoded source that steers between the tail and the dump,
 * so neither a code step nor the tail's movement reaches gdac.
-XMU_fine0 u_fine0 gdac vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 0.86 uA per W=0.84, weak inversion keeps it saturated at 0.2 V
-XMC_fine0 c_fine0 vcas u_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode holds the unit's drain still
+* Every unit is built from L=1 fingers 7 um wide at one current density,
+* 4 LSB a finger, so all of them fall in one bin of the kit. Keep fine3 to
+* fine6 as copies of the 8-LSB cell. The kit shifts threshold at ss and ff
+* by an instance's total width, and one wide device per bit left the major
+* carries 0.2 to 0.35 LSB off at those corners. The fingers bin by their
+* own width only with ngbehavior=hsa, which signoff's init sets.
+XMU_fine0_1 u_fine0 gdac stack1_fine0 vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ four unit fingers in series carry a quarter of one, 1 LSB
+XMU_fine0_2 stack1_fine0 gdac stack2_fine0 vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ unit finger of the 1-LSB stack
+XMU_fine0_3 stack2_fine0 gdac stack3_fine0 vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ unit finger of the 1-LSB stack
+XMU_fine0_4 stack3_fine0 gdac vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ unit finger of the 1-LSB stack
+XMC_fine0_1 c_fine0 vcas cascode_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two cascode fingers in series bring the 1-LSB unit's drain near the others'
+XMC_fine0_2 cascode_fine0 vcas u_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower finger of the fine0 cascode
 XMG_fine0 tail fine0 c_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ steering pair, 0.42 per 8 units, the tail side driven by the code line itself
 XMJ_fine0 dump fine0_b c_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine0n fine0_b fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the dump switch
 XMI_fine0p fine0_b fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_fine1 u_fine1 gdac vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMC_fine1 c_fine1 vcas u_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMU_fine1_1 u_fine1 gdac stack1_fine1 vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ four 8-LSB cells in series carry 2 LSB and track fine0 at every corner
+XMU_fine1_2 stack1_fine1 gdac stack2_fine1 vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 8-LSB cell of the 2-LSB stack
+XMU_fine1_3 stack2_fine1 gdac stack3_fine1 vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 8-LSB cell of the 2-LSB stack
+XMU_fine1_4 stack3_fine1 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 8-LSB cell of the 2-LSB stack
+XMC_fine1 c_fine1 vcas u_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ cascode holds the unit's drain still, one 0.42 finger per 2 LSB in every bit
 XMG_fine1 tail fine1 c_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMJ_fine1 dump fine1_b c_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine1n fine1_b fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine1p fine1_b fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_fine2 u_fine2 gdac vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-XMC_fine2 c_fine2 vcas u_fine2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU_fine2 u_fine2 gdac vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ one unit finger, 4 LSB
+XMC_fine2 c_fine2 vcas u_fine2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 2 fingers of 0.42, 2 LSB each
 XMG_fine2 tail fine2 c_fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMJ_fine2 dump fine2_b c_fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine2n fine2_b fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine2p fine2_b fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_fine3 u_fine3 gdac vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
-XMC_fine3 c_fine3 vcas u_fine3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMU_fine3 u_fine3 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ the 8-LSB cell, two unit fingers
+XMC_fine3 c_fine3 vcas u_fine3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 nf=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4 fingers of 0.42, 2 LSB each
 XMG_fine3 tail fine3 c_fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMJ_fine3 dump fine3_b c_fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine3n fine3_b fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine3p fine3_b fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_fine4 u_fine4 gdac vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=1 ad=7.795 as=7.795 pd=54.34 ps=54.34
-XMC_fine4 c_fine4 vcas u_fine4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMU_fine4_1 u_fine4 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ two copies of the 8-LSB cell rather than one wide device, so the bit shifts with fine3 at ss and ff
+XMU_fine4_2 u_fine4 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMC_fine4 c_fine4 vcas u_fine4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 nf=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 8 fingers of 0.42, 2 LSB each
 XMG_fine4 tail fine4 c_fine4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMJ_fine4 dump fine4_b c_fine4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI_fine4n fine4_b fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_fine4p fine4_b fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_fine5 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=1 ad=15.59 as=15.59 pd=108.1 ps=108.1
-XMC_fine5 c_fine5 vcas u_fine5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMU_fine5_1 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ four copies of the 8-LSB cell
+XMU_fine5_2 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine5_3 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine5_4 u_fine5 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMC_fine5 c_fine5 vcas u_fine5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 nf=16 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ 16 fingers of 0.42, 2 LSB each
 XMG_fine5 tail fine5 c_fine5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMJ_fine5 dump fine5_b c_fine5 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMI_fine5n fine5_b fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XMI_fine5p fine5_b fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XMU_fine6 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 ad=31.18 as=31.18 pd=215.6 ps=215.6
-XMC_fine6 c_fine6 vcas u_fine6 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMU_fine6_1 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ eight copies of the 8-LSB cell
+XMU_fine6_2 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_3 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_4 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_5 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_6 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_7 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMU_fine6_8 u_fine6 gdac vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ copy of the 8-LSB cell
+XMC_fine6 c_fine6 vcas u_fine6 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ 32 fingers of 0.42, 2 LSB each
 XMG_fine6 tail fine6 c_fine6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMJ_fine6 dump fine6_b c_fine6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMI_fine6n fine6_b fine6 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 XMI_fine6p fine6_b fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-XMU_aux0 u_aux0 gdac vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=1 ad=7.795 as=7.795 pd=54.34 ps=54.34
-XMC_aux0 c_aux0 vcas u_aux0 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMU_aux0 u_aux0 gdac vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=4 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ 16 LSB in unit fingers, one device because an aux unit needs only 3 %
+XMC_aux0 c_aux0 vcas u_aux0 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.3 nf=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ 8 fingers of 0.42, 2 LSB each
 XMG_aux0 tail aux0 c_aux0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMJ_aux0 dump aux0_b c_aux0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI_aux0n aux0_b aux0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI_aux0p aux0_b aux0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMU_aux1 u_aux1 gdac vss vss sky130_fd_pr__nfet_01v8 w=53.76 l=1 ad=15.59 as=15.59 pd=108.1 ps=108.1
-XMC_aux1 c_aux1 vcas u_aux1 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMU_aux1 u_aux1 gdac vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=16.24 as=16.24 pd=112.6 ps=112.6  $ 32 LSB in unit fingers
+XMC_aux1 c_aux1 vcas u_aux1 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.3 nf=16 ad=1.949 as=1.949 pd=14.02 ps=14.02  $ 16 fingers of 0.42, 2 LSB each
 XMG_aux1 tail aux1 c_aux1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMJ_aux1 dump aux1_b c_aux1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMI_aux1n aux1_b aux1 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 XMI_aux1p aux1_b aux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-XMU_aux2 u_aux2 gdac vss vss sky130_fd_pr__nfet_01v8 w=107.5 l=1 ad=31.18 as=31.18 pd=215.6 ps=215.6
-XMC_aux2 c_aux2 vcas u_aux2 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XMU_aux2 u_aux2 gdac vss vss sky130_fd_pr__nfet_01v8 w=112 l=1 nf=16 ad=32.48 as=32.48 pd=224.6 ps=224.6  $ 64 LSB in unit fingers
+XMC_aux2 c_aux2 vcas u_aux2 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.3 nf=32 ad=3.898 as=3.898 pd=27.46 ps=27.46  $ 32 fingers of 0.42, 2 LSB each
 XMG_aux2 tail aux2 c_aux2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMJ_aux2 dump aux2_b c_aux2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMI_aux2n aux2_b aux2 vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 XMI_aux2p aux2_b aux2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-XMU_aux3 u_aux3 gdac vss vss sky130_fd_pr__nfet_01v8 w=215 l=1 ad=62.36 as=62.36 pd=430.7 ps=430.7
-XMC_aux3 c_aux3 vcas u_aux3 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.795 as=7.795 pd=54.34 ps=54.34
+XMU_aux3 u_aux3 gdac vss vss sky130_fd_pr__nfet_01v8 w=224 l=1 nf=32 ad=64.96 as=64.96 pd=448.6 ps=448.6  $ 128 LSB in unit fingers
+XMC_aux3 c_aux3 vcas u_aux3 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 nf=64 ad=7.795 as=7.795 pd=54.34 ps=54.34  $ 64 fingers of 0.42, 2 LSB each
 XMG_aux3 tail aux3 c_aux3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 XMJ_aux3 dump aux3_b c_aux3 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 XMI_aux3n aux3_b aux3 vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
@@ -289,6 +313,13 @@ Cwire_aux2_b aux2_b vss 2f
 Cwire_u_aux3 u_aux3 vss 2f
 Cwire_c_aux3 c_aux3 vss 2f
 Cwire_aux3_b aux3_b vss 2f
+Cwire_stack1_fine0 stack1_fine0 vss 2f
+Cwire_stack2_fine0 stack2_fine0 vss 2f
+Cwire_stack3_fine0 stack3_fine0 vss 2f
+Cwire_stack1_fine1 stack1_fine1 vss 2f
+Cwire_stack2_fine1 stack2_fine1 vss 2f
+Cwire_stack3_fine1 stack3_fine1 vss 2f
+Cwire_cascode_fine0 cascode_fine0 vss 2f
 Cwire_ckv_p ckv_p vss 10f
 Cwire_ckv_n ckv_n vss 10f
 .ends
