@@ -1,6 +1,7 @@
 // Vettra PI loop filter on the falling reference edge
 module vettra_pi_filter #(
   parameter int unsigned FracBits   = 16,
+  parameter int unsigned SdBits     = 8,
   parameter logic [6:0]  FinePreset = 7'd64,
   parameter logic [6:0]  IntPreset  = FinePreset
 ) (
@@ -33,6 +34,9 @@ module vettra_pi_filter #(
   logic [6:0]              code, sum_code;
   logic signed [8:0]       kicked;
   logic [6:0]              kicked_code, fine_q, fine_d, loop_q;
+  logic [SdBits:0]         sd_sum;
+  logic [SdBits-1:0]       sd_q;
+  logic                    in_range, carry;
 
   // gain terms with e counted in whole LSBs
   assign product = signed'({9'b0, kp_mant_i}) * 14'(e_i);
@@ -72,8 +76,16 @@ module vettra_pi_filter #(
     else                   code = sum_code;
   end
 
-  // add the trim kick outside the loop state
-  assign kicked      = signed'({2'b0, code}) + 9'(kick_i);
+  // First-order sigma-delta of the sum's top fraction bits. Its carry adds one
+  // to the code on the same edge, so the code averages to the sum between two
+  // neighbouring codes, and the frequency moves continuously with the sum
+  // along the DAC's own steps. A load starts it afresh.
+  assign in_range = !(sum < 0) && !(sum > IntMax) && sum_code != 7'd127;
+  assign sd_sum   = {1'b0, sd_q} + {1'b0, sum[FracBits-1 -: SdBits]};
+  assign carry    = run_i && !load_i && in_range && sd_sum[SdBits];
+
+  // add the carry and the trim kick outside the loop state
+  assign kicked      = signed'({2'b0, code}) + 9'(carry) + 9'(kick_i);
   assign kicked_code = kicked[6:0];
 
   always_comb begin
@@ -95,14 +107,17 @@ module vettra_pi_filter #(
       integ_q <= {IntPreset, {FracBits{1'b0}}};
       fine_q  <= FinePreset;
       loop_q  <= FinePreset;
+      sd_q    <= '0;
     end else begin
       integ_q <= integ_d;
       if (load_i) begin
         fine_q <= load_code_i;
         loop_q <= load_code_i;
+        sd_q   <= '0;
       end else if (run_i) begin
         fine_q <= fine_d;
         loop_q <= code;
+        if (in_range) sd_q <= sd_sum[SdBits-1:0];
       end
     end
   end

@@ -149,11 +149,11 @@ module vettra_sequencer #(
 
   assign target = 9'd160 + {4'b0, ratio_i, 3'b0};
 
-  // The decode saturates the divider-first side at the line's end, eight LSB
-  // from the lock point. The trim takes that step as it is, so a kick too large
-  // clips and reads G low, to be resized, never high. Every other state takes it
-  // as full scale, so that the loop pulls in from either side as hard as from a
-  // whole line.
+  // The divider-first side of the line ends eight LSB from the lock point. The
+  // trim takes full scale there as the line's last step, so a kick too large
+  // clips and reads G low, to be resized, never high. Every other state takes
+  // full scale as it is, so that the loop pulls in from either side as hard as
+  // from a whole line.
   localparam logic signed [7:0] FullScale = 8'sd66;
   localparam logic signed [7:0] LagScale  = -8'sd34;
 
@@ -163,9 +163,9 @@ module vettra_sequencer #(
   localparam logic signed [7:0] TrimHold  = 8'sd4;
 
   always_comb begin
-    if (state_q == StateTrim)    e_loop = e_i - TrimHold;
-    else if (e_i == LagScale)    e_loop = -FullScale;
-    else                         e_loop = e_i;
+    if (state_q != StateTrim)     e_loop = e_i;
+    else if (e_i == -FullScale)   e_loop = LagScale - TrimHold;
+    else                          e_loop = e_i - TrimHold;
   end
 
   // The swing, rail and trim logic judge e in half LSBs. The quarter-LSB step

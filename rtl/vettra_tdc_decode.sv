@@ -12,7 +12,6 @@ module vettra_tdc_decode (
   // stages. Eight LSB (32 quarter LSBs) come back off the code for it.
   localparam logic signed [8:0] LockOffset = 9'sd32;
   localparam logic signed [8:0] FullScale  = 9'sd66;
-  localparam logic signed [8:0] LagScale   = -9'sd34;
 
   logic [4:0]        stages;
   logic [6:0]        magnitude;
@@ -31,11 +30,11 @@ module vettra_tdc_decode (
   assign signed_code = lead_i ? signed'({2'b0, magnitude}) : -signed'({2'b0, magnitude});
   assign code        = signed_code + LockOffset + signed'({7'b0, dither_i});
 
-  // Saturate beyond the line with the sign of lead. The divider-first side ends
-  // eight stages past the lock point, and stays at the line's last step there,
-  // so that a large excursion in lock clips instead of jumping.
+  // Full scale beyond the line, with the sign of lead. On the divider-first
+  // side the line ends eight stages past the lock point, where the code is
+  // at most -30, so -66 there means beyond the line and nothing else.
   always_comb begin
-    if (pend_i || stages == 5'd16) e_o = lead_i ? 8'(FullScale) : 8'(LagScale);
+    if (pend_i || stages == 5'd16) e_o = lead_i ? 8'(FullScale) : -8'(FullScale);
     else if (code > FullScale)     e_o = 8'(FullScale);
     else                           e_o = 8'(code);
   end

@@ -120,9 +120,7 @@ module vettra_logic_tb;
 
   // Checks that fail and stay in as listed misses, each also in signoff/pending.
   // A listed check that passes fails, so that it leaves the list.
-  string listed_misses[$] = '{
-    "G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles"
-  };
+  string listed_misses[$] = '{};
   int missed = 0;
 
   task automatic check(input string name, input bit ok, input string detail);
@@ -702,7 +700,7 @@ module vettra_logic_tb;
     read_seq(4'hE, kp_value);
     kp_gain = real'(kp_value[4:0]) * (2.0 ** -real'(kp_value[7:5])) * true_gain;
     gain_error = measured / true_gain - 1.0;
-    $display("G x %0.0f: %0d back-offs, %0d resizes, G %0.4f measured, plant %0.4f, KP G %0.4f, lock after %0d cycles",
+    $display("G x %0.1f: %0d back-offs, %0d resizes, G %0.4f measured, plant %0.4f, KP G %0.4f, lock after %0d cycles",
              factor, gain_backoffs, gain_resizes, measured, true_gain, kp_gain, gain_cycles);
     u_plant.tau_ns = 0.03295;
   endtask

@@ -176,7 +176,7 @@ module vettra_unit_tb;
 
   // PI filter and aux recentring under test
   logic              filter_run, filter_load, shift_up, shift_down, shifted;
-  logic [6:0]        filter_load_code, filter_fine;
+  logic [6:0]        filter_load_code, filter_fine, filter_loop;
   logic signed [7:0] filter_e;
   logic [4:0]        filter_mant;
   logic [2:0]        filter_exp, filter_shift;
@@ -197,7 +197,7 @@ module vettra_unit_tb;
     .shift_up_i   (shift_up),
     .shift_down_i (shift_down),
     .shifted_o    (shifted),
-    .loop_code_o  (),
+    .loop_code_o  (filter_loop),
     .fine_o       (filter_fine)
   );
 
@@ -238,10 +238,10 @@ module vettra_unit_tb;
     check_code(7, 1'b1, 1'b0, 3, 65);
     check_code(8, 1'b1, 1'b0, 0, 66);
     check_code(9, 1'b1, 1'b0, 2, 66);
-    check_code(16, 1'b0, 1'b0, 1, -34);
+    check_code(16, 1'b0, 1'b0, 1, -66);
     check_code(16, 1'b1, 1'b0, 0, 66);
     check_code(3, 1'b1, 1'b1, 2, 66);
-    check_code(3, 1'b0, 1'b1, 3, -34);
+    check_code(3, 1'b0, 1'b1, 3, -66);
     pend   = 1'b0;
     dither = 2'd0;
   endtask
@@ -617,8 +617,9 @@ module vettra_unit_tb;
 
   // With KP = 1 and KI = KP / 8, full scale (66 quarter LSBs, 16.5 LSB) moves
   // the code by 18.56. With KP = 1/8 and KI = KP / 128, a standing error of one
-  // quarter LSB adds 2^-12 of a code a cycle, so the code steps after 3968
-  // cycles, which needs twelve fraction bits in the integrator.
+  // quarter LSB adds 2^-12 of a code a cycle, so the loop's own code, without
+  // the sigma-delta's carry, steps after 3968 cycles, which needs twelve
+  // fraction bits in the integrator.
   task automatic test_quarter_steps();
     int edges;
     filter_run   = 1'b1;
@@ -640,12 +641,47 @@ module vettra_unit_tb;
     filter_load_to(64);
     filter_edge(0);
     for (edges = 1; edges < 3968; edges++) filter_edge(1);
-    check("a quarter-LSB error holds the code for 3967 cycles", filter_fine == 7'd64,
-          $sformatf("fine %0d, expected 64", filter_fine));
+    check("a quarter-LSB error holds the code for 3967 cycles", filter_loop == 7'd64,
+          $sformatf("loop code %0d, expected 64", filter_loop));
     filter_edge(1);
-    check("a quarter-LSB error steps the code on cycle 3968", filter_fine == 7'd65,
-          $sformatf("fine %0d, expected 65", filter_fine));
+    check("a quarter-LSB error steps the code on cycle 3968", filter_loop == 7'd65,
+          $sformatf("loop code %0d, expected 65", filter_loop));
     filter_run = 1'b0;
+  endtask
+
+  // The sigma-delta's carry adds one to the code on the edge that forms it, so
+  // over 256 cycles of a sum held at c + f the code is c + 1 on 256 f of them. No carry passes 127, and none comes while the filter loads or stops.
+  task automatic test_sigma_delta();
+    int raised, above;
+    filter_run   = 1'b1;
+    filter_mant  = 5'd16;
+    filter_exp   = 3'd4;
+    filter_shift = 3'd3;
+    aux_enable   = 1'b0;
+    aux_manual   = 1'b0;
+    // one edge at 1 LSB (4 quarter LSBs) leaves the integrator at 64 + 1/8
+    filter_load_to(64);
+    filter_edge(4);
+    raised = 0;
+    above  = 0;
+    for (int k = 0; k < 256; k++) begin
+      filter_edge(0);
+      if (filter_fine == 7'd65) raised++;
+      else if (filter_fine != 7'd64) above++;
+    end
+    check("sigma-delta: at 64 + 1/8 the code is 65 on 32 of 256 cycles and 64 on the rest",
+          raised == 32 && above == 0 && filter_loop == 7'd64,
+          $sformatf("65 on %0d cycles, other codes on %0d, loop code %0d", raised, above, filter_loop));
+    filter_load_to(126);
+    for (int k = 0; k < 64; k++) filter_edge(2);
+    check("sigma-delta: no carry takes the code past 127", filter_fine == 7'd127 && filter_loop == 7'd127,
+          $sformatf("fine %0d, loop code %0d", filter_fine, filter_loop));
+    filter_load_to(40);
+    filter_edge(3);
+    filter_run = 1'b0;
+    for (int k = 0; k < 16; k++) filter_edge(3);
+    check("sigma-delta: a stopped filter holds its code", filter_fine == 7'd40,
+          $sformatf("fine %0d, expected 40", filter_fine));
   endtask
 
   // check that aux takes over the fine code's excursions, in both directions and at its limits
@@ -784,6 +820,8 @@ module vettra_unit_tb;
     test_recentre();
     $display("vettra_unit_tb: quarter-LSB steps in the filter");
     test_quarter_steps();
+    $display("vettra_unit_tb: the fine code's sigma-delta");
+    test_sigma_delta();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
