@@ -24,8 +24,7 @@ REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 FIRST_EDGE_S = 5e-9
 TAPS = 16
-FULL_SCALE = 66
-LOCK_SHIFT = 32
+FULL_SCALE = tdc_lib.QUARTER_SCALE
 DITHER_STATES = 4
 STATES = {"startup": 0, "search": 1, "acquire": 2, "trim": 3, "track": 4, "failed": 5}
 RECORD_FIELDS = ("cycle", "time", "state", "lock", "cal_fail", "dco_en", "band", "fine", "aux", "e",
@@ -71,6 +70,12 @@ TDC_STEP_TAU = 0.45
 NEAR_FLIP_TAU = tuple(TDC_STEP_TAU * (k - 2.5) for k in range(6))
 LOCK_REGION_TAU = tuple(-3.6 - TDC_STEP_TAU * k for k in range(18))[::-1]
 TDC_OFFSETS_TAU = LOCK_REGION_TAU + NEAR_FLIP_TAU
+# The loop in lock meets the edges near its lock point through the dither and
+# its own noise of up to 0.4 tau rms; a bracket of 0.45 tau there would move
+# the slope at lock by up to half. Those brackets are split into quarters.
+LOCK_BELOW_TAU = 1.5
+LOCK_ABOVE_TAU = 1.5
+REFINED_PARTS = 4
 MAP_CODES = (0, 64, 127)
 FULL_BAND_STEPS = 4
 FINE_STEPS = ((0, 127), (127, 0))
@@ -227,10 +232,41 @@ def measure_tdc(folder, offsets_tau=TDC_OFFSETS_TAU, name="model_tdc"):
         dither = tdc_lib.dither_delays(folder=Path(folder) / "dither")
     found["dither_delays_s"] = checked_dither(dither, tau)
     found["lock_offset_s"] = lock_offset(found)
+
+    # split the brackets of the edges that the loop meets in lock
+    extra = lock_refinement(offsets_tau, rows, found)
+    say(f"model: {len(extra)} offsets that split the brackets of the edges near the lock point")
+    if extra:
+        with cost("the TDC refinement"):
+            _, more = tdc_lib.sweep_at(f"{name}_refine", extra, folder=folder, max_step="500p",
+                                       known=(values["center_source"], values["tau_line"]))
+        merged = sorted(zip(list(offsets_tau) + extra, rows + more), key=lambda pair: pair[0])
+        found["flip_s"], found["lead_edges_s"], found["lag_edges_s"] = tdc_bins([row for _, row in merged], tau)
+        found["lock_offset_s"] = lock_offset(found)
     say("model: dither delays " + " ".join(f"{delay / tau:.3f}" for delay in found["dither_delays_s"])
         + f" tau (the dither run's tau {dither['tau_s'] * 1e12:.2f} ps), lock point "
         f"{found['lock_offset_s'] / tau:.3f} tau from the flip")
     return found
+
+
+def lock_refinement(offsets_tau, rows, found):
+    """Offsets (tau) that split into REFINED_PARTS each bracket of a lag-side edge that the loop meets in lock.
+
+    In lock the reference edge passes the dither delays and the loop's own
+    noise, so the edges from LOCK_BELOW_TAU plus the largest dither delay
+    below the lock point to LOCK_ABOVE_TAU above it set the gain there."""
+    tau, lock = found["tau_s"], found["lock_offset_s"]
+    low = lock - LOCK_BELOW_TAU * tau - max(found["dither_delays_s"])
+    high = lock + LOCK_ABOVE_TAU * tau
+    extra = []
+    for k in range(len(rows) - 1):
+        if rows[k][1] == rows[k + 1][1] or rows[k][2] or rows[k + 1][2]:
+            continue
+        middle = (rows[k][0] + rows[k + 1][0]) / 2 - found["flip_s"]
+        if low <= middle <= high:
+            below, above = offsets_tau[k], offsets_tau[k + 1]
+            extra += [below + (above - below) * j / REFINED_PARTS for j in range(1, REFINED_PARTS)]
+    return sorted(extra)
 
 
 def checked_dither(dither, tau):
@@ -653,14 +689,11 @@ def tdc_code(blocks, offset_s, dither):
     """The logic's e (quarter LSBs) for a pair offset_s from the flip (positive when the reference leads).
 
     The reference reaches the PFD later by the dither delay of state dither,
-    and the logic adds the state back. It mirrors the TDC model's bins and
-    the logic's decode."""
+    and the decode adds the state back."""
     offset = offset_s - blocks["dither_delays_s"][dither]
-    sign, edges = (1, blocks["lead_edges_s"]) if offset >= 0 else (-1, blocks["lag_edges_s"])
+    lead, edges = (True, blocks["lead_edges_s"]) if offset >= 0 else (False, blocks["lag_edges_s"])
     stages = sum(1 for edge in edges if abs(offset) >= edge)
-    if stages >= TAPS:
-        return sign * FULL_SCALE
-    return int(min(max(2 * sign * (2 * stages + 1) + LOCK_SHIFT + dither, -FULL_SCALE), FULL_SCALE))
+    return tdc_lib.decode(stages, lead, False, dither)
 
 
 def mean_code(blocks, offset_s):

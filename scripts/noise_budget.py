@@ -33,7 +33,7 @@ DECADES = ((10e3, 100e3), (100e3, 1e6), (1e6, 10e6), (10e6, 25e6))
 CAUSES = {
     "dco_white": "the model's white frequency noise differs from h0, or its loop gain from the trimmed G",
     "dco_flicker": "the model's flicker generator departs from h1 / df, or its loop gain from the trimmed G",
-    "fine_quantization": "the fine code's rounding in lock repeats with the limit cycle instead of being white",
+    "fine_quantization": "the sigma-delta's error in lock is tonal instead of white and shaped once",
     "tdc_quantization": "the TDC error in lock sits in a limit cycle over few codes instead of being white "
                         "tau^2 / 12",
 }
@@ -155,12 +155,14 @@ def dco_phase_psd(frequency, white_hz2, flicker_hz3):
 def fine_phase_psd(frequency, hz_per_lsb, ref_hz):
     """Phase PSD (rad^2/Hz) of the fine code's rounding held for a reference cycle.
 
-    The rounding is taken as white, K^2 / 12 of frequency a cycle, so its
-    one-sided frequency PSD is K^2 / (6 fr) with the hold's sinc^2.
+    The first-order sigma-delta leaves a white error of K^2 / 12 a cycle
+    differenced once, so the one-sided frequency PSD is K^2 / (6 fr) times
+    4 sin^2(pi f / fr), with the hold's sinc^2.
     """
     frequency = np.asarray(frequency, dtype=float)
     held = np.sinc(frequency / ref_hz) ** 2
-    return hz_per_lsb ** 2 / (6 * ref_hz) * held / frequency ** 2
+    shaped = (2 * np.sin(math.pi * frequency / ref_hz)) ** 2
+    return hz_per_lsb ** 2 / (6 * ref_hz) * shaped * held / frequency ** 2
 
 
 def white_time_psd(rms_s, ref_hz):
@@ -310,7 +312,8 @@ def draw(frequency, spectra, noise, path=PLOT):
 def report(noise, path=PLOT):
     """Print the budget beside the model's jitter and draw the plot; returns the ratio."""
     frequency = grid()
-    say("quantization is taken as white, tau^2 / 12 a sample and K^2 / 12 a cycle, so those rows are estimates")
+    say("quantization is taken as white, tau^2 / 12 a sample, and the sigma-delta's K^2 / 12 a cycle as "
+        "differenced once, so those rows are estimates")
     table, spectra = budget_table(noise, frequency)
     for name, value in table.items():
         print(f"{name}_ps = {value:.3f}")

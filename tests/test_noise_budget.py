@@ -82,11 +82,11 @@ def test_tdc_quantization_is_tau_squared_over_twelve():
 
 
 def test_fine_quantization_level():
-    print("0.43 MHz per LSB: K^2 / (6 fr) / f^2 at 10 kHz, sinc^2 at 25 MHz")
+    print("0.43 MHz per LSB: K^2 / (6 fr) (2 pi / fr)^2, flat in phase, at 10 kHz; sinc^2 and 4 sin^2 at 25 MHz")
     low = budget.fine_phase_psd(10e3, 0.43e6, REF)
-    assert low == pytest.approx(0.43e6 ** 2 / 12 * 2 / REF / 10e3 ** 2, rel=1e-4)
+    assert low == pytest.approx(0.43e6 ** 2 / (6 * REF) * (2 * math.pi / REF) ** 2, rel=1e-3)
     high = budget.fine_phase_psd(25e6, 0.43e6, REF)
-    assert high == pytest.approx(0.43e6 ** 2 / (6 * REF) * (2 / math.pi) ** 2 / 25e6 ** 2, rel=1e-9)
+    assert high == pytest.approx(0.43e6 ** 2 / (6 * REF) * 4 * (2 / math.pi) ** 2 / 25e6 ** 2, rel=1e-9)
 
 
 def test_dco_phase_psd_matches_its_ssb_figure():
