@@ -615,6 +615,16 @@ module vettra_unit_tb;
     filter_load      = 1'b0;
   endtask
 
+  // run the filter at KP = 1 and KI = KP / 8, with aux tracking or not
+  task automatic filter_start(input bit tracking);
+    filter_run   = 1'b1;
+    filter_mant  = 5'd16;
+    filter_exp   = 3'd4;
+    filter_shift = 3'd3;
+    aux_enable   = tracking;
+    aux_manual   = 1'b0;
+  endtask
+
   // With KP = 1 and KI = KP / 8, full scale (66 quarter LSBs, 16.5 LSB) moves
   // the code by 18.56. With KP = 1/8 and KI = KP / 128, a standing error of one
   // quarter LSB adds 2^-12 of a code a cycle, so the loop's own code, without
@@ -622,12 +632,7 @@ module vettra_unit_tb;
   // fraction bits in the integrator.
   task automatic test_quarter_steps();
     int edges;
-    filter_run   = 1'b1;
-    filter_mant  = 5'd16;
-    filter_exp   = 3'd4;
-    filter_shift = 3'd3;
-    aux_enable   = 1'b0;
-    aux_manual   = 1'b0;
+    filter_start(1'b0);
     filter_load_to(64);
     filter_edge(66);
     check("full scale up moves the code by 18", filter_fine == 7'd82,
@@ -650,15 +655,11 @@ module vettra_unit_tb;
   endtask
 
   // The sigma-delta's carry adds one to the code on the edge that forms it, so
-  // over 256 cycles of a sum held at c + f the code is c + 1 on 256 f of them. No carry passes 127, and none comes while the filter loads or stops.
+  // over 256 cycles of a sum held at c + f the code is c + 1 on 256 f of them.
+  // No carry passes 127, and none comes while the filter loads or stops.
   task automatic test_sigma_delta();
     int raised, above;
-    filter_run   = 1'b1;
-    filter_mant  = 5'd16;
-    filter_exp   = 3'd4;
-    filter_shift = 3'd3;
-    aux_enable   = 1'b0;
-    aux_manual   = 1'b0;
+    filter_start(1'b0);
     // one edge at 1 LSB (4 quarter LSBs) leaves the integrator at 64 + 1/8
     filter_load_to(64);
     filter_edge(4);
@@ -687,12 +688,7 @@ module vettra_unit_tb;
   // check that aux takes over the fine code's excursions, in both directions and at its limits
   task automatic test_recentre();
     int previous;
-    filter_run   = 1'b1;
-    filter_mant  = 5'd16;
-    filter_exp   = 3'd4;
-    filter_shift = 3'd3;
-    aux_enable   = 1'b1;
-    aux_manual   = 1'b0;
+    filter_start(1'b1);
     aux_centre   = 1'b0;
 
     // fine 110 is above 103: aux up, code down 16 in the same edge
