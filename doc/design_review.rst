@@ -488,14 +488,21 @@ logic's size and a ratio change after drift come with the parts that fix them.
        1.5 cycles, each carry kicks the phase by 0.26 to 0.39 tau, and a
        linear model of the loop gives 3.65 to 4.19 MHz and 57 to 50 degrees.
      - high
-     - No sigma-delta crosses a clock domain. The fine code stays integer,
-       and a one-LSB unit driven from the falling ckr edge beside the filter
-       is added only if the model shows fine-code quantization above 4 ps or
-       the halving check fails.
+     - No sigma-delta crosses a clock domain. The halving check failed with
+       the integer code, so a first-order sigma-delta of the sum's fraction
+       bits runs in the filter on the falling ckr edge and adds its carry
+       into the fine code on the same edge. A separate one-LSB unit was tried
+       on the model and left a jump at every whole code, because its weight
+       differs from the DAC's steps. The DAC is built from unit fingers, so
+       its local gain at the major carries matches its mean.
      - Rows bandwidth and bandwidth_modulation (the change when the
        modulation is halved, at most 3 %) and jitter of the model bench at
-       every corner, and ``make budget`` for the fine-code quantization's
-       share.
+       every corner. Rows dco_carry_gain_low and dco_carry_gain_high of the
+       dco bench at every corner, which catch
+       ``tests/faults/dco_fine_msb_quarter.patch``. RTL tests
+       ``sigma-delta: at 64 + 1/8 the code is 65 on 32 of 256 cycles and 64
+       on the rest`` and the two after it. ``make budget`` for the
+       fine-code quantization's share.
    * - 26
      - At ff the bins beside the arbiter are 0.54 and 0.11 tau, so a dither
        of one stage at the arbiter gives a slope of 2.0 to 2.7 at lock

@@ -103,17 +103,19 @@ The prescaler samples mc on the input edge that raises ckp, so a value set after
 
 The logic in `rtl/` runs in two clock domains, ckr (50 MHz) and ckp. The sequencer, the PI filter and the lock detectors act on the falling edge of ckr, the registers and div_rst on the rising edge, and the search counter on ckp. The swallow counter divides by 11 for S of every two prescaler cycles, so N = 20 + S.
 
-The TDC delays the reference by about eight line stages before its PFD, and by a further 0, 1/4, 1/2 or 3/4 of a stage set by dith0 and dith1. In lock the divided edge therefore falls among the line's own stages, eight from the arbiter. The logic drives the dither from a 15-bit LFSR stepped twice a reference cycle, so both bits are fresh every cycle, and changes it on the falling edge. The decode forms e in quarter LSBs from the stages passed m and the sign s (+1 when the reference came first), e = 2 s (2m + 1) + 32 + dither, which takes the eight-stage offset and the dither of that edge back. On the reference-first side e saturates at +66 (16.5 LSB), and on the other side, where the line ends eight stages past the lock point, at -34, its last step. Averaged over the dither the code is a staircase of quarter steps, which the noise in lock smooths into a line whose slope is the trimmed one.
+The TDC delays the reference by about eight line stages before its PFD, and by a further 0, 1/4, 1/2 or 3/4 of a stage set by dith0 and dith1. In lock the divided edge therefore falls among the line's own stages, eight from the arbiter. The logic drives the dither from a 15-bit LFSR stepped twice a reference cycle, so both bits are fresh every cycle, and changes it on the falling edge. The decode forms e in quarter LSBs from the stages passed m and the sign s (+1 when the reference came first), e = 2 s (2m + 1) + 32 + dither, which takes the eight-stage offset and the dither of that edge back. Beyond the line e is full scale with the sign of lead, +66 or -66 (16.5 LSB). On the divider-first side the line ends eight stages past the lock point, where e is at most -30. Averaged over the dither the code is a staircase of quarter steps, which the noise in lock smooths into a line whose slope is the trimmed one.
 
 After reset release the sequencer steps through start-up, band search, Acquire, trim and Track, as the datasheet's Start-up and calibration section describes.
 
-The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The trim takes e as the decode gives it, so a kick that reaches the line's end clips and reads G low, and it holds the phase 1 LSB toward the reference-first side, which keeps that clipping rare. Every other state takes the saturated -34 as full scale (-66), so that the loop pulls in from either side as hard as from a whole line. The trimmed KP (KP G = 0.215, KI = KP / 32) is the gain in lock, and the integrator keeps 16 fraction bits, so a quarter-LSB error still integrates.
+The trim needs two lags because the divided edge that the TDC measures left the DCO a prescaler delay earlier, so a kick reaches the next sample for less than half a cycle and one lag alone reads G low by 2 t_d / T_ref (4 to 17 % across the corners). With h0 and h1 the correlations at lags one and two, G = h1 / d + (KP' + KI') (h0 / d)^2, where KP' and KI' are the loop's gains during the trim. The trim takes -66 on the divider-first side as the line's last step (-34), so a kick that reaches the line's end clips and reads G low, and it holds the phase 1 LSB toward the reference-first side, which keeps that clipping rare. Every other state takes -66 as it is, so that the loop pulls in from either side as hard as from a whole line. The trimmed KP (KP G = 0.215, KI = KP / 32) is the gain in lock, and the integrator keeps 16 fraction bits, so a quarter-LSB error still integrates.
+
+The filter rounds its sum down to the fine code, and a first-order sigma-delta of the sum's top eight fraction bits adds its carry to the code on the same falling edge. In lock the code therefore alternates between two neighbouring codes and averages to the sum, and the frequency moves continuously along the DAC's own step. A load of the code (search, test mode) clears the sigma-delta, and it never carries past 127.
 
 When the fine code leaves 24 to 103 in Acquire or Track, aux moves one unit toward the centre and the integrator 16 codes the other way on the same edge. aux is set to 8 at the start of each search, stays within 0 to 15, and is kept in standby. The first divider cycle after a restart divides by 10 in both prescaler cycles, which brings the first divided edge about one DCO cycle nearer the reference at N = 21 and two at N = 22.
 
 Where the DCO's G is far above the band table's, Acquire's error keeps swinging across zero at large values: at the sixth reversal of sign between errors of 9 or more, Acquire halves its gain and the trim its first kick. The trim's first period also gives a lag-1 correlation; where it lies outside half to twice what the table's G predicts, the kick and KP are rescaled from it and the trim runs again. Acquire restarts the divider, keeping the codes, when the phase error outgrows what the codes can pull back: the divided edge more than half a cycle late twice in a row, or a full-scale error that holds the fine code at a rail for four cycles. A short search after a wake or a ratio change moves its window of eight bands once when its first count shows the window to be wrong.
 
-The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e (+66, or -34 on the side where the line ends) or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
+The search fails when the count is above or below 8N in every band. Acquire fails after 150 cycles or 16 cycles with the fine code at 0 or 127, and reruns the search. In Track, 8 cycles of full-scale e (+66 or -66) or 64 cycles at a fine rail are a loss of lock, which clears the calibration-valid flag and reruns the search. Two reruns without lock, or a trim whose correlation is negative or gives G outside 0.05 to 1.5, raise cal_fail. A ratio write reruns the search in any state and clears a failure.
 
 In standby the DCO and the corrector are off, the prescaler and TDC are held in div_rst, the sequencer is frozen, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. On wake-up the logic waits 12 reference cycles for the DCO, then releases div_rst on a ckr edge. With the flag set the loop goes through Acquire to Track, and with the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
 
@@ -137,7 +139,7 @@ The register map is in the datasheet.
 
 ## Model and loop benches
 
-Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, its bin edges near the arbiter and over the lock region from 24 offsets, its four dither delays, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
+Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, its bin edges near the arbiter and over the lock region from 24 offsets, with the brackets of the edges within about 1.5 tau of the lock point split into quarters by 12 more, its four dither delays, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
 
 Last comes a pair of runs at N = 22 with noise on, which share every seed and differ only in the sign of the tones. Each locks from reset, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones of 0.25 tau each (1.2 to 6.0 MHz) on the reference edges for 12,000 cycles, then the same tones at half that size. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the pair's difference), with KP and KI as the logic set them, `bandwidth_half_mhz` the same at half the modulation, and `bandwidth_halving_pct` the change between them. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
 
@@ -149,7 +151,7 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 |---|---|---|
 | DCO devices, thermal and flicker | 20 kicks of 1.5 fC into a ring node in one transient give the impulse sensitivity function. `.noise` with the ring held at 12 points of its cycle gives each device's noise current, weighted by the function's value there (white) or its mean (flicker). The tail, DAC and bias mirrors move the frequency through the DAC's measured Hz per amp. A fit of h0 + h1 / f to the frequency noise from 10 kHz to 25 MHz | White and flicker frequency noise of the DCO, each from its own seed (flicker as ten first-order sources from 1 kHz to 30 MHz) |
 | Reference buffer, TDC start and stop paths, retime flip-flop, prescaler output | `.noise` of each stage held at its switching threshold, integrated to ten times its pole, over the slew of a transient with its real load. The Schmitt stage is held with its feedback cut, so that figure is an estimate of an estimate | White jitter on the reference edge (buffer and start path) and on the divider edge (prescaler, retime and stop path) |
-| TDC and fine-code quantization | Inherent in the model | |
+| TDC and fine-code quantization | Inherent in the model (the fine code's sigma-delta is the logic's own) | |
 
 `benches/dco_noise.py` and `benches/edge_noise.py` hold these measurements, and the dco and tdc benches print their parts at each corner. `make budget` (`scripts/noise_budget.py`) starts a model bench run at tt, carries each source through the loop's transfer functions with the gains that the run chose, prints the jitter by source and draws `doc/phase_noise.png`.
 

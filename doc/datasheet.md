@@ -25,7 +25,7 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 |---|---|---|
 | vettra_bias | spice/vettra_bias.spice | Constant-gm reference, 20 uA, with a start-up that leaves the zero-current state within 0.1 us. Stays on in standby |
 | vettra_refbuf | spice/vettra_refbuf.spice | Schmitt input and inverter, ckr |
-| vettra_dco | spice/vettra_dco.spice | Three-stage differential ring on nfet_01v8_lvt at twice minimum length. 5-bit MIM band bank, 7-bit fine DAC and 4-bit auxiliary DAC (one unit is 16 fine LSBs), both steering their units between the ring's tail and a dump |
+| vettra_dco | spice/vettra_dco.spice | Three-stage differential ring on nfet_01v8_lvt at twice minimum length. 5-bit MIM band bank, 7-bit fine DAC and 4-bit auxiliary DAC (one unit is 16 fine LSBs), both built from unit fingers at one current density and steering their units between the ring's tail and a dump |
 | vettra_prescaler | layout/vettra_prescaler.tcl, spice/vettra_prescaler.spice | Divide-by-5/6 core of current-mode latches and a divide-by-2, so divide-by-11 alternates five and six. Drawn, 75.78 by 51.78 um |
 | vettra_tdc | spice/vettra_tdc.spice | Retime flip-flop, a reference delay of about eight line stages and a dither delay of 0, 1/4, 1/2 or 3/4 stage set by dith0 and dith1, PFD of kit flip-flops with a reset delay, 16 inverters sampled by kit flip-flops |
 | vettra_dcc | spice/vettra_dcc.spice | Differential-to-CMOS input, current-starved inverter pair, RC duty detector on ck_tx and an error amplifier |

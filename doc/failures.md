@@ -28,6 +28,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Making three mirror devices single devices of twice the width moved the ring by +4.4 %, because they fall in other model bins than their copies. Fix: repeated instances at the copies' width.
 - A sweep started from the operating point read 0.39 % high, because the ring's start kicks the tail gate by 0.7 mV. Fix (bench): boost high for the first 30 ns.
 - Trap integration stopped with "timestep too small" on 50 ps code edges at a 20 ps step, and KLU aborted a sweep. Fix: 100 ps code edges and the default solver.
+- With the fine code's sigma-delta the loop's gain in lock is the DAC's local step, and the local gain across the major carries (31, 63 and 95 to the next code, over three codes) read 1.12 to 1.17 of the mean from 24 to 103 at tt (dco bench), against the gain budget's 6 %. In the ring at band 11 the step from 63 to 64 was 1.70, 2.08 and 1.34 LSB at tt, ss and ff. Cause: the small bits were 7 to 13 % weak, because the kit bins its threshold by width (at tt a W=1.68 unit gave 0.883 of the current per width of the W=168 diode at the same bias), and at ss and ff it shifts the threshold again by each instance's total width. Fix: every unit is built from L=1 fingers 7 um wide at 4 LSB each and one current density, with fine0 and fine1 as series stacks of them, fine3 to fine6 and the aux bits as copies of one 8-LSB cell, the diode as 25 such fingers, and every cascode from 0.42 um fingers at 2 LSB each. Every bit is now within 2 % of its weight at tt, ss and ff (DC), the ring's steps at band 11 read 0.91 to 1.12 of the mean, and the fine range moved by 1.5 to 2.6 %. The tries on the way, each run in DC and on the ring at tt, ss and ff:
+  - The present units as nf fingers of 1.68 um were exact at tt, but the total-width shift put fine0 at +6.5 % at ff and -4.5 % at ss.
+  - One nf device a bit from 7 um fingers, with stacks for fine0 and fine1 only, left the step from 63 to 64 at 0.65 LSB at ff and 1.19 at ss, for the same reason.
+  - Four times the width per LSB brought ff only to 0.80 LSB and raised the DAC gate's capacitance from 3.7 to 14 pF, which would move the filter and the start-up.
+  - Longer single devices for the small bits (L=2.02 and 4.1) fall in other length bins and gave 1.58 and 2.03 times their current.
+  - fine4 to fine6 from 16-LSB cells gave 0.83 LSB at ff, and the cascode resistor at its old 2.4 kohm left fine0 2.1 % strong at ff (2.9 kohm now).
 - At the crossings of the specification's ranges the band map misses 1.00 GHz with low R and C (lowest band 1.032 GHz at tt, 1.097 GHz at ff, 125 C, 1.71 V) and 1.16 GHz at ss, -40 C (0.881 GHz) and with high R and C (1.130 GHz). Cause: the constant-gm bias current goes as 1/(mu R^2) and runs from 13.3 to 28.0 uA across them, and the ring follows it. Not mended yet: a range setting of the DCO's reference and a switched-capacitor reference were studied (`doc/corners.md`).
 - The dco bench stops at ss, -40 C and at tt with high R and C. Cause: its dwell times and records are sized for the rings of tt, ss and ff. Not changed, because those crossings run outside CI.
 
@@ -166,6 +172,11 @@ The bandwidth row is measured on the model with noise on, in lock, after the log
 The loop in lock behaves as a bang-bang loop whose gain follows the size of the signal, so a small-signal bandwidth is not well defined there, and a pair of runs cancels the shared noise only below about 1 MHz, because their TDC decisions part within cycles. The row stays open with the best figures of attempt 3. What would address it is a detector that stays linear in lock: the plan's dither unit on the fine code, or a finer TDC step near zero.
 - Attempt 4 (built): the dithered TDC locking mid-line, w removed (Linear detector in lock, below). `signoff sim` of the model bench at each corner gave 2.975, 3.122 and 4.127 MHz at tt, ss and ff, phase margin 68.2, 67.7 and 65.9 degrees and jitter 9.48, 8.06 and 9.10 ps. At half the modulation the bandwidth rises by 3.77, 14.71 and 11.61 %. The trim reads G within 4 % of the model's true G at every corner (0.3516 against 0.3503 at ff), but the loop in lock behaves as if G were 1.09, 1.19 and 1.39 times the trimmed one, so ff still misses. The fine code is integer and one code moves the phase by 0.19 to 0.35 tau a cycle, as coarse as the dither's quarter stage. The plan's next step, a one-LSB dither unit on the fine code from a sigma-delta on the falling ckr edge, is not built.
 
+- Attempt 5 (built): three causes of the excess gain in lock were found and mended, each on `signoff sim` runs of the model bench or on its noise pair rerun from that bench's measured blocks.
+  - The model placed each of the TDC's edges in the lock region within a 0.45 tau bracket, so the model's dithered slope within 0.2 tau of its lock point read 1.31 to 1.54, while the dither bench measured 0.97 to 1.01 on the circuit. Fix: the model bench splits into quarters the brackets of every edge from 1.5 tau plus the largest dither delay below the lock point to 1.5 tau above it, in a second short TDC run (12 cycles, 1.3 CPU-minutes). The model's slope within 0.2 and 0.4 tau of its lock point is now 0.93 and 1.03 to 1.05. With that alone ff read 3.784 MHz and 10.66 % at half the modulation.
+  - The plan's sigma-delta dither unit was tried on the model as a one-LSB unit of the DCO's own LSB weight. ff read 3.515 MHz and 8.11 %, tt 2.762 MHz and 1.68 %, ss 2.616 MHz and 3.63 %. Cause: the unit's weight (bit 0, 404 kHz at ff) differed from the DAC's steps between neighbouring codes (404 to 652 kHz), so the frequency jumped at every whole code as the sum crossed it, which acts as a small bang-bang gain. Fix (built): the sigma-delta's carry is added into the fine code on the same edge, so the code alternates between two neighbouring codes and the frequency moves continuously along the DAC's own step. No port of the DCO changes, and nothing crosses a clock domain. The noise pair from the same blocks then read 2.583, 2.980 and 3.222 MHz at tt, ss and ff, with 2.15, 0.76 and 3.45 % at half the modulation.
+  - With the carry in the code the loop's gain in lock is the DAC's local step, and the DAC's steps at its major carries were 1.3 to 2.1 LSB (DCO, above). Fix: the DAC built from unit fingers. `signoff sim` of the model bench then gave 2.514, 2.499 and 2.763 MHz at tt, ss and ff, 1.27, 2.30 and 1.71 % at half the modulation, phase margins of 69.0, 68.8 and 68.6 degrees and jitter of 9.43, 8.42 and 10.86 ps. The effective G in lock is 0.96, 1.01 and 1.03 times the trimmed G.
+  - The halving check is near the noise of its own measurement. At tt, three seeds of the noise pair (before the DAC fix) gave 2.15, 0.91 and 4.26 %, while the bandwidth at full modulation moved by under 0.2 %. Tones three times as long gave 4.07, 5.25 and 3.48 % at tt, ss and ff, and tones of 0.5 tau with 0.25 tau as the half gave 1.11, 4.56 and 5.25 %, both before the DAC fix. The bench keeps tones of 0.25 tau over 12000 cycles with its fixed seeds.
 - In `make sweeps` at ff, 14 of the 57 lock runs at N = 20 whose map was moved by 4.4 % or more stopped the model (`band 23 column 0 was not measured`). Cause: the model measures fine 0 and 127 only at the bands where the unscaled map can settle, and stops when the loop leaves the measured codes. This is a limit of the model's measurement, not a failure of the loop, but those targets are not covered. Not mended.
 
 ## Linear detector in lock
@@ -181,7 +192,8 @@ The TDC now delays the reference by about eight line stages and a dither of 0 to
 - With that saturation in every state, Acquire pulled half as hard from the divider-first side, and the wake from standby with the first pair 5 ns off took 64 to 73 Acquire cycles, 2.18 to 2.37 us (``standby_offsets``, limit 2 us), and test mode from a slow preset did not lock (``reset_test_mode``). Fix: every state but the trim takes -34 as full scale (-66). The wake then takes 39 to 40 Acquire cycles, 1.69 to 1.70 us.
 - Centred on the lock point, the trim read G up to 3.2 % low in the noisy logic bench cases, and at tt two of six gave KP G of 0.2262 and 0.2267, outside 0.204 to 0.226. Cause: with kick excursions of about 4.7 LSB rms (one run at tt), 7 % of its samples clipped at the line's end. Fix: the trim holds the phase 1 LSB toward the reference-first side. Holds of 0, 1, 2 and 3 LSB were run on all 18 trim cases, and 0, 1 and 2 LSB on the lock cases at G = 0.93, 1.0 and 1.5: 1 LSB kept every trim case within 2.9 % and KP G within 0.211 to 0.223, and 2 LSB made the trim's range check raise cal_fail at G = 1.5, where that range ends.
 - The lock windows of abs(e) <= 3 half LSBs covered a phase error under 2 LSB with the mid-rise code. Kept on half LSBs of the quarter-LSB code they cover only -1.5 to 1.75 LSB, and the wake from standby with its first pair 1.2 ns off took 1.98 us against 1.80 us. Fix: the lock detectors take the quarter-LSB code with a window of 7, under 2 LSB as before.
-- The RTL test ``G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles`` fails: Acquire now backs off its gain once at that G, which halves the trim's first kick, so the trim reads within its window and does not resize. G is then measured within 0.2 % and lock comes after 779 cycles. The check stays in as a listed miss (``tests/rtl/vettra_logic_tb.sv``) and in `signoff/pending`.
+- The RTL test ``G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles`` failed: Acquire backed off its gain once at that G, which halved the trim's first kick, so the trim read within its window and did not resize. It stood as a listed miss. With the fine code's sigma-delta Acquire no longer backs off there, and the test passes again (one resize, G measured within 0.5 %, lock after 847 cycles), so it left the listed misses.
+- The first decode stopped at the line's last step (-34) on the divider-first side beyond the line, and the sequencer took that step as full scale outside the trim. The benches' copy of the decode gave -66 there, so the tdc bench's row for full scale on that side judged another decode than the logic's. Fix: the decode gives full scale (-66) beyond the line on both sides, as the plan has it, and the trim alone takes -66 as the line's last step. The logic's behaviour is unchanged, and the benches' decode is the logic's (RTL test ``decode m=16 lead=0 pend=0 dither=1``).
 
 ## Tracking over temperature
 
