@@ -21,29 +21,30 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. The model, loop and dither rows come from the `.ci/run` of commit 338664d on a clean clone with an empty HOME (177.6 CPU-minutes and 39 minutes of wall time, `SIGNOFF OPEN`), which gave the same figures as `signoff sim` of each bench. The block rows come from the `.ci/run` of commit 4ffef95 on a clean clone, whose DCO, prescaler, corrector and output buffer are unchanged, and the flow's from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. Every figure in it comes from the `.ci/run` of commit 413a600 on a clean clone with an empty HOME (226.8 CPU-minutes and 50 minutes of wall time, `SIGNOFF OPEN`), except the flow's, which come from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| DCO range (GHz) | 0.95 to 1.16 at least | 0.782 to 1.296 | 0.730 to 1.236 | 0.852 to 1.368 | dco |
-| Band overlap (% of step) | at least 20 | 69.6 | 78.1 | 67.4 | dco |
+| DCO range (GHz) | 0.95 to 1.16 at least | 0.783 to 1.298 | 0.730 to 1.237 | 0.853 to 1.371 | dco |
+| Band overlap (% of step) | at least 20 | 72.8 | 76.0 | 70.6 | dco |
+| Fine DAC's local gain across its major carries, of the mean (project rows) | 0.94 to 1.06 | 0.992 to 1.011 | 1.030 to 1.055 | 0.992 to 1.020 | dco |
 | Prescaler range, /10 and /11, extracted (GHz) | 0.7 to 1.4 at least | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | prescaler |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 2.975 | 3.122 | 4.127 (missed) | model |
-| Bandwidth change at half the modulation (%, project row) | at most 3 | 3.77 (missed) | 14.71 (missed) | 11.61 (missed) | model |
-| Phase margin (degrees) | at least 50 | 68.2 | 67.7 | 65.9 | model |
-| Lock from reset (us) | at most 20 | 15.58 | 15.66 | 15.70 | model |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.514 | 2.499 | 2.763 | model |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 1.27 | 2.30 | 1.71 | model |
+| Phase margin (degrees) | at least 50 | 69.0 | 68.8 | 68.6 | model |
+| Lock from reset (us) | at most 20 | 15.52 | 15.54 | 15.70 | model |
 | Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | model |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.48 | 8.06 | 9.10 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.43 | 8.42 | 10.86 | model |
 | Lock held from -40 to 125 C (project row) | 1 | 0 (missed) | | | model |
-| Duty cycle after correction, 1.00 and 1.10 GHz (%) | 48 to 52 | 50.32 | 49.91 | 50.64 | duty |
+| Duty cycle after correction, 1.00 and 1.10 GHz (%) | 48 to 52 | 50.33 | 49.92 | 50.64 | duty |
 | Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | | | loop |
-| Reference spur (dBc, stretch) | at most -35 | -87.9 | -99.0 | -89.6 | model |
-| Relock from standby (us, stretch) | at most 2 | 1.50 | 1.52 | 1.52 | model |
+| Reference spur (dBc, stretch) | at most -35 | -83.7 | -93.2 | -90.2 | model |
+| Relock from standby (us, stretch) | at most 2 | 1.56 | 1.44 | 1.50 | model |
 | Transistor loop locked | 1 | 1 | 1 | 1 | loop |
-| Model against transistors, phase error in time (% of step) | at most 20 | 2.27 | 3.91 | 4.86 | loop |
+| Model against transistors, phase error in time (% of step) | at most 20 | 3.92 | 2.74 | 7.18 | loop |
 | TDC dither step (tau, project row; 10 mismatch samples at tt 0.238 to 0.265) | 0.2 to 0.3 | 0.252 to 0.257 | 0.250 to 0.254 | 0.257 to 0.264 | dither |
 | Slope of the dithered TDC at lock (project row; 10 mismatch samples at tt 0.748 to 1.364, missed) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | dither |
-| Logic bench failures | 0 | 0 of 77 | | | logic |
+| Logic bench failures | 0 | 0 of 76 | | | logic |
 | Setup slack, slow corner (ns) | at least 0 | -27.8 (missed; global route, `make flow`, outside CI) | | | flow |
 | Hold slack, fast corner (ns) | at least 0 | 0.131 (global route, outside CI) | | | flow |
 

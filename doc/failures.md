@@ -194,6 +194,7 @@ The TDC now delays the reference by about eight line stages and a dither of 0 to
 - The lock windows of abs(e) <= 3 half LSBs covered a phase error under 2 LSB with the mid-rise code. Kept on half LSBs of the quarter-LSB code they cover only -1.5 to 1.75 LSB, and the wake from standby with its first pair 1.2 ns off took 1.98 us against 1.80 us. Fix: the lock detectors take the quarter-LSB code with a window of 7, under 2 LSB as before.
 - The RTL test ``G 2.5 times the table's: the trim resizes once and lock comes within 1000 cycles`` failed: Acquire backed off its gain once at that G, which halved the trim's first kick, so the trim read within its window and did not resize. It stood as a listed miss. With the fine code's sigma-delta Acquire no longer backs off there, and the test passes again (one resize, G measured within 0.5 %, lock after 847 cycles), so it left the listed misses.
 - The first decode stopped at the line's last step (-34) on the divider-first side beyond the line, and the sequencer took that step as full scale outside the trim. The benches' copy of the decode gave -66 there, so the tdc bench's row for full scale on that side judged another decode than the logic's. Fix: the decode gives full scale (-66) beyond the line on both sides, as the plan has it, and the trim alone takes -66 as the line's last step. The logic's behaviour is unchanged, and the benches' decode is the logic's (RTL test ``decode m=16 lead=0 pend=0 dither=1``).
+- The `.ci/run` of 413a600 used 226.8 CPU-minutes against the budget of 180. Other simulations ran on up to 3 of the 8 cores throughout, and benches whose circuits did not change took about 1.3 times their CPU of the run of 338664d. The loop bench's transient took 16.7 to 22.9 CPU-minutes a corner against 11.8 to 12.8, more than the shared machine explains, because in lock the fine code's sigma-delta now switches the DAC every reference cycle, each switch a set of 100 ps code edges, and the DAC has 18 more devices. Not mended: `ci_cpu` and `loop_cpu` stand in `signoff/pending`.
 
 ## Tracking over temperature
 
