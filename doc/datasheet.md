@@ -239,7 +239,7 @@ Each of these stands in `signoff/pending` with its reason, and the sign-off verd
 
 | Row or item | Limit | Best figure | Why, and what was tried |
 |---|---|---|---|
-| Slope of the dithered TDC in mismatch | 0.93 to 1.07 | 0.748 to 1.364 in 10 samples at tt, 7 outside | Threshold mismatch of the kit flip-flops leaves the bins next to the lock point with about 0.23 tau sigma. A dither of two stages would give 0.94 to 1.18 on the same samples (computed from their edges). Not built |
+| Slope of the dithered TDC in mismatch | 0.93 to 1.07 | 0.748 to 1.364 in 10 samples at tt, 7 outside (CI of 413a600) | Threshold mismatch of the kit flip-flops leaves the bins next to the lock point with about 0.23 tau sigma. A dither of two stages would give 0.94 to 1.18 on the same samples (computed from their edges). Differential sense-amplifier samplers in place of the kit flip-flops gave 0.982 to 1.090 in 10 samples of two other seeds, one outside (a study, not built, because it departs from the plan) |
 | Lock held from -40 to 125 C | 1 | 0. A ramp of plus and minus 3 % holds | See Temperature and supply drift. A band step in Track with a fixed aux compensation lost lock at its first mismatched step. A switched-capacitor reference for the DCO, simulated on transistors as a study, cuts the drift at a fixed code to 1.092 and closes the crossings below, but is not built into the design (Corners and crossings) |
 | DCO range at the crossings | 0.95 to 1.16 GHz | Lowest 1.077 GHz at ff, 125 C, 1.71 V and 1.013 GHz at tt with low R and C; highest 0.881 GHz at ss, -40 C and 1.130 GHz at tt with high R and C (the lowest from `make sweeps`, the highest from the scratch runs in Corners and crossings, because the dco bench stops at those two; schematic) | The constant-gm bias current runs from 13 to 28 uA across them. The switched-capacitor reference above covers every crossing in its study |
 | Setup slack of the logic | at least 0 ns | -27.8 ns at the slow corner (global route) | The PI filter's half-cycle path. Precomputing the gain products and a faster thermometer decode were identified and not built |
