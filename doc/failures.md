@@ -187,7 +187,7 @@ The TDC now delays the reference by about eight line stages and a dither of 0 to
 - With ngspice's default time-step tolerance the thresholds moved by up to 0.15 tau from run to run. Fix: every TDC run sets trtol=1, which about doubles its CPU time.
 - The bins on either side of the lock point came out uneven, because the falling taps' delayed clock is tuned near the arbiter. Fix: its slower inverter pair was resized (0.47/1.03 to 0.49/1.07 um), which gives bins of 1.05 and 0.90 tau at tt and 1.05 and 0.97 at ff next to the lock point (tdc bench).
 - In the 10 mismatch samples at tt the slope of the dithered transfer reads 0.748 to 1.364, 7 outside 0.93 to 1.07, while the corners read 0.966 to 1.006 (dither bench). Cause: threshold mismatch of the kit flip-flops, about 0.23 tau sigma on the bins next to the lock point, and the slope over plus and minus one stage follows the bin below it. Recomputing the samples' measured edges for a dither of two stages in half-stage steps gives 0.94 to 1.18 with one sample outside. Not built, so `tdc_dither_slope_mismatch` stays in `signoff/pending`.
-  - Attempt 2, a study on a working copy of the TDC, not built: each tap sampled against its complementary tap by a differential sense-amplifier latch with a set-reset output, in place of the kit flip-flops and their clearing pulse, with a stronger start driver. `signoff sim` of the dither bench gave slopes of 1.007, 1.006 and 1.004 at tt, ss and ff, and 0.982 to 1.090 in 10 mismatch samples at tt drawn with two other seeds (4 and 6 samples), one of them outside. The samplers depart from the plan's kit flip-flops, so they wait for a review of the plan, and the tdc, model and loop benches have not run with them.
+  - Attempt 2, a study on a working copy of the TDC, not built: each tap sampled against its complementary tap by a differential sense-amplifier latch with a set-reset output, in place of the kit flip-flops and their clearing pulse, with a stronger start driver. `signoff sim` of the dither bench gave slopes of 1.007, 1.006 and 1.004 at tt, ss and ff, and 0.982 to 1.090 in 10 mismatch samples at tt drawn with two other seeds (4 and 6 samples), one of them outside. A later variant of the same study gave 0.988 to 1.027 at the corners and 0.969 to 1.064 in 6 samples of a third seed, all inside. The samplers depart from the plan's kit flip-flops, so they wait for a review of the plan, and the tdc, model and loop benches have not run with them.
 - A 2-bit LFSR, as first planned for the dither, never gives the state 00, so the averaged code would have had steps of 1/4, 1/4 and 1/2 LSB. Fix: two bits of a 15-bit LFSR stepped twice a cycle, which take all four states and are fresh every cycle.
 - With the lock point eight stages down the line, the divider-first side ends eight LSB from lock, and the first decode jumped there from -7.5 to the full scale of -16.5 LSB. The trim's kicks reach that end, so the trim read G 8 % high at 2.5 times the band table's G in the RTL test, and on the logic bench the first lock's trim resized its kick, after which a wake with the ring 7.9 % fast in standby reran the search (``aux_low_wake``). Fix: the decode stays at the line's last step (-34, -8.5 LSB) beyond that end.
 - With that saturation in every state, Acquire pulled half as hard from the divider-first side, and the wake from standby with the first pair 5 ns off took 64 to 73 Acquire cycles, 2.18 to 2.37 us (``standby_offsets``, limit 2 us), and test mode from a slow preset did not lock (``reset_test_mode``). Fix: every state but the trim takes -34 as full scale (-66). The wake then takes 39 to 40 Acquire cycles, 1.69 to 1.70 us.
