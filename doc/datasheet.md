@@ -98,7 +98,7 @@ That is less than the ring moves with temperature. At a fixed code (band 16, fin
 | Map ramped from the -40 C to the 125 C frequency, N = 22 | No lock at -40 C: the fastest band at fine 64 runs at 1.034 GHz, the search fails and cal_fail rises at 9.57 us |
 | Same ramp at N = 20 (a scratch run, not a bench) | Lock from -40 C, aux at its rail at +6.1 %, lock lost at +8.2 %, and the search relocks, four times over the ramp |
 
-At about 0.23 % per C, a ramp of plus and minus 3 % is about 25 C, so at tt Vettra holds lock through a temperature change of roughly 25 to 35 C after calibration. Beyond that, loss of lock reruns the search and lock is low for about 11 to 14 us. At tt and -40 C the 1.10 GHz clock can't be calibrated at all. Both come from the DCO's bias and are listed under Unmet rows.
+At about 0.23 % per C, a ramp of plus and minus 3 % is about 25 C, so at tt Vettra holds lock through a temperature change of roughly 25 to 35 C after calibration. Beyond that, loss of lock reruns the search and lock is low for about 11 to 14 us. At tt and -40 C the 1.10 GHz clock can't be calibrated at all. Both come from the DCO's bias and are listed under Unmet rows. The supply acts in the same way. A change across its whole range after calibration, such as 1.89 V to 1.71 V at ff, moves the ring further than fine code and aux follow, so lock drops and the search reruns.
 
 In Track, 8 cycles of full-scale e or 64 cycles with the fine code at a rail are a loss of lock: lock drops, the calibration-valid flag clears and the search reruns. Two reruns without lock raise cal_fail.
 
@@ -219,7 +219,7 @@ The loop removes supply noise only within its bandwidth, so you must keep the su
 | DCO and bias reference together | 389 | 546 | 333 |
 | DCO alone | 200 | 295 | 171 |
 
-At tt, 1 mV rms of supply noise at 10 MHz, above the loop's bandwidth, moves the output by 0.39 MHz rms and adds about 5.6 ps rms of jitter, so the supply must be regulated or filtered to well under 1 mV rms above a few MHz. A ±5 % static change of the supply moves the ring by about ±3.6 %, which the loop follows with fine code and aux.
+At tt, 1 mV rms of supply noise at 10 MHz, above the loop's bandwidth, moves the output by 0.39 MHz rms and adds about 5.6 ps rms of jitter, so the supply must be regulated or filtered to well under 1 mV rms above a few MHz. A change of 5 % from the supply at calibration moves the ring by about 3.6 %, which the loop follows with fine code and aux.
 
 ## Plots
 
