@@ -56,10 +56,19 @@ NOISE_PER_DECADE = 3
 CAPACITANCE_HZ = 1e9
 HELD_NODES = list(dco_lib.RING_NODES) + ["tail"]
 
-# frequency-noise fit
+# frequency-noise generator
+# The model draws the DCO's frequency noise as white noise plus first- and
+# second-order sources whose corners are spread evenly in log frequency. A
+# level for each makes their sum follow the estimate's spectrum over the
+# jitter band, where the mirror-gate filters shape the mirrors' flicker well
+# away from 1 / f. The second-order sources follow that filtered flicker.
 FIT_LOW_HZ = 10e3
 FIT_HIGH_HZ = 25e6
 OFFSET_HZ = 1e6
+GENERATOR_SOURCES = 10
+GENERATOR_LOW_HZ = 1e3
+GENERATOR_HIGH_HZ = 30e6
+GENERATOR_PER_DECADE = 20
 
 # tail noise groups
 RING_DEVICE = re.compile(r"\.x(m[npkl][123][pn]|mh|ms\w+|rh\w+|mq)\.")
@@ -498,38 +507,111 @@ def tail_groups(spectra):
     return groups
 
 
-def fit_frequency_noise(frequency, psd, weights_psd=None, low=FIT_LOW_HZ, high=FIT_HIGH_HZ):
-    """h0 (Hz^2/Hz) and h1 (Hz^3/Hz) of psd = h0 + h1 / f over low to high, in relative terms.
+def log_interpolate(frequency, psd, at):
+    """psd read at the frequencies at, interpolated in log frequency and log level.
 
-    weights_psd sets the relative weights (default psd itself), so that
-    fits of parts of a total against the total's weights add up to the
-    total's fit. Neither term goes below zero."""
+    The spectrum between the analysis points is taken as this line, and a
+    frequency outside the points fails."""
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
-    weights_psd = psd if weights_psd is None else np.asarray(weights_psd, dtype=float)
-    if frequency.shape != psd.shape or frequency.shape != weights_psd.shape or frequency.ndim != 1:
-        raise EstimateFailed("frequency and PSD differ in shape")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd)) and np.all(np.isfinite(weights_psd))):
-        raise EstimateFailed("the PSD holds a value that is not finite")
-    chosen = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if chosen.sum() < 3 or np.any(weights_psd[chosen] <= 0) or np.any(psd[chosen] < 0):
-        raise EstimateFailed("fewer than three positive points in the fit band")
-    f, value, scale = frequency[chosen], psd[chosen], weights_psd[chosen]
-    matrix = np.array([1 / scale, 1 / (f * scale)]).T
-    target = value / scale
-    (white, flicker), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if white < 0:
-        white, flicker = 0.0, float(np.sum(target * matrix[:, 1]) / np.sum(matrix[:, 1] ** 2))
-    if flicker < 0:
-        flicker, white = 0.0, float(np.sum(target * matrix[:, 0]) / np.sum(matrix[:, 0] ** 2))
-    return float(max(white, 0.0)), float(max(flicker, 0.0))
+    at = np.asarray(at, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape or len(frequency) < 2:
+        raise EstimateFailed("frequency and PSD differ in shape, or hold under two points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))) or np.any(np.diff(frequency) <= 0):
+        raise EstimateFailed("the PSD holds a value that is not finite, or its frequencies do not rise")
+    if np.any(psd <= 0) or np.any(frequency <= 0):
+        raise EstimateFailed("the PSD must be positive at positive frequencies")
+    if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
+        raise EstimateFailed(f"{at.min():g} to {at.max():g} Hz leaves the spectrum's "
+                             f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(psd)))
 
 
-def phase_noise_dbc(white_hz2, flicker_hz3, offset_hz=OFFSET_HZ):
-    """L(offset) in dBc/Hz of a frequency noise h0 + h1 / f."""
-    if not (white_hz2 >= 0 and flicker_hz3 >= 0 and offset_hz > 0) or white_hz2 + flicker_hz3 <= 0:
-        raise EstimateFailed("the frequency noise must be positive")
-    return 10 * math.log10((white_hz2 + flicker_hz3 / offset_hz) / (2 * offset_hz ** 2))
+def source_corners(sources=GENERATOR_SOURCES, low=GENERATOR_LOW_HZ, high=GENERATOR_HIGH_HZ):
+    """Corners (Hz) of the generator's first-order sources, spread evenly in log frequency."""
+    return low * (high / low) ** (np.arange(sources) / (sources - 1))
+
+
+def generator_psd(frequency, white_hz2, corners_hz, variances_hz2, filtered_hz2=()):
+    """One-sided S_f (Hz^2/Hz) of white noise plus first- and second-order sources.
+
+    A first-order source of variance s^2 and corner f_k has the PSD
+    L_k(f) = (2 s^2 / (pi f_k)) / (1 + (f / f_k)^2). A second-order source
+    is such a process through one more first-order stage at f_k, so its PSD
+    is L_k(f) / (1 + (f / f_k)^2), with s^2 from filtered_hz2."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.full(frequency.shape, float(white_hz2))
+    for index, corner in enumerate(corners_hz):
+        shape = (2 / (math.pi * corner)) / (1 + (frequency / corner) ** 2)
+        psd = psd + variances_hz2[index] * shape
+        if len(filtered_hz2):
+            psd = psd + filtered_hz2[index] * shape / (1 + (frequency / corner) ** 2)
+    return psd
+
+
+def nonnegative_least_squares(matrix, target, rounds=200):
+    """x >= 0 that minimises |matrix x - target|, by the active-set method of Lawson and Hanson."""
+    matrix = np.asarray(matrix, dtype=float)
+    target = np.asarray(target, dtype=float)
+    columns = matrix.shape[1]
+    free = np.zeros(columns, dtype=bool)
+    solution = np.zeros(columns)
+    tolerance = 1e-10 * max(np.abs(matrix.T @ target).max(), 1e-300)
+    for _ in range(rounds):
+        slope = matrix.T @ (target - matrix @ solution)
+        if free.all() or slope[~free].max() <= tolerance:
+            return solution
+        free[np.argmax(np.where(free, -np.inf, slope))] = True
+
+        # step back until every free value stays positive
+        while True:
+            trial = np.zeros(columns)
+            trial[free] = np.linalg.lstsq(matrix[:, free], target, rcond=None)[0]
+            if np.all(trial[free] > 0):
+                solution = trial
+                break
+            blocked = free & (trial <= 0)
+            share = np.min(solution[blocked] / (solution[blocked] - trial[blocked]))
+            solution = solution + share * (trial - solution)
+            free &= solution > tolerance * 1e-6
+            solution[~free] = 0.0
+    raise EstimateFailed(f"the generator fit did not settle in {rounds} rounds")
+
+
+def fit_generator(frequency, psd, low=FIT_LOW_HZ, high=FIT_HIGH_HZ, sources=GENERATOR_SOURCES):
+    """White level and source variances whose generator PSD follows psd from low to high.
+
+    The estimate's spectrum is read on a grid of GENERATOR_PER_DECADE points
+    a decade by log-log interpolation, and the levels, none below zero,
+    minimise the relative error there. Returns {"white_hz2", "corners_hz",
+    "variances_hz2", "filtered_hz2", "error_db"}, the last the largest
+    difference in dB on that grid, either way."""
+    points = int(round(GENERATOR_PER_DECADE * math.log10(high / low))) + 1
+    grid = np.geomspace(low, high, points)
+    target = log_interpolate(frequency, psd, grid)
+    corners = source_corners(sources)
+    columns = [np.ones_like(grid)]
+    columns += [generator_psd(grid, 0.0, [corner], [1.0]) for corner in corners]
+    columns += [generator_psd(grid, 0.0, [corner], [0.0], [1.0]) for corner in corners]
+    columns = np.array(columns).T
+    relative = columns / target[:, None]
+    scale = relative.max(axis=0)
+    levels = nonnegative_least_squares(relative / scale, np.ones(points)) / scale
+    fitted = columns @ levels
+    if not np.all(fitted > 0):
+        raise EstimateFailed("the generator fit leaves no noise at some frequency")
+    error = 10 * np.log10(fitted / target)
+    return {"white_hz2": float(levels[0]), "corners_hz": corners.tolist(),
+            "variances_hz2": [float(value) for value in levels[1:sources + 1]],
+            "filtered_hz2": [float(value) for value in levels[sources + 1:]], "error_db": float(np.abs(error).max())}
+
+
+def phase_noise_dbc(frequency, psd, offset_hz=OFFSET_HZ):
+    """L(offset) in dBc/Hz of a frequency-noise PSD, read from it at offset_hz."""
+    if not offset_hz > 0:
+        raise EstimateFailed("the offset must be positive")
+    level = float(log_interpolate(frequency, psd, [offset_hz])[0])
+    return 10 * math.log10(level / (2 * offset_hz ** 2))
 
 
 # estimate
@@ -537,14 +619,13 @@ def phase_noise_dbc(white_hz2, flicker_hz3, offset_hz=OFFSET_HZ):
 def estimate(folder, band=dco_lib.GAIN_BAND, fine=64, aux=dco_lib.AUX_CENTRE):
     """The DCO's frequency noise at one code, from kicks and frozen-cycle noise at the corner signoff passes in.
 
-    Returns {"carrier_hz", "white_hz2" (h0 of S_f = h0 + h1 / f, one-sided),
-    "flicker_hz3" (h1), "pn_1mhz_dbc" (from the fit), "isf_rms", "isf_dc"
-    (of the kicked node, per q_max), "sources": {name: {"white_hz2",
-    "flicker_hz3"}}, "cpu_min"}, with the figures behind them ("gain_hz",
-    "lsb_a", "capacitance_f", "swing_v", "kick_share", "fit_residual_s")
-    and S_f by source at the analysis frequencies ("spectrum"). Each
-    source's fit is held at zero or above on its own, so the sources' terms
-    need not add up to the total's exactly."""
+    Returns {"carrier_hz", "spectrum" (S_f by source at the analysis
+    frequencies, one-sided), the generator that follows its total
+    ("white_hz2", "corners_hz", "variances_hz2", "filtered_hz2", "fit_error_db"),
+    "pn_1mhz_dbc" (read from the spectrum), "isf_rms", "isf_dc" (of the
+    kicked node, per q_max), "cpu_min"}, with the figures behind them
+    ("gain_hz", "lsb_a", "capacitance_f", "swing_v", "kick_share",
+    "fit_residual_s")."""
     dco_lib.check_code(band, fine, aux)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -600,18 +681,17 @@ def estimate(folder, band=dco_lib.GAIN_BAND, fine=64, aux=dco_lib.AUX_CENTRE):
         parts[group] = per_amp ** 2 * current
     total = sum(parts.values())
 
-    # fit the total and each source
-    white, flicker = fit_frequency_noise(frequency, total)
-    sources = {}
+    # fit the generator to the total
     for label, psd in parts.items():
-        source_white, source_flicker = fit_frequency_noise(frequency, psd, weights_psd=total)
-        sources[label] = {"white_hz2": source_white, "flicker_hz3": source_flicker}
-        direct = 10 * math.log10(max(np.interp(OFFSET_HZ, frequency, psd), 1e-300) / (2 * OFFSET_HZ ** 2))
-        say(f"dco noise: {label}: h0 {source_white:.4g} Hz^2/Hz, h1 {source_flicker:.4g} Hz^3/Hz, "
-            f"L(1 MHz) {direct:.1f} dBc/Hz read directly")
-    result = {"carrier_hz": lead["carrier_hz"], "white_hz2": white, "flicker_hz3": flicker,
-              "pn_1mhz_dbc": phase_noise_dbc(white, flicker), "isf_rms": isf_rms, "isf_dc": isf_dc,
-              "sources": sources, "gain_hz": lead["gain_hz"], "lsb_a": frozen["lsb_a"],
+        say(f"dco noise: {label}: L(1 MHz) {phase_noise_dbc(frequency, np.maximum(psd, 1e-300)):.1f} dBc/Hz")
+    generator = fit_generator(frequency, total)
+    say(f"dco noise: white noise and first- and second-order sources at {len(generator['corners_hz'])} corners "
+        f"follow the spectrum within {generator['error_db']:.2f} dB from {FIT_LOW_HZ / 1e3:g} kHz to "
+        f"{FIT_HIGH_HZ / 1e6:g} MHz")
+    result = {"carrier_hz": lead["carrier_hz"], "white_hz2": generator["white_hz2"],
+              "corners_hz": generator["corners_hz"], "variances_hz2": generator["variances_hz2"],
+              "filtered_hz2": generator["filtered_hz2"], "fit_error_db": generator["error_db"],
+              "pn_1mhz_dbc": phase_noise_dbc(frequency, total), "isf_rms": isf_rms, "isf_dc": isf_dc, "gain_hz": lead["gain_hz"], "lsb_a": frozen["lsb_a"],
               "capacitance_f": capacitance, "swing_v": swing, "kick_share": record["charge"] / charge_max,
               "fit_residual_s": residual,
               "spectrum": {"frequency_hz": frequency.tolist(),

@@ -170,7 +170,7 @@ def measure_blocks(folder):
     return blocks
 
 
-DCO_NOISE_KEYS = ("carrier_hz", "white_hz2", "flicker_hz3")
+DCO_NOISE_KEYS = ("carrier_hz", "white_hz2", "fit_error_db")
 EDGE_NOISE_KEYS = ("reference_s", "tdc_start_s", "tdc_stop_s", "retime_s", "prescaler_s")
 
 
@@ -183,6 +183,23 @@ def checked_noise(name, estimate, keys):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise ModelError(f"the {name} estimate has no usable {key}: {value!r}")
     return estimate
+
+
+def source_levels(estimate):
+    """(corners, variances, filtered) of a DCO estimate's generator, checked."""
+    lists = [estimate.get(key) for key in ("corners_hz", "variances_hz2", "filtered_hz2")]
+    try:
+        corners, variances, filtered = ([float(value) for value in values] for values in lists)
+    except (TypeError, ValueError):
+        raise ModelError("the DCO noise estimate needs lists corners_hz, variances_hz2 and filtered_hz2") from None
+    if not corners or not len(corners) == len(variances) == len(filtered):
+        raise ModelError(f"{len(corners)} source corners, {len(variances)} first-order and {len(filtered)} "
+                         "second-order levels")
+    if not all(math.isfinite(value) and value > 0 for value in corners):
+        raise ModelError("a source corner is not a positive number")
+    if not all(math.isfinite(value) and value >= 0 for value in variances + filtered):
+        raise ModelError("a source level is negative or not finite")
+    return corners, variances, filtered
 
 
 def measure_noise(folder):
@@ -198,13 +215,14 @@ def measure_noise(folder):
     try:
         with cost("the DCO noise estimate"):
             dco = checked_noise("DCO noise", dco_noise.estimate(Path(folder) / "dco_noise"), DCO_NOISE_KEYS)
+            source_levels(dco)
         with cost("the edge noise estimate"):
             edges = checked_noise("edge noise", edge_noise.estimate(Path(folder) / "edge_noise"), EDGE_NOISE_KEYS)
     except (ModelError, ngspice_run.SimulationFailed, loop_measure.MeasurementError, dco_lib.MeasurementFailed,
             ValueError) as error:
         say(f"model: a noise estimate failed, so the noise run is left out: {error}")
         return {"noise_failure": str(error)}
-    say(f"model: DCO h0 {dco['white_hz2']:.4g} Hz^2/Hz, h1 {dco['flicker_hz3']:.4g} Hz^3/Hz; edges "
+    say(f"model: DCO generator within {dco['fit_error_db']:.2f} dB of the estimate's spectrum; edges "
         + ", ".join(f"{key} {edges[key] * 1e15:.0f} fs" for key in EDGE_NOISE_KEYS))
     return {"dco_noise": dco, "edge_noise": edges}
 
@@ -831,7 +849,7 @@ START_KEYS = ("cold_start", "wake_start")
 
 
 # fit names of the noise figures, by the estimate that gives them
-DCO_NOISE_FIT = (("DcoWhiteHz2", "white_hz2"), ("DcoFlickerHz3", "flicker_hz3"))
+DCO_NOISE_FIT = (("DcoWhiteHz2", "white_hz2"),)
 EDGE_NOISE_FIT = (("RefbufJitterS", "reference_s"), ("TdcStartJitterS", "tdc_start_s"),
                   ("PrescalerJitterS", "prescaler_s"), ("RetimeJitterS", "retime_s"), ("TdcStopJitterS", "tdc_stop_s"))
 
@@ -850,6 +868,25 @@ def noise_scalars(blocks):
             found.append((name, float(value)))
     fitted = 1 if "dco_noise" in blocks and "edge_noise" in blocks else 0
     return found + [("NoiseFitted", fitted)]
+
+
+def source_lines(blocks):
+    """The fit's functions of the DCO's noise sources, corner and levels, silent without an estimate."""
+    import dco_noise
+
+    if "dco_noise" in blocks:
+        corners, variances, filtered = source_levels(blocks["dco_noise"])
+    else:
+        corners = dco_noise.source_corners().tolist()
+        variances = filtered = [0.0] * len(corners)
+    lines = ["", f"  localparam int DcoSources = {len(corners)};"]
+    for name, values in (("dco_source_corner_hz", corners), ("dco_source_variance_hz2", variances),
+                         ("dco_filtered_variance_hz2", filtered)):
+        lines += ["", f"  function automatic real {name}(input int index);", "    case (index)"]
+        lines += [f"      {index}: return {value:.9e};" for index, value in enumerate(values)]
+        lines += [f"      default: $fatal(1, \"vettra_fit: no DCO noise source %0d\", index);", "    endcase",
+                  "    return 0.0;", "  endfunction"]
+    return lines
 
 
 def fit_source(blocks):
@@ -887,6 +924,7 @@ def fit_source(blocks):
     lines = ["// Vettra model fit", "package vettra_fit;", ""]
     lines += [f"  localparam real {name} = {value:.9e};" for name, value in scalars]
     lines.append(f"  localparam int FineBand = {int(blocks['fine_band'])};")
+    lines += source_lines(blocks)
 
     # band map at fine 0, 64 and 127
     lines += ["", "  function automatic real band_hz(input int band, input int column);",

@@ -539,7 +539,8 @@ FORMATS = (("lock_us", "{:.3f}"), ("relock_us", "{:.3f}"), ("standby_us", "{:.3f
            ("drift_cut_aux_end", "{:d}"), ("drift_cut_aux_low", "{:d}"), ("drift_cut_aux_high", "{:d}"),
            ("drift_cut_aux_rail_pct", "{:.2f}"), ("drift_cut_fine_rail_pct", "{:.2f}"), ("drift_cut_searches", "{:d}"),
            ("drift_cut_relocks", "{:d}"), ("drift_cut_cal_fail", "{:d}"), ("drift_dco_cpu_min", "{:.2f}"),
-           ("lock_offset_lsb", "{:.3f}"), ("blocks_cpu_min", "{:.2f}"), ("icarus_cpu_min", "{:.2f}"))
+           ("lock_offset_lsb", "{:.3f}"), ("dco_noise_fit_db", "{:.3f}"), ("blocks_cpu_min", "{:.2f}"),
+           ("icarus_cpu_min", "{:.2f}"))
 
 
 def model_bench():
@@ -563,6 +564,8 @@ def model_bench():
     figures, failures = model_figures(blocks, folder)
     figures["blocks_cpu_min"] = blocks_min
     figures["lock_offset_lsb"] = blocks["lock_offset_s"] / blocks["tau_s"]
+    if "dco_noise" in blocks:
+        figures["dco_noise_fit_db"] = blocks["dco_noise"]["fit_error_db"]
     if drift_min is not None:
         figures["drift_dco_cpu_min"] = drift_min
     figures["icarus_cpu_min"] = (model_lib.children_cpu_s() - before) / 60

@@ -207,8 +207,8 @@ module vettra_model #(
       $display("vettra_model: scenario %s, noise on (DCO white and flicker, reference and divider edges)", scenario);
       $fwrite(record, "H scenario=%s ratio=%0d test_mode=%0d seed=%0d map_scale=%.9f noise=on",
               scenario, Ratio, TestMode, seed, map_scale);
-      $fwrite(record, " white_hz2=%.4e flicker_hz3=%.4e reference_s=%.4e tdc_start_s=%.4e",
-              DcoWhiteHz2, DcoFlickerHz3, RefbufJitterS, TdcStartJitterS);
+      $fwrite(record, " white_hz2=%.4e sources=%0d reference_s=%.4e tdc_start_s=%.4e",
+              DcoWhiteHz2, DcoSources, RefbufJitterS, TdcStartJitterS);
       $fdisplay(record, " prescaler_s=%.4e retime_s=%.4e tdc_stop_s=%.4e", PrescalerJitterS, RetimeJitterS,
                 TdcStopJitterS);
     end else begin

@@ -45,10 +45,11 @@ module vettra_model_dco (
   int  jitter_seed;
 
   // Device noise from the fit, on with +noise=1. The frequency noise has the
-  // one-sided PSD S_f(df) = DcoWhiteHz2 + DcoFlickerHz3 / df.
-  localparam int  FlickerSources = 10;
-  localparam real FlickerLowestHz = 1.0e3;
-  localparam real FlickerHighestHz = 30.0e6;
+  // one-sided PSD S_f(df) = DcoWhiteHz2 + sum over the fit's corners f_k of
+  //   L_k(df) (s_k^2 + t_k^2 / (1 + (df / f_k)^2))
+  //   L_k(df) = (2 / (pi f_k)) / (1 + (df / f_k)^2)
+  // with s_k^2 and t_k^2 the levels of the first- and second-order sources.
+  localparam int  FlickerSources = DcoSources;
   localparam real NominalHalfS = 0.5e-9;
   localparam real Pi = 3.141592653589793;
 
@@ -61,6 +62,11 @@ module vettra_model_dco (
   real flicker_source_hz [FlickerSources];
   real flicker_rho [FlickerSources];
   real flicker_gain_hz [FlickerSources];
+  int  filtered_seed [FlickerSources];
+  real filtered_variance_hz2 [FlickerSources];
+  real filtered_input_hz [FlickerSources];
+  real filtered_source_hz [FlickerSources];
+  real filtered_gain_hz [FlickerSources];
   real flicker_hz;
   real flicker_edge_s;
   real white_edge_s;
@@ -124,25 +130,21 @@ module vettra_model_dco (
   // it gathered over them, so that each half cycle costs vvp one count.
   localparam int NoiseEvery = 8;
 
-  // Flicker frequency noise as a sum of first-order sources x_k, each an
-  // Ornstein-Uhlenbeck process with corner f_k and variance s_k^2:
-  //   S_k(df) = (2 s_k^2 / (pi f_k)) / (1 + (df / f_k)^2), one-sided
-  //   f_k = FlickerLowestHz r^k, r = (FlickerHighestHz / FlickerLowestHz)^(1 / (FlickerSources - 1))
-  //   s_k^2 = h1 ln r, and h1 (ln r + 1) at the two ends
-  // With corners spread evenly in log frequency the sum approaches h1 / df,
-  // and the end weights stand in for the corners beyond the ends. From 10 kHz
-  // to 25 MHz the sum lies within 0.4 dB of h1 / df. Each source is held for
-  // stride_k noise steps, a power of two under a twentieth of its correlation
-  // time, or one step for the fastest.
-  task flicker_setup(input real h1);
-    real ratio, share;
-    ratio = $pow(FlickerHighestHz / FlickerLowestHz, 1.0 / real'(FlickerSources - 1));
+  // Flicker frequency noise as a sum of sources at the fit's corners f_k.
+  // A first-order source x_k is an Ornstein-Uhlenbeck process of variance
+  // s_k^2. A second-order source y_k follows its own such process u_k through
+  // one more first-order stage at f_k, the shape of a mirror's flicker behind
+  // its gate filter. The fit sets the levels so that the sum follows the
+  // DCO's estimated spectrum. Each pair is held for stride_k noise steps, a
+  // power of two under a twentieth of its correlation time, or one step for
+  // the fastest.
+  task flicker_setup();
+    real spread;
     flicker_hz = 0.0;
     for (int k = 0; k < FlickerSources; k++) begin
-      flicker_corner_hz[k] = FlickerLowestHz * $pow(ratio, real'(k));
-      share = $ln(ratio);
-      if (k == 0 || k == FlickerSources - 1) share += 1.0;
-      flicker_variance_hz2[k] = h1 * share;
+      flicker_corner_hz[k] = dco_source_corner_hz(k);
+      flicker_variance_hz2[k] = dco_source_variance_hz2(k);
+      filtered_variance_hz2[k] = dco_filtered_variance_hz2(k);
       flicker_stride[k] = 1;
       while (2.0 * flicker_stride[k] * NoiseEvery * NominalHalfS * 2.0 * Pi * flicker_corner_hz[k] <= 0.05) begin
         flicker_stride[k] *= 2;
@@ -150,12 +152,21 @@ module vettra_model_dco (
       noise_seed = flicker_seed[k];
       flicker_source_hz[k] = $sqrt(flicker_variance_hz2[k]) * real'($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
       flicker_seed[k] = noise_seed;
-      flicker_hz += flicker_source_hz[k];
+
+      // Start u and y at their steady spread, var(y) = cov(u, y) = t^2 / 2.
+      spread = $sqrt(filtered_variance_hz2[k]);
+      noise_seed = filtered_seed[k];
+      filtered_input_hz[k] = spread * real'($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
+      filtered_source_hz[k] = filtered_input_hz[k] / 2.0
+                            + spread / 2.0 * real'($dist_normal(noise_seed, 0, 1000000)) * 1.0e-6;
+      filtered_seed[k] = noise_seed;
+      flicker_hz += flicker_source_hz[k] + filtered_source_hz[k];
     end
   endtask
 
   // Coefficients of a noise step at a new frequency. Over its hold dt_k a
-  // source moves as x = rho x + sqrt(s^2 (1 - rho^2)) n, rho = exp(-2 pi f_k dt_k).
+  // source moves as x = rho x + sqrt(s^2 (1 - rho^2)) n, rho = exp(-2 pi f_k dt_k),
+  // and a second-order output as y = rho y + (1 - rho) u, with u held.
   // A step of dt = NoiseEvery / (2 f) gains flicker_hz dt cycles and white
   // phase of variance h0 dt / 2, which move the edges by minus that phase
   // over f. The coefficients are kept while f stays within NoiseRetargetShare,
@@ -172,6 +183,7 @@ module vettra_model_dco (
       rho = $exp(-2.0 * Pi * flicker_corner_hz[k] * flicker_stride[k] * step_s);
       flicker_rho[k] = rho;
       flicker_gain_hz[k] = $sqrt(flicker_variance_hz2[k] * (1.0 - rho * rho)) * 1.0e-6;
+      filtered_gain_hz[k] = $sqrt(filtered_variance_hz2[k] * (1.0 - rho * rho)) * 1.0e-6;
     end
   endtask
 
@@ -190,6 +202,14 @@ module vettra_model_dco (
                            + flicker_gain_hz[k] * real'($dist_normal(noise_seed, 0, 1000000));
       flicker_seed[k] = noise_seed;
       flicker_hz += flicker_source_hz[k] - previous;
+
+      previous = filtered_source_hz[k];
+      filtered_source_hz[k] = flicker_rho[k] * previous + (1.0 - flicker_rho[k]) * filtered_input_hz[k];
+      noise_seed = filtered_seed[k];
+      filtered_input_hz[k] = flicker_rho[k] * filtered_input_hz[k]
+                           + filtered_gain_hz[k] * real'($dist_normal(noise_seed, 0, 1000000));
+      filtered_seed[k] = noise_seed;
+      flicker_hz += filtered_source_hz[k] - previous;
     end
     edge_jitter_s -= flicker_hz * flicker_edge_s + white_edge_s * real'($dist_normal(white_seed, 0, 1000000));
   endtask
@@ -373,12 +393,13 @@ module vettra_model_dco (
     if (!$value$plusargs("dco_white_seed=%d", white_seed)) white_seed = 201;
     for (int k = 0; k < FlickerSources; k++) begin
       flicker_seed[k] = plusarg_int($sformatf("dco_flicker%0d_seed=%%d", k), 211 + k);
+      filtered_seed[k] = plusarg_int($sformatf("dco_filtered%0d_seed=%%d", k), 241 + k);
     end
     noise_count = 0;
     noise_steps = 0;
     noise_target_hz = 0.0;
     flicker_hz = 0.0;
-    if (noise_on) flicker_setup(DcoFlickerHz3);
+    if (noise_on) flicker_setup();
     warm = $test$plusargs("dco_warm");
     time_constant_s[Lag]  = DcoLagS;
     time_constant_s[Slow] = DcoSlowS;

@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import dco_noise  # noqa: E402
 import jitter  # noqa: E402
 import model_lib  # noqa: E402
 
@@ -20,7 +21,7 @@ OUT = "build/budget"
 PLOT = ROOT / "doc" / "phase_noise.png"
 LOW_HZ = 10e3
 HIGH_HZ = 25e6
-GRID_LOW_HZ = 1e3
+GRID_LOW_HZ = 10e3
 GRID_POINTS = 4000
 AGREEMENT = 0.20
 FINE_LIMIT_PS = 4.0
@@ -30,9 +31,8 @@ NUMBERS = ("carrier_hz", "ref_hz", "ratio", "tau_s", "fine_hz_per_lsb", "effecti
            "old_share", "jitter_ps")
 DECADES = ((10e3, 100e3), (100e3, 1e6), (1e6, 10e6), (10e6, 25e6))
 
+DCO_CAUSE = "the model's generator departs from the DCO's estimated spectrum, or its loop gain from the trimmed G"
 CAUSES = {
-    "dco_white": "the model's white frequency noise differs from h0, or its loop gain from the trimmed G",
-    "dco_flicker": "the model's flicker generator departs from h1 / df, or its loop gain from the trimmed G",
     "fine_quantization": "the sigma-delta's error in lock is tonal instead of white and shaped once",
     "tdc_quantization": "the TDC error in lock sits in a limit cycle over few codes instead of being white "
                         "tau^2 / 12",
@@ -110,10 +110,10 @@ def check_noise(noise, path="noise.json"):
                           "times the reference")
 
     # check the sources
-    dco = {key: number(noise.get("dco"), key, "noise.json dco") for key in ("white_hz2", "flicker_hz3")}
+    dco = dco_spectrum(noise.get("dco"), path)
     edges = {key: number(noise.get("edges"), key, "noise.json edges") for key in REFERENCE_EDGES + DIVIDER_EDGES}
-    if min(dco.values()) < 0 or min(edges.values()) < 0:
-        raise BudgetError(f"{path}: a noise level is negative")
+    if min(edges.values()) < 0:
+        raise BudgetError(f"{path}: an edge's jitter is negative")
 
     # check the model's spectrum
     spectrum = noise.get("model_psd")
@@ -146,10 +146,37 @@ def lowpass(open_loop_gain, ratio):
 
 # free-running and input spectra
 
-def dco_phase_psd(frequency, white_hz2, flicker_hz3):
-    """Free-running phase PSD (rad^2/Hz) of S_f = h0 + h1 / df."""
+def dco_spectrum(dco, path="noise.json"):
+    """The DCO estimate's frequency-noise spectrum by source, checked, as (frequency, {source: S_f})."""
+    try:
+        spectrum = dco["spectrum"]
+        frequency = np.asarray(spectrum["frequency_hz"], dtype=float)
+        sources = {name: np.asarray(psd, dtype=float) for name, psd in spectrum["frequency_noise_hz2"].items()}
+    except (TypeError, KeyError, ValueError, AttributeError):
+        raise BudgetError(f"{path}: dco needs a spectrum of frequency_hz and frequency_noise_hz2 by source") from None
+    if frequency.ndim != 1 or len(frequency) < 2 or not sources:
+        raise BudgetError(f"{path}: the DCO spectrum holds under two frequencies or no source")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BudgetError(f"{path}: the DCO spectrum's frequencies must be positive and rise")
+    for name, psd in sources.items():
+        if psd.shape != frequency.shape or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+            raise BudgetError(f"{path}: the DCO source {name} is not one finite level at or above 0 a frequency")
+    return frequency, sources
+
+
+def dco_phase_psd(frequency, spectrum_hz, psd_hz2):
+    """Free-running phase PSD (rad^2/Hz) of a frequency-noise PSD given at spectrum_hz.
+
+    The estimate's points are joined by straight lines in log frequency and
+    log level. A source at zero stays there, and a frequency outside the
+    estimate's points fails."""
     frequency = np.asarray(frequency, dtype=float)
-    return (white_hz2 + flicker_hz3 / frequency) / frequency ** 2
+    floor = 1e-300
+    try:
+        level = dco_noise.log_interpolate(spectrum_hz, np.maximum(psd_hz2, floor), frequency)
+    except dco_noise.EstimateFailed as error:
+        raise BudgetError(f"DCO spectrum: {error}") from None
+    return np.where(level <= floor * 1.001, 0.0, level) / frequency ** 2
 
 
 def fine_phase_psd(frequency, hz_per_lsb, ref_hz):
@@ -199,11 +226,9 @@ def output_spectra(noise, frequency):
     dco = noise["dco"]
 
     # DCO sources through the high-pass
-    spectra = {
-        "dco_white": dco_side * dco_phase_psd(frequency, dco["white_hz2"], 0.0),
-        "dco_flicker": dco_side * dco_phase_psd(frequency, 0.0, dco["flicker_hz3"]),
-        "fine_quantization": dco_side * fine_phase_psd(frequency, noise["fine_hz_per_lsb"], ref_hz),
-    }
+    spectrum_hz, sources = dco
+    spectra = {"dco_" + name: dco_side * dco_phase_psd(frequency, spectrum_hz, psd) for name, psd in sources.items()}
+    spectra["fine_quantization"] = dco_side * fine_phase_psd(frequency, noise["fine_hz_per_lsb"], ref_hz)
 
     # time errors at the TDC through the low-pass
     # A time error t at the TDC is a divider phase of 2 pi fr t, and the

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco_noise  # noqa: E402
+import model_lib  # noqa: E402
 
 PERIOD = 1.0e-9
 SHARE = 0.01
@@ -105,33 +106,90 @@ def test_kick_fit_rejects_garbled_records():
         dco_noise.isf_summary(phases / 2, isf)
 
 
-def test_phase_noise_of_known_frequency_noise():
-    print("dco noise: L(1 MHz) from white and flicker frequency noise")
-    assert dco_noise.phase_noise_dbc(2e12 * 1e-10, 0.0) == pytest.approx(-100.0, abs=1e-9)
-    assert dco_noise.phase_noise_dbc(0.0, 2e18 * 1e-9) == pytest.approx(-90.0, abs=1e-9)
-    assert dco_noise.phase_noise_dbc(100.0, 1e8) == pytest.approx(10 * math.log10(200.0 / 2e12), abs=1e-9)
-    with pytest.raises(dco_noise.EstimateFailed):
-        dco_noise.phase_noise_dbc(float("nan"), 1e8)
-    with pytest.raises(dco_noise.EstimateFailed):
-        dco_noise.phase_noise_dbc(-1.0, 0.0)
-
-
-def test_fit_of_white_and_flicker():
-    print("dco noise: h0 and h1 back from h0 + h1 / f, parts adding up")
+def test_phase_noise_read_from_the_spectrum():
+    print("dco noise: L(1 MHz) read from white and from flicker frequency noise")
     frequency = np.logspace(4, 8, 13)
-    white, flicker = 150.0, 3e9
-    found = dco_noise.fit_frequency_noise(frequency, white + flicker / frequency)
-    assert found == pytest.approx((white, flicker), rel=1e-9)
-    parts = [dco_noise.fit_frequency_noise(frequency, psd, weights_psd=white + flicker / frequency)
-             for psd in (np.full(13, white), flicker / frequency)]
-    assert parts[0] == pytest.approx((white, 0.0), abs=1e-6)
-    assert parts[1] == pytest.approx((0.0, flicker), rel=1e-9)
-    bad = white + flicker / frequency
-    bad[3] = np.nan
+    assert dco_noise.phase_noise_dbc(frequency, np.full(13, 2e12 * 1e-10)) == pytest.approx(-100.0, abs=1e-9)
+    assert dco_noise.phase_noise_dbc(frequency, 2e18 * 1e-9 / frequency) == pytest.approx(-90.0, abs=1e-9)
     with pytest.raises(dco_noise.EstimateFailed):
-        dco_noise.fit_frequency_noise(frequency, bad)
+        dco_noise.phase_noise_dbc(frequency, np.full(13, np.nan))
     with pytest.raises(dco_noise.EstimateFailed):
-        dco_noise.fit_frequency_noise(frequency[:2], bad[:2])
+        dco_noise.phase_noise_dbc(frequency[7:], np.full(6, 100.0))
+
+
+def test_nonnegative_least_squares_of_known_problems():
+    print("dco noise: nonnegative least squares holds a level at zero where the free fit goes negative")
+    assert dco_noise.nonnegative_least_squares(np.eye(3), [1.0, -2.0, 3.0]) == pytest.approx([1.0, 0.0, 3.0])
+    falling = np.array([[1.0, 1.0], [1.0, 2.0], [1.0, 3.0]])
+    assert dco_noise.nonnegative_least_squares(falling, [3.0, 2.0, 1.0]) == pytest.approx([2.0, 0.0])
+    assert dco_noise.nonnegative_least_squares(falling, [2.0, 3.0, 4.0]) == pytest.approx([1.0, 1.0])
+
+
+# analysis points of the estimate
+POINTS_HZ = np.logspace(4, 8, 13)
+WHITE = 150.0
+FLICKER = 3e9
+
+
+def filtered_flicker(frequency, level=3e11, corner=80e3):
+    """A mirror's flicker through a first-order gate filter, A / (f (1 + (f / fc)^2))."""
+    return level / (frequency * (1 + (frequency / corner) ** 2))
+
+
+def highpass_jitter_ps(frequency, psd, carrier=1.1e9):
+    """Rms jitter (ps) from 10 kHz to 25 MHz of S_f through the loop's high-pass at KP G = 0.215 and KI = KP / 32."""
+    loop = model_lib.open_loop(frequency, 1.0, 0.215, 0.215 / 32, 0.55)
+    phase = psd / frequency ** 2 * np.abs(1 / (1 + loop)) ** 2
+    area = np.sum((phase[1:] + phase[:-1]) / 2 * np.diff(frequency))
+    return 1e12 * math.sqrt(area) / (2 * math.pi * carrier)
+
+
+def test_generator_follows_first_order_filtered_flicker():
+    print("dco noise: the generator follows flicker shaped by a first-order filter, which h0 + h1 / f under-reads")
+    spectrum = WHITE + FLICKER / POINTS_HZ + filtered_flicker(POINTS_HZ)
+    generator = dco_noise.fit_generator(POINTS_HZ, spectrum)
+    assert generator["error_db"] < 0.5
+    assert len(generator["corners_hz"]) == len(generator["filtered_hz2"]) == dco_noise.GENERATOR_SOURCES
+    assert min(generator["variances_hz2"] + generator["filtered_hz2"]) >= 0 and generator["white_hz2"] >= 0
+
+    # jitter of the exact spectrum against the generator's and against a fit of h0 + h1 / f
+    band = np.geomspace(10e3, 25e6, 4000)
+    exact = highpass_jitter_ps(band, WHITE + FLICKER / band + filtered_flicker(band))
+    fitted = dco_noise.generator_psd(band, generator["white_hz2"], generator["corners_hz"], generator["variances_hz2"],
+                                     generator["filtered_hz2"])
+    assert highpass_jitter_ps(band, fitted) == pytest.approx(exact, rel=0.03)
+    inside = POINTS_HZ <= 25e6
+    columns = np.array([1 / spectrum[inside], 1 / (POINTS_HZ[inside] * spectrum[inside])]).T
+    white, flicker = np.linalg.lstsq(columns, np.ones(inside.sum()), rcond=None)[0]
+    assert highpass_jitter_ps(band, white + flicker / band) < 0.8 * exact
+
+
+def test_generator_of_white_and_flicker():
+    print("dco noise: the generator follows h0 + h1 / f and h1 / f alone within 0.5 dB")
+    generator = dco_noise.fit_generator(POINTS_HZ, WHITE + FLICKER / POINTS_HZ)
+    assert generator["error_db"] < 0.5
+    assert 0.5 * WHITE < generator["white_hz2"] < WHITE + FLICKER / 25e6
+    flicker_only = dco_noise.fit_generator(POINTS_HZ, FLICKER / POINTS_HZ)
+    assert flicker_only["error_db"] < 0.5
+
+
+@pytest.mark.parametrize("case", ["nan", "negative", "zero", "short", "unsorted"])
+def test_generator_fit_rejects_garbled_spectra(case):
+    print(f"dco noise: a garbled spectrum ({case}) fails the generator fit")
+    frequency = POINTS_HZ.copy()
+    spectrum = WHITE + FLICKER / frequency
+    if case == "nan":
+        spectrum[4] = np.nan
+    elif case == "negative":
+        spectrum[4] = -1.0
+    elif case == "zero":
+        spectrum[4] = 0.0
+    elif case == "short":
+        frequency, spectrum = frequency[5:], spectrum[5:]
+    else:
+        frequency[[3, 4]] = frequency[[4, 3]]
+    with pytest.raises(dco_noise.EstimateFailed):
+        dco_noise.fit_generator(frequency, spectrum)
 
 
 def test_ring_noise_from_node_noise_and_isf():

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import dco_noise  # noqa: E402
 import jitter  # noqa: E402
 import model_lib  # noqa: E402
 import pll  # noqa: E402
@@ -18,6 +19,16 @@ RATE_HZ = 550e6
 TONES = np.array(pll.TONES_HZ)
 AMPLITUDE_S = 2.5e-12
 ORIGIN_S = 3e-6
+
+
+def dco_estimate(white=150.0, flicker=3e9, filtered=0.0, corner=80e3):
+    """A DCO noise estimate whose generator follows white + flicker / f + filtered / (f (1 + (f / corner)^2))."""
+    frequency = np.logspace(4, 8, 13)
+    spectrum = white + flicker / frequency + filtered / (frequency * (1 + (frequency / corner) ** 2))
+    generator = dco_noise.fit_generator(frequency, spectrum)
+    return {"carrier_hz": 1.1e9, "white_hz2": generator["white_hz2"], "corners_hz": generator["corners_hz"],
+            "variances_hz2": generator["variances_hz2"], "filtered_hz2": generator["filtered_hz2"],
+            "fit_error_db": generator["error_db"]}
 
 
 def first_order(bandwidth_hz):
@@ -158,13 +169,16 @@ def test_noise_fit_of_the_estimates():
     print("fit: the noise estimates reach the fit, and a bad one fails")
     blocks = load_blocks()
     assert "localparam real NoiseFitted = 0.000000000e+00;" in model_lib.fit_source(blocks)
-    blocks["dco_noise"] = {"carrier_hz": 1.1e9, "white_hz2": 2500.0, "flicker_hz3": 4e8}
+    blocks["dco_noise"] = dict(dco_estimate(), white_hz2=2500.0, variances_hz2=[0.0] * 9 + [4e8])
     blocks["edge_noise"] = {key: 0.5e-12 for key in model_lib.EDGE_NOISE_KEYS}
     text = model_lib.fit_source(blocks)
     assert "localparam real DcoWhiteHz2 = 2.500000000e+03;" in text
+    assert "localparam int DcoSources = 10;" in text
+    assert "      9: return 4.000000000e+08;" in text
     assert "localparam real TdcStopJitterS = 5.000000000e-13;" in text
     assert "localparam real NoiseFitted = 1.000000000e+00;" in text
-    for key, value in (("white_hz2", -1.0), ("flicker_hz3", float("nan")), ("white_hz2", None)):
+    for key, value in (("white_hz2", -1.0), ("white_hz2", None), ("variances_hz2", [float("nan")] * 10),
+                       ("filtered_hz2", [-1.0] * 10), ("corners_hz", [1e3] * 9), ("filtered_hz2", None)):
         broken = dict(blocks, dco_noise=dict(blocks["dco_noise"], **{key: value}))
         with pytest.raises(model_lib.ModelError):
             model_lib.fit_source(broken)
@@ -179,7 +193,7 @@ def test_estimates_missing_a_key_fail():
 
 
 HEADER = ("H scenario=noise ratio=2 test_mode=0 seed=1 map_scale=1.000000000 noise=on white_hz2=2.5e+03 "
-          "flicker_hz3=4.0e+08 reference_s=3.0e-13 tdc_start_s=4.0e-13 prescaler_s=4.0e-13 retime_s=3.0e-13 "
+          "sources=10 reference_s=3.0e-13 tdc_start_s=4.0e-13 prescaler_s=4.0e-13 retime_s=3.0e-13 "
           "tdc_stop_s=4.0e-13")
 
 
@@ -323,11 +337,14 @@ endmodule
 """
 
 
-def test_flicker_generator_follows_one_over_f(tmp_path):
-    print("flicker: a fixed-seed series of the DCO's flicker sources falls as 1/f from 10 kHz to 25 MHz")
+@pytest.mark.parametrize("filtered", [0.0, 1e11])
+def test_flicker_generator_follows_its_fit(tmp_path, filtered):
+    shape = "1/f" if filtered == 0 else "1/f with flicker behind a first-order filter at 80 kHz"
+    print(f"flicker: a fixed-seed series of the DCO's flicker sources follows its fit to {shape} from 10 kHz "
+          "to 25 MHz")
     blocks = load_blocks()
     h1 = 4e8
-    blocks["dco_noise"] = {"carrier_hz": 1.1e9, "white_hz2": 0.0, "flicker_hz3": h1}
+    blocks["dco_noise"] = dco_estimate(white=0.0, flicker=h1, filtered=filtered)
     blocks["edge_noise"] = {key: 0.0 for key in model_lib.EDGE_NOISE_KEYS}
     (tmp_path / "fit.sv").write_text(model_lib.fit_source(blocks))
     steps = 2 ** 17
@@ -340,19 +357,27 @@ def test_flicker_generator_follows_one_over_f(tmp_path):
     assert len(series) == steps
     rate = 1.1e9 * 2 / 8
     frequency, density = jitter.time_error_psd(series, rate, segments=4)
+    # The series holds the sources alone, and the white level is drawn as edge jitter.
+    estimate = blocks["dco_noise"]
     for low, high in ((10e3, 100e3), (100e3, 1e6), (1e6, 5e6), (5e6, 25e6)):
         band = (frequency >= low) & (frequency <= high)
         level = np.mean(density[band] * frequency[band])
-        assert 10 * math.log10(level / h1) == pytest.approx(0.0, abs=1.0)
-    band = (frequency >= 10e3) & (frequency <= 25e6)
-    slope = np.polyfit(np.log10(frequency[band]), np.log10(density[band]), 1)[0]
-    assert slope == pytest.approx(-1.0, abs=0.1)
+        fitted = dco_noise.generator_psd(frequency[band], 0.0, estimate["corners_hz"], estimate["variances_hz2"],
+                                         estimate["filtered_hz2"])
+        assert 10 * math.log10(level / np.mean(fitted * frequency[band])) == pytest.approx(0.0, abs=1.0)
+        wanted = h1 + filtered / (1 + (frequency[band] / 80e3) ** 2)
+        total = np.mean((density[band] + estimate["white_hz2"]) * frequency[band])
+        assert 10 * math.log10(total / np.mean(wanted)) == pytest.approx(0.0, abs=1.0)
+    if filtered == 0:
+        band = (frequency >= 10e3) & (frequency <= 25e6)
+        slope = np.polyfit(np.log10(frequency[band]), np.log10(density[band] + estimate["white_hz2"]), 1)[0]
+        assert slope == pytest.approx(-1.0, abs=0.1)
 
 
 def test_noise_run_plan_and_plusargs():
     print("plan: two noise runs at N = 22, first in the plan, never the spur run, with tones of both signs")
     blocks = load_blocks()
-    blocks["dco_noise"] = {"carrier_hz": 1.1e9, "white_hz2": 150.0, "flicker_hz3": 3e9}
+    blocks["dco_noise"] = dco_estimate()
     blocks["edge_noise"] = {key: 0.5e-12 for key in model_lib.EDGE_NOISE_KEYS}
     runs = pll.plan_runs(blocks)
     noise = [run for run in runs if run["kind"] == "noise"]
@@ -388,14 +413,12 @@ def test_plan_without_estimates_leaves_the_noise_run_out():
 
 def test_a_failed_or_garbled_estimate_leaves_a_reason(monkeypatch, tmp_path):
     print("estimates: a failing estimate, or one without a key, leaves the reason and no noise figures")
-    import dco_noise
     import edge_noise
 
     def fails(folder):
         raise model_lib.loop_measure.MeasurementError("no falling crossing")
 
-    monkeypatch.setattr(dco_noise, "estimate", lambda folder: {"carrier_hz": 1.1e9, "white_hz2": 150.0,
-                                                               "flicker_hz3": 3e9})
+    monkeypatch.setattr(dco_noise, "estimate", lambda folder: dco_estimate())
     monkeypatch.setattr(edge_noise, "estimate", fails)
     found = model_lib.measure_noise(tmp_path)
     assert set(found) == {"noise_failure"} and "no falling crossing" in found["noise_failure"]

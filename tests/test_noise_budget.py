@@ -27,11 +27,21 @@ EDGES = {"reference_s": 0.4e-12, "tdc_start_s": 0.3e-12, "tdc_stop_s": 0.3e-12, 
          "prescaler_s": 0.3e-12}
 
 
+SPECTRUM_HZ = np.logspace(4, 8, 13)
+
+
+def dco_spectrum(**sources):
+    """A DCO estimate's spectrum by source, by default white 600 Hz^2/Hz and flicker 6e8 / f."""
+    sources = sources or {"ring": np.full(13, 600.0), "bias": 6e8 / SPECTRUM_HZ}
+    return {"spectrum": {"frequency_hz": SPECTRUM_HZ.tolist(),
+                         "frequency_noise_hz2": {name: np.asarray(psd).tolist() for name, psd in sources.items()}}}
+
+
 def noise_file(**changes):
     frequency = np.logspace(3, math.log10(25e6), 200)
     noise = {"corner": "tt", "carrier_hz": CARRIER, "ref_hz": REF, "ratio": RATIO, "tau_s": TAU,
              "fine_hz_per_lsb": 0.43e6, "true_g": G, "trim_g": G, "kp": KP, "ki": KI, "effective_g": G,
-             "old_share": SHARE, "dco": {"white_hz2": 600.0, "flicker_hz3": 6e8},
+             "old_share": SHARE, "dco": dco_spectrum(),
              "edges": dict(EDGES, method={key: "estimate" for key in EDGES}), "jitter_ps": 7.0,
              "model_psd": {"frequency_hz": frequency.tolist(), "phase_rad2_per_hz": (1e-9 * np.ones(200)).tolist()}}
     noise.update(changes)
@@ -90,9 +100,22 @@ def test_fine_quantization_level():
 
 
 def test_dco_phase_psd_matches_its_ssb_figure():
-    print("h0 600, h1 6e8: L(1 MHz) = 10 log10(S_f / (2 f^2))")
-    phase = budget.dco_phase_psd(1e6, 600.0, 6e8)
-    assert jitter.ssb_dbc(phase) == pytest.approx(10 * math.log10(1200 / 2e12))
+    print("S_f 600 + 6e8 / f at the estimate's points: L(1 MHz) = 10 log10(S_f / (2 f^2)), and between points")
+    phase = budget.dco_phase_psd([1e6], SPECTRUM_HZ, 600.0 + 6e8 / SPECTRUM_HZ)
+    assert jitter.ssb_dbc(phase)[0] == pytest.approx(10 * math.log10(1200 / 2e12))
+    between = budget.dco_phase_psd([3e5], SPECTRUM_HZ, 6e8 / SPECTRUM_HZ)
+    assert between[0] == pytest.approx(6e8 / 3e5 / 9e10, rel=1e-9)
+    assert budget.dco_phase_psd([3e5], SPECTRUM_HZ, np.zeros(13))[0] == 0.0
+    with pytest.raises(budget.BudgetError):
+        budget.dco_phase_psd([1e3], SPECTRUM_HZ, 6e8 / SPECTRUM_HZ)
+
+
+def test_dco_sources_each_get_a_row():
+    print("DCO sources ring and bias: one budget row each, and 6e8 / f at four times the level gives twice the jitter")
+    table, _ = budget.budget_table(budget.check_noise(noise_file()))
+    assert {"dco_ring", "dco_bias"} <= set(table)
+    louder = noise_file(dco=dco_spectrum(ring=np.full(13, 600.0), bias=4 * 6e8 / SPECTRUM_HZ))
+    assert budget.budget_table(budget.check_noise(louder))[0]["dco_bias"] == pytest.approx(2 * table["dco_bias"])
 
 
 def test_white_edge_and_divider_phase():
@@ -122,7 +145,7 @@ def test_budget_matches_a_sampled_loop_simulation():
     # budget the same source alone
     edges = {key: 0.0 for key in EDGES}
     edges["reference_s"] = 1e-12
-    quiet = noise_file(dco={"white_hz2": 0.0, "flicker_hz3": 0.0}, edges=edges, tau_s=1e-30, fine_hz_per_lsb=1e-30)
+    quiet = noise_file(dco=dco_spectrum(ring=np.zeros(13)), edges=edges, tau_s=1e-30, fine_hz_per_lsb=1e-30)
     table, _ = budget.budget_table(budget.check_noise(quiet))
     assert table["edge_reference"] == pytest.approx(simulated, rel=0.05)
     assert table["total"] == pytest.approx(simulated, rel=0.05)
@@ -181,7 +204,12 @@ def test_noise_file_older_than_the_run_fails(tmp_path):
     ("share above 1", noise_file(old_share=1.5)),
     ("other reference", noise_file(ref_hz=40e6)),
     ("carrier off N fr", noise_file(carrier_hz=1.0e9)),
-    ("no flicker", noise_file(dco={"white_hz2": 600.0})),
+    ("no DCO spectrum", noise_file(dco={"white_hz2": 600.0})),
+    ("DCO spectrum of no source", noise_file(dco={"spectrum": {"frequency_hz": SPECTRUM_HZ.tolist(),
+                                                              "frequency_noise_hz2": {}}})),
+    ("short DCO source", noise_file(dco=dco_spectrum(ring=np.full(12, 600.0)))),
+    ("negative DCO source", noise_file(dco=dco_spectrum(ring=np.full(13, -600.0)))),
+    ("NaN DCO source", noise_file(dco=dco_spectrum(ring=np.full(13, np.nan)))),
     ("no retime edge", noise_file(edges={key: value for key, value in EDGES.items() if key != "retime_s"})),
     ("no model spectrum", noise_file(model_psd=None)),
     ("short model spectrum", noise_file(model_psd={"frequency_hz": [1e3, 1e4], "phase_rad2_per_hz": [1e-9]})),

@@ -150,11 +150,11 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 
 | Source | How it is found | Where the model adds it |
 |---|---|---|
-| DCO devices, thermal and flicker | 20 kicks of 1.5 fC into a ring node in one transient give the impulse sensitivity function. `.noise` with the ring held at 12 points of its cycle gives each device's noise current, weighted by the function's value there (white) or its mean (flicker). The tail, DAC and bias mirrors move the frequency through the DAC's measured Hz per amp. A fit of h0 + h1 / f to the frequency noise from 10 kHz to 25 MHz | White and flicker frequency noise of the DCO, each from its own seed (flicker as ten first-order sources from 1 kHz to 30 MHz) |
+| DCO devices, thermal and flicker | 20 kicks of 1.5 fC into a ring node in one transient give the impulse sensitivity function. `.noise` with the ring held at 12 points of its cycle gives each device's noise current, weighted by the function's value there (white) or its mean (flicker). The tail, DAC and bias mirrors move the frequency through the DAC's measured Hz per amp. The result is a spectrum of frequency noise by source from 10 kHz to 100 MHz, three points a decade | White frequency noise plus first- and second-order sources at ten corners from 1 kHz to 30 MHz, each from its own seed, whose levels a nonnegative least-squares fit sets so that they follow the spectrum from 10 kHz to 25 MHz within 0.5 dB (row dco_noise_generator). The second-order sources follow the mirrors' flicker behind their gate filters |
 | Reference buffer, TDC start and stop paths, retime flip-flop, prescaler output | `.noise` of each stage held at its switching threshold, integrated to ten times its pole, over the slew of a transient with its real load. The Schmitt stage is held with its feedback cut, so that figure is an estimate of an estimate | White jitter on the reference edge (buffer and start path) and on the divider edge (prescaler, retime and stop path) |
 | TDC and fine-code quantization | Inherent in the model (the fine code's sigma-delta is the logic's own) | |
 
-`benches/dco_noise.py` and `benches/edge_noise.py` hold these measurements, and the dco and tdc benches print their parts at each corner. `make budget` (`scripts/noise_budget.py`) starts a model bench run at tt, carries each source through the loop's transfer functions with the gains that the run chose, prints the jitter by source and draws `doc/phase_noise.png`.
+`benches/dco_noise.py` and `benches/edge_noise.py` hold these measurements, and the dco and tdc benches print their parts at each corner. `make budget` (`scripts/noise_budget.py`) starts a model bench run at tt, carries each source through the loop's transfer functions with the gains that the run chose (the DCO's as the estimated spectrum of each of its sources, joined by straight lines in log frequency and log level), prints the jitter by source and draws `doc/phase_noise.png`.
 
 The loop bench (`pll.py loop`, N from `VETTRA_N`, default 22) picks the band and fine code nearest N times 50 MHz from two short runs that wake the DCO from standby, measures the local fine gain, tau and the TDC's bins, and builds the logic in test mode with those presets, aux 8 and KP for KP G = 0.215 with KI = KP / 32. The whole transistor deck starts from standby with reset held for 8 reference cycles, and the reference edge is then placed so that the first divided edge comes 8 TDC LSB after the lock point, on the reference-first side, where the line is linear for 16 LSB. It runs for 1.38 us, 21 cycles past the lock flag. A model run starts from the same codes, gains and first phase error, with the model's map scaled to the ring frequency measured in the deck. The bench prints `locked` (the lock flag set and abs(e) <= 3 half LSBs at each of the last 20 reference cycles), `power_mw` (supply power over the last 0.5 us) and `model_error_pct`, the largest difference between the two runs' phase error in time, as a share of the step. The transistor run's phase error is each reference edge's nearest rising ckp edge in the waveform, and the model's comes from its own edge times, both taken from the lock point, cycle by cycle from the step until the later run stays near the lock point. The codes e of both runs are printed too.
 
