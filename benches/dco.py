@@ -76,8 +76,10 @@ def carry_gains(band):
     codes = [OPERATING_FINES[0]] + [code for carry in CARRIES for code in (carry - 1, carry + 2)]
     codes.append(OPERATING_FINES[1])
     points = [((band, code, CENTRE), model_lib.BIT_CYCLES) for code in codes]
+    # Hold the first code past the filters' release, as the sweep does, so no window straddles it.
     held = model_lib.dco_run("dco_carries", Path(ngspice_run.corner()["dir"]) / "carries", points,
-                             model_lib.slowest_guess, start="wake", start_code=points[0][0])["map"]
+                             model_lib.slowest_guess, start="wake", start_code=points[0][0],
+                             wake_s=WAKE_RECORD_S)["map"]
     frequency = {code: held[(band, code, CENTRE)] for code in codes}
     mean = (frequency[OPERATING_FINES[1]] - frequency[OPERATING_FINES[0]]) / (OPERATING_FINES[1] - OPERATING_FINES[0])
     return {carry: (frequency[carry + 2] - frequency[carry - 1]) / 3 / mean for carry in CARRIES}, mean

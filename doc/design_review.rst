@@ -522,3 +522,9 @@ logic's size and a ratio change after drift come with the parts that fix them.
        ``tests/faults/logic_dither_added.patch``. RTL tests ``decode m=8
        lead=0 pend=0 dither=3`` and the other decode checks, and ``a
        quarter-LSB error steps the code on cycle 3968``.
+   * - 27
+     - At ff the estimated spectrum gives about 16.7 ps, as the bias's
+       flicker passes the 80 kHz gate filters.
+     - high
+     - Gate filters at 8 kHz. Model and budget follow the spectrum.
+     - Rows jitter and dco_noise_generator of the model bench.

@@ -108,11 +108,11 @@ XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 * The two mirrors' flicker would otherwise reach the ring multiplied by the
 * mirror ratios. boost, standby and the first 0.12 us after en rises short
 * the resistors, so the gates follow their diodes within tens of ns.
-XRT dtail gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ 400 kohm and 5 pF, 80 kHz, a small cap that the mirrors charge quickly at a cold start
+XRT dtail gtail vss sky130_fd_pr__res_xhigh_po_0p35 l=600  $ 4 Mohm and 5 pF, 8 kHz, so the reference's flicker is filtered across the loop's whole suppression band
 XCT gtail vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 XST dtail short gtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt, because the gate sits near 0.9 V
 XSTd gtail release gtail vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.15 ad=1.378 as=1.378 pd=10.08 ps=10.08  $ takes back the charge XST releases, a little over half size because more of it lands on this side
-XRD ddac gdac vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ 400 kohm and 5 pF
+XRD ddac gdac vss sky130_fd_pr__res_xhigh_po_0p35 l=600  $ 4 Mohm and 5 pF
 XCD gdac vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 XSD ddac short gdac vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSDd gdac release gdac vss sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.15 ad=1.378 as=1.378 pd=10.08 ps=10.08

@@ -34,6 +34,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Four times the width per LSB brought ff only to 0.80 LSB and raised the DAC gate's capacitance from 3.7 to 14 pF, which would move the filter and the start-up.
   - Longer single devices for the small bits (L=2.02 and 4.1) fall in other length bins and gave 1.58 and 2.03 times their current.
   - fine4 to fine6 from 16-LSB cells gave 0.83 LSB at ff, and the cascode resistor at its old 2.4 kohm left fine0 2.1 % strong at ff (2.9 kohm now).
+- Once the model followed the DCO's estimated spectrum (under Model), its jitter read 16.16 ps at ff against the limit of 15 and 13.30 ps at tt (model bench, `signoff sim` on the 400 kohm filters, the bench's seeds), and 16.2 to 19.7 ps at ff over six seed sets. Cause: the flicker of the bias reference and of the DCO's first mirror reached the ring's current below the 80 kHz corner of the mirror-gate filters, so from 10 kHz to about 300 kHz the DCO's frequency noise rose far more steeply than 1 / f, and a type-II loop suppresses it only as f^4 below its bandwidth. Integrated through the loop's high-pass at ff, the estimate's spectrum gave 14.5 ps from the bias and the first mirror and 8.7 ps from the tail mirror. Fix: 4 Mohm in place of 400 kohm in both gate filters, which puts their corner at 8 kHz with the same 5 pF, still shorted at start-up, in standby and for 0.12 us after en. The same integration then gave 2.2 and 7.2 ps, and the model bench 7.40, 7.15 and 8.14 ps at tt, ss and ff. The dco bench then read at most 0.046 LSB of settling, 0.35 ns of lag, 0.043 us of wake-up and 0.152 us of cold start over tt, ss and ff.
+- With the 8 kHz filters the dco bench read the carry gain at ss as 1.061 against 1.06. Cause (bench): its carries run started measuring 0.1 us after en, while the filter shorts release 0.09 to 0.14 us after en, so its first windows straddled the release and read its kick as gain. The reading moved from 1.055 to 1.061 to 1.064 as the resistor grew from 400 kohm to 4 and 8 Mohm, and to 0.90 with 7 kohm. Fix: the run holds its first code for 195 ns, as the sweep does. It then reads 1.012 to 1.050 at ss with the 400 kohm filters and 1.012 to 1.051 with 4 Mohm.
 - At the crossings of the specification's ranges the band map misses 1.00 GHz with low R and C (lowest band 1.032 GHz at tt, 1.097 GHz at ff, 125 C, 1.71 V) and 1.16 GHz at ss, -40 C (0.881 GHz) and with high R and C (1.130 GHz). Cause: the constant-gm bias current goes as 1/(mu R^2) and runs from 13.3 to 28.0 uA across them, and the ring follows it. Not mended yet: a range setting of the DCO's reference and a switched-capacitor reference were studied (`doc/corners.md`).
 - The dco bench stops at ss, -40 C and at tt with high R and C. Cause: its dwell times and records are sized for the rings of tt, ss and ff. Not changed, because those crossings run outside CI.
 
