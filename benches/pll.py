@@ -245,17 +245,19 @@ def drift_story(course, ramp):
 
 
 def plan_runs(blocks):
-    """The noise pair, lock runs, then relock from N = 20 and wake-up from standby at two seeds each.
+    """The noise runs, lock runs, then relock from N = 20 and wake-up from standby at two seeds each.
 
     The first N = 22 run at the unscaled map also holds the spur window and
-    reads back the trimmed gains. The two noise runs are the longest, so they
+    reads back the trimmed gains. The four noise runs are the longest, so they
     start first, and they are left out when the blocks hold no noise estimates.
-    They differ only in the sign of the tones."""
+    They differ only in the tones, a pair of opposite signs at full size and
+    a pair at half size."""
     runs = []
     if "dco_noise" in blocks and "edge_noise" in blocks:
-        for sign in (1, -1):
-            runs.append({"kind": "noise", "n": NOISE_RATIO, "scale": 1.0, "seed": SEEDS[0],
-                         "tone_s": sign * TONE_TAU * blocks["tau_s"]})
+        for size in (1.0, 0.5):
+            for sign in (1, -1):
+                runs.append({"kind": "noise", "n": NOISE_RATIO, "scale": 1.0, "seed": SEEDS[0],
+                             "tone_s": sign * size * TONE_TAU * blocks["tau_s"]})
     runs += lock_plan(blocks)
     for run in runs:
         run["spur"] = run["kind"] == "lock" and run["n"] == 22 and run["scale"] == 1.0 and run["seed"] == SEEDS[0]
@@ -401,34 +403,42 @@ def tone_residual(times_s, response_s, transfer, amplitude_s, origin_s):
     return np.asarray(response_s, dtype=float) - fitted
 
 
-def noise_figures(run, mirror, blocks, old_share):
-    """Jitter, bandwidth, phase margin and the budget's record from the noise pair.
+def noise_figures(full, full_mirror, half, half_mirror, blocks, old_share):
+    """Jitter, bandwidth, phase margin and the budget's record from the noise runs.
 
-    The two runs share every seed and differ only in the sign of the tones, so
-    half their difference is the response to the tones with the noise that
-    both runs share taken out. The bandwidth and the margin are those of the
-    linear loop whose G makes its closed loop best match the transfer measured
-    at the tones with the trimmed KP and KI, so that G is the effective gain
-    in lock, with the TDC's gain there in it. The halving check is the
-    bandwidth's change, in %, when the tones' amplitude is halved."""
-    record, other = run["record"], mirror["record"]
+    The four runs share every seed and differ only in the tones: a pair of
+    opposite signs at full size and a pair at half size, each over the same
+    cycles. Half a pair's difference is the response to its tones with the
+    noise that the runs share taken out. The bandwidth and the margin are
+    those of the linear loop whose G makes its closed loop best match the
+    transfer measured at the full tones with the trimmed KP and KI, so that
+    G is the effective gain in lock, with the TDC's gain there in it. The
+    halving check is the bandwidth's change, in %, at the half tones. Both
+    sizes are measured over the same cycles, because the loop's gain
+    wanders with the noise by more than the check's limit between windows
+    that follow each other."""
+    runs = (full, full_mirror, half, half_mirror)
+    record = full["record"]
     values = record.values
-    for each in (record, other):
-        if "lock_cycle" not in each.values:
+    for each in runs:
+        if "lock_cycle" not in each["record"].values:
             raise LockFailure(f"a noise run did not lock within {LOCK_CYCLES} cycles")
-    keys = ("lock_cycle", "window_from", "tone_edge", "half_edge")
-    if any(int(values[key]) != int(other.values[key]) for key in keys):
-        raise ModelError("the two noise runs part before their tones, so their seeds do not line up")
-    first, tone_edge, half_edge = (int(values[key]) for key in keys[1:])
-    end = half_edge + TONE_SETTLE_CYCLES + TONE_CYCLES
-    for each in (record, other):
-        rows = each.rows
+    keys = ("lock_cycle", "window_from", "tone_edge")
+    if any(int(values[key]) != int(each["record"].values[key]) for key in keys for each in runs):
+        raise ModelError("the noise runs part before their tones, so their seeds do not line up")
+    first, tone_edge = (int(values[key]) for key in keys[1:])
+    end = tone_edge + TONE_SETTLE_CYCLES + TONE_CYCLES
+    for each in runs:
+        rows = each["record"].rows
         if len(rows["cycle"]) <= end or np.any(rows["lock"][first:end] != 1):
             raise LockFailure("a noise run lost lock, or ended, within its windows")
+    amplitude = full["tone_s"]
+    if not (amplitude > 0 and full_mirror["tone_s"] == -amplitude and half["tone_s"] == amplitude / 2
+            and half_mirror["tone_s"] == -amplitude / 2):
+        raise ModelError("the noise runs need tones of one size and opposite signs, and a pair at half that size")
     trim_g, kp = trimmed_gains(values)
     gains = (kp, kp / 2 ** TRACK_KI_SHIFT, old_share)
     errors = model_lib.time_errors(record.edges, NOISE_RATIO)
-    mirrored = model_lib.time_errors(other.edges, NOISE_RATIO)
     rate = NOISE_RATIO * model_lib.REF_HZ / model_lib.EDGE_STRIDE
 
     # jitter over the window without modulation
@@ -436,29 +446,30 @@ def noise_figures(run, mirror, blocks, old_share):
     psd = jitter.time_error_psd(errors[quiet], rate, JITTER_SEGMENTS)
     jitter_s = jitter.rms_jitter_s(*psd, JITTER_LOW_HZ, JITTER_HIGH_HZ)
 
-    # transfer at the tones, at full and at half amplitude, from half the pair's difference
+    # transfer at the tones, at full and at half size, from half of each pair's difference
     origin = model_lib.FIRST_EDGE_S + tone_edge * model_lib.REF_PERIOD
-    amplitude = run["tone_s"]
-    if not (amplitude > 0 and mirror["tone_s"] == -amplitude):
-        raise ModelError("the noise pair needs tones of one amplitude and opposite signs")
     fits = []
-    for label, start, size in (("full", tone_edge, amplitude), ("half", half_edge, amplitude / 2)):
+    for label, run, mirror in (("full", full, full_mirror), ("half", half, half_mirror)):
+        ours = model_lib.time_errors(run["record"].edges, NOISE_RATIO)
+        mirrored = model_lib.time_errors(mirror["record"].edges, NOISE_RATIO)
+        size = run["tone_s"]
+
         # The last edge before the records end can fall on either side of it.
-        mask = window(record, start + TONE_SETTLE_CYCLES, TONE_CYCLES)
-        common = min(len(errors), len(mirrored))
+        mask = window(run["record"], tone_edge + TONE_SETTLE_CYCLES, TONE_CYCLES)
+        common = min(len(ours), len(mirrored))
         if np.count_nonzero(mask[common:]) > NOISE_RATIO // model_lib.EDGE_STRIDE:
-            raise ModelError("the mirrored noise run ends before its tone windows")
+            raise ModelError("the mirrored noise run ends before its tone window")
         mask = mask[:common]
-        times = record.edges[:common][mask]
-        response = (errors[:common][mask] - mirrored[:common][mask]) / 2
+        times = run["record"].edges[:common][mask]
+        response = (ours[:common][mask] - mirrored[:common][mask]) / 2
         transfer = model_lib.tone_transfer(times, response, TONES_HZ, size, origin)
         residual = tone_residual(times, response, transfer, size, origin)
         fits.append(dict(loop_fit(transfer, *gains), transfer=transfer,
                          psd=jitter.time_error_psd(residual, rate, RESIDUAL_SEGMENTS)))
-        say(f"model: tones at {label} amplitude, {size * 1e12:.2f} ps: " + ", ".join(
+        say(f"model: tones at {label} size, {size * 1e12:.2f} ps: " + ", ".join(
             f"{tone / 1e6:.1f} MHz {gain:+.2f} dB {math.degrees(math.atan2(value.imag, value.real)):.0f} deg"
             for tone, gain, value in zip(TONES_HZ, model_lib.gain_db(transfer), transfer)))
-        say(f"model: loop fitted at {label} amplitude: G {fits[-1]['g']:.4f}, "
+        say(f"model: loop fitted at {label} size: G {fits[-1]['g']:.4f}, "
             f"{fits[-1]['bandwidth'] / 1e6:.3f} MHz, {fits[-1]['margin']:.1f} deg, misfit {fits[-1]['misfit']:.3f}")
         try:
             between = model_lib.bandwidth_from_tones(TONES_HZ, transfer)
@@ -510,7 +521,7 @@ def model_figures(blocks, folder, logic=None):
 
     # noise figures at N = 22
     pair = [run for run in runs if run["kind"] == "noise"]
-    if len(pair) != 2:
+    if len(pair) != 4:
         failures.append(f"noise run: left out, because a noise estimate failed: {blocks.get('noise_failure')}")
         return figures, failures
     try:

@@ -223,9 +223,9 @@ def test_garbled_noise_records_fail(edges):
 def test_noise_run_that_never_locked_fails():
     print("noise run: a record whose windows never began, because it never locked, fails")
     record = model_lib.parse_record(noise_record(["25.1", "26.9"], locked=False))
+    runs = [{"record": record, "tone_s": size * AMPLITUDE_S} for size in (1, -1, 0.5, -0.5)]
     with pytest.raises(model_lib.LockFailure):
-        pll.noise_figures({"record": record, "tone_s": AMPLITUDE_S}, {"record": record, "tone_s": -AMPLITUDE_S},
-                          load_blocks(), 0.54)
+        pll.noise_figures(*runs, load_blocks(), 0.54)
 
 
 def test_tone_residual_leaves_the_noise():
@@ -241,10 +241,10 @@ def test_tone_residual_leaves_the_noise():
 LOOP_G, LOOP_KP, LOOP_SHARE = 0.3, 0.6875, 0.54
 
 
-def pair_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12, half_gain=1.0):
-    """Two noise records of a linear loop, with shared noise and tones of the given signs.
+def noise_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12, half_gain=1.0):
+    """Four noise records of a linear loop with shared noise: tones of the given signs at full size, then at half.
 
-    The loop's G is half_gain times larger while the tones are at half amplitude."""
+    The loop's G is half_gain times larger in the pair with the half tones."""
     ki = LOOP_KP / 2 ** pll.TRACK_KI_SHIFT
     first = 10
     tone_edge = first + pll.JITTER_CYCLES
@@ -254,36 +254,34 @@ def pair_records(sign_of_mirror=-1, mirror_tone_edge=0, shared_noise_s=3e-12, ha
     start = model_lib.FIRST_EDGE_S + (first + 0.3) * model_lib.REF_PERIOD
     times = start + period * np.arange(int((cycles - first - 1) * model_lib.REF_PERIOD / period))
     origin = model_lib.FIRST_EDGE_S + tone_edge * model_lib.REF_PERIOD
-    half_s = model_lib.FIRST_EDGE_S + half_edge * model_lib.REF_PERIOD
     shared = shared_noise_s * np.random.default_rng(5).standard_normal(len(times))
-    records = []
-    for sign in (1, sign_of_mirror):
-        response = np.zeros_like(times)
-        for tone in TONES:
-            for gain, part in ((LOOP_G, times < half_s), (LOOP_G * half_gain, times >= half_s)):
+    runs = []
+    for size, gain in ((1.0, LOOP_G), (0.5, LOOP_G * half_gain)):
+        for sign in (1, sign_of_mirror):
+            response = np.zeros_like(times)
+            for tone in TONES:
                 open_loop = model_lib.open_loop(tone, gain, LOOP_KP, ki, LOOP_SHARE)
                 value = open_loop / (1 + open_loop)
-                size = np.where(times >= half_s, 0.5, 1.0) * sign * AMPLITUDE_S * (times >= origin) * part
-                response += size * abs(value) * np.sin(2 * math.pi * tone * (times - origin) + np.angle(value))
-        rows = {name: np.zeros(cycles) for name in model_lib.RECORD_FIELDS}
-        rows["cycle"] = np.arange(cycles)
-        rows["time"] = model_lib.FIRST_EDGE_S + np.arange(cycles) * model_lib.REF_PERIOD
-        rows["lock"] = np.ones(cycles)
-        values = {"lock_cycle": first - 2 - pll.LOCK_SETTLE_CYCLES, "window_from": first, "half_edge": half_edge,
-                  "tone_edge": tone_edge + (mirror_tone_edge if sign != 1 or records else 0),
-                  f"read_{pll.GAINS}": (5 << 5) | 22, f"read_{pll.GAIN_LOW}": 0,
-                  f"read_{pll.GAIN_HIGH}": 4, "fine_gain_hz": 0.5e6}
-        records.append(model_lib.Record(header={}, rows=rows, values=values, edges=times + shared + response))
-    return records
+                amplitude = size * sign * AMPLITUDE_S * (times >= origin)
+                response += amplitude * abs(value) * np.sin(2 * math.pi * tone * (times - origin) + np.angle(value))
+            rows = {name: np.zeros(cycles) for name in model_lib.RECORD_FIELDS}
+            rows["cycle"] = np.arange(cycles)
+            rows["time"] = model_lib.FIRST_EDGE_S + np.arange(cycles) * model_lib.REF_PERIOD
+            rows["lock"] = np.ones(cycles)
+            values = {"lock_cycle": first - 2 - pll.LOCK_SETTLE_CYCLES, "window_from": first, "half_edge": half_edge,
+                      "tone_edge": tone_edge + (mirror_tone_edge if runs else 0),
+                      f"read_{pll.GAINS}": (5 << 5) | 22, f"read_{pll.GAIN_LOW}": 0,
+                      f"read_{pll.GAIN_HIGH}": 4, "fine_gain_hz": 0.5e6}
+            record = model_lib.Record(header={}, rows=rows, values=values, edges=times + shared + response)
+            runs.append({"record": record, "tone_s": size * sign * AMPLITUDE_S})
+    return runs
 
 
-def test_noise_pair_takes_the_shared_noise_out(monkeypatch):
-    print("pair: tones of opposite signs over shared noise give the linear loop's bandwidth with little spread")
+def test_noise_runs_take_the_shared_noise_out(monkeypatch):
+    print("noise runs: tones of opposite signs over shared noise give the linear loop's bandwidth with little spread")
     monkeypatch.setattr(pll.ngspice_run, "corner", lambda: {"corner": "tt"})
     blocks = dict(load_blocks(), dco_noise={}, edge_noise={})
-    run, mirror = pair_records()
-    figures, _ = pll.noise_figures({"record": run, "tone_s": AMPLITUDE_S}, {"record": mirror, "tone_s": -AMPLITUDE_S},
-                                   blocks, LOOP_SHARE)
+    figures, _ = pll.noise_figures(*noise_records(), blocks, LOOP_SHARE)
     expected, _ = model_lib.linear_loop(LOOP_G, LOOP_KP, LOOP_KP / 2 ** pll.TRACK_KI_SHIFT, LOOP_SHARE)
     assert figures["bandwidth_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
     assert figures["bandwidth_half_mhz"] == pytest.approx(expected / 1e6, rel=0.01)
@@ -293,12 +291,11 @@ def test_noise_pair_takes_the_shared_noise_out(monkeypatch):
 
 @pytest.mark.parametrize("half_gain", [1.25, 0.8])
 def test_halving_check_reads_the_change_as_a_size(monkeypatch, half_gain):
-    print(f"pair: a loop whose G is {half_gain} times larger at half the tones reads its bandwidth's change as a size")
+    print(f"noise runs: a loop whose G is {half_gain} times larger at half the tones reads its bandwidth's change "
+          "as a size")
     monkeypatch.setattr(pll.ngspice_run, "corner", lambda: {"corner": "tt"})
     blocks = dict(load_blocks(), dco_noise={}, edge_noise={})
-    run, mirror = pair_records(half_gain=half_gain)
-    figures, _ = pll.noise_figures({"record": run, "tone_s": AMPLITUDE_S}, {"record": mirror, "tone_s": -AMPLITUDE_S},
-                                   blocks, LOOP_SHARE)
+    figures, _ = pll.noise_figures(*noise_records(half_gain=half_gain), blocks, LOOP_SHARE)
     ki = LOOP_KP / 2 ** pll.TRACK_KI_SHIFT
     full, _ = model_lib.linear_loop(LOOP_G, LOOP_KP, ki, LOOP_SHARE)
     half, _ = model_lib.linear_loop(LOOP_G * half_gain, LOOP_KP, ki, LOOP_SHARE)
@@ -307,13 +304,14 @@ def test_halving_check_reads_the_change_as_a_size(monkeypatch, half_gain):
     assert figures["bandwidth_halving_pct"] > 10
 
 
-@pytest.mark.parametrize("sign, shift", [(1, 0), (-1, 1)])
-def test_noise_pair_of_one_sign_or_parted_runs_fails(sign, shift):
-    print("pair: tones of one sign, or runs whose windows differ, fail")
-    run, mirror = pair_records(sign_of_mirror=sign, mirror_tone_edge=shift)
+@pytest.mark.parametrize("sign, shift, swap", [(1, 0, False), (-1, 1, False), (-1, 0, True)])
+def test_noise_runs_of_one_sign_parted_or_out_of_order_fail(sign, shift, swap):
+    print("noise runs: tones of one sign, runs whose windows differ, or the half pair given first, fail")
+    runs = noise_records(sign_of_mirror=sign, mirror_tone_edge=shift)
+    if swap:
+        runs = runs[2:] + runs[:2]
     with pytest.raises(model_lib.ModelError):
-        pll.noise_figures({"record": run, "tone_s": AMPLITUDE_S}, {"record": mirror, "tone_s": sign * AMPLITUDE_S},
-                          load_blocks(), LOOP_SHARE)
+        pll.noise_figures(*runs, load_blocks(), LOOP_SHARE)
 
 
 FLICKER_BENCH = """
@@ -375,13 +373,14 @@ def test_flicker_generator_follows_its_fit(tmp_path, filtered):
 
 
 def test_noise_run_plan_and_plusargs():
-    print("plan: two noise runs at N = 22, first in the plan, never the spur run, with tones of both signs")
+    print("plan: four noise runs at N = 22, first in the plan, never the spur run, with tones of both signs at full "
+          "and at half size")
     blocks = load_blocks()
     blocks["dco_noise"] = dco_estimate()
     blocks["edge_noise"] = {key: 0.5e-12 for key in model_lib.EDGE_NOISE_KEYS}
     runs = pll.plan_runs(blocks)
     noise = [run for run in runs if run["kind"] == "noise"]
-    assert len(noise) == 2 and runs[:2] == noise and not any(run["spur"] for run in noise)
+    assert len(noise) == 4 and runs[:4] == noise and not any(run["spur"] for run in noise)
     assert sum(1 for run in runs if run.get("spur")) == 1
     settings = pll.plusargs(noise[0])
     mirrored = pll.plusargs(noise[1])
@@ -389,14 +388,17 @@ def test_noise_run_plan_and_plusargs():
     assert settings["lock_settle"] == pll.LOCK_SETTLE_CYCLES and settings["lock_by"] == pll.LOCK_CYCLES
     assert float(settings["ref_tone_s"]) == pytest.approx(pll.TONE_TAU * blocks["tau_s"], rel=1e-5)
     assert float(mirrored["ref_tone_s"]) == pytest.approx(-pll.TONE_TAU * blocks["tau_s"], rel=1e-5)
-    assert {key: value for key, value in mirrored.items() if key != "ref_tone_s"} == \
-        {key: value for key, value in settings.items() if key != "ref_tone_s"}
+    assert [float(pll.plusargs(run)["ref_tone_s"]) for run in noise[2:]] == \
+        pytest.approx([pll.TONE_TAU / 2 * blocks["tau_s"], -pll.TONE_TAU / 2 * blocks["tau_s"]], rel=1e-5)
+    for run in noise[1:]:
+        assert {key: value for key, value in pll.plusargs(run).items() if key != "ref_tone_s"} == \
+            {key: value for key, value in settings.items() if key != "ref_tone_s"}
     assert [float(settings[f"ref_tone{index}_hz"]) for index in range(len(pll.TONES_HZ))] == list(pll.TONES_HZ)
     assert {settings[f"read{index}_addr"] for index in range(3)} == {pll.GAINS, pll.GAIN_LOW, pll.GAIN_HIGH}
     assert {settings[f"read{index}_cycle"] for index in range(3)} == {pll.LOCK_CYCLES}
     assert "read3_cycle" not in settings and not any("weight" in key for key in settings)
     assert settings["cycles"] > pll.LOCK_CYCLES + pll.JITTER_CYCLES + 2 * pll.TONE_CYCLES
-    assert "noise" not in pll.plusargs(runs[2])
+    assert "noise" not in pll.plusargs(runs[4])
 
 
 def test_bandwidth_spread_without_noise_is_zero():

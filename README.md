@@ -142,7 +142,7 @@ The register map is in the datasheet.
 
 Both benches are `benches/pll.py`. The model bench (`pll.py model`) first measures, at its own corner, every figure that the model needs: the TDC's tau, its bin edges near the arbiter and over the lock region from 24 offsets, with the brackets of the edges within about 1.5 tau of the lock point split into quarters by 12 more, its four dither delays, the DCO's band map at fine 64, the fine bits' weights, the aux unit, its lag and settling after steps, its wake-up and cold start, the prescaler's delay and top frequency, and the noise estimate described below. None is typed in. `model/` holds the model, which runs the unchanged RTL in Icarus with the DCO, prescaler, swallow counter and TDC as real-number modules. It then runs lock from reset at N = 20, 21 and 22 with the target moved across a band step and two seeds of starting phase, relock from N = 20 to 22, and a wake from standby, with noise off (TDC and fine-code quantization only), and prints the worst of each. The linear loop's bandwidth and phase margin from the trimmed KP and the model's true G are printed for information only.
 
-Last comes a pair of runs at N = 22 with noise on, which share every seed and differ only in the sign of the tones. Each locks from reset, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones of 0.25 tau each (1.2 to 6.0 MHz) on the reference edges for 12,000 cycles, then the same tones at half that size. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the pair's difference), with KP and KI as the logic set them, `bandwidth_half_mhz` the same at half the modulation, and `bandwidth_halving_pct` the change between them. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
+Last come four runs at N = 22 with noise on, which share every seed and differ only in the tones. Each locks from reset, then records the output's time error at every second rising DCO edge for 5,500 reference cycles (110 us) and puts six tones (1.2 to 6.0 MHz) on the reference edges for 12,000 cycles, of 0.25 tau each in the first pair and 0.125 tau in the second, with opposite signs within a pair. `jitter_ps` is the time error's spectrum integrated from 10 kHz to 25 MHz. `bandwidth_mhz` is the -3 dB point of the linear loop whose G best fits the tones' transfer (half the first pair's difference), with KP and KI as the logic set them, `bandwidth_half_mhz` the same from the second pair, and `bandwidth_halving_pct` the change between them. Both sizes are measured over the same cycles, because the loop's bandwidth wanders with the DCO's low-frequency noise by several percent between windows that follow each other. `phase_margin_deg` is that fitted loop's margin. The run writes `noise.json` for the budget.
 
 ### Noise estimate
 

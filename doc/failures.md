@@ -120,6 +120,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - Icarus crashed when an array element with an automatic index was passed to a task as inout. Fix: it is copied through a plain variable.
 - The first noise code drew every half cycle in automatic tasks and doubled the model's time. Fix: static tasks, noise applied every 8 half cycles, and coefficients worked out once.
 - The model's DCO noise, the budget and the phase-noise plot took h0 + h1 / f, fitted to the estimate's spectrum in relative error, which follows the lower points. At ff the spectrum lay 21 times above that fit at 10 kHz and 5.8 times at 215 kHz, so the model read 10.86 ps where the spectrum gives about 16.7. Fix: the model draws white noise plus first- and second-order sources at ten corners from 1 kHz to 30 MHz, whose levels a nonnegative least-squares fit sets to follow the spectrum within 0.5 dB from 10 kHz to 25 MHz (row dco_noise_generator, 0.12 to 0.18 dB), and the budget integrates each source's spectrum itself. First-order sources alone left up to 1.6 dB where filtered flicker falls faster than 1 / f^2.
+- The bandwidth's change at half the tones read 3.53 % at tt after the DCO's noise was lowered. Cause (bench): the full and the half tones ran in windows that follow each other, and the bandwidth at full tones alone spans 2.31 to 2.71 MHz over 16 seed sets, as the DCO's low-frequency noise moves the loop's gain. Over those sets the change ranged from -10.6 to +7.6 %. Fix: a second pair of noise runs carries the half tones over the same cycles as the full ones. Over the same 16 sets at tt it then reads -0.7 to -5.5 %, mean -2.8 %, with 9 sets beyond 3 %, against a mean of -0.9 % on the former, noisier DCO. At ss 8 sets read a mean of -2.7 %, 3 of them beyond 3 %, and at ff -1.7 %, 4 of them beyond 3 %. The bench's own seeds read inside the row at every corner. The shift comes from the dithered detector near the lock point, where the TDC's bins of 0.90 and 1.01 tau at tt leave one gap between dither thresholds of 0.15 tau, which the lower noise in lock now smooths less. Doubling the DCO's noise in the model moved the mean of 8 sets at tt to -1.9 %. Not mended, and listed as an open find.
 - The logic measures w for 36,000 to 96,000 reference cycles after lock, which the noise runs must wait for. Fix: the runs wait for it within a cycle limit, and a run that has not locked by cycle 1,100 stops, so a design that never locks costs no more than one that does.
 - Pairing noise runs with and without tones did not cancel the noise, because the trajectories part. Fix: the pair differs only in the sign of the tones, and the transfer is fitted to half their difference.
 - The pair code failed when the two records differed by one final edge. Fix: both are cut to their common length.
