@@ -21,27 +21,28 @@ ref_in -> refbuf --ckr-----------------+-------------------------> logic
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. Every figure in it comes from the `.ci/run` of commit 413a600 on a clean clone with an empty HOME (226.8 CPU-minutes and 50 minutes of wall time, `SIGNOFF OPEN`), except the flow's, which come from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, registers, start-up and calibration, every figure at tt, ss and ff and in mismatch with the run that made it, power by block, jitter by source, supply pushing and the rows that are not met. The short table below gives the specification's rows. Every figure in it comes from the `.ci/run` of commit 345d491 on a clean clone with an empty HOME (200.8 CPU-minutes and 36 minutes of wall time, `SIGNOFF OPEN`), except the flow's, which come from `make flow` outside CI on the logic before w was removed, as the datasheet says. The prescaler is simulated from its extracted layout in every bench and every other block from its schematic. Model figures come from the real-number model fitted at that corner, and every noise figure is an estimate.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | DCO range (GHz) | 0.95 to 1.16 at least | 0.783 to 1.298 | 0.730 to 1.237 | 0.853 to 1.371 | dco |
 | Band overlap (% of step) | at least 20 | 72.8 | 76.0 | 70.6 | dco |
-| Fine DAC's local gain across its major carries, of the mean (project rows) | 0.94 to 1.06 | 0.992 to 1.011 | 1.030 to 1.055 | 0.992 to 1.020 | dco |
+| Fine DAC's local gain across its major carries, of the mean (project rows) | 0.94 to 1.06 | 1.004 to 1.013 | 1.012 to 1.051 | 1.000 to 1.033 | dco |
 | Prescaler range, /10 and /11, extracted (GHz) | 0.7 to 1.4 at least | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | prescaler |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 2.514 | 2.499 | 2.763 | model |
-| Bandwidth change at half the modulation (%, project row) | at most 3 | 1.27 | 2.30 | 1.71 | model |
-| Phase margin (degrees) | at least 50 | 69.0 | 68.8 | 68.6 | model |
-| Lock from reset (us) | at most 20 | 15.52 | 15.54 | 15.70 | model |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | model |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.43 | 8.42 | 10.86 | model |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.569 | 2.509 | 2.727 | model |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 1.06 | 1.46 | 1.12 | model |
+| Phase margin (degrees) | at least 50 | 68.9 | 68.8 | 68.7 | model |
+| Lock from reset (us) | at most 20 | 15.52 | 15.52 | 15.62 | model |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.86 | 10.94 | 10.94 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 7.40 | 7.15 | 8.14 | model |
+| DCO noise generator against the estimated spectrum, 10 kHz to 25 MHz (dB, project row) | at most 0.5 | 0.143 | 0.124 | 0.167 | model |
 | Lock held from -40 to 125 C (project row) | 1 | 0 (missed) | | | model |
-| Duty cycle after correction, 1.00 and 1.10 GHz (%) | 48 to 52 | 50.33 | 49.92 | 50.64 | duty |
+| Duty cycle after correction, 1.00 and 1.10 GHz (%) | 48 to 52 | 50.33 | 49.91 | 50.64 | duty |
 | Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | | | loop |
-| Reference spur (dBc, stretch) | at most -35 | -83.7 | -93.2 | -90.2 | model |
-| Relock from standby (us, stretch) | at most 2 | 1.56 | 1.44 | 1.50 | model |
+| Reference spur (dBc, stretch) | at most -35 | -97.5 | -83.3 | -93.4 | model |
+| Relock from standby (us, stretch) | at most 2 | 1.44 | 1.52 | 1.52 | model |
 | Transistor loop locked | 1 | 1 | 1 | 1 | loop |
-| Model against transistors, phase error in time (% of step) | at most 20 | 3.92 | 2.74 | 7.18 | loop |
+| Model against transistors, phase error in time (% of step) | at most 20 | 3.79 | 3.52 | 1.40 | loop |
 | TDC dither step (tau, project row; 10 mismatch samples at tt 0.238 to 0.265) | 0.2 to 0.3 | 0.252 to 0.257 | 0.250 to 0.254 | 0.257 to 0.264 | dither |
 | Slope of the dithered TDC at lock (project row; 10 mismatch samples at tt 0.748 to 1.364, missed) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | dither |
 | Logic bench failures | 0 | 0 of 76 | | | logic |

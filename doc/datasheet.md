@@ -74,17 +74,17 @@ After rst_n is released, the logic goes through the states below without any reg
 | Track | 4 | Runs with the trimmed gains, recentres aux, and raises lock after 32 cycles with the phase error under 2 LSB. The corrector is enabled at lock | about 33 to lock |
 | Failed | 5 | cal_fail is raised, the nearest codes are held and lock is never reported | |
 
-Lock from reset release takes at most 15.70 us over the three corners, all three ratios, targets across a band step and two seeds of starting phase (model, CI run of 413a600). With the targets moved across two band steps in 1 MHz steps and over 50 seeds, `make sweeps` found at most 15.84 us (model, `doc/sweeps.md`). Wait for lock before you start the serializer. ck_tx toggles from start-up on, at a frequency that moves during calibration, and its duty cycle is corrected from lock on.
+Lock from reset release takes at most 15.62 us over the three corners, all three ratios, targets across a band step and two seeds of starting phase (model, CI run of 345d491). With the targets moved across two band steps in 1 MHz steps and over 50 seeds, `make sweeps` found at most 15.84 us (model, `doc/sweeps.md`). Wait for lock before you start the serializer. ck_tx toggles from start-up on, at a frequency that moves during calibration, and its duty cycle is corrected from lock on.
 
 ![Lock from reset on the model at tt](model_lock.png)
 
 ### Ratio change
 
-Write S (N = 20 + S) to the control register. The search reruns from the band that the old band and N_new / N_old predict, over eight bands in three steps, and lock is cleared until the new lock. Relock from N = 20 to 22 takes at most 10.94 us (model, CI run of 413a600). Every change among 20, 21 and 22 at every corner took at most 11.44 us in `make sweeps` (`doc/sweeps.md`).
+Write S (N = 20 + S) to the control register. The search reruns from the band that the old band and N_new / N_old predict, over eight bands in three steps, and lock is cleared until the new lock. Relock from N = 20 to 22 takes at most 10.94 us (model, CI run of 345d491). Every change among 20, 21 and 22 at every corner took at most 11.44 us in `make sweeps` (`doc/sweeps.md`).
 
 ### Standby
 
-Set the standby bit. The DCO, the corrector and the output buffer turn off, the prescaler and TDC are held in reset, the sequencer stops, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. The bias stays on. When you clear the bit, the logic waits 12 reference cycles for the DCO and releases the divider on a ckr edge. With the calibration-valid flag set, the loop goes through Acquire to Track with no search and no trim, and relocks within 1.56 us (model, CI run of 413a600). With the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
+Set the standby bit. The DCO, the corrector and the output buffer turn off, the prescaler and TDC are held in reset, the sequencer stops, and band, aux, fine code, integrator, gains and the calibration-valid flag are kept. The bias stays on. When you clear the bit, the logic waits 12 reference cycles for the DCO and releases the divider on a ckr edge. With the calibration-valid flag set, the loop goes through Acquire to Track with no search and no trim, and relocks within 1.52 us (model, CI run of 345d491). With the flag clear (a ratio written in standby, or standby entered before the first trim ended) it starts at the band search.
 
 ### Temperature and supply drift
 
@@ -130,32 +130,33 @@ The bus is 8 bits wide, synchronous to ckr and written on its rising edge.
 
 ## Performance
 
-Each figure names its run and whether it comes from the model, the schematic or the extracted layout. "CI of 413a600" is the `.ci/run` of commit 413a600 on a clean clone with an empty HOME, which ran `signoff run` on both configurations (226.8 CPU-minutes, while other simulations shared the machine). Model figures come from the real-number model fitted in the same run to that corner's block benches. Every noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+Each figure names its run and whether it comes from the model, the schematic or the extracted layout. "CI of 345d491" is the `.ci/run` of commit 345d491 on a clean clone with an empty HOME, which ran `signoff run` on both configurations (200.8 CPU-minutes and 36 minutes of wall time, with no other simulation on the machine). Model figures come from the real-number model fitted in the same run to that corner's block benches. Every noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 ### Specification rows
 
 | Row | Limit | tt | ss | ff | Mismatch (10 at tt) | From | Run |
 |---|---|---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | at most 0.95 | 0.783 | 0.730 | 0.853 | | schematic | CI of 413a600 |
-| DCO highest frequency (GHz) | at least 1.16 | 1.298 | 1.237 | 1.371 | | schematic | CI of 413a600 |
-| Band overlap (% of step) | at least 20 | 72.8 | 76.0 | 70.6 | | schematic | CI of 413a600 |
-| Fine DAC's local gain across its major carries, least and largest, of the mean from 24 to 103 (project rows) | 0.94 to 1.06 | 0.992, 1.011 | 1.030, 1.055 | 0.992, 1.020 | | schematic | CI of 413a600 |
-| Prescaler range, /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | top 3.38 to 3.73 | extracted | CI of 413a600 |
-| Bandwidth in lock (MHz) | 2 to 3.5 | 2.514 | 2.499 | 2.763 | | model | CI of 413a600 |
-| Bandwidth change at half the modulation (%, project row) | at most 3 | 1.27 | 2.30 | 1.71 | | model | CI of 413a600 |
-| Phase margin (degrees) | at least 50 | 69.0 | 68.8 | 68.6 | | model | CI of 413a600 |
-| Lock from reset (us) | at most 20 | 15.52 | 15.54 | 15.70 | | model | CI of 413a600 |
-| Relock, N = 20 to 22 (us) | at most 15 | 10.94 | 10.94 | 10.94 | | model | CI of 413a600 |
-| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 9.43 | 8.42 | 10.86 | | model with simulated device noise | CI of 413a600 |
-| Duty cycle after correction, worse of 1.00 and 1.10 GHz (%) | 48 to 52 | 50.33 | 49.92 | 50.64 | 49.62 to 50.80 | schematic | CI of 413a600 |
-| Duty cycle with the corrector off, worse of the two (%) | reported | 54.12 | 61.56 | 47.79 | 51.90 to 58.15 | schematic | CI of 413a600 |
-| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | 6.58 | 7.66 | | schematic, extracted prescaler | CI of 413a600 |
-| Reference spur (dBc, stretch) | at most -35 | -83.7 | -93.2 | -90.2 | | model | CI of 413a600 |
-| Relock from standby (us, stretch) | at most 2 | 1.56 | 1.44 | 1.50 | | model | CI of 413a600 |
-| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | CI of 413a600 |
-| Model against transistors after an 8 LSB step, phase error in time (% of step) | at most 20 | 3.92 | 2.74 | 7.18 | | model and schematic | CI of 413a600 |
-| TDC dither step, smallest and largest (tau, project rows) | 0.2 to 0.3 | 0.252, 0.257 | 0.250, 0.254 | 0.257, 0.264 | 0.238 to 0.265 | schematic | CI of 413a600 |
-| Slope of the dithered TDC at lock (project row) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | 0.748 to 1.364 (missed) | schematic | CI of 413a600 |
+| DCO lowest frequency (GHz) | at most 0.95 | 0.783 | 0.730 | 0.853 | | schematic | CI of 345d491 |
+| DCO highest frequency (GHz) | at least 1.16 | 1.298 | 1.237 | 1.371 | | schematic | CI of 345d491 |
+| Band overlap (% of step) | at least 20 | 72.8 | 76.0 | 70.6 | | schematic | CI of 345d491 |
+| Fine DAC's local gain across its major carries, least and largest, of the mean from 24 to 103 (project rows) | 0.94 to 1.06 | 1.004, 1.013 | 1.012, 1.051 | 1.000, 1.033 | | schematic | CI of 345d491 |
+| Prescaler range, /10 and /11 (GHz) | 0.7 to 1.4 | 0.30 to 3.82 | 0.30 to 3.22 | 0.30 to 4.43 | top 3.38 to 3.73 | extracted | CI of 345d491 |
+| Bandwidth in lock (MHz) | 2 to 3.5 | 2.569 | 2.509 | 2.727 | | model | CI of 345d491 |
+| Bandwidth change at half the modulation (%, project row) | at most 3 | 1.06 | 1.46 | 1.12 | | model | CI of 345d491 |
+| Phase margin (degrees) | at least 50 | 68.9 | 68.8 | 68.7 | | model | CI of 345d491 |
+| Lock from reset (us) | at most 20 | 15.52 | 15.52 | 15.62 | | model | CI of 345d491 |
+| Relock, N = 20 to 22 (us) | at most 15 | 10.86 | 10.94 | 10.94 | | model | CI of 345d491 |
+| Jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 7.40 | 7.15 | 8.14 | | model with simulated device noise | CI of 345d491 |
+| DCO noise generator against the estimated spectrum, 10 kHz to 25 MHz (dB, project row) | at most 0.5 | 0.143 | 0.124 | 0.167 | | model | CI of 345d491 |
+| Duty cycle after correction, worse of 1.00 and 1.10 GHz (%) | 48 to 52 | 50.33 | 49.91 | 50.64 | 49.62 to 50.80 | schematic | CI of 345d491 |
+| Duty cycle with the corrector off, worse of the two (%) | reported | 54.12 | 61.52 | 47.79 | 51.89 to 58.37 | schematic | CI of 345d491 |
+| Power in lock at 1.10 GHz (mW) | at most 22 | 7.10 | 6.58 | 7.66 | | schematic, extracted prescaler | CI of 345d491 |
+| Reference spur (dBc, stretch) | at most -35 | -97.5 | -83.3 | -93.4 | | model | CI of 345d491 |
+| Relock from standby (us, stretch) | at most 2 | 1.44 | 1.52 | 1.52 | | model | CI of 345d491 |
+| Transistor loop locked, N = 22 | 1 | 1 | 1 | 1 | | schematic, extracted prescaler | CI of 345d491 |
+| Model against transistors after an 8 LSB step, phase error in time (% of step) | at most 20 | 3.79 | 3.52 | 1.40 | | model and schematic | CI of 345d491 |
+| TDC dither step, smallest and largest (tau, project rows) | 0.2 to 0.3 | 0.252, 0.257 | 0.250, 0.254 | 0.257, 0.264 | 0.238 to 0.265 | schematic | CI of 345d491 |
+| Slope of the dithered TDC at lock (project row) | 0.93 to 1.07 | 1.006 | 0.984 | 0.966 | 0.748 to 1.364 (missed) | schematic | CI of 345d491 |
 
 ### Logic timing and size
 
@@ -171,7 +172,7 @@ The logic has 15,070 instances and 105,541 um2 of cells. Setup fails on the PI f
 
 ### Power by block
 
-Each block's supply current comes from its own bench at tt on the schematic (the prescaler extracted), each near its operating point, in the CI run of 413a600. The whole-loop figure comes from the loop bench in lock at 1.10 GHz.
+Each block's supply current comes from its own bench at tt on the schematic (the prescaler extracted), each near its operating point, in the CI run of 345d491. The whole-loop figure comes from the loop bench in lock at 1.10 GHz.
 
 | Block | Current (mA) | Power (mW) | Where it was measured |
 |---|---|---|---|
@@ -182,37 +183,39 @@ Each block's supply current comes from its own bench at tt on the schematic (the
 | TDC | 0.116 | 0.21 | tdc bench, 50 MHz reference |
 | Reference buffer | 0.004 | 0.007 | tdc bench |
 | Sum of the blocks | | 7.03 | |
-| Whole loop in lock (limit 22) | | 7.10 at tt, 6.58 at ss, 7.66 at ff | loop bench, CI run of 413a600 |
+| Whole loop in lock (limit 22) | | 7.10 at tt, 6.58 at ss, 7.66 at ff | loop bench, CI run of 345d491 |
 
 The bias reference is not measured alone. It is the main part of the 0.07 mW between the sum and the whole loop. The logic is not included, because the benches co-simulate it.
 
 ### Jitter by source
 
-The noise budget (`make budget`) carries each source of the model bench's noise run through the loop's linear transfer functions with the gains that the run measured. The figures are ps rms from 10 kHz to 25 MHz at tt, from the budget script (`scripts/noise_budget.py`) on the noise record of the model bench at tt in the CI run of 413a600 (schematic blocks), and every one is an estimate. The TDC's quantization is taken as white, and the fine code's as the sigma-delta's white error differenced once. The model's integrated jitter is 8.42 ps at ss and 10.86 ps at ff in the same run, for which the budget was not recomputed.
+The noise budget (`make budget`) carries each source of the model bench's noise run through the loop's linear transfer functions with the gains that the run measured, the DCO's as the estimated spectrum of each of its sources. The figures are ps rms from 10 kHz to 25 MHz at tt, from `make budget` on commit 345d491 (its own model bench run at tt, schematic blocks), and every one is an estimate. The TDC's quantization is taken as white, and the fine code's as the sigma-delta's white error differenced once.
 
 | Source | tt |
 |---|---|
-| DCO flicker frequency noise | 8.18 |
-| DCO white frequency noise | 1.93 |
-| Fine-code quantization, first-order sigma-delta | 2.09 |
-| TDC quantization, dithered | 3.51 |
+| DCO tail mirror | 5.71 |
+| DCO ring devices | 2.15 |
+| DCO bias reference and first mirror | 1.29 |
+| DCO DAC mirror | 1.05 |
+| Fine-code quantization, first-order sigma-delta | 2.11 |
+| TDC quantization, dithered | 3.54 |
 | Reference buffer | 0.04 |
 | TDC start path | 0.19 |
-| Prescaler output | 0.24 |
+| Prescaler output | 0.25 |
 | Retime flip-flop | 0.20 |
 | TDC stop path | 0.20 |
-| Budget total (root sum of squares) | 9.35 |
-| Model's integrated jitter | 9.43 |
+| Budget total (root sum of squares) | 7.56 |
+| Model's integrated jitter | 7.40 |
 
-The budget and the model agree within 0.8 % at tt, because the dithered TDC and the fine code's sigma-delta keep the loop linear in lock. With the TDC locked at its arbiter they differed by 30 % at tt and 36 % at ff. Flicker of the edge paths is left out of both, and was bounded at 0.8 to 1.6 ps in the loop band by the edge-noise estimate.
+The budget and the model agree within 2.2 % at tt, because the dithered TDC and the fine code's sigma-delta keep the loop linear in lock, and the model's DCO noise follows the estimated spectrum within 0.14 dB. Flicker of the edge paths is left out of both, and was bounded at 0.8 to 1.6 ps in the loop band by the edge-noise estimate. The tail mirror's own flicker now leads. The bias reference's flicker reaches the ring through the mirror-gate filters, whose 8 kHz corner keeps it far below the loop's bandwidth.
 
 ![Phase noise by source at tt (estimate)](phase_noise.png)
 
-The DCO alone, free-running at band 16 and fine 64, has an estimated phase noise of -87.6, -89.9 and -85.3 dBc/Hz at 1 MHz at tt, ss and ff (dco bench, schematic, CI run of 413a600).
+The DCO alone, free-running at band 16 and fine 64, has an estimated phase noise of -90.1, -91.9 and -88.2 dBc/Hz at 1 MHz at tt, ss and ff, read from the estimated spectrum (dco bench, schematic, CI run of 345d491). The model's jitter at ss and ff is in Specification rows.
 
 ### Supply pushing
 
-The loop removes supply noise only within its bandwidth, so you must keep the supply of Vettra quiet above a few MHz. The dco bench measures the ring's frequency at band 16, fine 64 and aux 8 with the supply 50 mV above and below the corner's value, once with the DCO and the bias reference moved together and once with the DCO's supply alone (schematic, dco bench at each corner, CI run of 413a600).
+The loop removes supply noise only within its bandwidth, so you must keep the supply of Vettra quiet above a few MHz. The dco bench measures the ring's frequency at band 16, fine 64 and aux 8 with the supply 50 mV above and below the corner's value, once with the DCO and the bias reference moved together and once with the DCO's supply alone (schematic, dco bench at each corner, CI run of 345d491).
 
 | Supply pushing (MHz/V) | tt | ss | ff |
 |---|---|---|---|
@@ -239,12 +242,13 @@ Each of these stands in `signoff/pending` with its reason, and the sign-off verd
 
 | Row or item | Limit | Best figure | Why, and what was tried |
 |---|---|---|---|
-| Slope of the dithered TDC in mismatch | 0.93 to 1.07 | 0.748 to 1.364 in 10 samples at tt, 7 outside (CI of 413a600) | Threshold mismatch of the kit flip-flops leaves the bins next to the lock point with about 0.23 tau sigma. A dither of two stages would give 0.94 to 1.18 on the same samples (computed from their edges). Differential sense-amplifier samplers in place of the kit flip-flops gave 0.982 to 1.090 in 10 samples of two other seeds, one outside (a study, not built, because it departs from the plan) |
+| Slope of the dithered TDC in mismatch | 0.93 to 1.07 | 0.748 to 1.364 in 10 samples at tt, 7 outside (CI of 345d491) | Threshold mismatch of the kit flip-flops leaves the bins next to the lock point with about 0.23 tau sigma. A dither of two stages would give 0.94 to 1.18 on the same samples (computed from their edges). Differential sense-amplifier samplers in place of the kit flip-flops gave 0.982 to 1.090 in 10 samples of two other seeds, one outside (a study, not built, because it departs from the plan) |
 | Lock held from -40 to 125 C | 1 | 0. A ramp of plus and minus 3 % holds | See Temperature and supply drift. A band step in Track with a fixed aux compensation lost lock at its first mismatched step. A switched-capacitor reference for the DCO, simulated on transistors as a study, cuts the drift at a fixed code to 1.092 and closes the crossings below, but is not built into the design (Corners and crossings) |
 | DCO range at the crossings | 0.95 to 1.16 GHz | Lowest 1.077 GHz at ff, 125 C, 1.71 V and 1.013 GHz at tt with low R and C; highest 0.881 GHz at ss, -40 C and 1.130 GHz at tt with high R and C (the lowest from `make sweeps`, the highest from the scratch runs in Corners and crossings, because the dco bench stops at those two; schematic) | The constant-gm bias current runs from 13 to 28 uA across them. The switched-capacitor reference above covers every crossing in its study |
 | Setup slack of the logic | at least 0 ns | -27.8 ns at the slow corner (global route) | The PI filter's half-cycle path. Precomputing the gain products and a faster thermometer decode were identified and not built |
 | Hold slack and routing violations | at least 0 ns, none | +0.131 ns and 0 DRC violations before the antenna repair (global and detailed route, not finished) | The flow takes over 90 CPU-minutes, mostly because the trim's correlators and dividers are about 70 % of the logic |
-| CPU time of CI and of the benches | 180 CPU-minutes in all; plan: model 5, loop 20 aimed at, flow 8, dither 1 aimed at | 226.8 CPU-minutes in all, model 10.8 to 12.6, loop 23.6 to 30.4 a corner, dither 3.1 to 4.2 a run (CI of 413a600, with other simulations on up to 3 of the 8 cores) | The TDC runs hold trtol=1, the model measures the lock region's bins, the dither delays and split brackets near the lock point, and in lock the fine code's sigma-delta switches the DAC every cycle of the loop bench's transient |
+| CPU time of CI and of the benches | 180 CPU-minutes in all; plan: model 5, loop 20 aimed at, flow 8, dither 1 aimed at | 200.8 CPU-minutes in all, model 11.4 to 13.1, loop 19.8 to 21.8 a corner, dither 2.4 to 3.3 a run (CI of 345d491, with no other simulation on the machine) | The TDC runs hold trtol=1, the model measures the lock region's bins, the dither delays and split brackets near the lock point, and in lock the fine code's sigma-delta switches the DAC every cycle of the loop bench's transient |
+| Bandwidth change at half the modulation over other seeds | at most 3 % | Within the row on the model bench's seeds (1.06 to 1.46 %), but 9 of 16 other seed sets at tt read beyond 3 %, mean -2.8 % (model, a study outside CI) | The TDC's bins beside the lock point (0.90 and 1.01 tau at tt) leave one gap of 0.15 tau between the dithered thresholds, which the lower noise in lock smooths less. With the DCO's former noise the mean at tt was -0.9 % |
 | Lock over two band steps of targets at ff | | 43 of 57 runs at N = 20 locked, within 15.74 us (`make sweeps`) | From a map moved by 4.4 % the model leaves the bands whose fine columns it measured and stops, so those targets are not covered |
 | Band search count read | | | The search reads its count on a time-out even while the synchronised count-active flag is high. Found by reading the RTL, not tested |
 
