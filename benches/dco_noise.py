@@ -528,7 +528,7 @@ def log_interpolate(frequency, psd, at):
 
 
 def source_corners(sources=GENERATOR_SOURCES, low=GENERATOR_LOW_HZ, high=GENERATOR_HIGH_HZ):
-    """Corners (Hz) of the generator's first-order sources, spread evenly in log frequency."""
+    """Corners (Hz) of the generator's sources, first- and second-order alike, spread evenly in log frequency."""
     return low * (high / low) ** (np.arange(sources) / (sources - 1))
 
 
@@ -691,7 +691,8 @@ def estimate(folder, band=dco_lib.GAIN_BAND, fine=64, aux=dco_lib.AUX_CENTRE):
     result = {"carrier_hz": lead["carrier_hz"], "white_hz2": generator["white_hz2"],
               "corners_hz": generator["corners_hz"], "variances_hz2": generator["variances_hz2"],
               "filtered_hz2": generator["filtered_hz2"], "fit_error_db": generator["error_db"],
-              "pn_1mhz_dbc": phase_noise_dbc(frequency, total), "isf_rms": isf_rms, "isf_dc": isf_dc, "gain_hz": lead["gain_hz"], "lsb_a": frozen["lsb_a"],
+              "pn_1mhz_dbc": phase_noise_dbc(frequency, total), "isf_rms": isf_rms, "isf_dc": isf_dc,
+              "gain_hz": lead["gain_hz"], "lsb_a": frozen["lsb_a"],
               "capacitance_f": capacitance, "swing_v": swing, "kick_share": record["charge"] / charge_max,
               "fit_residual_s": residual,
               "spectrum": {"frequency_hz": frequency.tolist(),

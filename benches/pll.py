@@ -520,12 +520,12 @@ def model_figures(blocks, folder, logic=None):
         figures.update(drift_figures(runs, blocks))
 
     # noise figures at N = 22
-    pair = [run for run in runs if run["kind"] == "noise"]
-    if len(pair) != 4:
+    noise_runs = [run for run in runs if run["kind"] == "noise"]
+    if len(noise_runs) != 4:
         failures.append(f"noise run: left out, because a noise estimate failed: {blocks.get('noise_failure')}")
         return figures, failures
     try:
-        noise, budget = noise_figures(*pair, blocks, old_share_of(blocks))
+        noise, budget = noise_figures(*noise_runs, blocks, old_share_of(blocks))
     except (ModelError, ValueError) as error:
         failures.append(f"noise run: {error}")
         say(f"model: noise run: {error}; jitter, bandwidth and phase margin are not printed")
